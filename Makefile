@@ -1,0 +1,50 @@
+# Gulcap build and runs. Everything built lands in build/.
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+RTL := rtl/gulcap_seq.sv
+COSIM := build/cosim/gulcap_seq_cosim.vvp
+
+.PHONY: all netlists cosim drives run test clean
+
+all: netlists cosim drives
+
+netlists: $(NETLISTS)
+
+# xschem needs a .xschem folder in HOME when several runs start together
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(abspath $(dir $@)) --tcl 'set undo_type memory' $< >/dev/null
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "$@ has missing symbols"; exit 1; }
+
+drives: build/bench/sysdv_drive.spice
+
+build/bench/sysdv_drive.spice: bench/sysdv_drive.py tests/cases/sysdv_challenges.txt
+	@mkdir -p $(dir $@)
+	python3 bench/sysdv_drive.py tests/cases/sysdv_challenges.txt $@
+
+cosim: $(COSIM)
+
+$(COSIM): $(RTL) bench/cosim/gulcap_seq_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+# MAIN JOB
+# The whole macro enrols one challenge at tt and prints COUNT, BIT and STABLE.
+run: all
+	signoff sim signoff/gulcap.toml function --corner tt --samples 0
+
+test: all
+	python3 -m pytest -q tests
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,327 @@
+Gulcap comparator residual offset after auto-zero
+
+.include ../spice/gulcap_comp.spice
+.option method=gear reltol=1e-4
+
+.param vcm=0.6 amp=0
+.param tclk=20n tedge=0.5n tstop=320n
+.csparam tstop={tstop}
+.csparam vdd={vdd}
+
+* SUPPLY AND VCM
+Vdd vdda 0 {vdd}
+Vcm vcm_s 0 {vcm}
+Rcm vcm_s vcm 100
+
+* PHASES
+* CLK is low at the operating point, so the auto-zero has settled before the rising edge at 20 ns.
+Vclk clk_s 0 PWL(0 0 {tclk} 0 {tclk+tedge} {vdd})
+Rclk clk_s clk 1k
+Veval eval_s 0 {vdd}
+Reval eval_s eval 1k
+Vpd pd_s 0 0
+Rpd pd_s pd 1k
+Xphase clk eval pd rst rstb cl1 cl1b cl2 cl2b cl3 cl3b swap strobe vdda 0 gulcap_phase
+Xswapload swap 0 cparasitic C=5f
+
+* INPUT STEP AT SWAP
+* The step follows SWAP and enters through equal small capacitors on both plates, so only its
+* amplitude differs between TA and TB.
+Binj inj_s 0 V = {amp} * v(swap) / {vdd}
+Rinj inj_s inj 1k
+Cinja inj ta 2f
+Cinjb 0 tb 2f
+
+* TOP PLATES
+Xrsta ta vcm rst rstb pd vdda 0 gulcap_tgrst
+Xrstb tb vcm rst rstb pd vdda 0 gulcap_tgrst
+Xloada ta 0 plate
+Xloadb tb 0 plate
+
+* COMPARATOR
+Xcomp ta tb vcm cl1 cl1b cl2 cl2b cl3 cl3b strobe pd dec vdda 0 gulcap_comp
+Xload dec 0 cparasitic C=5f
+
+* ARRAY TOP-PLATE LOAD
+.subckt plate TOP VSS
+* driven units
+XD0 TOP VSS cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XD1 TOP VSS cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XD2 TOP VSS cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XD3 TOP VSS cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XD4 TOP VSS cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XD5 TOP VSS cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XD6 TOP VSS cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XD7 TOP VSS cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XD8 TOP VSS cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XD9 TOP VSS cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XD10 TOP VSS cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XD11 TOP VSS cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XD12 TOP VSS cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XD13 TOP VSS cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XD14 TOP VSS cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XD15 TOP VSS cap_cmim w=1.15e-6 l=1.15e-6 m=1
+* floating units, with the off driver as a leakage path
+XF0 TOP B0 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB0 B0 VSS cparasitic C=1.3f
+RB0 B0 VSS 1T
+XF1 TOP B1 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB1 B1 VSS cparasitic C=1.3f
+RB1 B1 VSS 1T
+XF2 TOP B2 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB2 B2 VSS cparasitic C=1.3f
+RB2 B2 VSS 1T
+XF3 TOP B3 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB3 B3 VSS cparasitic C=1.3f
+RB3 B3 VSS 1T
+XF4 TOP B4 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB4 B4 VSS cparasitic C=1.3f
+RB4 B4 VSS 1T
+XF5 TOP B5 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB5 B5 VSS cparasitic C=1.3f
+RB5 B5 VSS 1T
+XF6 TOP B6 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB6 B6 VSS cparasitic C=1.3f
+RB6 B6 VSS 1T
+XF7 TOP B7 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB7 B7 VSS cparasitic C=1.3f
+RB7 B7 VSS 1T
+XF8 TOP B8 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB8 B8 VSS cparasitic C=1.3f
+RB8 B8 VSS 1T
+XF9 TOP B9 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB9 B9 VSS cparasitic C=1.3f
+RB9 B9 VSS 1T
+XF10 TOP B10 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB10 B10 VSS cparasitic C=1.3f
+RB10 B10 VSS 1T
+XF11 TOP B11 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB11 B11 VSS cparasitic C=1.3f
+RB11 B11 VSS 1T
+XF12 TOP B12 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB12 B12 VSS cparasitic C=1.3f
+RB12 B12 VSS 1T
+XF13 TOP B13 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB13 B13 VSS cparasitic C=1.3f
+RB13 B13 VSS 1T
+XF14 TOP B14 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB14 B14 VSS cparasitic C=1.3f
+RB14 B14 VSS 1T
+XF15 TOP B15 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB15 B15 VSS cparasitic C=1.3f
+RB15 B15 VSS 1T
+XF16 TOP B16 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB16 B16 VSS cparasitic C=1.3f
+RB16 B16 VSS 1T
+XF17 TOP B17 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB17 B17 VSS cparasitic C=1.3f
+RB17 B17 VSS 1T
+XF18 TOP B18 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB18 B18 VSS cparasitic C=1.3f
+RB18 B18 VSS 1T
+XF19 TOP B19 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB19 B19 VSS cparasitic C=1.3f
+RB19 B19 VSS 1T
+XF20 TOP B20 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB20 B20 VSS cparasitic C=1.3f
+RB20 B20 VSS 1T
+XF21 TOP B21 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB21 B21 VSS cparasitic C=1.3f
+RB21 B21 VSS 1T
+XF22 TOP B22 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB22 B22 VSS cparasitic C=1.3f
+RB22 B22 VSS 1T
+XF23 TOP B23 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB23 B23 VSS cparasitic C=1.3f
+RB23 B23 VSS 1T
+XF24 TOP B24 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB24 B24 VSS cparasitic C=1.3f
+RB24 B24 VSS 1T
+XF25 TOP B25 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB25 B25 VSS cparasitic C=1.3f
+RB25 B25 VSS 1T
+XF26 TOP B26 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB26 B26 VSS cparasitic C=1.3f
+RB26 B26 VSS 1T
+XF27 TOP B27 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB27 B27 VSS cparasitic C=1.3f
+RB27 B27 VSS 1T
+XF28 TOP B28 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB28 B28 VSS cparasitic C=1.3f
+RB28 B28 VSS 1T
+XF29 TOP B29 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB29 B29 VSS cparasitic C=1.3f
+RB29 B29 VSS 1T
+XF30 TOP B30 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB30 B30 VSS cparasitic C=1.3f
+RB30 B30 VSS 1T
+XF31 TOP B31 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB31 B31 VSS cparasitic C=1.3f
+RB31 B31 VSS 1T
+XF32 TOP B32 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB32 B32 VSS cparasitic C=1.3f
+RB32 B32 VSS 1T
+XF33 TOP B33 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB33 B33 VSS cparasitic C=1.3f
+RB33 B33 VSS 1T
+XF34 TOP B34 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB34 B34 VSS cparasitic C=1.3f
+RB34 B34 VSS 1T
+XF35 TOP B35 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB35 B35 VSS cparasitic C=1.3f
+RB35 B35 VSS 1T
+XF36 TOP B36 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB36 B36 VSS cparasitic C=1.3f
+RB36 B36 VSS 1T
+XF37 TOP B37 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB37 B37 VSS cparasitic C=1.3f
+RB37 B37 VSS 1T
+XF38 TOP B38 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB38 B38 VSS cparasitic C=1.3f
+RB38 B38 VSS 1T
+XF39 TOP B39 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB39 B39 VSS cparasitic C=1.3f
+RB39 B39 VSS 1T
+XF40 TOP B40 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB40 B40 VSS cparasitic C=1.3f
+RB40 B40 VSS 1T
+XF41 TOP B41 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB41 B41 VSS cparasitic C=1.3f
+RB41 B41 VSS 1T
+XF42 TOP B42 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB42 B42 VSS cparasitic C=1.3f
+RB42 B42 VSS 1T
+XF43 TOP B43 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB43 B43 VSS cparasitic C=1.3f
+RB43 B43 VSS 1T
+XF44 TOP B44 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB44 B44 VSS cparasitic C=1.3f
+RB44 B44 VSS 1T
+XF45 TOP B45 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB45 B45 VSS cparasitic C=1.3f
+RB45 B45 VSS 1T
+XF46 TOP B46 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB46 B46 VSS cparasitic C=1.3f
+RB46 B46 VSS 1T
+XF47 TOP B47 cap_cmim w=1.15e-6 l=1.15e-6 m=1
+XB47 B47 VSS cparasitic C=1.3f
+RB47 B47 VSS 1T
+* comb
+XW TOP VSS cparasitic C=4f
+.ends plate
+
+.control
+set lo = -0.06
+set hi = 0.06
+set probe = 0.01
+set half = $&vdd
+let half = $half/2
+set half = "$&half"
+set ok = 1
+save v(ta) v(tb) v(dec) v(swap) v(strobe) v(xcomp.o1p) v(xcomp.o1n) v(xcomp.o2p) v(xcomp.o2n) v(xcomp.o3p) v(xcomp.o3n)
+
+* Runs 0 and 1 measure the stage gains at a small step of either sign, runs 2
+* and 3 check that the search interval brackets the trip point, and the rest
+* halve it.
+set run = 0
+repeat 16
+  if $run = 0
+    set amp = $probe
+  end
+  if $run = 1
+    set amp = -$probe
+  end
+  if $run = 2
+    set amp = $hi
+  end
+  if $run = 3
+    set amp = $lo
+  end
+  if $run > 3
+    let mid = ($lo + $hi)/2
+    set amp = "$&mid"
+  end
+  alterparam amp = $amp
+  reset
+  tran 1n $&tstop
+  let swap_at = 0
+  let strobe_at = 0
+  meas tran swap_at when v(swap)=$&half rise=1
+  meas tran strobe_at when v(strobe)=$&half rise=1
+  let before_swap = swap_at - 1n
+  let before_strobe = strobe_at - 1n
+
+  let dab = v(ta) - v(tb)
+  let d1 = v(xcomp.o1p) - v(xcomp.o1n)
+  let d2 = v(xcomp.o2p) - v(xcomp.o2n)
+  let d3 = v(xcomp.o3p) - v(xcomp.o3n)
+  let before = 1
+  let after = 0
+  let s1 = 0
+  let s2 = 0
+  let s3 = 0
+  let decision = -1
+  meas tran before find dab at=$&before_swap
+  meas tran after find dab at=$&before_strobe
+  meas tran s1 find d1 at=$&before_strobe
+  meas tran s2 find d2 at=$&before_strobe
+  meas tran s3 find d3 at=$&before_strobe
+  meas tran decision find v(dec) at=$&tstop
+  if decision < 0
+    set ok = 0
+  end
+  let step = after - before
+
+  * GAINS
+  if $run = 0
+    set stepa = "$&step"
+    set s1a = "$&s1"
+    set s2a = "$&s2"
+    set s3a = "$&s3"
+  end
+  if $run = 1
+    let gain1 = ($s1a - s1)/($stepa - step)
+    let gain2 = ($s2a - s2)/($s1a - s1)
+    let gain3 = ($s3a - s3)/($s2a - s2)
+    echo "gain1 = $&gain1"
+    echo "gain2 = $&gain2"
+    echo "gain3 = $&gain3"
+  end
+
+  * BRACKET AND SEARCH
+  if $run = 2
+    set stephi = "$&step"
+    if decision < $half
+      set ok = 0
+    end
+  end
+  if $run = 3
+    set steplo = "$&step"
+    if decision > $half
+      set ok = 0
+    end
+  end
+  if $run > 3
+    if decision > $half
+      set hi = $amp
+      set stephi = "$&step"
+    else
+      set lo = $amp
+      set steplo = "$&step"
+    end
+  end
+  let next = $run + 1
+  set run = "$&next"
+end
+
+* The trip point is the mean of the last steps that gave either decision.
+if $ok = 1
+  let offset = 1e3*($steplo + $stephi)/2
+  let window = 1e3*($stephi - $steplo)
+  echo "offset_mv = $&offset"
+  echo "trip_window_mv = $&window"
+else
+  echo "search interval does not bracket the trip point or a measurement failed"
+end
+.endc
+.end

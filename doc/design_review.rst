@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan of Gulcap was read against the specification before any circuit was drawn, by readers who had no part in it.
+Each finding below is a case that was worked through by hand and failed.
+The fix is in the plan and in the circuits, and no limit was eased to make room for it.
+The last column names the bench, test or run that shows the case no longer fails.
+Where that part is not built yet, it stands under its key in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - Unselected drivers toggled with every swap, so the 48 floating bottom plates of each array leaked 9 to 28 mV in 0.5 us at ff_hot_low. With minimum devices the A to B drift reached 1 to 8 mV per die against a 1.7 mV signal, and only at authentication corners.
+     - D of an unselected unit stays low, so its driver never toggles. The unit's plate-side devices are 0.5 um long. The strobe comes about 100 ns after SWAP, so plates float for less than 260 ns.
+     - function bench at ff_hot_low (function_corners), and the model's drift run (pending, key model)
+   * - DR2
+     - high
+     - A plain NMOS power-down pull-down on TA and TB sees VCM across it while off, and its leakage mismatch gives about 1.4 mV of differential droop at ff_hot_low.
+     - gulcap_tgrst pulls down through a T-switch whose middle node is held at VCM while PD is low.
+     - offset bench, which carries both gulcap_tgrst cells, at ff_hot and ff_hot_low
+   * - DR3
+     - high
+     - With PD registered on the rising edge, the first decision came 2.5 us after PD fell at ss_cold.
+     - The PD pin reaches the bias, gulcap_tgrst and gulcap_phase directly, and the sequencer samples PD, START and the challenge on the falling edge.
+     - wake bench at ss_cold, with PD launched from a clock edge
+   * - DR4
+     - high
+     - The model's rows carry no samples, so its command could not draw comparator offsets from mismatch.
+     - The model builds its own mismatch runs from the kit's mismatch sections with fixed seeds, at enrolment and at authentication conditions.
+     - model bench and its offset test against the offset row at tt (pending, key model)
+   * - DR5
+     - high
+     - With A and B columns alternating, a selected twin beside a floating one moved TA and TB apart by about 2 mV through Metal5 sidewall coupling, and 87 % of random challenges broke the 0.2 mV sys_dv limit.
+     - Twins are interleaved by rows with A_i above B_i, a grounded Metal5 guard runs between twin rows, and EN and D run only under their own twin.
+     - sysdv bench with 32 challenges that place every neighbour boundary in both orientations (schematic now, extracted array pending, key layout)
+   * - DR6
+     - high
+     - C_b was taken as 0.5 fF and TA to TB coupling was ignored, so r was 1.3 to 1.7 and the signal sigma 0.75 to 0.8 mV. A 1.14 um square unit also breaks the MIM minimum area.
+     - 1.15 um square unit. C_b is budgeted at 1.5 fF, coupling at 3 fF, r at 1.8 and the signal at 1.2 mV, with an offset target of 0.12 mV.
+     - r_ratio printed by the sysdv bench, and the model's parameters at every corner (pending, key model)
+   * - DR7
+     - medium
+     - With BIT read as a count of 14 or more at enrolment, every unstable bit read 0, so inter-chip HD fell to 42 % at 60 % stable.
+     - BIT is a count of 8 or more in both modes. STABLE is unchanged.
+     - logic tests (tests/logic), inter_hd row of the model (pending, key model)
+   * - DR8
+     - medium
+     - Auto-zero stores any input present during reset, so a DC input in the wake or offset bench is cancelled.
+     - Benches inject their input as a step at SWAP through a small capacitor on TA, driven through a source resistance.
+     - offset, wake and power benches
+   * - DR9
+     - medium
+     - Without mismatch each array's step is zero whatever the driver or C_P, so the planned faults could not fail sys_dv, and the planned model fault left every row passing.
+     - Faults sized to fail: one B unit drawn 1.15 x 1.21 um, one B MIM drawn 0.1 um longer, one preamplifier load cut to a fifth.
+     - faults check (pending, keys fault_array, fault_layout, fault_model)
+   * - DR10
+     - medium
+     - The agreement bench could not redraw the transistors' mismatch in Python, and C_P from the array alone missed the stage-1 gate and switch junctions.
+     - Unit capacitances and C_P are read in the same run as the transistor steps, C_P by a charge measurement with the comparator biased.
+     - agree bench (pending, key agree)
+   * - DR11
+     - medium
+     - With a search per offset sample and long function runs at every corner, CI needed 210 to 330 CPU minutes.
+     - Offset runs of at most 15 s, one enrolment per function run, model block runs of at most 3 CPU minutes a corner.
+     - CI wall time recorded in the README
+   * - DR12
+     - low
+     - A plain tri-state inverter as unit driver inverts the swap and leaves bottom plates at VDDA in power-down.
+     - The unit driver is non-inverting.
+     - pdcur and function benches
+
+Second review
+-------------
+
+These cases came from a second reading of the plan and were checked against the design as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR13
+     - high
+     - One EN and one D wire drove both units of a twin, so a later SAR mode could never move TA against TB, and the drawn array would have to be redrawn.
+     - gulcap_array has separate ENA, DA, ENB and DB ports, and each gulcap_tgrst has its own VCM input. In the PUF mode gulcap_core ties them to one sequencer output per twin.
+     - netlist of gulcap_core read against gulcap_array's ports, and the array's layout (pending, key layout)
+   * - DR14
+     - high
+     - The wake bench stopped at the first decision that matched its input, so a comparator stuck at 1 passed.
+     - The bench measures to the first decision from which every later one matches, and reports the worse of two wake-ups whose first inputs have opposite signs.
+     - wake bench
+   * - DR15
+     - high
+     - If CLK is stopped before PD rises, a sequencer that acts only on a sampled PD never grounds the plates.
+     - The PD pin itself is ORed with its sampled copy in the EN and D equations.
+     - logic tests (PD raised with CLK stopped)
+   * - DR16
+     - medium
+     - PD released just before a falling edge starts an evaluation before the bias has settled.
+     - PD must be synchronous to CLK and change just after its rising edge, which the pin table states. Benches launch PD from that edge.
+     - wake and function benches
+   * - DR17
+     - medium
+     - With VDDA at 1.32 V and VDDD at 1.08 V, each unit's EN inverter leaks with 0.24 V of gate drive, and 64 units exceed 2 uA in power-down.
+     - VDDA and VDDD must be one supply, which the pin table and datasheet state. The macro has no level shifters.
+     - pin table (no bench, since the corners define one supply)
