@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 RTL := rtl/gulcap_seq.sv
 COSIM := build/cosim/gulcap_seq_cosim.vvp
 
-.PHONY: all netlists cosim drives run test clean
+.PHONY: all netlists cosim drives logic-bench run test clean
 
 all: netlists cosim drives
 
@@ -33,6 +33,14 @@ cosim: $(COSIM)
 $(COSIM): $(RTL) bench/cosim/gulcap_seq_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+# The sequencer's self-checking testbench, as the logic bench of signoff runs it. It fails only when
+# the testbench did not run to its summary line, so that failures are printed as a figure.
+logic-bench:
+	@mkdir -p build/logic
+	@iverilog -g2012 -o build/logic/gulcap_seq_tb.vvp rtl/gulcap_seq.sv tests/logic/gulcap_seq_tb.sv
+	@cd build/logic && vvp -N gulcap_seq_tb.vvp | tee bench.log
+	@grep -q '^[0-9]* passed, [0-9]* failed$$' build/logic/bench.log
 
 # MAIN JOB
 # The whole macro enrols one challenge at tt and prints COUNT, BIT and STABLE.

@@ -11,6 +11,8 @@ Gulcap bias start-up after power-down and after a slow supply ramp
 Vdd vdda 0 PWL(0 {vstart} {tramp} {vdd})
 Vcm vcm_s 0 {vcm}
 Rcm vcm_s vcm 100
+* decoupling of the SoC's VCM reference
+Ccm vcm 0 2p
 
 * CONTROLS
 Vpd pd_s 0 PWL(0 {pdhigh} {tpd} {pdhigh} {tpd+tedge} 0)

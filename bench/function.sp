@@ -52,6 +52,8 @@ let errors = 0
 let ones = 0
 let step_sum = 0
 let step_least = 1
+let swap_delay_ns = -1
+let strobe_delay_ns = -1
 let n = 1
 while n <= 15
   let swap_at = -1
@@ -78,6 +80,10 @@ while n <= 15
       let errors = errors + 1
     end
     let step_mv = step*1e3
+    if n = 1
+      let swap_delay_ns = (swap_at - 2.5u)*1e9
+      let strobe_delay_ns = (strobe_at - swap_at)*1e9
+    end
     echo "evaluation $&n step_mv $&step_mv decision $&one"
   end
   let n = n + 1
@@ -112,6 +118,10 @@ else
   echo "bit = $&bit"
   echo "stable = $&stable"
 end
+* PHASES OF THE FIRST EVALUATION
+* SWAP is counted from the rising clock edge at 2.5 us, and STROBE from SWAP.
+echo "swap_delay_ns = $&swap_delay_ns"
+echo "strobe_delay_ns = $&strobe_delay_ns"
 let step_mean_mv = step_sum/15*1e3
 let step_least_mv = step_least*1e3
 echo "ones = $&ones"

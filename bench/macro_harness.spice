@@ -3,7 +3,7 @@
 .include ../spice/gulcap_core.spice
 
 * Trapezoidal integration rang in the latches and flipped a decision, so the decks use gear.
-.option method=gear
+.option method=gear reltol=1e-4
 
 * SUPPLIES AND REFERENCE
 * The supplies ramp up at power-on and the decks start from zero with uic, because the operating point of
@@ -12,6 +12,8 @@ VDDA vdda 0 pwl(0 0 50n {vdd})
 VDDD vddd 0 pwl(0 0 50n {vdd})
 VCM vcm_src 0 {vcm}
 RCM vcm_src vcm 200
+* decoupling of the SoC's VCM reference
+CCM vcm 0 2p
 VHI hi 0 {vdd}
 
 * MACRO

@@ -12,6 +12,8 @@ Gulcap comparator residual offset after auto-zero
 Vdd vdda 0 {vdd}
 Vcm vcm_s 0 {vcm}
 Rcm vcm_s vcm 100
+* decoupling of the SoC's VCM reference
+Ccm vcm 0 2p
 
 * PHASES
 * CLK is low at the operating point, so the auto-zero has settled before the rising edge at 20 ns.

@@ -7,6 +7,8 @@ Gulcap systematic differential step of the arrays, 32 challenges
 VDDA vdda 0 {vdd}
 VCM vcm_src 0 0.6
 RCM vcm_src vcm 100
+* decoupling of the SoC's VCM reference
+CCM vcm 0 2p
 Vpd pd_src 0 0
 Rpd pd_src pd 1k
 

@@ -43,7 +43,7 @@ m=1
 }
 C {devices/lab_pin.sym} 900 -190 0 0 {name=l9 lab=VDDA}
 C {devices/lab_pin.sym} 900 -130 0 0 {name=l10 lab=DP}
-T {37 kOhm: gain of 5 or more with the pair saturated at 1.08 V} 960 -110 0 0 0.15 0.15 {}
+T {37 kOhm: the largest load that keeps the pair saturated at ff_hot_low} 960 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1320 -160 0 0 {name=R2
 w=0.5e-6
 l=71.8e-6

@@ -1,3 +1,29 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix that was made.
+Each entry is a failure met while the first cut was built, with its cause and the fix.
+Figures come from schematic runs of `signoff sim` unless the entry says otherwise.
+
+## Comparator
+
+- **Stage gain of about 3.** The next pair's Miller input capacitance against a 50 fF storage capacitor divided the signal by about two. We added cross-coupled 2.2 fF MIM neutralisation capacitors across each pair and raised the storage capacitors to about 150 fF.
+- **Stage gain still under 5 at tt and at the fast corners.** The pair's output resistance is only 70 to 80 kOhm at 10 uA, and the constant-gm current rises by about 1.3 at 105 C, which eats the load's headroom at ff_hot_low. VCM was lowered to 0.6 V and the loads set to 37 kOhm. The gain is 4.9 at tt and 3.7 at ff_hot_low, which misses the budget of 5, while the residual offset is far inside its target. It is not fixed yet.
+- **Systematic offset of 0.12 to 0.15 mV at ff_hot and ff_hot_low without mismatch.** The SR latch's NAND inputs loaded the two StrongARM outputs differently, depending on the stored state. Two-inverter buffers now sit in front of the SR latch, and the residual is under 0.001 mV.
+- **Pair close to triode at ff_hot_low with VCM = 0.8 V.** The pair's V_GS is only about 0.25 V there. VCM is 0.6 V, which still leaves the tail 62 mV above its saturation voltage at ss_cold.
+- **The first stage loads each top plate with about 30 fF**, against 12 fF in the budget. The pair is 8/0.25 um so that its current density matches the bias core. Not fixed yet.
+
+## Phases and arrays
+
+- **RST rose before STROBE fell.** RST was taken from the evaluate gate alone, and the heavily loaded strobe node returned about 1 ns later. STROBE is now an input of the NOR that makes RST.
+- **Unselected bottom plates do not stay floating at ff and 105 C.** The off driver devices conduct a few nA, so a floating plate relaxes towards its D wire within about 20 to 40 ns, and the parasitic ratio r rose to 2.9 at ff_hot against 1.7 at tt. The unit driver was changed from a tri-state inverter to a pass gate on the D wire with 2 um channels, so that a floating plate and its wire are both near VSS. r at ff_hot is still 2.8, which misses the budget of 1.8. The signal is smaller there but keeps its sign.
+- **The whole macro was too slow to simulate.** The 8-transistor unit driver made about 1,170 MOS in all, and the operating point of a macro whose plates float failed through gmin and source stepping before a transient fallback. The pass-gate unit has 4 MOS, and the macro benches start from zero with uic and a 50 ns supply ramp. One enrolment at tt now runs in about 1 to 2 minutes.
+
+## Benches and simulator
+
+- **d_cosim hung on a 135-bit input port.** ngspice's Icarus bridge keeps each port in one 32-bit word. The wrapper cuts both vectors into ports of at most 32 bits, declared from the top down.
+- **"time reversal" errors from the Icarus bridge.** With a precision of 1 ps, every rejected analog time step that stepped back by more than 1 ps was reported as an error. The cosimulated modules use a precision of 1 ns.
+- **A decision flipped with 1.18 mV at the input.** With trapezoidal integration one of 15 decisions came out wrong at tt, and the same run with gear was right. The macro benches use gear, and reltol = 1e-4 after a time step collapsed at the StrongARM decision at ss_cold.
+- **SWAP and STROBE glitch while the supplies ramp up** from a zero start, which shifted the count of crossings by one. The function bench counts crossings from 1.6 us on.
+- **`>` inside an ngspice `let` redirects output to a file**, so a comparison silently became a copy. The decks use gt and lt in `let` lines.
+- **The offset bench's operating point was singular**, because the floating bottom plates of its passive array load had no DC path. Each carries a 1 TOhm bench resistor that stands for its off driver.
+- **The bias settling measure found nothing** when the current did not overshoot, which voided the run. The settling time is computed from the vectors.
+- **sysdv read C_u 1.4 to 3 % off** when the charge was integrated through a source. C_u and C_b are taken from a capacitive divider with a bench capacitor.
