@@ -77,7 +77,24 @@ RESULTS_TABLE
 
 ## Budgets
 
-BUDGETS_TABLE
+We hold each block to the plan's budgets at the worst corner. The figures below are schematic figures from the benches of `signoff run signoff/gulcap.toml` on 2026-12-23 (sysdv at 1.32 V without mismatch, offset over 30 fixed-seed mismatch samples at each corner). Budgets are the plan's, not rows of the specification, and the two that are missed are listed in signoff/pending.
+
+| Budget | Plan | Measured | Bench |
+|---|---|---|---|
+| Unit capacitance C_u | 2.17 fF | 2.17 fF (tt), 2.37 fF (ss_cold, cap wcs), 1.97 fF (ff, cap bcs) | sysdv |
+| Bottom-plate node C_b | at most 1.5 fF | 1.10 fF (tt), 1.31 fF (ss_cold), about 4.2 fF effective at ff_hot, where the off pass gate leaks | sysdv |
+| Parasitic ratio r | at most 1.8 | 1.67 (tt), 1.63 (ss_cold), 2.79 (ff_hot, ff_hot_low), **missed at ff** | sysdv |
+| Signal sigma at 1.08 V, sqrt(2) VDD sigma_u / (4 (1 + r)) with sigma_u = 0.87 % | at least 1.2 mV | 1.24 mV (tt), 1.26 mV (ss_cold), 0.88 mV (ff), **missed at ff**, computed from r | sysdv |
+| First-stage gain | at least 5 | 4.5 to 5.8 (tt), 4.8 to 5.8 (ss_cold), 4.2 to 4.4 (ff_hot), 3.6 to 3.8 (ff_hot_low), **missed** | offset |
+| Residual offset sigma | 0.12 mV target | 0.049 mV (tt), 0.034 mV (ss_cold), 0.073 mV (ff_hot), 0.130 mV (ff_hot_low) | offset |
+| Bias settling after PD | within 0.8 us | 40 to 113 ns | bias |
+| Wake-up to the first good decision | about 1.3 us | 1.22 us (ss_cold) | wake |
+| Power at tt | about 90 uW | 87.8 uW (73.2 uA from VDDA) | power |
+| Power-down current at ff_hot | under 2 uA | 1.48 uA | pdcur |
+| Release sequence and strobe | SWAP within 200 ns of the rising edge, STROBE about 100 ns after SWAP | PHASE_TIMING | function |
+| CI on 8 cores | about 30 min, no run over 5 min | CI_TIME | .ci/run |
+
+The noise estimate (.noise plus reset and storage kT/C) belongs to the model, which is not built yet.
 
 ## Use
 
