@@ -1,7 +1,8 @@
 Gulcap comparator residual offset after auto-zero
 
 .include ../spice/gulcap_comp.spice
-.option method=gear reltol=1e-4
+* The trip point is resolved to a few uV, so the node and current tolerances are tightened to match.
+.option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
 
 .param vcm=0.6 amp=0
 .param tclk=20n tedge=0.5n tstop=320n
@@ -225,8 +226,10 @@ save v(ta) v(tb) v(dec) v(swap) v(strobe) v(xcomp.o1p) v(xcomp.o1n) v(xcomp.o2p)
 * Runs 0 and 1 measure the stage gains at a small step of either sign, runs 2
 * and 3 check that the search interval brackets the trip point, and the rest
 * halve it.
+* After the first run every transient ends 30 ns after the strobe, which is all the latches need.
+let run_stop = tstop
 set run = 0
-repeat 16
+repeat 13
   if $run = 0
     set amp = $probe
   end
@@ -245,7 +248,7 @@ repeat 16
   end
   alterparam amp = $amp
   reset
-  tran 1n $&tstop
+  tran 1n $&run_stop
   let swap_at = 0
   let strobe_at = 0
   meas tran swap_at when v(swap)=$&half rise=1
@@ -268,7 +271,8 @@ repeat 16
   meas tran s1 find d1 at=$&before_strobe
   meas tran s2 find d2 at=$&before_strobe
   meas tran s3 find d3 at=$&before_strobe
-  meas tran decision find v(dec) at=$&tstop
+  let decide_at = strobe_at + 20n
+  meas tran decision find v(dec) at=$&decide_at
   if decision < 0
     set ok = 0
   end
@@ -312,6 +316,7 @@ repeat 16
       set steplo = "$&step"
     end
   end
+  let run_stop = strobe_at + 30n
   let next = $run + 1
   set run = "$&next"
 end
