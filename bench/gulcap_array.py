@@ -12,6 +12,9 @@ DRIVE_WIRE = "1f"       # Metal1 to Metal3 under the own twin
 TOP_WIRE = "4f"         # TopMetal1 comb
 TOP_COUPLING = "1.5f"   # TA to TB
 
+# enable, its complement and the complement of the data, for each array
+PORTS = ("ENA", "ENA_N", "DA_N", "ENB", "ENB_N", "DB_N")
+
 
 def read_placement(path):
     places = {}
@@ -43,7 +46,7 @@ def main():
 
     out = [f"* Written by bench/gulcap_array.py from {PLACEMENT.relative_to(ROOT)}. Edit those, not this file.",
            ".subckt gulcap_array TA TB"]
-    for prefix in ("ENA", "DA", "ENB", "DB"):
+    for prefix in PORTS:
         out += continued([f"{prefix}{i}" for i in twins])
     out += ["+ VDDA VSS", ""]
 
@@ -53,8 +56,8 @@ def main():
         out.append(f"* twin row {row}, unit rows {2 * row + 1} (A) and {2 * row + 2} (B)")
         for column in range(columns):
             twin = next(t for t, place in places.items() if place == (row, column))
-            out.append(f"XA{twin} TA ENA{twin} DA{twin} VDDA VSS gulcap_unit")
-            out.append(f"XB{twin} TB ENB{twin} DB{twin} VDDA VSS gulcap_unit")
+            out.append(f"XA{twin} TA ENA{twin} ENA_N{twin} DA_N{twin} VDDA VSS gulcap_unit")
+            out.append(f"XB{twin} TB ENB{twin} ENB_N{twin} DB_N{twin} VDDA VSS gulcap_unit")
     out.append("")
 
     out.append("* DUMMY RING")
@@ -66,7 +69,7 @@ def main():
     out.append("")
 
     out.append("* WIRE LOADS")
-    for prefix in ("ENA", "DA", "ENB", "DB"):
+    for prefix in PORTS:
         for i in twins:
             out.append(f"XW{prefix}{i} {prefix}{i} VSS cparasitic C={DRIVE_WIRE}")
     out.append(f"XWTA TA VSS cparasitic C={TOP_WIRE}")

@@ -22,14 +22,18 @@ xmacro clk eval pd vcm
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
 + en32 en33 en34 en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47
 + en48 en49 en50 en51 en52 en53 en54 en55 en56 en57 en58 en59 en60 en61 en62 en63
-+ dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15
-+ dr16 dr17 dr18 dr19 dr20 dr21 dr22 dr23 dr24 dr25 dr26 dr27 dr28 dr29 dr30 dr31
-+ dr32 dr33 dr34 dr35 dr36 dr37 dr38 dr39 dr40 dr41 dr42 dr43 dr44 dr45 dr46 dr47
-+ dr48 dr49 dr50 dr51 dr52 dr53 dr54 dr55 dr56 dr57 dr58 dr59 dr60 dr61 dr62 dr63
++ en_n0 en_n1 en_n2 en_n3 en_n4 en_n5 en_n6 en_n7 en_n8 en_n9 en_n10 en_n11 en_n12 en_n13 en_n14 en_n15
++ en_n16 en_n17 en_n18 en_n19 en_n20 en_n21 en_n22 en_n23 en_n24 en_n25 en_n26 en_n27 en_n28 en_n29 en_n30 en_n31
++ en_n32 en_n33 en_n34 en_n35 en_n36 en_n37 en_n38 en_n39 en_n40 en_n41 en_n42 en_n43 en_n44 en_n45 en_n46 en_n47
++ en_n48 en_n49 en_n50 en_n51 en_n52 en_n53 en_n54 en_n55 en_n56 en_n57 en_n58 en_n59 en_n60 en_n61 en_n62 en_n63
++ d_n0 d_n1 d_n2 d_n3 d_n4 d_n5 d_n6 d_n7 d_n8 d_n9 d_n10 d_n11 d_n12 d_n13 d_n14 d_n15
++ d_n16 d_n17 d_n18 d_n19 d_n20 d_n21 d_n22 d_n23 d_n24 d_n25 d_n26 d_n27 d_n28 d_n29 d_n30 d_n31
++ d_n32 d_n33 d_n34 d_n35 d_n36 d_n37 d_n38 d_n39 d_n40 d_n41 d_n42 d_n43 d_n44 d_n45 d_n46 d_n47
++ d_n48 d_n49 d_n50 d_n51 d_n52 d_n53 d_n54 d_n55 d_n56 d_n57 d_n58 d_n59 d_n60 d_n61 d_n62 d_n63
 + swap dec ta tb vdda 0 gulcap_core
 
 * SEQUENCER
-* Nodes are listed from in[134] down to in[0] and from out[138] down to out[0], as the wrapper declares them.
+* Nodes are listed from in[134] down to in[0] and from out[202] down to out[0], as the wrapper declares them.
 * The deck bridges its challenge onto d_g0..d_g63 and d_v0..d_v63.
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=5f t_rise=200p t_fall=200p)
@@ -46,10 +50,14 @@ aseq [
 + d_g15 d_g14 d_g13 d_g12 d_g11 d_g10 d_g9 d_g8 d_g7 d_g6 d_g5 d_g4 d_g3 d_g2 d_g1 d_g0
 + d_dec d_swap d_enrol d_start d_pd d_rst_n d_clk ] [
 + d_stable d_bit d_count3 d_count2 d_count1 d_count0 d_err d_done d_busy d_ready d_eval
-+ d_dr63 d_dr62 d_dr61 d_dr60 d_dr59 d_dr58 d_dr57 d_dr56 d_dr55 d_dr54 d_dr53 d_dr52 d_dr51 d_dr50 d_dr49 d_dr48
-+ d_dr47 d_dr46 d_dr45 d_dr44 d_dr43 d_dr42 d_dr41 d_dr40 d_dr39 d_dr38 d_dr37 d_dr36 d_dr35 d_dr34 d_dr33 d_dr32
-+ d_dr31 d_dr30 d_dr29 d_dr28 d_dr27 d_dr26 d_dr25 d_dr24 d_dr23 d_dr22 d_dr21 d_dr20 d_dr19 d_dr18 d_dr17 d_dr16
-+ d_dr15 d_dr14 d_dr13 d_dr12 d_dr11 d_dr10 d_dr9 d_dr8 d_dr7 d_dr6 d_dr5 d_dr4 d_dr3 d_dr2 d_dr1 d_dr0
++ d_en_n63 d_en_n62 d_en_n61 d_en_n60 d_en_n59 d_en_n58 d_en_n57 d_en_n56 d_en_n55 d_en_n54 d_en_n53 d_en_n52 d_en_n51 d_en_n50 d_en_n49 d_en_n48
++ d_en_n47 d_en_n46 d_en_n45 d_en_n44 d_en_n43 d_en_n42 d_en_n41 d_en_n40 d_en_n39 d_en_n38 d_en_n37 d_en_n36 d_en_n35 d_en_n34 d_en_n33 d_en_n32
++ d_en_n31 d_en_n30 d_en_n29 d_en_n28 d_en_n27 d_en_n26 d_en_n25 d_en_n24 d_en_n23 d_en_n22 d_en_n21 d_en_n20 d_en_n19 d_en_n18 d_en_n17 d_en_n16
++ d_en_n15 d_en_n14 d_en_n13 d_en_n12 d_en_n11 d_en_n10 d_en_n9 d_en_n8 d_en_n7 d_en_n6 d_en_n5 d_en_n4 d_en_n3 d_en_n2 d_en_n1 d_en_n0
++ d_d_n63 d_d_n62 d_d_n61 d_d_n60 d_d_n59 d_d_n58 d_d_n57 d_d_n56 d_d_n55 d_d_n54 d_d_n53 d_d_n52 d_d_n51 d_d_n50 d_d_n49 d_d_n48
++ d_d_n47 d_d_n46 d_d_n45 d_d_n44 d_d_n43 d_d_n42 d_d_n41 d_d_n40 d_d_n39 d_d_n38 d_d_n37 d_d_n36 d_d_n35 d_d_n34 d_d_n33 d_d_n32
++ d_d_n31 d_d_n30 d_d_n29 d_d_n28 d_d_n27 d_d_n26 d_d_n25 d_d_n24 d_d_n23 d_d_n22 d_d_n21 d_d_n20 d_d_n19 d_d_n18 d_d_n17 d_d_n16
++ d_d_n15 d_d_n14 d_d_n13 d_d_n12 d_d_n11 d_d_n10 d_d_n9 d_d_n8 d_d_n7 d_d_n6 d_d_n5 d_d_n4 d_d_n3 d_d_n2 d_d_n1 d_d_n0
 + d_en63 d_en62 d_en61 d_en60 d_en59 d_en58 d_en57 d_en56 d_en55 d_en54 d_en53 d_en52 d_en51 d_en50 d_en49 d_en48
 + d_en47 d_en46 d_en45 d_en44 d_en43 d_en42 d_en41 d_en40 d_en39 d_en38 d_en37 d_en36 d_en35 d_en34 d_en33 d_en32
 + d_en31 d_en30 d_en29 d_en28 d_en27 d_en26 d_en25 d_en24 d_en23 d_en22 d_en21 d_en20 d_en19 d_en18 d_en17 d_en16
@@ -59,19 +67,27 @@ aseq [
 * SEQUENCER OUTPUTS
 abridge_status [d_stable d_bit d_count3 d_count2 d_count1 d_count0 d_err d_done d_busy d_ready] [stable bit count3 count2 count1 count0 err done busy ready] bridge_out
 abridge_drive [d_eval
-+ d_dr63 d_dr62 d_dr61 d_dr60 d_dr59 d_dr58 d_dr57 d_dr56 d_dr55 d_dr54 d_dr53 d_dr52 d_dr51 d_dr50 d_dr49 d_dr48
-+ d_dr47 d_dr46 d_dr45 d_dr44 d_dr43 d_dr42 d_dr41 d_dr40 d_dr39 d_dr38 d_dr37 d_dr36 d_dr35 d_dr34 d_dr33 d_dr32
-+ d_dr31 d_dr30 d_dr29 d_dr28 d_dr27 d_dr26 d_dr25 d_dr24 d_dr23 d_dr22 d_dr21 d_dr20 d_dr19 d_dr18 d_dr17 d_dr16
-+ d_dr15 d_dr14 d_dr13 d_dr12 d_dr11 d_dr10 d_dr9 d_dr8 d_dr7 d_dr6 d_dr5 d_dr4 d_dr3 d_dr2 d_dr1 d_dr0
++ d_en_n63 d_en_n62 d_en_n61 d_en_n60 d_en_n59 d_en_n58 d_en_n57 d_en_n56 d_en_n55 d_en_n54 d_en_n53 d_en_n52 d_en_n51 d_en_n50 d_en_n49 d_en_n48
++ d_en_n47 d_en_n46 d_en_n45 d_en_n44 d_en_n43 d_en_n42 d_en_n41 d_en_n40 d_en_n39 d_en_n38 d_en_n37 d_en_n36 d_en_n35 d_en_n34 d_en_n33 d_en_n32
++ d_en_n31 d_en_n30 d_en_n29 d_en_n28 d_en_n27 d_en_n26 d_en_n25 d_en_n24 d_en_n23 d_en_n22 d_en_n21 d_en_n20 d_en_n19 d_en_n18 d_en_n17 d_en_n16
++ d_en_n15 d_en_n14 d_en_n13 d_en_n12 d_en_n11 d_en_n10 d_en_n9 d_en_n8 d_en_n7 d_en_n6 d_en_n5 d_en_n4 d_en_n3 d_en_n2 d_en_n1 d_en_n0
++ d_d_n63 d_d_n62 d_d_n61 d_d_n60 d_d_n59 d_d_n58 d_d_n57 d_d_n56 d_d_n55 d_d_n54 d_d_n53 d_d_n52 d_d_n51 d_d_n50 d_d_n49 d_d_n48
++ d_d_n47 d_d_n46 d_d_n45 d_d_n44 d_d_n43 d_d_n42 d_d_n41 d_d_n40 d_d_n39 d_d_n38 d_d_n37 d_d_n36 d_d_n35 d_d_n34 d_d_n33 d_d_n32
++ d_d_n31 d_d_n30 d_d_n29 d_d_n28 d_d_n27 d_d_n26 d_d_n25 d_d_n24 d_d_n23 d_d_n22 d_d_n21 d_d_n20 d_d_n19 d_d_n18 d_d_n17 d_d_n16
++ d_d_n15 d_d_n14 d_d_n13 d_d_n12 d_d_n11 d_d_n10 d_d_n9 d_d_n8 d_d_n7 d_d_n6 d_d_n5 d_d_n4 d_d_n3 d_d_n2 d_d_n1 d_d_n0
 + d_en63 d_en62 d_en61 d_en60 d_en59 d_en58 d_en57 d_en56 d_en55 d_en54 d_en53 d_en52 d_en51 d_en50 d_en49 d_en48
 + d_en47 d_en46 d_en45 d_en44 d_en43 d_en42 d_en41 d_en40 d_en39 d_en38 d_en37 d_en36 d_en35 d_en34 d_en33 d_en32
 + d_en31 d_en30 d_en29 d_en28 d_en27 d_en26 d_en25 d_en24 d_en23 d_en22 d_en21 d_en20 d_en19 d_en18 d_en17 d_en16
 + d_en15 d_en14 d_en13 d_en12 d_en11 d_en10 d_en9 d_en8 d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1 d_en0
 + ] [eval_s
-+ drs63 drs62 drs61 drs60 drs59 drs58 drs57 drs56 drs55 drs54 drs53 drs52 drs51 drs50 drs49 drs48
-+ drs47 drs46 drs45 drs44 drs43 drs42 drs41 drs40 drs39 drs38 drs37 drs36 drs35 drs34 drs33 drs32
-+ drs31 drs30 drs29 drs28 drs27 drs26 drs25 drs24 drs23 drs22 drs21 drs20 drs19 drs18 drs17 drs16
-+ drs15 drs14 drs13 drs12 drs11 drs10 drs9 drs8 drs7 drs6 drs5 drs4 drs3 drs2 drs1 drs0
++ en_ns63 en_ns62 en_ns61 en_ns60 en_ns59 en_ns58 en_ns57 en_ns56 en_ns55 en_ns54 en_ns53 en_ns52 en_ns51 en_ns50 en_ns49 en_ns48
++ en_ns47 en_ns46 en_ns45 en_ns44 en_ns43 en_ns42 en_ns41 en_ns40 en_ns39 en_ns38 en_ns37 en_ns36 en_ns35 en_ns34 en_ns33 en_ns32
++ en_ns31 en_ns30 en_ns29 en_ns28 en_ns27 en_ns26 en_ns25 en_ns24 en_ns23 en_ns22 en_ns21 en_ns20 en_ns19 en_ns18 en_ns17 en_ns16
++ en_ns15 en_ns14 en_ns13 en_ns12 en_ns11 en_ns10 en_ns9 en_ns8 en_ns7 en_ns6 en_ns5 en_ns4 en_ns3 en_ns2 en_ns1 en_ns0
++ d_ns63 d_ns62 d_ns61 d_ns60 d_ns59 d_ns58 d_ns57 d_ns56 d_ns55 d_ns54 d_ns53 d_ns52 d_ns51 d_ns50 d_ns49 d_ns48
++ d_ns47 d_ns46 d_ns45 d_ns44 d_ns43 d_ns42 d_ns41 d_ns40 d_ns39 d_ns38 d_ns37 d_ns36 d_ns35 d_ns34 d_ns33 d_ns32
++ d_ns31 d_ns30 d_ns29 d_ns28 d_ns27 d_ns26 d_ns25 d_ns24 d_ns23 d_ns22 d_ns21 d_ns20 d_ns19 d_ns18 d_ns17 d_ns16
++ d_ns15 d_ns14 d_ns13 d_ns12 d_ns11 d_ns10 d_ns9 d_ns8 d_ns7 d_ns6 d_ns5 d_ns4 d_ns3 d_ns2 d_ns1 d_ns0
 + ens63 ens62 ens61 ens60 ens59 ens58 ens57 ens56 ens55 ens54 ens53 ens52 ens51 ens50 ens49 ens48
 + ens47 ens46 ens45 ens44 ens43 ens42 ens41 ens40 ens39 ens38 ens37 ens36 ens35 ens34 ens33 ens32
 + ens31 ens30 ens29 ens28 ens27 ens26 ens25 ens24 ens23 ens22 ens21 ens20 ens19 ens18 ens17 ens16
@@ -80,130 +96,194 @@ abridge_drive [d_eval
 * output drive of the logic block, about that of a small standard cell
 Reval eval_s eval 2k
 Ren0 ens0 en0 2k
-Rdr0 drs0 dr0 2k
+Ren_n0 en_ns0 en_n0 2k
+Rd_n0 d_ns0 d_n0 2k
 Ren1 ens1 en1 2k
-Rdr1 drs1 dr1 2k
+Ren_n1 en_ns1 en_n1 2k
+Rd_n1 d_ns1 d_n1 2k
 Ren2 ens2 en2 2k
-Rdr2 drs2 dr2 2k
+Ren_n2 en_ns2 en_n2 2k
+Rd_n2 d_ns2 d_n2 2k
 Ren3 ens3 en3 2k
-Rdr3 drs3 dr3 2k
+Ren_n3 en_ns3 en_n3 2k
+Rd_n3 d_ns3 d_n3 2k
 Ren4 ens4 en4 2k
-Rdr4 drs4 dr4 2k
+Ren_n4 en_ns4 en_n4 2k
+Rd_n4 d_ns4 d_n4 2k
 Ren5 ens5 en5 2k
-Rdr5 drs5 dr5 2k
+Ren_n5 en_ns5 en_n5 2k
+Rd_n5 d_ns5 d_n5 2k
 Ren6 ens6 en6 2k
-Rdr6 drs6 dr6 2k
+Ren_n6 en_ns6 en_n6 2k
+Rd_n6 d_ns6 d_n6 2k
 Ren7 ens7 en7 2k
-Rdr7 drs7 dr7 2k
+Ren_n7 en_ns7 en_n7 2k
+Rd_n7 d_ns7 d_n7 2k
 Ren8 ens8 en8 2k
-Rdr8 drs8 dr8 2k
+Ren_n8 en_ns8 en_n8 2k
+Rd_n8 d_ns8 d_n8 2k
 Ren9 ens9 en9 2k
-Rdr9 drs9 dr9 2k
+Ren_n9 en_ns9 en_n9 2k
+Rd_n9 d_ns9 d_n9 2k
 Ren10 ens10 en10 2k
-Rdr10 drs10 dr10 2k
+Ren_n10 en_ns10 en_n10 2k
+Rd_n10 d_ns10 d_n10 2k
 Ren11 ens11 en11 2k
-Rdr11 drs11 dr11 2k
+Ren_n11 en_ns11 en_n11 2k
+Rd_n11 d_ns11 d_n11 2k
 Ren12 ens12 en12 2k
-Rdr12 drs12 dr12 2k
+Ren_n12 en_ns12 en_n12 2k
+Rd_n12 d_ns12 d_n12 2k
 Ren13 ens13 en13 2k
-Rdr13 drs13 dr13 2k
+Ren_n13 en_ns13 en_n13 2k
+Rd_n13 d_ns13 d_n13 2k
 Ren14 ens14 en14 2k
-Rdr14 drs14 dr14 2k
+Ren_n14 en_ns14 en_n14 2k
+Rd_n14 d_ns14 d_n14 2k
 Ren15 ens15 en15 2k
-Rdr15 drs15 dr15 2k
+Ren_n15 en_ns15 en_n15 2k
+Rd_n15 d_ns15 d_n15 2k
 Ren16 ens16 en16 2k
-Rdr16 drs16 dr16 2k
+Ren_n16 en_ns16 en_n16 2k
+Rd_n16 d_ns16 d_n16 2k
 Ren17 ens17 en17 2k
-Rdr17 drs17 dr17 2k
+Ren_n17 en_ns17 en_n17 2k
+Rd_n17 d_ns17 d_n17 2k
 Ren18 ens18 en18 2k
-Rdr18 drs18 dr18 2k
+Ren_n18 en_ns18 en_n18 2k
+Rd_n18 d_ns18 d_n18 2k
 Ren19 ens19 en19 2k
-Rdr19 drs19 dr19 2k
+Ren_n19 en_ns19 en_n19 2k
+Rd_n19 d_ns19 d_n19 2k
 Ren20 ens20 en20 2k
-Rdr20 drs20 dr20 2k
+Ren_n20 en_ns20 en_n20 2k
+Rd_n20 d_ns20 d_n20 2k
 Ren21 ens21 en21 2k
-Rdr21 drs21 dr21 2k
+Ren_n21 en_ns21 en_n21 2k
+Rd_n21 d_ns21 d_n21 2k
 Ren22 ens22 en22 2k
-Rdr22 drs22 dr22 2k
+Ren_n22 en_ns22 en_n22 2k
+Rd_n22 d_ns22 d_n22 2k
 Ren23 ens23 en23 2k
-Rdr23 drs23 dr23 2k
+Ren_n23 en_ns23 en_n23 2k
+Rd_n23 d_ns23 d_n23 2k
 Ren24 ens24 en24 2k
-Rdr24 drs24 dr24 2k
+Ren_n24 en_ns24 en_n24 2k
+Rd_n24 d_ns24 d_n24 2k
 Ren25 ens25 en25 2k
-Rdr25 drs25 dr25 2k
+Ren_n25 en_ns25 en_n25 2k
+Rd_n25 d_ns25 d_n25 2k
 Ren26 ens26 en26 2k
-Rdr26 drs26 dr26 2k
+Ren_n26 en_ns26 en_n26 2k
+Rd_n26 d_ns26 d_n26 2k
 Ren27 ens27 en27 2k
-Rdr27 drs27 dr27 2k
+Ren_n27 en_ns27 en_n27 2k
+Rd_n27 d_ns27 d_n27 2k
 Ren28 ens28 en28 2k
-Rdr28 drs28 dr28 2k
+Ren_n28 en_ns28 en_n28 2k
+Rd_n28 d_ns28 d_n28 2k
 Ren29 ens29 en29 2k
-Rdr29 drs29 dr29 2k
+Ren_n29 en_ns29 en_n29 2k
+Rd_n29 d_ns29 d_n29 2k
 Ren30 ens30 en30 2k
-Rdr30 drs30 dr30 2k
+Ren_n30 en_ns30 en_n30 2k
+Rd_n30 d_ns30 d_n30 2k
 Ren31 ens31 en31 2k
-Rdr31 drs31 dr31 2k
+Ren_n31 en_ns31 en_n31 2k
+Rd_n31 d_ns31 d_n31 2k
 Ren32 ens32 en32 2k
-Rdr32 drs32 dr32 2k
+Ren_n32 en_ns32 en_n32 2k
+Rd_n32 d_ns32 d_n32 2k
 Ren33 ens33 en33 2k
-Rdr33 drs33 dr33 2k
+Ren_n33 en_ns33 en_n33 2k
+Rd_n33 d_ns33 d_n33 2k
 Ren34 ens34 en34 2k
-Rdr34 drs34 dr34 2k
+Ren_n34 en_ns34 en_n34 2k
+Rd_n34 d_ns34 d_n34 2k
 Ren35 ens35 en35 2k
-Rdr35 drs35 dr35 2k
+Ren_n35 en_ns35 en_n35 2k
+Rd_n35 d_ns35 d_n35 2k
 Ren36 ens36 en36 2k
-Rdr36 drs36 dr36 2k
+Ren_n36 en_ns36 en_n36 2k
+Rd_n36 d_ns36 d_n36 2k
 Ren37 ens37 en37 2k
-Rdr37 drs37 dr37 2k
+Ren_n37 en_ns37 en_n37 2k
+Rd_n37 d_ns37 d_n37 2k
 Ren38 ens38 en38 2k
-Rdr38 drs38 dr38 2k
+Ren_n38 en_ns38 en_n38 2k
+Rd_n38 d_ns38 d_n38 2k
 Ren39 ens39 en39 2k
-Rdr39 drs39 dr39 2k
+Ren_n39 en_ns39 en_n39 2k
+Rd_n39 d_ns39 d_n39 2k
 Ren40 ens40 en40 2k
-Rdr40 drs40 dr40 2k
+Ren_n40 en_ns40 en_n40 2k
+Rd_n40 d_ns40 d_n40 2k
 Ren41 ens41 en41 2k
-Rdr41 drs41 dr41 2k
+Ren_n41 en_ns41 en_n41 2k
+Rd_n41 d_ns41 d_n41 2k
 Ren42 ens42 en42 2k
-Rdr42 drs42 dr42 2k
+Ren_n42 en_ns42 en_n42 2k
+Rd_n42 d_ns42 d_n42 2k
 Ren43 ens43 en43 2k
-Rdr43 drs43 dr43 2k
+Ren_n43 en_ns43 en_n43 2k
+Rd_n43 d_ns43 d_n43 2k
 Ren44 ens44 en44 2k
-Rdr44 drs44 dr44 2k
+Ren_n44 en_ns44 en_n44 2k
+Rd_n44 d_ns44 d_n44 2k
 Ren45 ens45 en45 2k
-Rdr45 drs45 dr45 2k
+Ren_n45 en_ns45 en_n45 2k
+Rd_n45 d_ns45 d_n45 2k
 Ren46 ens46 en46 2k
-Rdr46 drs46 dr46 2k
+Ren_n46 en_ns46 en_n46 2k
+Rd_n46 d_ns46 d_n46 2k
 Ren47 ens47 en47 2k
-Rdr47 drs47 dr47 2k
+Ren_n47 en_ns47 en_n47 2k
+Rd_n47 d_ns47 d_n47 2k
 Ren48 ens48 en48 2k
-Rdr48 drs48 dr48 2k
+Ren_n48 en_ns48 en_n48 2k
+Rd_n48 d_ns48 d_n48 2k
 Ren49 ens49 en49 2k
-Rdr49 drs49 dr49 2k
+Ren_n49 en_ns49 en_n49 2k
+Rd_n49 d_ns49 d_n49 2k
 Ren50 ens50 en50 2k
-Rdr50 drs50 dr50 2k
+Ren_n50 en_ns50 en_n50 2k
+Rd_n50 d_ns50 d_n50 2k
 Ren51 ens51 en51 2k
-Rdr51 drs51 dr51 2k
+Ren_n51 en_ns51 en_n51 2k
+Rd_n51 d_ns51 d_n51 2k
 Ren52 ens52 en52 2k
-Rdr52 drs52 dr52 2k
+Ren_n52 en_ns52 en_n52 2k
+Rd_n52 d_ns52 d_n52 2k
 Ren53 ens53 en53 2k
-Rdr53 drs53 dr53 2k
+Ren_n53 en_ns53 en_n53 2k
+Rd_n53 d_ns53 d_n53 2k
 Ren54 ens54 en54 2k
-Rdr54 drs54 dr54 2k
+Ren_n54 en_ns54 en_n54 2k
+Rd_n54 d_ns54 d_n54 2k
 Ren55 ens55 en55 2k
-Rdr55 drs55 dr55 2k
+Ren_n55 en_ns55 en_n55 2k
+Rd_n55 d_ns55 d_n55 2k
 Ren56 ens56 en56 2k
-Rdr56 drs56 dr56 2k
+Ren_n56 en_ns56 en_n56 2k
+Rd_n56 d_ns56 d_n56 2k
 Ren57 ens57 en57 2k
-Rdr57 drs57 dr57 2k
+Ren_n57 en_ns57 en_n57 2k
+Rd_n57 d_ns57 d_n57 2k
 Ren58 ens58 en58 2k
-Rdr58 drs58 dr58 2k
+Ren_n58 en_ns58 en_n58 2k
+Rd_n58 d_ns58 d_n58 2k
 Ren59 ens59 en59 2k
-Rdr59 drs59 dr59 2k
+Ren_n59 en_ns59 en_n59 2k
+Rd_n59 d_ns59 d_n59 2k
 Ren60 ens60 en60 2k
-Rdr60 drs60 dr60 2k
+Ren_n60 en_ns60 en_n60 2k
+Rd_n60 d_ns60 d_n60 2k
 Ren61 ens61 en61 2k
-Rdr61 drs61 dr61 2k
+Ren_n61 en_ns61 en_n61 2k
+Rd_n61 d_ns61 d_n61 2k
 Ren62 ens62 en62 2k
-Rdr62 drs62 dr62 2k
+Ren_n62 en_ns62 en_n62 2k
+Rd_n62 d_ns62 d_n62 2k
 Ren63 ens63 en63 2k
-Rdr63 drs63 dr63 2k
+Ren_n63 en_ns63 en_n63 2k
+Rd_n63 d_ns63 d_n63 2k

@@ -19,9 +19,9 @@ RELEASE = 30
 CLAMP = 40              # stage-1 clamp opens after the reset, as the phase generator orders them
 BEFORE = 48
 SWAP = 50
-AFTER = 85
-RESET = 88
-PERIOD = 100
+AFTER = 145             # about the SWAP to STROBE delay at tt, since a floating plate relaxes at 105 C
+RESET = 148
+PERIOD = 160
 
 
 def fail(message):
@@ -140,7 +140,8 @@ def main():
     out += ["", "* TWIN DRIVE"]
     for i in range(TWINS):
         out += pwl(f"EN{i}", f"en{i}", enable[i])
-        out += pwl(f"D{i}", f"d{i}", drive[i])
+        out += pwl(f"EN_N{i}", f"en_n{i}", [(time, 1 - level) for time, level in enable[i]])
+        out += pwl(f"D_N{i}", f"d_n{i}", [(time, 1 - level) for time, level in drive[i]])
     output = Path(sys.argv[2])
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text("\n".join(out) + "\n")

@@ -119,3 +119,41 @@ These cases came from a second reading of the plan and were checked against the 
      - With VDDA at 1.32 V and VDDD at 1.08 V, each unit's EN inverter leaks with 0.24 V of gate drive, and 64 units exceed 2 uA in power-down.
      - VDDA and VDDD must be one supply, which the pin table and datasheet state. The macro has no level shifters.
      - pin table (no bench, since the corners define one supply)
+
+Review of the first cut
+-----------------------
+
+Three changes to the plan were made while the first cut was built: a pass gate in place of the unit's tri-state driver, VCM at 0.6 V in place of about 0.8 V, and separate A and B drive ports on the array.
+An independent reader worked cases through them with small simulations of the array and single devices.
+VCM at 0.6 V held at ss_cold: the reset gate and the clamps have 144 kOhm and 405 kOhm there, which settle in 14 ns and about 73 ns against 500 ns of auto-zero.
+The split ports held, and are tied per twin in gulcap_core and in the sysdv bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR18
+     - high
+     - The 2 um pass devices leak more than minimum-length ones at small drain voltage (1.55 nA against 0.12 nA for a 0.15 um NMOS at ff and 105 C). Every floating plate relaxed to VSS with a time constant of about 21 ns, so r at the strobe was 3.5 at ff_hot and the signal sigma fell to 0.73 mV.
+     - The unit driver is a tri-state inverter with minimum-length devices.
+     - r_ratio of the sysdv bench at ff_hot, read at the strobe time
+   * - DR19
+     - medium
+     - sysdv read the step 35 ns after SWAP, while floating plates were still relaxing at 105 C, so r read about a fifth low at the hot corners. Its ff_hot_low run is at 1.32 V because of the row's supply.
+     - The step is read 95 ns after SWAP, close to the strobe delay. The model measures r at each corner's own supply.
+     - sysdv bench, and the model (pending, key model)
+   * - DR20
+     - medium
+     - The specification gives each unit a tri-state bottom-plate driver. With a pass gate the plate swing came from the logic's outputs on VDDD, and a p+ drain could be forward-biased into the VDDA well when VDDD is the higher supply.
+     - Each unit has a four-device tri-state inverter on VDDA. The sequencer supplies EN, EN_N and D_N, so the device count stays at four.
+     - logic tests (EN_N and D_N are checked against EN and D at every change), function bench
+   * - DR21
+     - low
+     - 64 two-level units a side give at most 129 differential levels, about 7 bits, so a 10-bit SAR mode cannot be reached through the array's ports alone.
+     - Open. The SAR capacitor structure (a bridge capacitor or a third reference level) and its reference drivers must be chosen before the array is drawn.
+     - pending, key sar_dac

@@ -21,7 +21,9 @@ module gulcap_seq (
   output logic        STABLE,
   output logic        EVAL,
   output logic [63:0] EN,
-  output logic [63:0] D
+  output logic [63:0] D,
+  output logic [63:0] EN_N,  // complements for the units' tri-state drivers
+  output logic [63:0] D_N
 );
 
   localparam int UNITS        = 64;
@@ -143,5 +145,7 @@ module gulcap_seq (
   assign pd = PD || pd_seen;
   assign EN = {UNITS{pd}} | select_g | select_v;
   assign D  = {UNITS{!pd}} & ((select_g & {UNITS{SWAP}}) | (select_v & {UNITS{!SWAP}}));
+  assign EN_N = ~EN;
+  assign D_N  = ~D;
 
 endmodule

@@ -4,158 +4,166 @@
 + ENA16 ENA17 ENA18 ENA19 ENA20 ENA21 ENA22 ENA23 ENA24 ENA25 ENA26 ENA27 ENA28 ENA29 ENA30 ENA31
 + ENA32 ENA33 ENA34 ENA35 ENA36 ENA37 ENA38 ENA39 ENA40 ENA41 ENA42 ENA43 ENA44 ENA45 ENA46 ENA47
 + ENA48 ENA49 ENA50 ENA51 ENA52 ENA53 ENA54 ENA55 ENA56 ENA57 ENA58 ENA59 ENA60 ENA61 ENA62 ENA63
-+ DA0 DA1 DA2 DA3 DA4 DA5 DA6 DA7 DA8 DA9 DA10 DA11 DA12 DA13 DA14 DA15
-+ DA16 DA17 DA18 DA19 DA20 DA21 DA22 DA23 DA24 DA25 DA26 DA27 DA28 DA29 DA30 DA31
-+ DA32 DA33 DA34 DA35 DA36 DA37 DA38 DA39 DA40 DA41 DA42 DA43 DA44 DA45 DA46 DA47
-+ DA48 DA49 DA50 DA51 DA52 DA53 DA54 DA55 DA56 DA57 DA58 DA59 DA60 DA61 DA62 DA63
++ ENA_N0 ENA_N1 ENA_N2 ENA_N3 ENA_N4 ENA_N5 ENA_N6 ENA_N7 ENA_N8 ENA_N9 ENA_N10 ENA_N11 ENA_N12 ENA_N13 ENA_N14 ENA_N15
++ ENA_N16 ENA_N17 ENA_N18 ENA_N19 ENA_N20 ENA_N21 ENA_N22 ENA_N23 ENA_N24 ENA_N25 ENA_N26 ENA_N27 ENA_N28 ENA_N29 ENA_N30 ENA_N31
++ ENA_N32 ENA_N33 ENA_N34 ENA_N35 ENA_N36 ENA_N37 ENA_N38 ENA_N39 ENA_N40 ENA_N41 ENA_N42 ENA_N43 ENA_N44 ENA_N45 ENA_N46 ENA_N47
++ ENA_N48 ENA_N49 ENA_N50 ENA_N51 ENA_N52 ENA_N53 ENA_N54 ENA_N55 ENA_N56 ENA_N57 ENA_N58 ENA_N59 ENA_N60 ENA_N61 ENA_N62 ENA_N63
++ DA_N0 DA_N1 DA_N2 DA_N3 DA_N4 DA_N5 DA_N6 DA_N7 DA_N8 DA_N9 DA_N10 DA_N11 DA_N12 DA_N13 DA_N14 DA_N15
++ DA_N16 DA_N17 DA_N18 DA_N19 DA_N20 DA_N21 DA_N22 DA_N23 DA_N24 DA_N25 DA_N26 DA_N27 DA_N28 DA_N29 DA_N30 DA_N31
++ DA_N32 DA_N33 DA_N34 DA_N35 DA_N36 DA_N37 DA_N38 DA_N39 DA_N40 DA_N41 DA_N42 DA_N43 DA_N44 DA_N45 DA_N46 DA_N47
++ DA_N48 DA_N49 DA_N50 DA_N51 DA_N52 DA_N53 DA_N54 DA_N55 DA_N56 DA_N57 DA_N58 DA_N59 DA_N60 DA_N61 DA_N62 DA_N63
 + ENB0 ENB1 ENB2 ENB3 ENB4 ENB5 ENB6 ENB7 ENB8 ENB9 ENB10 ENB11 ENB12 ENB13 ENB14 ENB15
 + ENB16 ENB17 ENB18 ENB19 ENB20 ENB21 ENB22 ENB23 ENB24 ENB25 ENB26 ENB27 ENB28 ENB29 ENB30 ENB31
 + ENB32 ENB33 ENB34 ENB35 ENB36 ENB37 ENB38 ENB39 ENB40 ENB41 ENB42 ENB43 ENB44 ENB45 ENB46 ENB47
 + ENB48 ENB49 ENB50 ENB51 ENB52 ENB53 ENB54 ENB55 ENB56 ENB57 ENB58 ENB59 ENB60 ENB61 ENB62 ENB63
-+ DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7 DB8 DB9 DB10 DB11 DB12 DB13 DB14 DB15
-+ DB16 DB17 DB18 DB19 DB20 DB21 DB22 DB23 DB24 DB25 DB26 DB27 DB28 DB29 DB30 DB31
-+ DB32 DB33 DB34 DB35 DB36 DB37 DB38 DB39 DB40 DB41 DB42 DB43 DB44 DB45 DB46 DB47
-+ DB48 DB49 DB50 DB51 DB52 DB53 DB54 DB55 DB56 DB57 DB58 DB59 DB60 DB61 DB62 DB63
++ ENB_N0 ENB_N1 ENB_N2 ENB_N3 ENB_N4 ENB_N5 ENB_N6 ENB_N7 ENB_N8 ENB_N9 ENB_N10 ENB_N11 ENB_N12 ENB_N13 ENB_N14 ENB_N15
++ ENB_N16 ENB_N17 ENB_N18 ENB_N19 ENB_N20 ENB_N21 ENB_N22 ENB_N23 ENB_N24 ENB_N25 ENB_N26 ENB_N27 ENB_N28 ENB_N29 ENB_N30 ENB_N31
++ ENB_N32 ENB_N33 ENB_N34 ENB_N35 ENB_N36 ENB_N37 ENB_N38 ENB_N39 ENB_N40 ENB_N41 ENB_N42 ENB_N43 ENB_N44 ENB_N45 ENB_N46 ENB_N47
++ ENB_N48 ENB_N49 ENB_N50 ENB_N51 ENB_N52 ENB_N53 ENB_N54 ENB_N55 ENB_N56 ENB_N57 ENB_N58 ENB_N59 ENB_N60 ENB_N61 ENB_N62 ENB_N63
++ DB_N0 DB_N1 DB_N2 DB_N3 DB_N4 DB_N5 DB_N6 DB_N7 DB_N8 DB_N9 DB_N10 DB_N11 DB_N12 DB_N13 DB_N14 DB_N15
++ DB_N16 DB_N17 DB_N18 DB_N19 DB_N20 DB_N21 DB_N22 DB_N23 DB_N24 DB_N25 DB_N26 DB_N27 DB_N28 DB_N29 DB_N30 DB_N31
++ DB_N32 DB_N33 DB_N34 DB_N35 DB_N36 DB_N37 DB_N38 DB_N39 DB_N40 DB_N41 DB_N42 DB_N43 DB_N44 DB_N45 DB_N46 DB_N47
++ DB_N48 DB_N49 DB_N50 DB_N51 DB_N52 DB_N53 DB_N54 DB_N55 DB_N56 DB_N57 DB_N58 DB_N59 DB_N60 DB_N61 DB_N62 DB_N63
 + VDDA VSS
 
 * TWINS
 * A_i sits directly above B_i in mirror image, and a grounded Metal5 guard separates twin rows
 * twin row 0, unit rows 1 (A) and 2 (B)
-XA0 TA ENA0 DA0 VDDA VSS gulcap_unit
-XB0 TB ENB0 DB0 VDDA VSS gulcap_unit
-XA1 TA ENA1 DA1 VDDA VSS gulcap_unit
-XB1 TB ENB1 DB1 VDDA VSS gulcap_unit
-XA2 TA ENA2 DA2 VDDA VSS gulcap_unit
-XB2 TB ENB2 DB2 VDDA VSS gulcap_unit
-XA3 TA ENA3 DA3 VDDA VSS gulcap_unit
-XB3 TB ENB3 DB3 VDDA VSS gulcap_unit
-XA4 TA ENA4 DA4 VDDA VSS gulcap_unit
-XB4 TB ENB4 DB4 VDDA VSS gulcap_unit
-XA5 TA ENA5 DA5 VDDA VSS gulcap_unit
-XB5 TB ENB5 DB5 VDDA VSS gulcap_unit
-XA6 TA ENA6 DA6 VDDA VSS gulcap_unit
-XB6 TB ENB6 DB6 VDDA VSS gulcap_unit
-XA7 TA ENA7 DA7 VDDA VSS gulcap_unit
-XB7 TB ENB7 DB7 VDDA VSS gulcap_unit
+XA0 TA ENA0 ENA_N0 DA_N0 VDDA VSS gulcap_unit
+XB0 TB ENB0 ENB_N0 DB_N0 VDDA VSS gulcap_unit
+XA1 TA ENA1 ENA_N1 DA_N1 VDDA VSS gulcap_unit
+XB1 TB ENB1 ENB_N1 DB_N1 VDDA VSS gulcap_unit
+XA2 TA ENA2 ENA_N2 DA_N2 VDDA VSS gulcap_unit
+XB2 TB ENB2 ENB_N2 DB_N2 VDDA VSS gulcap_unit
+XA3 TA ENA3 ENA_N3 DA_N3 VDDA VSS gulcap_unit
+XB3 TB ENB3 ENB_N3 DB_N3 VDDA VSS gulcap_unit
+XA4 TA ENA4 ENA_N4 DA_N4 VDDA VSS gulcap_unit
+XB4 TB ENB4 ENB_N4 DB_N4 VDDA VSS gulcap_unit
+XA5 TA ENA5 ENA_N5 DA_N5 VDDA VSS gulcap_unit
+XB5 TB ENB5 ENB_N5 DB_N5 VDDA VSS gulcap_unit
+XA6 TA ENA6 ENA_N6 DA_N6 VDDA VSS gulcap_unit
+XB6 TB ENB6 ENB_N6 DB_N6 VDDA VSS gulcap_unit
+XA7 TA ENA7 ENA_N7 DA_N7 VDDA VSS gulcap_unit
+XB7 TB ENB7 ENB_N7 DB_N7 VDDA VSS gulcap_unit
 * twin row 1, unit rows 3 (A) and 4 (B)
-XA8 TA ENA8 DA8 VDDA VSS gulcap_unit
-XB8 TB ENB8 DB8 VDDA VSS gulcap_unit
-XA9 TA ENA9 DA9 VDDA VSS gulcap_unit
-XB9 TB ENB9 DB9 VDDA VSS gulcap_unit
-XA10 TA ENA10 DA10 VDDA VSS gulcap_unit
-XB10 TB ENB10 DB10 VDDA VSS gulcap_unit
-XA11 TA ENA11 DA11 VDDA VSS gulcap_unit
-XB11 TB ENB11 DB11 VDDA VSS gulcap_unit
-XA12 TA ENA12 DA12 VDDA VSS gulcap_unit
-XB12 TB ENB12 DB12 VDDA VSS gulcap_unit
-XA13 TA ENA13 DA13 VDDA VSS gulcap_unit
-XB13 TB ENB13 DB13 VDDA VSS gulcap_unit
-XA14 TA ENA14 DA14 VDDA VSS gulcap_unit
-XB14 TB ENB14 DB14 VDDA VSS gulcap_unit
-XA15 TA ENA15 DA15 VDDA VSS gulcap_unit
-XB15 TB ENB15 DB15 VDDA VSS gulcap_unit
+XA8 TA ENA8 ENA_N8 DA_N8 VDDA VSS gulcap_unit
+XB8 TB ENB8 ENB_N8 DB_N8 VDDA VSS gulcap_unit
+XA9 TA ENA9 ENA_N9 DA_N9 VDDA VSS gulcap_unit
+XB9 TB ENB9 ENB_N9 DB_N9 VDDA VSS gulcap_unit
+XA10 TA ENA10 ENA_N10 DA_N10 VDDA VSS gulcap_unit
+XB10 TB ENB10 ENB_N10 DB_N10 VDDA VSS gulcap_unit
+XA11 TA ENA11 ENA_N11 DA_N11 VDDA VSS gulcap_unit
+XB11 TB ENB11 ENB_N11 DB_N11 VDDA VSS gulcap_unit
+XA12 TA ENA12 ENA_N12 DA_N12 VDDA VSS gulcap_unit
+XB12 TB ENB12 ENB_N12 DB_N12 VDDA VSS gulcap_unit
+XA13 TA ENA13 ENA_N13 DA_N13 VDDA VSS gulcap_unit
+XB13 TB ENB13 ENB_N13 DB_N13 VDDA VSS gulcap_unit
+XA14 TA ENA14 ENA_N14 DA_N14 VDDA VSS gulcap_unit
+XB14 TB ENB14 ENB_N14 DB_N14 VDDA VSS gulcap_unit
+XA15 TA ENA15 ENA_N15 DA_N15 VDDA VSS gulcap_unit
+XB15 TB ENB15 ENB_N15 DB_N15 VDDA VSS gulcap_unit
 * twin row 2, unit rows 5 (A) and 6 (B)
-XA16 TA ENA16 DA16 VDDA VSS gulcap_unit
-XB16 TB ENB16 DB16 VDDA VSS gulcap_unit
-XA17 TA ENA17 DA17 VDDA VSS gulcap_unit
-XB17 TB ENB17 DB17 VDDA VSS gulcap_unit
-XA18 TA ENA18 DA18 VDDA VSS gulcap_unit
-XB18 TB ENB18 DB18 VDDA VSS gulcap_unit
-XA19 TA ENA19 DA19 VDDA VSS gulcap_unit
-XB19 TB ENB19 DB19 VDDA VSS gulcap_unit
-XA20 TA ENA20 DA20 VDDA VSS gulcap_unit
-XB20 TB ENB20 DB20 VDDA VSS gulcap_unit
-XA21 TA ENA21 DA21 VDDA VSS gulcap_unit
-XB21 TB ENB21 DB21 VDDA VSS gulcap_unit
-XA22 TA ENA22 DA22 VDDA VSS gulcap_unit
-XB22 TB ENB22 DB22 VDDA VSS gulcap_unit
-XA23 TA ENA23 DA23 VDDA VSS gulcap_unit
-XB23 TB ENB23 DB23 VDDA VSS gulcap_unit
+XA16 TA ENA16 ENA_N16 DA_N16 VDDA VSS gulcap_unit
+XB16 TB ENB16 ENB_N16 DB_N16 VDDA VSS gulcap_unit
+XA17 TA ENA17 ENA_N17 DA_N17 VDDA VSS gulcap_unit
+XB17 TB ENB17 ENB_N17 DB_N17 VDDA VSS gulcap_unit
+XA18 TA ENA18 ENA_N18 DA_N18 VDDA VSS gulcap_unit
+XB18 TB ENB18 ENB_N18 DB_N18 VDDA VSS gulcap_unit
+XA19 TA ENA19 ENA_N19 DA_N19 VDDA VSS gulcap_unit
+XB19 TB ENB19 ENB_N19 DB_N19 VDDA VSS gulcap_unit
+XA20 TA ENA20 ENA_N20 DA_N20 VDDA VSS gulcap_unit
+XB20 TB ENB20 ENB_N20 DB_N20 VDDA VSS gulcap_unit
+XA21 TA ENA21 ENA_N21 DA_N21 VDDA VSS gulcap_unit
+XB21 TB ENB21 ENB_N21 DB_N21 VDDA VSS gulcap_unit
+XA22 TA ENA22 ENA_N22 DA_N22 VDDA VSS gulcap_unit
+XB22 TB ENB22 ENB_N22 DB_N22 VDDA VSS gulcap_unit
+XA23 TA ENA23 ENA_N23 DA_N23 VDDA VSS gulcap_unit
+XB23 TB ENB23 ENB_N23 DB_N23 VDDA VSS gulcap_unit
 * twin row 3, unit rows 7 (A) and 8 (B)
-XA24 TA ENA24 DA24 VDDA VSS gulcap_unit
-XB24 TB ENB24 DB24 VDDA VSS gulcap_unit
-XA25 TA ENA25 DA25 VDDA VSS gulcap_unit
-XB25 TB ENB25 DB25 VDDA VSS gulcap_unit
-XA26 TA ENA26 DA26 VDDA VSS gulcap_unit
-XB26 TB ENB26 DB26 VDDA VSS gulcap_unit
-XA27 TA ENA27 DA27 VDDA VSS gulcap_unit
-XB27 TB ENB27 DB27 VDDA VSS gulcap_unit
-XA28 TA ENA28 DA28 VDDA VSS gulcap_unit
-XB28 TB ENB28 DB28 VDDA VSS gulcap_unit
-XA29 TA ENA29 DA29 VDDA VSS gulcap_unit
-XB29 TB ENB29 DB29 VDDA VSS gulcap_unit
-XA30 TA ENA30 DA30 VDDA VSS gulcap_unit
-XB30 TB ENB30 DB30 VDDA VSS gulcap_unit
-XA31 TA ENA31 DA31 VDDA VSS gulcap_unit
-XB31 TB ENB31 DB31 VDDA VSS gulcap_unit
+XA24 TA ENA24 ENA_N24 DA_N24 VDDA VSS gulcap_unit
+XB24 TB ENB24 ENB_N24 DB_N24 VDDA VSS gulcap_unit
+XA25 TA ENA25 ENA_N25 DA_N25 VDDA VSS gulcap_unit
+XB25 TB ENB25 ENB_N25 DB_N25 VDDA VSS gulcap_unit
+XA26 TA ENA26 ENA_N26 DA_N26 VDDA VSS gulcap_unit
+XB26 TB ENB26 ENB_N26 DB_N26 VDDA VSS gulcap_unit
+XA27 TA ENA27 ENA_N27 DA_N27 VDDA VSS gulcap_unit
+XB27 TB ENB27 ENB_N27 DB_N27 VDDA VSS gulcap_unit
+XA28 TA ENA28 ENA_N28 DA_N28 VDDA VSS gulcap_unit
+XB28 TB ENB28 ENB_N28 DB_N28 VDDA VSS gulcap_unit
+XA29 TA ENA29 ENA_N29 DA_N29 VDDA VSS gulcap_unit
+XB29 TB ENB29 ENB_N29 DB_N29 VDDA VSS gulcap_unit
+XA30 TA ENA30 ENA_N30 DA_N30 VDDA VSS gulcap_unit
+XB30 TB ENB30 ENB_N30 DB_N30 VDDA VSS gulcap_unit
+XA31 TA ENA31 ENA_N31 DA_N31 VDDA VSS gulcap_unit
+XB31 TB ENB31 ENB_N31 DB_N31 VDDA VSS gulcap_unit
 * twin row 4, unit rows 9 (A) and 10 (B)
-XA32 TA ENA32 DA32 VDDA VSS gulcap_unit
-XB32 TB ENB32 DB32 VDDA VSS gulcap_unit
-XA33 TA ENA33 DA33 VDDA VSS gulcap_unit
-XB33 TB ENB33 DB33 VDDA VSS gulcap_unit
-XA34 TA ENA34 DA34 VDDA VSS gulcap_unit
-XB34 TB ENB34 DB34 VDDA VSS gulcap_unit
-XA35 TA ENA35 DA35 VDDA VSS gulcap_unit
-XB35 TB ENB35 DB35 VDDA VSS gulcap_unit
-XA36 TA ENA36 DA36 VDDA VSS gulcap_unit
-XB36 TB ENB36 DB36 VDDA VSS gulcap_unit
-XA37 TA ENA37 DA37 VDDA VSS gulcap_unit
-XB37 TB ENB37 DB37 VDDA VSS gulcap_unit
-XA38 TA ENA38 DA38 VDDA VSS gulcap_unit
-XB38 TB ENB38 DB38 VDDA VSS gulcap_unit
-XA39 TA ENA39 DA39 VDDA VSS gulcap_unit
-XB39 TB ENB39 DB39 VDDA VSS gulcap_unit
+XA32 TA ENA32 ENA_N32 DA_N32 VDDA VSS gulcap_unit
+XB32 TB ENB32 ENB_N32 DB_N32 VDDA VSS gulcap_unit
+XA33 TA ENA33 ENA_N33 DA_N33 VDDA VSS gulcap_unit
+XB33 TB ENB33 ENB_N33 DB_N33 VDDA VSS gulcap_unit
+XA34 TA ENA34 ENA_N34 DA_N34 VDDA VSS gulcap_unit
+XB34 TB ENB34 ENB_N34 DB_N34 VDDA VSS gulcap_unit
+XA35 TA ENA35 ENA_N35 DA_N35 VDDA VSS gulcap_unit
+XB35 TB ENB35 ENB_N35 DB_N35 VDDA VSS gulcap_unit
+XA36 TA ENA36 ENA_N36 DA_N36 VDDA VSS gulcap_unit
+XB36 TB ENB36 ENB_N36 DB_N36 VDDA VSS gulcap_unit
+XA37 TA ENA37 ENA_N37 DA_N37 VDDA VSS gulcap_unit
+XB37 TB ENB37 ENB_N37 DB_N37 VDDA VSS gulcap_unit
+XA38 TA ENA38 ENA_N38 DA_N38 VDDA VSS gulcap_unit
+XB38 TB ENB38 ENB_N38 DB_N38 VDDA VSS gulcap_unit
+XA39 TA ENA39 ENA_N39 DA_N39 VDDA VSS gulcap_unit
+XB39 TB ENB39 ENB_N39 DB_N39 VDDA VSS gulcap_unit
 * twin row 5, unit rows 11 (A) and 12 (B)
-XA40 TA ENA40 DA40 VDDA VSS gulcap_unit
-XB40 TB ENB40 DB40 VDDA VSS gulcap_unit
-XA41 TA ENA41 DA41 VDDA VSS gulcap_unit
-XB41 TB ENB41 DB41 VDDA VSS gulcap_unit
-XA42 TA ENA42 DA42 VDDA VSS gulcap_unit
-XB42 TB ENB42 DB42 VDDA VSS gulcap_unit
-XA43 TA ENA43 DA43 VDDA VSS gulcap_unit
-XB43 TB ENB43 DB43 VDDA VSS gulcap_unit
-XA44 TA ENA44 DA44 VDDA VSS gulcap_unit
-XB44 TB ENB44 DB44 VDDA VSS gulcap_unit
-XA45 TA ENA45 DA45 VDDA VSS gulcap_unit
-XB45 TB ENB45 DB45 VDDA VSS gulcap_unit
-XA46 TA ENA46 DA46 VDDA VSS gulcap_unit
-XB46 TB ENB46 DB46 VDDA VSS gulcap_unit
-XA47 TA ENA47 DA47 VDDA VSS gulcap_unit
-XB47 TB ENB47 DB47 VDDA VSS gulcap_unit
+XA40 TA ENA40 ENA_N40 DA_N40 VDDA VSS gulcap_unit
+XB40 TB ENB40 ENB_N40 DB_N40 VDDA VSS gulcap_unit
+XA41 TA ENA41 ENA_N41 DA_N41 VDDA VSS gulcap_unit
+XB41 TB ENB41 ENB_N41 DB_N41 VDDA VSS gulcap_unit
+XA42 TA ENA42 ENA_N42 DA_N42 VDDA VSS gulcap_unit
+XB42 TB ENB42 ENB_N42 DB_N42 VDDA VSS gulcap_unit
+XA43 TA ENA43 ENA_N43 DA_N43 VDDA VSS gulcap_unit
+XB43 TB ENB43 ENB_N43 DB_N43 VDDA VSS gulcap_unit
+XA44 TA ENA44 ENA_N44 DA_N44 VDDA VSS gulcap_unit
+XB44 TB ENB44 ENB_N44 DB_N44 VDDA VSS gulcap_unit
+XA45 TA ENA45 ENA_N45 DA_N45 VDDA VSS gulcap_unit
+XB45 TB ENB45 ENB_N45 DB_N45 VDDA VSS gulcap_unit
+XA46 TA ENA46 ENA_N46 DA_N46 VDDA VSS gulcap_unit
+XB46 TB ENB46 ENB_N46 DB_N46 VDDA VSS gulcap_unit
+XA47 TA ENA47 ENA_N47 DA_N47 VDDA VSS gulcap_unit
+XB47 TB ENB47 ENB_N47 DB_N47 VDDA VSS gulcap_unit
 * twin row 6, unit rows 13 (A) and 14 (B)
-XA48 TA ENA48 DA48 VDDA VSS gulcap_unit
-XB48 TB ENB48 DB48 VDDA VSS gulcap_unit
-XA49 TA ENA49 DA49 VDDA VSS gulcap_unit
-XB49 TB ENB49 DB49 VDDA VSS gulcap_unit
-XA50 TA ENA50 DA50 VDDA VSS gulcap_unit
-XB50 TB ENB50 DB50 VDDA VSS gulcap_unit
-XA51 TA ENA51 DA51 VDDA VSS gulcap_unit
-XB51 TB ENB51 DB51 VDDA VSS gulcap_unit
-XA52 TA ENA52 DA52 VDDA VSS gulcap_unit
-XB52 TB ENB52 DB52 VDDA VSS gulcap_unit
-XA53 TA ENA53 DA53 VDDA VSS gulcap_unit
-XB53 TB ENB53 DB53 VDDA VSS gulcap_unit
-XA54 TA ENA54 DA54 VDDA VSS gulcap_unit
-XB54 TB ENB54 DB54 VDDA VSS gulcap_unit
-XA55 TA ENA55 DA55 VDDA VSS gulcap_unit
-XB55 TB ENB55 DB55 VDDA VSS gulcap_unit
+XA48 TA ENA48 ENA_N48 DA_N48 VDDA VSS gulcap_unit
+XB48 TB ENB48 ENB_N48 DB_N48 VDDA VSS gulcap_unit
+XA49 TA ENA49 ENA_N49 DA_N49 VDDA VSS gulcap_unit
+XB49 TB ENB49 ENB_N49 DB_N49 VDDA VSS gulcap_unit
+XA50 TA ENA50 ENA_N50 DA_N50 VDDA VSS gulcap_unit
+XB50 TB ENB50 ENB_N50 DB_N50 VDDA VSS gulcap_unit
+XA51 TA ENA51 ENA_N51 DA_N51 VDDA VSS gulcap_unit
+XB51 TB ENB51 ENB_N51 DB_N51 VDDA VSS gulcap_unit
+XA52 TA ENA52 ENA_N52 DA_N52 VDDA VSS gulcap_unit
+XB52 TB ENB52 ENB_N52 DB_N52 VDDA VSS gulcap_unit
+XA53 TA ENA53 ENA_N53 DA_N53 VDDA VSS gulcap_unit
+XB53 TB ENB53 ENB_N53 DB_N53 VDDA VSS gulcap_unit
+XA54 TA ENA54 ENA_N54 DA_N54 VDDA VSS gulcap_unit
+XB54 TB ENB54 ENB_N54 DB_N54 VDDA VSS gulcap_unit
+XA55 TA ENA55 ENA_N55 DA_N55 VDDA VSS gulcap_unit
+XB55 TB ENB55 ENB_N55 DB_N55 VDDA VSS gulcap_unit
 * twin row 7, unit rows 15 (A) and 16 (B)
-XA56 TA ENA56 DA56 VDDA VSS gulcap_unit
-XB56 TB ENB56 DB56 VDDA VSS gulcap_unit
-XA57 TA ENA57 DA57 VDDA VSS gulcap_unit
-XB57 TB ENB57 DB57 VDDA VSS gulcap_unit
-XA58 TA ENA58 DA58 VDDA VSS gulcap_unit
-XB58 TB ENB58 DB58 VDDA VSS gulcap_unit
-XA59 TA ENA59 DA59 VDDA VSS gulcap_unit
-XB59 TB ENB59 DB59 VDDA VSS gulcap_unit
-XA60 TA ENA60 DA60 VDDA VSS gulcap_unit
-XB60 TB ENB60 DB60 VDDA VSS gulcap_unit
-XA61 TA ENA61 DA61 VDDA VSS gulcap_unit
-XB61 TB ENB61 DB61 VDDA VSS gulcap_unit
-XA62 TA ENA62 DA62 VDDA VSS gulcap_unit
-XB62 TB ENB62 DB62 VDDA VSS gulcap_unit
-XA63 TA ENA63 DA63 VDDA VSS gulcap_unit
-XB63 TB ENB63 DB63 VDDA VSS gulcap_unit
+XA56 TA ENA56 ENA_N56 DA_N56 VDDA VSS gulcap_unit
+XB56 TB ENB56 ENB_N56 DB_N56 VDDA VSS gulcap_unit
+XA57 TA ENA57 ENA_N57 DA_N57 VDDA VSS gulcap_unit
+XB57 TB ENB57 ENB_N57 DB_N57 VDDA VSS gulcap_unit
+XA58 TA ENA58 ENA_N58 DA_N58 VDDA VSS gulcap_unit
+XB58 TB ENB58 ENB_N58 DB_N58 VDDA VSS gulcap_unit
+XA59 TA ENA59 ENA_N59 DA_N59 VDDA VSS gulcap_unit
+XB59 TB ENB59 ENB_N59 DB_N59 VDDA VSS gulcap_unit
+XA60 TA ENA60 ENA_N60 DA_N60 VDDA VSS gulcap_unit
+XB60 TB ENB60 ENB_N60 DB_N60 VDDA VSS gulcap_unit
+XA61 TA ENA61 ENA_N61 DA_N61 VDDA VSS gulcap_unit
+XB61 TB ENB61 ENB_N61 DB_N61 VDDA VSS gulcap_unit
+XA62 TA ENA62 ENA_N62 DA_N62 VDDA VSS gulcap_unit
+XB62 TB ENB62 ENB_N62 DB_N62 VDDA VSS gulcap_unit
+XA63 TA ENA63 ENA_N63 DA_N63 VDDA VSS gulcap_unit
+XB63 TB ENB63 ENB_N63 DB_N63 VDDA VSS gulcap_unit
 
 * DUMMY RING
 XD0 VSS VSS cap_cmim w=1.15e-6 l=1.15e-6
@@ -276,70 +284,134 @@ XWENA60 ENA60 VSS cparasitic C=1f
 XWENA61 ENA61 VSS cparasitic C=1f
 XWENA62 ENA62 VSS cparasitic C=1f
 XWENA63 ENA63 VSS cparasitic C=1f
-XWDA0 DA0 VSS cparasitic C=1f
-XWDA1 DA1 VSS cparasitic C=1f
-XWDA2 DA2 VSS cparasitic C=1f
-XWDA3 DA3 VSS cparasitic C=1f
-XWDA4 DA4 VSS cparasitic C=1f
-XWDA5 DA5 VSS cparasitic C=1f
-XWDA6 DA6 VSS cparasitic C=1f
-XWDA7 DA7 VSS cparasitic C=1f
-XWDA8 DA8 VSS cparasitic C=1f
-XWDA9 DA9 VSS cparasitic C=1f
-XWDA10 DA10 VSS cparasitic C=1f
-XWDA11 DA11 VSS cparasitic C=1f
-XWDA12 DA12 VSS cparasitic C=1f
-XWDA13 DA13 VSS cparasitic C=1f
-XWDA14 DA14 VSS cparasitic C=1f
-XWDA15 DA15 VSS cparasitic C=1f
-XWDA16 DA16 VSS cparasitic C=1f
-XWDA17 DA17 VSS cparasitic C=1f
-XWDA18 DA18 VSS cparasitic C=1f
-XWDA19 DA19 VSS cparasitic C=1f
-XWDA20 DA20 VSS cparasitic C=1f
-XWDA21 DA21 VSS cparasitic C=1f
-XWDA22 DA22 VSS cparasitic C=1f
-XWDA23 DA23 VSS cparasitic C=1f
-XWDA24 DA24 VSS cparasitic C=1f
-XWDA25 DA25 VSS cparasitic C=1f
-XWDA26 DA26 VSS cparasitic C=1f
-XWDA27 DA27 VSS cparasitic C=1f
-XWDA28 DA28 VSS cparasitic C=1f
-XWDA29 DA29 VSS cparasitic C=1f
-XWDA30 DA30 VSS cparasitic C=1f
-XWDA31 DA31 VSS cparasitic C=1f
-XWDA32 DA32 VSS cparasitic C=1f
-XWDA33 DA33 VSS cparasitic C=1f
-XWDA34 DA34 VSS cparasitic C=1f
-XWDA35 DA35 VSS cparasitic C=1f
-XWDA36 DA36 VSS cparasitic C=1f
-XWDA37 DA37 VSS cparasitic C=1f
-XWDA38 DA38 VSS cparasitic C=1f
-XWDA39 DA39 VSS cparasitic C=1f
-XWDA40 DA40 VSS cparasitic C=1f
-XWDA41 DA41 VSS cparasitic C=1f
-XWDA42 DA42 VSS cparasitic C=1f
-XWDA43 DA43 VSS cparasitic C=1f
-XWDA44 DA44 VSS cparasitic C=1f
-XWDA45 DA45 VSS cparasitic C=1f
-XWDA46 DA46 VSS cparasitic C=1f
-XWDA47 DA47 VSS cparasitic C=1f
-XWDA48 DA48 VSS cparasitic C=1f
-XWDA49 DA49 VSS cparasitic C=1f
-XWDA50 DA50 VSS cparasitic C=1f
-XWDA51 DA51 VSS cparasitic C=1f
-XWDA52 DA52 VSS cparasitic C=1f
-XWDA53 DA53 VSS cparasitic C=1f
-XWDA54 DA54 VSS cparasitic C=1f
-XWDA55 DA55 VSS cparasitic C=1f
-XWDA56 DA56 VSS cparasitic C=1f
-XWDA57 DA57 VSS cparasitic C=1f
-XWDA58 DA58 VSS cparasitic C=1f
-XWDA59 DA59 VSS cparasitic C=1f
-XWDA60 DA60 VSS cparasitic C=1f
-XWDA61 DA61 VSS cparasitic C=1f
-XWDA62 DA62 VSS cparasitic C=1f
-XWDA63 DA63 VSS cparasitic C=1f
+XWENA_N0 ENA_N0 VSS cparasitic C=1f
+XWENA_N1 ENA_N1 VSS cparasitic C=1f
+XWENA_N2 ENA_N2 VSS cparasitic C=1f
+XWENA_N3 ENA_N3 VSS cparasitic C=1f
+XWENA_N4 ENA_N4 VSS cparasitic C=1f
+XWENA_N5 ENA_N5 VSS cparasitic C=1f
+XWENA_N6 ENA_N6 VSS cparasitic C=1f
+XWENA_N7 ENA_N7 VSS cparasitic C=1f
+XWENA_N8 ENA_N8 VSS cparasitic C=1f
+XWENA_N9 ENA_N9 VSS cparasitic C=1f
+XWENA_N10 ENA_N10 VSS cparasitic C=1f
+XWENA_N11 ENA_N11 VSS cparasitic C=1f
+XWENA_N12 ENA_N12 VSS cparasitic C=1f
+XWENA_N13 ENA_N13 VSS cparasitic C=1f
+XWENA_N14 ENA_N14 VSS cparasitic C=1f
+XWENA_N15 ENA_N15 VSS cparasitic C=1f
+XWENA_N16 ENA_N16 VSS cparasitic C=1f
+XWENA_N17 ENA_N17 VSS cparasitic C=1f
+XWENA_N18 ENA_N18 VSS cparasitic C=1f
+XWENA_N19 ENA_N19 VSS cparasitic C=1f
+XWENA_N20 ENA_N20 VSS cparasitic C=1f
+XWENA_N21 ENA_N21 VSS cparasitic C=1f
+XWENA_N22 ENA_N22 VSS cparasitic C=1f
+XWENA_N23 ENA_N23 VSS cparasitic C=1f
+XWENA_N24 ENA_N24 VSS cparasitic C=1f
+XWENA_N25 ENA_N25 VSS cparasitic C=1f
+XWENA_N26 ENA_N26 VSS cparasitic C=1f
+XWENA_N27 ENA_N27 VSS cparasitic C=1f
+XWENA_N28 ENA_N28 VSS cparasitic C=1f
+XWENA_N29 ENA_N29 VSS cparasitic C=1f
+XWENA_N30 ENA_N30 VSS cparasitic C=1f
+XWENA_N31 ENA_N31 VSS cparasitic C=1f
+XWENA_N32 ENA_N32 VSS cparasitic C=1f
+XWENA_N33 ENA_N33 VSS cparasitic C=1f
+XWENA_N34 ENA_N34 VSS cparasitic C=1f
+XWENA_N35 ENA_N35 VSS cparasitic C=1f
+XWENA_N36 ENA_N36 VSS cparasitic C=1f
+XWENA_N37 ENA_N37 VSS cparasitic C=1f
+XWENA_N38 ENA_N38 VSS cparasitic C=1f
+XWENA_N39 ENA_N39 VSS cparasitic C=1f
+XWENA_N40 ENA_N40 VSS cparasitic C=1f
+XWENA_N41 ENA_N41 VSS cparasitic C=1f
+XWENA_N42 ENA_N42 VSS cparasitic C=1f
+XWENA_N43 ENA_N43 VSS cparasitic C=1f
+XWENA_N44 ENA_N44 VSS cparasitic C=1f
+XWENA_N45 ENA_N45 VSS cparasitic C=1f
+XWENA_N46 ENA_N46 VSS cparasitic C=1f
+XWENA_N47 ENA_N47 VSS cparasitic C=1f
+XWENA_N48 ENA_N48 VSS cparasitic C=1f
+XWENA_N49 ENA_N49 VSS cparasitic C=1f
+XWENA_N50 ENA_N50 VSS cparasitic C=1f
+XWENA_N51 ENA_N51 VSS cparasitic C=1f
+XWENA_N52 ENA_N52 VSS cparasitic C=1f
+XWENA_N53 ENA_N53 VSS cparasitic C=1f
+XWENA_N54 ENA_N54 VSS cparasitic C=1f
+XWENA_N55 ENA_N55 VSS cparasitic C=1f
+XWENA_N56 ENA_N56 VSS cparasitic C=1f
+XWENA_N57 ENA_N57 VSS cparasitic C=1f
+XWENA_N58 ENA_N58 VSS cparasitic C=1f
+XWENA_N59 ENA_N59 VSS cparasitic C=1f
+XWENA_N60 ENA_N60 VSS cparasitic C=1f
+XWENA_N61 ENA_N61 VSS cparasitic C=1f
+XWENA_N62 ENA_N62 VSS cparasitic C=1f
+XWENA_N63 ENA_N63 VSS cparasitic C=1f
+XWDA_N0 DA_N0 VSS cparasitic C=1f
+XWDA_N1 DA_N1 VSS cparasitic C=1f
+XWDA_N2 DA_N2 VSS cparasitic C=1f
+XWDA_N3 DA_N3 VSS cparasitic C=1f
+XWDA_N4 DA_N4 VSS cparasitic C=1f
+XWDA_N5 DA_N5 VSS cparasitic C=1f
+XWDA_N6 DA_N6 VSS cparasitic C=1f
+XWDA_N7 DA_N7 VSS cparasitic C=1f
+XWDA_N8 DA_N8 VSS cparasitic C=1f
+XWDA_N9 DA_N9 VSS cparasitic C=1f
+XWDA_N10 DA_N10 VSS cparasitic C=1f
+XWDA_N11 DA_N11 VSS cparasitic C=1f
+XWDA_N12 DA_N12 VSS cparasitic C=1f
+XWDA_N13 DA_N13 VSS cparasitic C=1f
+XWDA_N14 DA_N14 VSS cparasitic C=1f
+XWDA_N15 DA_N15 VSS cparasitic C=1f
+XWDA_N16 DA_N16 VSS cparasitic C=1f
+XWDA_N17 DA_N17 VSS cparasitic C=1f
+XWDA_N18 DA_N18 VSS cparasitic C=1f
+XWDA_N19 DA_N19 VSS cparasitic C=1f
+XWDA_N20 DA_N20 VSS cparasitic C=1f
+XWDA_N21 DA_N21 VSS cparasitic C=1f
+XWDA_N22 DA_N22 VSS cparasitic C=1f
+XWDA_N23 DA_N23 VSS cparasitic C=1f
+XWDA_N24 DA_N24 VSS cparasitic C=1f
+XWDA_N25 DA_N25 VSS cparasitic C=1f
+XWDA_N26 DA_N26 VSS cparasitic C=1f
+XWDA_N27 DA_N27 VSS cparasitic C=1f
+XWDA_N28 DA_N28 VSS cparasitic C=1f
+XWDA_N29 DA_N29 VSS cparasitic C=1f
+XWDA_N30 DA_N30 VSS cparasitic C=1f
+XWDA_N31 DA_N31 VSS cparasitic C=1f
+XWDA_N32 DA_N32 VSS cparasitic C=1f
+XWDA_N33 DA_N33 VSS cparasitic C=1f
+XWDA_N34 DA_N34 VSS cparasitic C=1f
+XWDA_N35 DA_N35 VSS cparasitic C=1f
+XWDA_N36 DA_N36 VSS cparasitic C=1f
+XWDA_N37 DA_N37 VSS cparasitic C=1f
+XWDA_N38 DA_N38 VSS cparasitic C=1f
+XWDA_N39 DA_N39 VSS cparasitic C=1f
+XWDA_N40 DA_N40 VSS cparasitic C=1f
+XWDA_N41 DA_N41 VSS cparasitic C=1f
+XWDA_N42 DA_N42 VSS cparasitic C=1f
+XWDA_N43 DA_N43 VSS cparasitic C=1f
+XWDA_N44 DA_N44 VSS cparasitic C=1f
+XWDA_N45 DA_N45 VSS cparasitic C=1f
+XWDA_N46 DA_N46 VSS cparasitic C=1f
+XWDA_N47 DA_N47 VSS cparasitic C=1f
+XWDA_N48 DA_N48 VSS cparasitic C=1f
+XWDA_N49 DA_N49 VSS cparasitic C=1f
+XWDA_N50 DA_N50 VSS cparasitic C=1f
+XWDA_N51 DA_N51 VSS cparasitic C=1f
+XWDA_N52 DA_N52 VSS cparasitic C=1f
+XWDA_N53 DA_N53 VSS cparasitic C=1f
+XWDA_N54 DA_N54 VSS cparasitic C=1f
+XWDA_N55 DA_N55 VSS cparasitic C=1f
+XWDA_N56 DA_N56 VSS cparasitic C=1f
+XWDA_N57 DA_N57 VSS cparasitic C=1f
+XWDA_N58 DA_N58 VSS cparasitic C=1f
+XWDA_N59 DA_N59 VSS cparasitic C=1f
+XWDA_N60 DA_N60 VSS cparasitic C=1f
+XWDA_N61 DA_N61 VSS cparasitic C=1f
+XWDA_N62 DA_N62 VSS cparasitic C=1f
+XWDA_N63 DA_N63 VSS cparasitic C=1f
 XWENB0 ENB0 VSS cparasitic C=1f
 XWENB1 ENB1 VSS cparasitic C=1f
 XWENB2 ENB2 VSS cparasitic C=1f
@@ -404,70 +476,134 @@ XWENB60 ENB60 VSS cparasitic C=1f
 XWENB61 ENB61 VSS cparasitic C=1f
 XWENB62 ENB62 VSS cparasitic C=1f
 XWENB63 ENB63 VSS cparasitic C=1f
-XWDB0 DB0 VSS cparasitic C=1f
-XWDB1 DB1 VSS cparasitic C=1f
-XWDB2 DB2 VSS cparasitic C=1f
-XWDB3 DB3 VSS cparasitic C=1f
-XWDB4 DB4 VSS cparasitic C=1f
-XWDB5 DB5 VSS cparasitic C=1f
-XWDB6 DB6 VSS cparasitic C=1f
-XWDB7 DB7 VSS cparasitic C=1f
-XWDB8 DB8 VSS cparasitic C=1f
-XWDB9 DB9 VSS cparasitic C=1f
-XWDB10 DB10 VSS cparasitic C=1f
-XWDB11 DB11 VSS cparasitic C=1f
-XWDB12 DB12 VSS cparasitic C=1f
-XWDB13 DB13 VSS cparasitic C=1f
-XWDB14 DB14 VSS cparasitic C=1f
-XWDB15 DB15 VSS cparasitic C=1f
-XWDB16 DB16 VSS cparasitic C=1f
-XWDB17 DB17 VSS cparasitic C=1f
-XWDB18 DB18 VSS cparasitic C=1f
-XWDB19 DB19 VSS cparasitic C=1f
-XWDB20 DB20 VSS cparasitic C=1f
-XWDB21 DB21 VSS cparasitic C=1f
-XWDB22 DB22 VSS cparasitic C=1f
-XWDB23 DB23 VSS cparasitic C=1f
-XWDB24 DB24 VSS cparasitic C=1f
-XWDB25 DB25 VSS cparasitic C=1f
-XWDB26 DB26 VSS cparasitic C=1f
-XWDB27 DB27 VSS cparasitic C=1f
-XWDB28 DB28 VSS cparasitic C=1f
-XWDB29 DB29 VSS cparasitic C=1f
-XWDB30 DB30 VSS cparasitic C=1f
-XWDB31 DB31 VSS cparasitic C=1f
-XWDB32 DB32 VSS cparasitic C=1f
-XWDB33 DB33 VSS cparasitic C=1f
-XWDB34 DB34 VSS cparasitic C=1f
-XWDB35 DB35 VSS cparasitic C=1f
-XWDB36 DB36 VSS cparasitic C=1f
-XWDB37 DB37 VSS cparasitic C=1f
-XWDB38 DB38 VSS cparasitic C=1f
-XWDB39 DB39 VSS cparasitic C=1f
-XWDB40 DB40 VSS cparasitic C=1f
-XWDB41 DB41 VSS cparasitic C=1f
-XWDB42 DB42 VSS cparasitic C=1f
-XWDB43 DB43 VSS cparasitic C=1f
-XWDB44 DB44 VSS cparasitic C=1f
-XWDB45 DB45 VSS cparasitic C=1f
-XWDB46 DB46 VSS cparasitic C=1f
-XWDB47 DB47 VSS cparasitic C=1f
-XWDB48 DB48 VSS cparasitic C=1f
-XWDB49 DB49 VSS cparasitic C=1f
-XWDB50 DB50 VSS cparasitic C=1f
-XWDB51 DB51 VSS cparasitic C=1f
-XWDB52 DB52 VSS cparasitic C=1f
-XWDB53 DB53 VSS cparasitic C=1f
-XWDB54 DB54 VSS cparasitic C=1f
-XWDB55 DB55 VSS cparasitic C=1f
-XWDB56 DB56 VSS cparasitic C=1f
-XWDB57 DB57 VSS cparasitic C=1f
-XWDB58 DB58 VSS cparasitic C=1f
-XWDB59 DB59 VSS cparasitic C=1f
-XWDB60 DB60 VSS cparasitic C=1f
-XWDB61 DB61 VSS cparasitic C=1f
-XWDB62 DB62 VSS cparasitic C=1f
-XWDB63 DB63 VSS cparasitic C=1f
+XWENB_N0 ENB_N0 VSS cparasitic C=1f
+XWENB_N1 ENB_N1 VSS cparasitic C=1f
+XWENB_N2 ENB_N2 VSS cparasitic C=1f
+XWENB_N3 ENB_N3 VSS cparasitic C=1f
+XWENB_N4 ENB_N4 VSS cparasitic C=1f
+XWENB_N5 ENB_N5 VSS cparasitic C=1f
+XWENB_N6 ENB_N6 VSS cparasitic C=1f
+XWENB_N7 ENB_N7 VSS cparasitic C=1f
+XWENB_N8 ENB_N8 VSS cparasitic C=1f
+XWENB_N9 ENB_N9 VSS cparasitic C=1f
+XWENB_N10 ENB_N10 VSS cparasitic C=1f
+XWENB_N11 ENB_N11 VSS cparasitic C=1f
+XWENB_N12 ENB_N12 VSS cparasitic C=1f
+XWENB_N13 ENB_N13 VSS cparasitic C=1f
+XWENB_N14 ENB_N14 VSS cparasitic C=1f
+XWENB_N15 ENB_N15 VSS cparasitic C=1f
+XWENB_N16 ENB_N16 VSS cparasitic C=1f
+XWENB_N17 ENB_N17 VSS cparasitic C=1f
+XWENB_N18 ENB_N18 VSS cparasitic C=1f
+XWENB_N19 ENB_N19 VSS cparasitic C=1f
+XWENB_N20 ENB_N20 VSS cparasitic C=1f
+XWENB_N21 ENB_N21 VSS cparasitic C=1f
+XWENB_N22 ENB_N22 VSS cparasitic C=1f
+XWENB_N23 ENB_N23 VSS cparasitic C=1f
+XWENB_N24 ENB_N24 VSS cparasitic C=1f
+XWENB_N25 ENB_N25 VSS cparasitic C=1f
+XWENB_N26 ENB_N26 VSS cparasitic C=1f
+XWENB_N27 ENB_N27 VSS cparasitic C=1f
+XWENB_N28 ENB_N28 VSS cparasitic C=1f
+XWENB_N29 ENB_N29 VSS cparasitic C=1f
+XWENB_N30 ENB_N30 VSS cparasitic C=1f
+XWENB_N31 ENB_N31 VSS cparasitic C=1f
+XWENB_N32 ENB_N32 VSS cparasitic C=1f
+XWENB_N33 ENB_N33 VSS cparasitic C=1f
+XWENB_N34 ENB_N34 VSS cparasitic C=1f
+XWENB_N35 ENB_N35 VSS cparasitic C=1f
+XWENB_N36 ENB_N36 VSS cparasitic C=1f
+XWENB_N37 ENB_N37 VSS cparasitic C=1f
+XWENB_N38 ENB_N38 VSS cparasitic C=1f
+XWENB_N39 ENB_N39 VSS cparasitic C=1f
+XWENB_N40 ENB_N40 VSS cparasitic C=1f
+XWENB_N41 ENB_N41 VSS cparasitic C=1f
+XWENB_N42 ENB_N42 VSS cparasitic C=1f
+XWENB_N43 ENB_N43 VSS cparasitic C=1f
+XWENB_N44 ENB_N44 VSS cparasitic C=1f
+XWENB_N45 ENB_N45 VSS cparasitic C=1f
+XWENB_N46 ENB_N46 VSS cparasitic C=1f
+XWENB_N47 ENB_N47 VSS cparasitic C=1f
+XWENB_N48 ENB_N48 VSS cparasitic C=1f
+XWENB_N49 ENB_N49 VSS cparasitic C=1f
+XWENB_N50 ENB_N50 VSS cparasitic C=1f
+XWENB_N51 ENB_N51 VSS cparasitic C=1f
+XWENB_N52 ENB_N52 VSS cparasitic C=1f
+XWENB_N53 ENB_N53 VSS cparasitic C=1f
+XWENB_N54 ENB_N54 VSS cparasitic C=1f
+XWENB_N55 ENB_N55 VSS cparasitic C=1f
+XWENB_N56 ENB_N56 VSS cparasitic C=1f
+XWENB_N57 ENB_N57 VSS cparasitic C=1f
+XWENB_N58 ENB_N58 VSS cparasitic C=1f
+XWENB_N59 ENB_N59 VSS cparasitic C=1f
+XWENB_N60 ENB_N60 VSS cparasitic C=1f
+XWENB_N61 ENB_N61 VSS cparasitic C=1f
+XWENB_N62 ENB_N62 VSS cparasitic C=1f
+XWENB_N63 ENB_N63 VSS cparasitic C=1f
+XWDB_N0 DB_N0 VSS cparasitic C=1f
+XWDB_N1 DB_N1 VSS cparasitic C=1f
+XWDB_N2 DB_N2 VSS cparasitic C=1f
+XWDB_N3 DB_N3 VSS cparasitic C=1f
+XWDB_N4 DB_N4 VSS cparasitic C=1f
+XWDB_N5 DB_N5 VSS cparasitic C=1f
+XWDB_N6 DB_N6 VSS cparasitic C=1f
+XWDB_N7 DB_N7 VSS cparasitic C=1f
+XWDB_N8 DB_N8 VSS cparasitic C=1f
+XWDB_N9 DB_N9 VSS cparasitic C=1f
+XWDB_N10 DB_N10 VSS cparasitic C=1f
+XWDB_N11 DB_N11 VSS cparasitic C=1f
+XWDB_N12 DB_N12 VSS cparasitic C=1f
+XWDB_N13 DB_N13 VSS cparasitic C=1f
+XWDB_N14 DB_N14 VSS cparasitic C=1f
+XWDB_N15 DB_N15 VSS cparasitic C=1f
+XWDB_N16 DB_N16 VSS cparasitic C=1f
+XWDB_N17 DB_N17 VSS cparasitic C=1f
+XWDB_N18 DB_N18 VSS cparasitic C=1f
+XWDB_N19 DB_N19 VSS cparasitic C=1f
+XWDB_N20 DB_N20 VSS cparasitic C=1f
+XWDB_N21 DB_N21 VSS cparasitic C=1f
+XWDB_N22 DB_N22 VSS cparasitic C=1f
+XWDB_N23 DB_N23 VSS cparasitic C=1f
+XWDB_N24 DB_N24 VSS cparasitic C=1f
+XWDB_N25 DB_N25 VSS cparasitic C=1f
+XWDB_N26 DB_N26 VSS cparasitic C=1f
+XWDB_N27 DB_N27 VSS cparasitic C=1f
+XWDB_N28 DB_N28 VSS cparasitic C=1f
+XWDB_N29 DB_N29 VSS cparasitic C=1f
+XWDB_N30 DB_N30 VSS cparasitic C=1f
+XWDB_N31 DB_N31 VSS cparasitic C=1f
+XWDB_N32 DB_N32 VSS cparasitic C=1f
+XWDB_N33 DB_N33 VSS cparasitic C=1f
+XWDB_N34 DB_N34 VSS cparasitic C=1f
+XWDB_N35 DB_N35 VSS cparasitic C=1f
+XWDB_N36 DB_N36 VSS cparasitic C=1f
+XWDB_N37 DB_N37 VSS cparasitic C=1f
+XWDB_N38 DB_N38 VSS cparasitic C=1f
+XWDB_N39 DB_N39 VSS cparasitic C=1f
+XWDB_N40 DB_N40 VSS cparasitic C=1f
+XWDB_N41 DB_N41 VSS cparasitic C=1f
+XWDB_N42 DB_N42 VSS cparasitic C=1f
+XWDB_N43 DB_N43 VSS cparasitic C=1f
+XWDB_N44 DB_N44 VSS cparasitic C=1f
+XWDB_N45 DB_N45 VSS cparasitic C=1f
+XWDB_N46 DB_N46 VSS cparasitic C=1f
+XWDB_N47 DB_N47 VSS cparasitic C=1f
+XWDB_N48 DB_N48 VSS cparasitic C=1f
+XWDB_N49 DB_N49 VSS cparasitic C=1f
+XWDB_N50 DB_N50 VSS cparasitic C=1f
+XWDB_N51 DB_N51 VSS cparasitic C=1f
+XWDB_N52 DB_N52 VSS cparasitic C=1f
+XWDB_N53 DB_N53 VSS cparasitic C=1f
+XWDB_N54 DB_N54 VSS cparasitic C=1f
+XWDB_N55 DB_N55 VSS cparasitic C=1f
+XWDB_N56 DB_N56 VSS cparasitic C=1f
+XWDB_N57 DB_N57 VSS cparasitic C=1f
+XWDB_N58 DB_N58 VSS cparasitic C=1f
+XWDB_N59 DB_N59 VSS cparasitic C=1f
+XWDB_N60 DB_N60 VSS cparasitic C=1f
+XWDB_N61 DB_N61 VSS cparasitic C=1f
+XWDB_N62 DB_N62 VSS cparasitic C=1f
+XWDB_N63 DB_N63 VSS cparasitic C=1f
 XWTA TA VSS cparasitic C=4f
 XWTB TB VSS cparasitic C=4f
 XWTATB TA TB cparasitic C=1.5f

@@ -42,25 +42,31 @@ def test_drive_follows_the_first_challenge(tmp_path):
     assert result.returncode == 0, result.stderr
     deck = output.read_text()
     assert len(re.findall(r"(?m)^VEN\d+ ", deck)) == 64
-    assert len(re.findall(r"(?m)^VD\d+ ", deck)) == 64
+    assert len(re.findall(r"(?m)^VEN_N\d+ ", deck)) == 64
+    assert len(re.findall(r"(?m)^VD_N\d+ ", deck)) == 64
 
     g_set, v_set = challenge(CASES.read_text().splitlines()[0])
     g_twin, v_twin = min(g_set), min(v_set)
     idle = min(set(range(64)) - g_set - v_set)
 
+    def data(twin, time):
+        return not level_at(levels(deck, f"D_N{twin}"), time)
+
     # before and after the swap of the first period (at 50 ns)
-    assert not level_at(levels(deck, f"D{g_twin}"), 45)
-    assert level_at(levels(deck, f"D{g_twin}"), 60)
-    assert level_at(levels(deck, f"D{v_twin}"), 45)
-    assert not level_at(levels(deck, f"D{v_twin}"), 60)
+    assert not data(g_twin, 45)
+    assert data(g_twin, 60)
+    assert data(v_twin, 45)
+    assert not data(v_twin, 60)
     assert level_at(levels(deck, f"EN{g_twin}"), 60)
+    assert not level_at(levels(deck, f"EN_N{g_twin}"), 60)
     assert not level_at(levels(deck, f"EN{idle}"), 60)
-    assert not level_at(levels(deck, f"D{idle}"), 60)
+    assert level_at(levels(deck, f"EN_N{idle}"), 60)
+    assert not data(idle, 60)
 
     # the last period swings the G units alone
-    last = 32 * 100
-    assert level_at(levels(deck, f"D{v_twin}"), last + 60)
-    assert level_at(levels(deck, f"D{g_twin}"), last + 60)
+    last = 32 * 160
+    assert data(v_twin, last + 60)
+    assert data(g_twin, last + 60)
 
 
 def test_reset_opens_before_the_swap(tmp_path):

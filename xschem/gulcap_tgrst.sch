@@ -8,6 +8,11 @@ T {RESET TRANSMISSION GATE} 0 -260 0 0 0.3 0.3 {}
 T {small devices: the charge they inject is stored by the first preamplifier} 0 -220 0 0 0.2 0.2 {}
 T {POWER-DOWN T-SWITCH} 500 -260 0 0 0.3 0.3 {}
 T {MID is held at VCM while PD is low, so the outer device sees no drain-source voltage and leaks almost nothing onto TOP} 500 -220 0 0 0.2 0.2 {}
+T {0.3/0.13: settles the plate within a few ns, with little charge to inject} 60 20 0 0 0.15 0.15 {}
+T {0.6/0.13: matches the NMOS on-resistance at VCM} 260 20 0 0 0.15 0.15 {}
+T {0.3/0.13: grounds the plate in power-down} 560 -140 0 0 0.15 0.15 {}
+T {same as M3} 560 120 0 0 0.15 0.15 {}
+T {0.15/0.13: only holds MID against the leakage of M4} 760 20 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -200 -100 0 0 {name=p1 lab=TOP}
 C {devices/iopin.sym} -200 -60 0 0 {name=p2 lab=VCM}
 C {devices/ipin.sym} -200 -20 0 0 {name=p3 lab=RST}

@@ -4,51 +4,54 @@ K {}
 V {}
 S {}
 E {}
-T {UNIT CAPACITOR} 0 -260 0 0 0.3 0.3 {}
-T {1.15 um square: 2.17 fF, above the 1.30 um2 MIM minimum} 0 -220 0 0 0.2 0.2 {}
-T {ENABLE INVERTER} 300 -260 0 0 0.3 0.3 {}
-T {minimum devices, it only drives the pass-gate gates} 300 -220 0 0 0.2 0.2 {}
-T {PASS GATE} 700 -260 0 0 0.3 0.3 {}
-T {The bottom plate follows D through the pass gate while EN is high and floats while it is low.} 700 -220 0 0 0.2 0.2 {}
-T {L = 2 um keeps the off leakage low and matched between twins. A floating plate and its D wire both sit near VSS, so the off devices see almost no voltage.} 700 -190 0 0 0.2 0.2 {}
+T {UNIT CAPACITOR} 0 -320 0 0 0.3 0.3 {}
+T {1.15 um square: 2.17 fF, above the 1.30 um2 MIM minimum} 0 -280 0 0 0.2 0.2 {}
+T {TRI-STATE DRIVER} 400 -320 0 0 0.3 0.3 {}
+T {An inverter on D_N gated by EN and EN_N, so the bottom plate follows D from VDDA while EN is high and floats while it is low.} 400 -280 0 0 0.2 0.2 {}
+T {The logic supplies the complements, which keeps the unit at four devices. Minimum length leaks least in this process, so a floating plate keeps its charge longest.} 400 -250 0 0 0.2 0.2 {}
+T {0.3/0.13: the plate settles within a few ns} 460 -170 0 0 0.15 0.15 {}
+T {0.3/0.13: same as M1, off while floating} 460 -60 0 0 0.15 0.15 {}
+T {0.15/0.13: off while floating, its source held at VSS by M4} 460 110 0 0 0.15 0.15 {}
+T {0.15/0.13: pulls the plate down} 460 220 0 0 0.15 0.15 {}
 T {WIRE LOAD} 0 180 0 0 0.3 0.3 {}
 T {bottom plate: Metal5 enclosure, via stack and neighbours} 0 220 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -100 0 0 {name=p1 lab=TOP}
 C {devices/ipin.sym} -200 -60 0 0 {name=p2 lab=EN}
-C {devices/ipin.sym} -200 -20 0 0 {name=p3 lab=D}
-C {devices/iopin.sym} -200 20 0 0 {name=p4 lab=VDDA}
-C {devices/iopin.sym} -200 60 0 0 {name=p5 lab=VSS}
+C {devices/ipin.sym} -200 -20 0 0 {name=p3 lab=EN_N}
+C {devices/ipin.sym} -200 20 0 0 {name=p4 lab=D_N}
+C {devices/iopin.sym} -200 60 0 0 {name=p5 lab=VDDA}
+C {devices/iopin.sym} -200 100 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 40 0 0 0 {name=C1 model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -60 0 0 {name=M1 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -180 0 0 {name=M1 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-ad=0.051p as=0.051p pd=0.98u ps=0.98u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -60 0 0 {name=M3 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-ad=0.051p as=0.051p pd=0.98u ps=0.98u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 60 0 0 {name=M4 l=2u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -70 0 0 {name=M2 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=M3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=0.051p as=0.051p pd=0.98u ps=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 210 0 0 {name=M4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+ad=0.051p as=0.051p pd=0.98u ps=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/cap_cpara.sym} 40 280 0 0 {name=C2 model=cparasitic C=1.0f spiceprefix=X}
 C {devices/lab_pin.sym} 40 -30 0 0 {name=l1 lab=TOP}
 C {devices/lab_pin.sym} 40 30 0 0 {name=l2 lab=BOT}
-C {devices/lab_pin.sym} 320 -90 0 0 {name=l3 lab=VDDA}
-C {devices/lab_pin.sym} 280 -60 0 0 {name=l4 lab=EN}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=ENB}
-C {devices/lab_pin.sym} 320 -60 0 0 {name=l6 lab=VDDA}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=ENB}
-C {devices/lab_pin.sym} 280 60 0 0 {name=l8 lab=EN}
-C {devices/lab_pin.sym} 320 90 0 0 {name=l9 lab=VSS}
-C {devices/lab_pin.sym} 320 60 0 0 {name=l10 lab=VSS}
-C {devices/lab_pin.sym} 720 -90 0 0 {name=l11 lab=BOT}
-C {devices/lab_pin.sym} 680 -60 0 0 {name=l12 lab=EN}
-C {devices/lab_pin.sym} 720 -30 0 0 {name=l13 lab=D}
-C {devices/lab_pin.sym} 720 -60 0 0 {name=l14 lab=VSS}
-C {devices/lab_pin.sym} 720 30 0 0 {name=l15 lab=D}
-C {devices/lab_pin.sym} 680 60 0 0 {name=l16 lab=ENB}
-C {devices/lab_pin.sym} 720 90 0 0 {name=l17 lab=BOT}
-C {devices/lab_pin.sym} 720 60 0 0 {name=l18 lab=VDDA}
+C {devices/lab_pin.sym} 420 -210 0 0 {name=l3 lab=VDDA}
+C {devices/lab_pin.sym} 380 -180 0 0 {name=l4 lab=D_N}
+C {devices/lab_pin.sym} 420 -150 0 0 {name=l5 lab=PULLUP}
+C {devices/lab_pin.sym} 420 -180 0 0 {name=l6 lab=VDDA}
+C {devices/lab_pin.sym} 420 -100 0 0 {name=l7 lab=PULLUP}
+C {devices/lab_pin.sym} 380 -70 0 0 {name=l8 lab=EN_N}
+C {devices/lab_pin.sym} 420 -40 0 0 {name=l9 lab=BOT}
+C {devices/lab_pin.sym} 420 -70 0 0 {name=l10 lab=VDDA}
+C {devices/lab_pin.sym} 420 70 0 0 {name=l11 lab=BOT}
+C {devices/lab_pin.sym} 380 100 0 0 {name=l12 lab=EN}
+C {devices/lab_pin.sym} 420 130 0 0 {name=l13 lab=PULLDN}
+C {devices/lab_pin.sym} 420 100 0 0 {name=l14 lab=VSS}
+C {devices/lab_pin.sym} 420 180 0 0 {name=l15 lab=PULLDN}
+C {devices/lab_pin.sym} 380 210 0 0 {name=l16 lab=D_N}
+C {devices/lab_pin.sym} 420 240 0 0 {name=l17 lab=VSS}
+C {devices/lab_pin.sym} 420 210 0 0 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 40 250 0 0 {name=l19 lab=BOT}
 C {devices/lab_pin.sym} 40 310 0 0 {name=l20 lab=VSS}

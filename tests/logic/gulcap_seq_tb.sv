@@ -15,7 +15,7 @@ module gulcap_seq_tb;
   logic        DEC = 1'b0;
   logic        READY, BUSY, DONE, ERR, BIT, STABLE, EVAL;
   logic [3:0]  COUNT;
-  logic [63:0] EN, D;
+  logic [63:0] EN, D, EN_N, D_N;
 
   gulcap_seq dut (.*);
 
@@ -50,9 +50,15 @@ module gulcap_seq_tb;
   // MONITORS
   // Icarus can return 1 from $isunknown on this 139-bit vector while every
   // bit is known, so the X test is a reduction XOR.
-  always @(READY or BUSY or DONE or ERR or COUNT or BIT or STABLE or EVAL or EN or D)
-    if (reset_seen && (^{READY, BUSY, DONE, ERR, COUNT, BIT, STABLE, EVAL, EN, D}) === 1'bx)
+  always @(READY or BUSY or DONE or ERR or COUNT or BIT or STABLE or EVAL or EN or D or EN_N or D_N)
+    if (reset_seen && (^{READY, BUSY, DONE, ERR, COUNT, BIT, STABLE, EVAL, EN, D, EN_N, D_N}) === 1'bx)
       unknowns++;
+
+  // The units' drivers take the complements, which must never disagree with EN and D.
+  int complement_errors = 0;
+  always @(EN or D or EN_N or D_N)
+    #0 if (reset_seen && (EN_N !== ~EN || D_N !== ~D))
+      complement_errors++;
 
   always @(posedge DONE) dones++;
 
@@ -343,6 +349,7 @@ module gulcap_seq_tb;
     clock_on = 1'b0;
     phase_on = 1'b0;
     check(unknowns == 0, $sformatf("%0d unknown output events after reset", unknowns));
+    check(complement_errors == 0, $sformatf("%0d events with EN_N or D_N not the complement", complement_errors));
     $display("failures = %0d", failed);
     $display("unknowns = %0d", unknowns);
     $display("%0d passed, %0d failed", passed, failed);

@@ -16,12 +16,12 @@ Everything is built at transistor level on sg13_lv MOS, with the kit's cap_cmim 
         +-------------v-----------------------------------------------+--------+
         |                    gulcap_seq (SystemVerilog)                         |
         +---+----------------+-----------------+--------------^--------^------+
-            | EN[63:0]       | D[63:0]         | EVAL         | SWAP   | DEC
+            | EN, EN_N       | D_N             | EVAL         | SWAP   | DEC
             v                v                 |              |        |
    +-----------------------------------+   +---v--------------+--+     |
    | gulcap_array                      |   | gulcap_phase        |     |
    | twin i: A_i on TA, B_i on TB,     |   | RST, CL1..CL3, SWAP,|     |
-   | separate ENA/DA and ENB/DB ports, |   | STROBE from CLK     |     |
+   | separate A and B drive ports,     |   | STROBE from CLK     |     |
    | dummy ring                        |   +---+-----------------+     |
    +--------+-----------------+--------+       |                       |
          TA |                 | TB             |                       |
@@ -47,7 +47,8 @@ This sequential output-offset storage is what sets the design apart.
 SWAP exchanges the two groups, which moves each top plate by (C_G - C_V) VDD / (C_G + C_V + C_P), and STROBE fires the StrongARM latch about 100 ns later.
 The SR latch holds DEC, which the sequencer counts at the next falling edge.
 
-The sequencer drives twin i of both arrays from one pair of wires, with EN[i] = PD or G[i] or V[i] and D[i] = not PD and ((G[i] and SWAP) or (V[i] and not SWAP)).
+The sequencer drives twin i of both arrays from the same wires, with EN[i] = PD or G[i] or V[i] and D[i] = not PD and ((G[i] and SWAP) or (V[i] and not SWAP)).
+Each unit's bottom plate has a tri-state inverter on VDDA with minimum-length devices, and the sequencer supplies EN, EN_N and D_N, so the plate follows D while EN is high and floats while it is low.
 D stays low on unselected units, so their floating drivers never toggle.
 The PD pin itself enters these equations beside its sampled copy, so power-down grounds every plate even when CLK has already stopped.
 BIT is a count of 8 or more, and in enrolment STABLE marks a count of 1 or less, or 14 or more.

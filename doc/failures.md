@@ -14,8 +14,8 @@ Figures come from schematic runs of `signoff sim` unless the entry says otherwis
 ## Phases and arrays
 
 - **RST rose before STROBE fell.** RST was taken from the evaluate gate alone, and the heavily loaded strobe node returned about 1 ns later. STROBE is now an input of the NOR that makes RST.
-- **Unselected bottom plates do not stay floating at ff and 105 C.** The off driver devices conduct a few nA, so a floating plate relaxes towards its D wire within about 20 to 40 ns, and the parasitic ratio r rose to 2.9 at ff_hot against 1.7 at tt. The unit driver was changed from a tri-state inverter to a pass gate on the D wire with 2 um channels, so that a floating plate and its wire are both near VSS. r at ff_hot is still 2.8, which misses the budget of 1.8. The signal is smaller there but keeps its sign.
-- **The whole macro was too slow to simulate.** The 8-transistor unit driver made about 1,170 MOS in all, and the operating point of a macro whose plates float failed through gmin and source stepping before a transient fallback. The pass-gate unit has 4 MOS, and the macro benches start from zero with uic and a 50 ns supply ramp. One enrolment at tt now runs in about 1 to 2 minutes.
+- **Unselected bottom plates do not stay floating at ff and 105 C.** The first unit driver's plate-side devices were 0.5 um long, and a floating plate relaxed towards VSS within about 20 ns, so the parasitic ratio r read 2.9 at ff_hot against 1.7 at tt. A pass gate on the D wire with 2 um devices was tried next and read r = 2.8. A review then showed that in this process a longer channel leaks more at small drain voltage, not less (0.12 nA at 0.13 um against 1.55 nA at 2 um, for a 0.15 um NMOS at ff and 105 C), and that r read at the strobe time was 3.5. The unit now has a four-device tri-state inverter on VDDA with minimum-length devices, whose EN_N and D_N complements come from the sequencer. r read at the strobe time is 1.89 at ff_hot.
+- **The whole macro was too slow to simulate.** The 8-transistor unit driver made about 1,170 MOS in all, and the operating point of a macro whose plates float failed through gmin and source stepping before a transient fallback. The unit now has 4 MOS, because the sequencer supplies the complements of EN and D, and the macro benches start from zero with uic and a 50 ns supply ramp. One enrolment at tt now runs in about 1 to 2 minutes.
 
 ## Benches and simulator
 
@@ -26,4 +26,7 @@ Figures come from schematic runs of `signoff sim` unless the entry says otherwis
 - **`>` inside an ngspice `let` redirects output to a file**, so a comparison silently became a copy. The decks use gt and lt in `let` lines.
 - **The offset bench's operating point was singular**, because the floating bottom plates of its passive array load had no DC path. Each carries a 1 TOhm bench resistor that stands for its off driver.
 - **The bias settling measure found nothing** when the current did not overshoot, which voided the run. The settling time is computed from the vectors.
+- **sysdv read r too early.** It took the step 35 ns after SWAP, while a floating plate was still relaxing at 105 C, so r at ff_hot read about a fifth lower than at the strobe. The step is now read 95 ns after SWAP, close to the strobe delay at tt.
+- **Rare time-step collapses at the latch decision**, in 1 to 6 of 120 offset runs and once in a whole-macro run, always reported at node vcm. Tighter tolerances, a step limit, more decoupling on VCM, a stiffer VCM source, backward Euler and a node shunt each moved the failures to other samples. The StrongARM's internal nodes had junctions alone on them, and 1 fF wire loads on X1, X2 and TAIL made every failing case run. The offset bench keeps vntol = 0.1 uV and abstol = 0.1 pA, which suit a bench that resolves a few uV.
+- **VCM had only a source resistance and junctions on it.** The benches give the SoC's VCM reference 2 pF of decoupling.
 - **sysdv read C_u 1.4 to 3 % off** when the charge was integrated through a source. C_u and C_b are taken from a capacitive divider with a bench capacitor.
