@@ -103,14 +103,3 @@ C {devices/lab_pin.sym} 1300 760 0 0 {name=l42 lab=STROBE}
 C {devices/lab_pin.sym} 1340 790 0 0 {name=l43 lab=X2}
 C {devices/lab_pin.sym} 1340 760 0 0 {name=l44 lab=VDDA}
 T {same as M10} 1380 810 0 0 0.15 0.15 {}
-T {WIRE LOADS} 0 1080 0 0 0.3 0.3 {}
-T {Internal nodes get their wiring too. Left at junctions alone, the regenerating nodes made Newton fail at the decision in a few percent of runs.} 0 1115 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 120 1220 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 120 1190 0 0 {name=l45 lab=X1}
-C {devices/lab_pin.sym} 120 1250 0 0 {name=l46 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 540 1220 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 540 1190 0 0 {name=l47 lab=X2}
-C {devices/lab_pin.sym} 540 1250 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 1220 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 960 1190 0 0 {name=l49 lab=TAIL}
-C {devices/lab_pin.sym} 960 1250 0 0 {name=l50 lab=VSS}

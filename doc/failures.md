@@ -27,6 +27,7 @@ Figures come from schematic runs of `signoff sim` unless the entry says otherwis
 - **The offset bench's operating point was singular**, because the floating bottom plates of its passive array load had no DC path. Each carries a 1 TOhm bench resistor that stands for its off driver.
 - **The bias settling measure found nothing** when the current did not overshoot, which voided the run. The settling time is computed from the vectors.
 - **sysdv read r too early.** It took the step 35 ns after SWAP, while a floating plate was still relaxing at 105 C, so r at ff_hot read about a fifth lower than at the strobe. The step is now read 95 ns after SWAP, close to the strobe delay at tt.
-- **Rare time-step collapses at the latch decision**, in 1 to 6 of 120 offset runs and once in a whole-macro run, always reported at node vcm. Tighter tolerances, a step limit, more decoupling on VCM, a stiffer VCM source, backward Euler and a node shunt each moved the failures to other samples. The StrongARM's internal nodes had junctions alone on them, and 1 fF wire loads on X1, X2 and TAIL made every failing case run. The offset bench keeps vntol = 0.1 uV and abstol = 0.1 pA, which suit a bench that resolves a few uV.
+- **Rare time-step collapses at the latch decision.** 1 to 6 of the 120 offset runs, and now and then a whole-macro run, stop with ngspice's "Timestep too small" at a strobe, reported at node vcm or inside the StrongARM latch. The failing runs repeat exactly when run again. Tighter tolerances, a step limit, more decoupling or a stiffer source on VCM, backward Euler, a node shunt and 1 fF wire loads on the latch's internal nodes each made the failing cases run but moved the failures to other samples, and the wire loads made three whole-macro runs fail, so they were taken out again. The offset bench keeps vntol = 0.1 uV and abstol = 0.1 pA, which suit a bench that resolves a few uV. This is not fixed, and the offset row stays open.
+- **ngspice ended with a segmentation fault** once, in the wake bench at the start of the transient during a full run. The same deck ran to the end on its own. The cause is not known.
 - **VCM had only a source resistance and junctions on it.** The benches give the SoC's VCM reference 2 pF of decoupling.
 - **sysdv read C_u 1.4 to 3 % off** when the charge was integrated through a source. C_u and C_b are taken from a capacitive divider with a bench capacitor.
