@@ -74,26 +74,51 @@ VCM is 0.6 V because the first preamplifier's tail must keep its saturation marg
 
 ## Results
 
-RESULTS_TABLE
+The table is signoff's specification table from `signoff run signoff/gulcap.toml` in the CI run of 2026-12-23 on a clean clone. Every transistor figure comes from the schematic netlists with estimated wire loads, since no layout is extracted yet. The model, agreement and flow rows are not built, and every row that is not met is listed in signoff/pending with its reason.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Inter-chip Hamming distance of unmasked 128-bit responses (model) | at least 45, at most 55 |  | % |  |  |  | not measured |
+| Mean intra-chip Hamming distance over enrolled-stable bits (model) | at most 2 |  | % |  |  |  | not measured |
+| Mean intra-chip Hamming distance, stretch (model) | at most 1 |  | % |  |  |  | not measured (stretch) |
+| Challenges stable at enrolment (model) | at least 35 |  | % |  |  |  | not measured |
+| Model dV error over 32 challenges, as a share of max(10 % of dV, 0.2 mV) (model vs transistors) | at most 1 |  |  |  |  |  | not measured |
+| Challenges whose model sign differs from the transistors' decision where the model margin exceeds 3 noise sigma | at most 0 |  |  |  |  |  | not measured |
+| Residual comparator offset sigma after auto-zero (transistors, fixed-seed mismatch) | at most 0.25 |  | mV |  |  |  | not measured |
+| Systematic differential dV of the arrays without mismatch, worst of 32 challenges at 1.32 V (transistors, extracted arrays) | at most 0.2 | 0 | mV | tt vdd=1.32 | 0 | 0 | met on the schematic |
+| Wake-up from power-down to the first valid decision, 1 MHz clock (transistors) | at most 2 | 1.2186 | us | ss_cold | 1.2186 | 1.2186 | met on the schematic |
+| Power at 1.2 V, 27 C and a 1 MHz clock (transistors) | at most 200 | 88.047 | uW | tt | 88.047 | 88.047 | met on the schematic |
+| Analog power-down current (transistors) | at most 2 | 1.428 | uA | ff_hot | 1.428 | 1.428 | met on the schematic |
+| Whole macro at the typical corner: wrong or missing decisions and counts (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| Whole macro at every corner: wrong or missing decisions and counts (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| Bias settles within 2 % of its final current after power-down is released (transistors) | at most 800 | 112.92 | ns | ss_cold | 39.783 | 112.92 | met on the schematic |
+| Bias current after a slow supply ramp, error against its settled value (transistors) | at most 2 | 0.00020532 | % | ss_cold | 3.4927e-05 | 0.00020532 | met on the schematic |
+| Sequencer self-checking bench failures (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown outputs after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing violations of the sequencer's OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+
+The offset row has no figure because some of its runs stopped in ngspice (see doc/failures.md). The sigma of the runs that completed is 0.049 mV at tt (29 of 30 runs), 0.034 mV at ss_cold (30 of 30 runs), 0.073 mV at ff_hot (30 of 30 runs), 0.132 mV at ff_hot_low (30 of 30 runs).
 
 ## Budgets
 
-We hold each block to the plan's budgets at the worst corner. The figures below are schematic figures from the benches of `signoff run signoff/gulcap.toml` on 2026-12-23 (sysdv at 1.32 V without mismatch, offset over 30 fixed-seed mismatch samples at each corner). Budgets are the plan's, not rows of the specification, and the two that are missed are listed in signoff/pending.
+We hold each block to the plan's budgets at the worst corner. The figures below are schematic figures from the benches of the same CI run (sysdv at 1.32 V without mismatch at every corner, so its ff_hot_low run repeats ff_hot, and offset over 30 fixed-seed mismatch samples at each corner). Budgets are the plan's, not rows of the specification, and the ones that are missed are listed in signoff/pending.
 
 | Budget | Plan | Measured | Bench |
 |---|---|---|---|
 | Unit capacitance C_u | 2.17 fF | 2.17 fF (tt), 2.37 fF (ss_cold, cap wcs), 1.97 fF (ff, cap bcs) | sysdv |
-| Bottom-plate node C_b | at most 1.5 fF | 1.10 fF (tt), 1.31 fF (ss_cold), about 4.2 fF effective at ff_hot, where the off pass gate leaks | sysdv |
-| Parasitic ratio r | at most 1.8 | 1.67 (tt), 1.63 (ss_cold), 2.79 (ff_hot, ff_hot_low), **missed at ff** | sysdv |
-| Signal sigma at 1.08 V, sqrt(2) VDD sigma_u / (4 (1 + r)) with sigma_u = 0.87 % | at least 1.2 mV | 1.24 mV (tt), 1.26 mV (ss_cold), 0.88 mV (ff), **missed at ff**, computed from r | sysdv |
-| First-stage gain | at least 5 | 4.5 to 5.8 (tt), 4.8 to 5.8 (ss_cold), 4.2 to 4.4 (ff_hot), 3.6 to 3.8 (ff_hot_low), **missed** | offset |
-| Residual offset sigma | 0.12 mV target | 0.049 mV (tt), 0.034 mV (ss_cold), 0.073 mV (ff_hot), 0.130 mV (ff_hot_low) | offset |
+| Bottom-plate node C_b | at most 1.5 fF | 1.38 fF (tt), 1.48 fF (ss_cold), 1.46 fF (ff_hot) | sysdv |
+| Parasitic ratio r, read 95 ns after SWAP | at most 1.8 | 1.67 (tt), 1.63 (ss_cold), 1.89 (ff_hot), **missed at ff** | sysdv |
+| Signal sigma at 1.08 V, sqrt(2) VDD sigma_u / (4 (1 + r)) with sigma_u = 0.87 % | at least 1.2 mV | 1.24 mV (tt), 1.26 mV (ss_cold), 1.15 mV (ff), **missed at ff**, computed from r | sysdv |
+| First-stage gain | at least 5 | 4.5 to 5.1 (tt), 4.8 to 5.8 (ss_cold), 4.2 to 4.4 (ff_hot), 3.6 to 3.8 (ff_hot_low), **missed** | offset |
+| Residual offset sigma | 0.12 mV target | 0.049 mV (tt), 0.034 mV (ss_cold), 0.073 mV (ff_hot), 0.132 mV (ff_hot_low), over the runs that completed, **missed at ff_hot_low** | offset |
 | Bias settling after PD | within 0.8 us | 40 to 113 ns | bias |
 | Wake-up to the first good decision | about 1.3 us | 1.22 us (ss_cold) | wake |
-| Power at tt | about 90 uW | 87.8 uW (73.2 uA from VDDA) | power |
-| Power-down current at ff_hot | under 2 uA | 1.48 uA | pdcur |
-| Release sequence and strobe | SWAP within 200 ns of the rising edge, STROBE about 100 ns after SWAP | PHASE_TIMING | function |
-| CI on 8 cores | about 30 min, no run over 5 min | CI_TIME | .ci/run |
+| Power at tt | about 90 uW | 88.0 uW (73.4 uA from VDDA) | power |
+| Power-down current at ff_hot | under 2 uA | 1.43 uA | pdcur |
+| Release sequence and strobe | SWAP within 200 ns of the rising edge, STROBE about 100 ns after SWAP | SWAP 62 to 100 ns after the edge, STROBE 86 to 119 ns after SWAP, over the four corners | function |
+| CI on 8 cores | about 30 min, no run over 5 min | 16 min of wall time and 106 CPU minutes. Under that load the longest runs took 6.8 min (sysdv at ss_cold) and 5.0 min (function at tt), **missed** | .ci/run |
 
 The noise estimate (.noise plus reset and storage kT/C) belongs to the model, which is not built yet.
 
