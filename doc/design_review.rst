@@ -22,7 +22,7 @@ First review
    * - DR1
      - high
      - Unselected drivers toggled with every swap, so the 48 floating bottom plates of each array leaked 9 to 28 mV in 0.5 us at ff_hot_low. With minimum devices the A to B drift reached 1 to 8 mV per die against a 1.7 mV signal, and only at authentication corners.
-     - D of an unselected unit stays low, so its driver never toggles. The unit's plate-side devices are 0.5 um long. The strobe comes about 100 ns after SWAP, so plates float for less than 260 ns.
+     - D of an unselected unit stays low, so its driver never toggles. The strobe comes about 100 ns after SWAP, so plates float for less than 260 ns. The plan's long plate-side devices turned out to leak more than minimum-length ones (DR18).
      - function bench at ff_hot_low (function_corners), and the model's drift run (pending, key model)
    * - DR2
      - high
@@ -97,7 +97,7 @@ These cases came from a second reading of the plan and were checked against the 
    * - DR13
      - high
      - One EN and one D wire drove both units of a twin, so a later SAR mode could never move TA against TB, and the drawn array would have to be redrawn.
-     - gulcap_array has separate ENA, DA, ENB and DB ports, and each gulcap_tgrst has its own VCM input. In the PUF mode gulcap_core ties them to one sequencer output per twin.
+     - gulcap_array has separate drive ports for the A and B unit of every twin, and each gulcap_tgrst has its own VCM input. In the PUF mode gulcap_core ties them to the same sequencer outputs.
      - netlist of gulcap_core read against gulcap_array's ports, and the array's layout (pending, key layout)
    * - DR14
      - high
