@@ -16,18 +16,19 @@ Rstart start_src start 1k
 Venrol enrol_src 0 {vdd}
 Renrol enrol_src enrol 1k
 
-* CHALLENGE G = 80002000b0008210, V = 052000010000140a (twins 4 9 15 28 29 31 45 63 and 1 3 10 12 32 53 56 58)
-* The challenge gives top-plate steps of about 4 to 5 mV in both fixed mismatch samples, read from
-* their unit capacitances, so every decision is judged.
+* CHALLENGE G = 3004000000022c04, V = 01080000e100000a (twins 2 10 11 13 17 50 60 61 and 1 3 24 29 30 31 51 56)
+* The top-plate step of this challenge is about +3.5 mV in the first fixed mismatch sample and about
+* -5 mV in the second, read from their unit capacitances, so every decision is judged and a comparator
+* stuck at either level fails one of them.
 abridge_chal [
-+ 0 0 0 0 0 hi 0 hi 0 0 hi 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hi
++ 0 0 0 0 0 0 0 hi 0 0 0 0 hi 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 hi 0 hi 0 0 0 0 0 0 hi 0 hi 0
-+ hi 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 hi 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ hi 0 hi hi 0 0 0 0 0 0 0 0 0 0 0 0
-+ hi 0 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0
++ hi hi hi 0 0 0 0 hi 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 hi 0 hi 0
++ 0 0 hi hi 0 0 0 0 0 0 0 0 0 hi 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hi 0
++ 0 0 hi 0 hi hi 0 0 0 0 0 0 0 hi 0 0
 + ] [
 + d_v63 d_v62 d_v61 d_v60 d_v59 d_v58 d_v57 d_v56 d_v55 d_v54 d_v53 d_v52 d_v51 d_v50 d_v49 d_v48
 + d_v47 d_v46 d_v45 d_v44 d_v43 d_v42 d_v41 d_v40 d_v39 d_v38 d_v37 d_v36 d_v35 d_v34 d_v33 d_v32

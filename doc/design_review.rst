@@ -23,7 +23,7 @@ First review
      - high
      - Unselected drivers toggled with every swap, so the 48 floating bottom plates of each array leaked 9 to 28 mV in 0.5 us at ff_hot_low. With minimum devices the A to B drift reached 1 to 8 mV per die against a 1.7 mV signal, and only at authentication corners.
      - D of an unselected unit stays low, so its driver never toggles. The strobe comes about 100 ns after SWAP, so plates float for less than 260 ns. The plan's long plate-side devices turned out to leak more than minimum-length ones (DR18).
-     - function bench at ff_hot_low (function_corners), and the model's drift run (pending, key model)
+     - function bench at ff_hot_low (function_corners), the model's drift run (pending, key model) and a one-off drift run of the arrays with mismatch at ff_hot_low (pending, key drift_run)
    * - DR2
      - high
      - A plain NMOS power-down pull-down on TA and TB sees VCM across it while off, and its leakage mismatch gives about 1.4 mV of differential droop at ff_hot_low.

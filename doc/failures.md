@@ -22,6 +22,7 @@ Figures come from schematic runs of `signoff sim` unless the entry says otherwis
 - **d_cosim hung on a 135-bit input port.** ngspice's Icarus bridge keeps each port in one 32-bit word. The wrapper cuts both vectors into ports of at most 32 bits, declared from the top down.
 - **"time reversal" errors from the Icarus bridge.** With a precision of 1 ps, every rejected analog time step that stepped back by more than 1 ps was reported as an error. The cosimulated modules use a precision of 1 ns.
 - **A decision flipped with 1.18 mV at the input.** With trapezoidal integration one of 15 decisions came out wrong at tt, and the same run with gear was right. The macro benches use gear, and reltol = 1e-4 after a time step collapsed at the StrongARM decision at ss_cold.
+- **The function bench could not see a stuck comparator.** Its first challenge gave positive steps in both fixed samples, so a DEC stuck high would have passed. The challenge now gives about +3.5 mV in one sample and -5 mV in the other, chosen from the unit capacitances of the two samples.
 - **SWAP and STROBE glitch while the supplies ramp up** from a zero start, which shifted the count of crossings by one. The function bench counts crossings from 1.6 us on.
 - **`>` inside an ngspice `let` redirects output to a file**, so a comparison silently became a copy. The decks use gt and lt in `let` lines.
 - **The offset bench's operating point was singular**, because the floating bottom plates of its passive array load had no DC path. Each carries a 1 TOhm bench resistor that stands for its off driver.
