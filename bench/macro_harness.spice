@@ -3,7 +3,8 @@
 .include ../spice/gulcap_core.spice
 
 * Trapezoidal integration rang in the latches and flipped a decision, so the decks use gear.
-.option method=gear reltol=1e-4
+* trtol = 1 keeps the step that enters a strobe edge short (see the offset bench).
+.option method=gear reltol=1e-4 trtol=1
 
 * SUPPLIES AND REFERENCE
 * The supplies ramp up at power-on and the decks start from zero with uic, because the operating point of

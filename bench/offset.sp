@@ -2,7 +2,10 @@ Gulcap comparator residual offset after auto-zero
 
 .include ../spice/gulcap_comp.spice
 * The trip point is resolved to a few uV, so the node and current tolerances are tightened to match.
-.option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
+* trtol = 1 takes the truncation error at its estimate (the default overestimates it sevenfold), so
+* the step that enters the strobe edge is short; with the default, 1 to 3 of 120 runs stopped there
+* with "Timestep too small".
+.option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=1
 
 .param vcm=0.6 amp=0
 .param tclk=20n tedge=0.5n tstop=320n
