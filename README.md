@@ -84,7 +84,7 @@ The table is signoff's specification table from `signoff run signoff/gulcap.toml
 | Challenges stable at enrolment (model) | at least 35 |  | % |  |  |  | not measured |
 | Model dV error over 32 challenges, as a share of max(10 % of dV, 0.2 mV) (model vs transistors) | at most 1 |  |  |  |  |  | not measured |
 | Challenges whose model sign differs from the transistors' decision where the model margin exceeds 3 noise sigma | at most 0 |  |  |  |  |  | not measured |
-| Residual comparator offset sigma after auto-zero (transistors, fixed-seed mismatch) | at most 0.25 |  | mV |  |  |  | not measured |
+| Residual comparator offset sigma after auto-zero (transistors, fixed-seed mismatch) | at most 0.25 | 0.13515 | mV | ff_hot_low, sigma of 30 samples | 0.034484 | 0.13515 | met on the schematic |
 | Systematic differential dV of the arrays without mismatch, worst of 32 challenges at 1.32 V (transistors, extracted arrays) | at most 0.2 | 0 | mV | tt vdd=1.32 | 0 | 0 | met on the schematic |
 | Wake-up from power-down to the first valid decision, 1 MHz clock (transistors) | at most 2 | 1.2186 | us | ss_cold | 1.2186 | 1.2186 | met on the schematic |
 | Power at 1.2 V, 27 C and a 1 MHz clock (transistors) | at most 200 | 88.047 | uW | tt | 88.047 | 88.047 | met on the schematic |
@@ -99,7 +99,7 @@ The table is signoff's specification table from `signoff run signoff/gulcap.toml
 | Worst setup slack at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 
-The offset row has no figure because some of its runs stopped in ngspice (see doc/failures.md). The sigma of the runs that completed is 0.049 mV at tt (29 of 30 runs), 0.034 mV at ss_cold (30 of 30 runs), 0.073 mV at ff_hot (30 of 30 runs), 0.132 mV at ff_hot_low (30 of 30 runs).
+The offset row's sigma is 0.049 mV at tt, 0.034 mV at ss_cold, 0.073 mV at ff_hot and 0.135 mV at ff_hot_low, each over 30 fixed-seed samples (schematic).
 
 ## Budgets
 
@@ -112,13 +112,13 @@ We hold each block to the plan's budgets at the worst corner. The figures below 
 | Parasitic ratio r, read 95 ns after SWAP | at most 1.8 | 1.67 (tt), 1.63 (ss_cold), 1.89 (ff_hot), **missed at ff** | sysdv |
 | Signal sigma at 1.08 V, sqrt(2) VDD sigma_u / (4 (1 + r)) with sigma_u = 0.87 % | at least 1.2 mV | 1.24 mV (tt), 1.26 mV (ss_cold), 1.15 mV (ff), **missed at ff**, computed from r | sysdv |
 | First-stage gain | at least 5 | 4.5 to 5.1 (tt), 4.8 to 5.8 (ss_cold), 4.2 to 4.4 (ff_hot), 3.6 to 3.8 (ff_hot_low), **missed** | offset |
-| Residual offset sigma | 0.12 mV target | 0.049 mV (tt), 0.034 mV (ss_cold), 0.073 mV (ff_hot), 0.132 mV (ff_hot_low), over the runs that completed, **missed at ff_hot_low** | offset |
+| Residual offset sigma | 0.12 mV target | 0.049 mV (tt), 0.034 mV (ss_cold), 0.073 mV (ff_hot), 0.135 mV (ff_hot_low), over 30 samples each, **missed at ff_hot_low** | offset |
 | Bias settling after PD | within 0.8 us | 40 to 113 ns | bias |
 | Wake-up to the first good decision | about 1.3 us | 1.22 us (ss_cold) | wake |
 | Power at tt | about 90 uW | 88.0 uW (73.4 uA from VDDA) | power |
 | Power-down current at ff_hot | under 2 uA | 1.43 uA | pdcur |
 | Release sequence and strobe | SWAP within 200 ns of the rising edge, STROBE about 100 ns after SWAP | SWAP 62 to 100 ns after the edge, STROBE 86 to 119 ns after SWAP, over the four corners | function |
-| CI on 8 cores | about 30 min, no run over 5 min | 16 min of wall time and 106 CPU minutes. Under that load the longest runs took 6.8 min (sysdv at ss_cold) and 5.0 min (function at tt), **missed** | .ci/run |
+| CI on 8 cores | about 30 min, no run over 5 min | 17 min of wall time (spec check 1,019 s). The offset runs take about 45 % more CPU time than before, since the truncation error is now taken at its estimate. In an earlier CI run under the same load the longest runs took 6.8 min (sysdv at ss_cold) and 5.0 min (function at tt); run times were not measured again, **missed** | .ci/run |
 
 The noise estimate (.noise plus reset and storage kT/C) belongs to the model, which is not built yet.
 

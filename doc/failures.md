@@ -28,7 +28,7 @@ Figures come from schematic runs of `signoff sim` unless the entry says otherwis
 - **The offset bench's operating point was singular**, because the floating bottom plates of its passive array load had no DC path. Each carries a 1 TOhm bench resistor that stands for its off driver.
 - **The bias settling measure found nothing** when the current did not overshoot, which voided the run. The settling time is computed from the vectors.
 - **sysdv read r too early.** It took the step 35 ns after SWAP, while a floating plate was still relaxing at 105 C, so r at ff_hot read about a fifth lower than at the strobe. The step is now read 95 ns after SWAP, close to the strobe delay at tt.
-- **Rare time-step collapses at the latch decision.** 1 to 6 of the 120 offset runs, and now and then a whole-macro run, stop with ngspice's "Timestep too small" at a strobe, reported at node vcm or inside the StrongARM latch. The failing runs repeat exactly when run again. Tighter tolerances, a step limit, more decoupling or a stiffer source on VCM, backward Euler, a node shunt and 1 fF wire loads on the latch's internal nodes each made the failing cases run but moved the failures to other samples, and the wire loads made three whole-macro runs fail, so they were taken out again. The offset bench keeps vntol = 0.1 uV and abstol = 0.1 pA, which suit a bench that resolves a few uV. This is not fixed, and the offset row stays open.
-- **ngspice ended with a segmentation fault** once, in the wake bench at the start of the transient during a full run. The same deck ran to the end on its own. The cause is not known.
+- **Rare time-step collapses at the latch decision.** 1 to 6 of the 120 offset runs, and now and then a whole-macro run, stopped with ngspice's "Timestep too small" at a strobe edge, always reported at the first free node of the deck (vcm). In a failing run the step had grown to 0.9 ns just before the strobe inverter switched; every retry then failed down to 1e-21 s, and raising the iteration limit to 500 changed nothing, so the solution itself went bad rather than converging slowly. Runs repeat exactly on one machine, but which runs fail depends on the CPU's maths library: with glibc's FMA and AVX2 code paths switched off (GLIBC_TUNABLES) a different 2 of 120 offset runs failed and the one that failed before ran through. A clean-clone run here therefore does not predict the CI machine. KLU and a larger pivot threshold made it worse (13 and 4 of 120); tighter tolerances, a step limit, more VCM decoupling, backward Euler, a node shunt and latch wire loads had only moved the failures (the wire loads were taken out again). Fix: trtol = 1, so the truncation error is taken at its estimate instead of seven times it and the step that enters a strobe edge stays short. With it, 0 of 120 offset runs failed with the normal maths library and 0 of 120 with FMA and AVX2 off, against 1 and 2 of 120 without it, for about 45 % more CPU time in the offset bench. The root cause inside ngspice is not known, so a collapse is still possible.
+- **ngspice ended with a segmentation fault** at the start of the transient: once in the wake bench during a full run, and in both ff_hot runs of one function run made while eight simulations shared the machine. Each deck then ran to the end on its own, under gdb, six at a time and in a repeated function run at ff_hot. The crash comes before the first time point, where d_cosim starts the Icarus simulation in a second thread; the cause is not known and it is not fixed.
 - **VCM had only a source resistance and junctions on it.** The benches give the SoC's VCM reference 2 pF of decoupling.
 - **sysdv read C_u 1.4 to 3 % off** when the charge was integrated through a source. C_u and C_b are taken from a capacitive divider with a bench capacitor.
