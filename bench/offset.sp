@@ -3,7 +3,7 @@ Gulcap comparator residual offset after auto-zero
 .include ../spice/gulcap_comp.spice
 * The trip point is resolved to a few uV, so the node and current tolerances are tightened to match.
 * trtol = 1 takes the truncation error at its estimate (the default overestimates it sevenfold), so
-* the step that enters the strobe edge is short; with the default, 1 to 3 of 120 runs stopped there
+* the step that enters the strobe edge is short; with the default, 1 to 6 of 120 runs stopped there
 * with "Timestep too small".
 .option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=1
 
