@@ -118,7 +118,7 @@ We hold each block to the plan's budgets at the worst corner. The figures below 
 | Power at tt | about 90 uW | 88.0 uW (73.4 uA from VDDA) | power |
 | Power-down current at ff_hot | under 2 uA | 1.43 uA | pdcur |
 | Release sequence and strobe | SWAP within 200 ns of the rising edge, STROBE about 100 ns after SWAP | SWAP 62 to 100 ns after the edge, STROBE 86 to 119 ns after SWAP, over the four corners | function |
-| CI on 8 cores | about 30 min, no run over 5 min | 17 min of wall time (spec check 1,019 s). The offset runs take about 45 % more CPU time than before, since the truncation error is now taken at its estimate. In an earlier CI run under the same load the longest runs took 6.8 min (sysdv at ss_cold) and 5.0 min (function at tt); run times were not measured again, **missed** | .ci/run |
+| CI on 8 cores | about 30 min, no run over 5 min | 17 min of wall time (spec check 1,019 s). The offset runs take about 45 % more CPU time than before, since the truncation error is now taken at its estimate. Under that load the longest runs took 6.2 min (sysdv at ss_cold) and 4.3 min (function at tt), from the run folders' file times; CPU minutes were not measured, **missed** | .ci/run |
 
 The noise estimate (.noise plus reset and storage kT/C) belongs to the model, which is not built yet.
 
