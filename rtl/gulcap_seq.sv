@@ -141,10 +141,15 @@ module gulcap_seq (
   // TWIN DRIVE
   // The PD pin acts without a clock so that the plates are grounded even
   // when CLK has been stopped before power-down.
-  logic pd;
-  assign pd = PD || pd_seen;
-  assign EN = {UNITS{pd}} | select_g | select_v;
-  assign D  = {UNITS{!pd}} & ((select_g & {UNITS{SWAP}}) | (select_v & {UNITS{!SWAP}}));
+  // Between challenges every plate is driven to VSS as in power-down. A
+  // challenge then only lowers EN of its floating units and raises D of its
+  // C_V units, so no edge changes EN and D of one unit together and no plate
+  // is left floating at the level of the last evaluation.
+  logic pd, idle;
+  assign pd   = PD || pd_seen;
+  assign idle = !running;
+  assign EN = {UNITS{pd || idle}} | select_g | select_v;
+  assign D  = {UNITS{!pd && !idle}} & ((select_g & {UNITS{SWAP}}) | (select_v & {UNITS{!SWAP}}));
   assign EN_N = ~EN;
   assign D_N  = ~D;
 

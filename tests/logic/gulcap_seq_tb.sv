@@ -62,6 +62,21 @@ module gulcap_seq_tb;
 
   always @(posedge DONE) dones++;
 
+  // Over each half period no unit may see both EN and D change, and while
+  // no challenge runs every plate must be driven to VSS.
+  int drive_races = 0;
+  int idle_errors = 0;
+  logic [63:0] en_before, d_before;
+  always @(CLK) if (reset_seen) begin
+    en_before = EN;
+    d_before = D;
+    #(HALF - 10);
+    if (((EN ^ en_before) & (D ^ d_before)) != '0)
+      drive_races++;
+    if (!BUSY && !(EN == '1 && D == '0))
+      idle_errors++;
+  end
+
   // HELPERS
   task automatic check(input bit ok, input string what);
     if (ok) begin
@@ -166,7 +181,7 @@ module gulcap_seq_tb;
     check(COUNT == 4'(ones), $sformatf("%s: COUNT %0d for %0d", name, COUNT, ones));
     check(BIT == bit_expected, {name, ": BIT"});
     check(STABLE == stable_expected, {name, ": STABLE"});
-    check(EN == '0 && D == '0, {name, ": selection cleared"});
+    check(EN == '1 && D == '0, {name, ": every plate parked at VSS"});
     check(strobe == 15, $sformatf("%s: %0d evaluations", name, strobe));
     results = {COUNT, BIT, STABLE};
     after_fall;
@@ -191,9 +206,9 @@ module gulcap_seq_tb;
     quiet = 1'b1;
     for (int k = 0; k < 3; k++) begin
       high_phase;
-      quiet &= SWAP && EN == '0 && D == '0 && ERR;
+      quiet &= SWAP && EN == '1 && D == '0 && ERR;
       @(negedge CLK) #10;
-      quiet &= !SWAP && EN == '0 && D == '0 && ERR && !BUSY && !EVAL;
+      quiet &= !SWAP && EN == '1 && D == '0 && ERR && !BUSY && !EVAL;
     end
     check(quiet, {name, ": nothing driven, ERR held"});
     check({COUNT, BIT, STABLE} == results && dones == dones_before, {name, ": results unchanged"});
@@ -240,7 +255,7 @@ module gulcap_seq_tb;
     high_phase;
     PD = 1'b0;
     after_fall;
-    check(!READY && EN == '0 && D == '0, {name, ": first edge with PD low"});
+    check(!READY && EN == '1 && D == '0, {name, ": first edge with PD low, plates parked"});
     after_fall;
     check(READY, {name, ": READY one period later"});
   endtask
@@ -350,6 +365,8 @@ module gulcap_seq_tb;
     phase_on = 1'b0;
     check(unknowns == 0, $sformatf("%0d unknown output events after reset", unknowns));
     check(complement_errors == 0, $sformatf("%0d events with EN_N or D_N not the complement", complement_errors));
+    check(drive_races == 0, $sformatf("%0d half periods in which EN and D of one unit both changed", drive_races));
+    check(idle_errors == 0, $sformatf("%0d idle half periods with a plate not parked at VSS", idle_errors));
     $display("failures = %0d", failed);
     $display("unknowns = %0d", unknowns);
     $display("%0d passed, %0d failed", passed, failed);
