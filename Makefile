@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 RTL := rtl/gulcap_seq.sv
 COSIM := build/cosim/gulcap_seq_cosim.vvp
 
-.PHONY: all netlists cosim drives logic-bench run test clean
+.PHONY: all netlists cosim drives logic-bench run test crossings noise clean
 
 all: netlists cosim drives
 
@@ -53,6 +53,21 @@ test: all
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the specification's ranges, once and outside CI.
+# The results are recorded in doc/crossings.md.
+CROSSINGS := ss_cold,ss_cold_high,ff_hot_low,sf,fs,ss_cold_bcs,ff_hot_wcs
+
+crossings: all
+	signoff sim bench/outside_ci.toml bias sysdv --corner $(CROSSINGS) -j 2 --out build/crossings/blocks
+	signoff sim bench/outside_ci.toml offset --corner $(CROSSINGS) --samples 10 -j 2 --out build/crossings/offset
+	signoff sim bench/outside_ci.toml function --corner $(CROSSINGS) --samples 1 -j 2 --out build/crossings/function
+
+# NOISE ESTIMATE
+# .noise of the preamplifier chain at the specification's corners, recorded in doc/noise.md.
+noise: all
+	signoff sim bench/outside_ci.toml noise --corner tt,ss_cold,ff_hot,ff_hot_low -j 2 --out build/noise
 
 clean:
 	rm -rf build

@@ -6,6 +6,7 @@ Gulcap bias start-up after power-down and after a slow supply ramp
 .param vstart={vdd} tramp=1n pdhigh={vdd} tstop=1.5u
 .csparam tpd={tpd}
 .csparam vdd={vdd}
+.csparam tstop={tstop}
 
 * SUPPLY AND VCM
 Vdd vdda 0 PWL(0 {vstart} {tramp} {vdd})
@@ -34,17 +35,23 @@ Xwire vbn 0 cparasitic C=5f
 save i(Vtail1)
 
 * START FROM POWER-DOWN
-tran 1n 1.5u
+tran 1n $&tstop
 let itail = i(Vtail1)
 let final = 0
 meas tran final avg itail from=1.4u to=1.5u
 set final = "$&final"
 
-* The last time point outside the 2 % band marks the settling time.
+* The last time point outside the 2 % band marks the settling time. A core that stays in its
+* zero-current state also settles, so a final tail current under a quarter of its 20 uA design
+* value counts as no start, and the whole window after PD is given.
 let excess = abs(itail - $final) - 0.02*abs($final)
 let outside = (excess + abs(excess))/(2*abs(excess) + 1e-30)
 let tsettle = vecmax(time*outside)
 let start = 1e9*(tsettle - $&tpd)
+if abs($final) lt 5e-6
+  echo "bias: tail current $final A at the end, the core did not start"
+  let start = 1e9*($&tstop - $&tpd)
+end
 let tail = 1e6*$final
 echo "start_ns = $&start"
 echo "tail_ua = $&tail"
