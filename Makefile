@@ -62,7 +62,7 @@ CROSSINGS := ss_cold,ss_cold_high,ff_hot_low,sf,fs,ss_cold_bcs,ff_hot_wcs
 crossings: all
 	signoff sim bench/outside_ci.toml bias sysdv --corner $(CROSSINGS) -j 2 --out build/crossings/blocks
 	signoff sim bench/outside_ci.toml offset --corner $(CROSSINGS) --samples 10 -j 2 --out build/crossings/offset
-	signoff sim bench/outside_ci.toml function --corner $(CROSSINGS) --samples 1 -j 2 --out build/crossings/function
+	signoff sim bench/outside_ci.toml function --corner $(CROSSINGS) --samples 2 -j 2 --out build/crossings/function
 
 # NOISE ESTIMATE
 # .noise of the preamplifier chain at the specification's corners, recorded in doc/noise.md.

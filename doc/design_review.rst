@@ -155,5 +155,5 @@ The split ports held, and are tied per twin in gulcap_core and in the sysdv benc
    * - DR21
      - low
      - 64 two-level units a side give at most 129 differential levels, about 7 bits, so a 10-bit SAR mode cannot be reached through the array's ports alone.
-     - Open. The SAR capacitor structure (a bridge capacitor or a third reference level) and its reference drivers must be chosen before the array is drawn.
-     - pending, key sar_dac
+     - The array stays as it is. Its 64 units a side give the six most significant bits as a thermometer code (seven with the differential sign), and the remaining bits come from a small LSB sub-DAC that is a block of its own outside the array, coupling into TA and TB at the array's edge. That block belongs to the later release. This release keeps the split A and B drive ports, never merges a unit with its twin, and brings TA and TB out of the array at one edge.
+     - gulcap_array's ports and its layout, where TA and TB leave at one edge
