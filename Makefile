@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 RTL := rtl/gulcap_seq.sv
 COSIM := build/cosim/gulcap_seq_cosim.vvp
 
-.PHONY: all netlists cosim drives logic-bench run test clean
+.PHONY: all netlists cosim drives logic-bench run drift test clean
 
 all: netlists cosim drives
 
@@ -22,11 +22,23 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@ has missing symbols"; exit 1; }
 
-drives: build/bench/sysdv_drive.spice
+drives: build/bench/sysdv_drive.spice build/bench/drift_drive.spice build/bench/backtoback_drive.spice
 
 build/bench/sysdv_drive.spice: bench/sysdv_drive.py tests/cases/sysdv_challenges.txt
 	@mkdir -p $(dir $@)
 	python3 bench/sysdv_drive.py tests/cases/sysdv_challenges.txt $@
+
+# The function bench's challenge, then the same with G and V exchanged
+DRIFT_X := 3004000000022c04:01080000e100000a
+DRIFT_X_SWAPPED := 01080000e100000a:3004000000022c04
+# Its G and V units float in the function bench's challenge, which follows it
+BACKTOBACK_Y := 8002101004001081:0210210200108040
+
+build/bench/drift_drive.spice: bench/drift_drive.py
+	python3 $< $@ $(DRIFT_X) $(DRIFT_X_SWAPPED)
+
+build/bench/backtoback_drive.spice: bench/drift_drive.py
+	python3 $< $@ $(DRIFT_X) $(BACKTOBACK_Y) $(DRIFT_X)
 
 cosim: $(COSIM)
 
@@ -41,6 +53,17 @@ logic-bench:
 	@iverilog -g2012 -o build/logic/gulcap_seq_tb.vvp rtl/gulcap_seq.sv tests/logic/gulcap_seq_tb.sv
 	@cd build/logic && vvp -N gulcap_seq_tb.vvp | tee bench.log
 	@grep -q '^[0-9]* passed, [0-9]* failed$$' build/logic/bench.log
+
+# LEAKAGE DRIFT
+# Outside CI. Both hot corners with fixed-seed mismatch, tabulated per sample into build/drift/.
+DRIFT_SAMPLES := 20
+
+drift: all
+	@for corner in ff_hot ff_hot_low; do \
+	  signoff sim bench/drift.toml drift --corner $$corner --samples $(DRIFT_SAMPLES) -j 3 --out build/drift/$$corner || exit 1; \
+	  python3 bench/drift_table.py build/drift/$$corner > build/drift/$$corner.md || exit 1; \
+	  cat build/drift/$$corner.md; \
+	done
 
 # MAIN JOB
 # The whole macro enrols one challenge at tt and prints COUNT, BIT and STABLE.
