@@ -60,7 +60,7 @@ s_1 is about 1 % smaller than s_15 in both units, with a sigma of the change of 
 
 ## Back-to-back challenges
 
-The sequencer parks every plate at VSS for at least one period between challenges. The backtoback bench (bench/backtoback.sp, row back_to_back of signoff/gulcap.toml) runs X from the parked state, then a challenge Y whose 16 selected units all float in X, then X again, and compares the A step, the B step and their difference evaluation by evaluation. At ff_hot_low with two fixed-seed samples the worst difference is 0.0002 mV, so the parked period returns every plate to the same state. A scratch drive that parks as the first-cut sequencer did (every unit floating while idle, EN and D of a unit dropped on the same edge) gave 3.9 and 4.5 mV on the same bench, so the bench does see the hazard.
+The sequencer parks every plate at VSS for at least one period between challenges. The backtoback bench (bench/backtoback.sp, row back_to_back of signoff/gulcap.toml) runs X from the parked state, then a challenge Y whose 16 selected units all float in X, then X again, and compares the A step, the B step and their difference evaluation by evaluation. At ff_hot_low with two fixed-seed samples the worst difference is 0.0002 mV, so the parked period returns every plate to the same state. A scratch drive that parks as the first-cut sequencer did (every unit floating while idle, EN and D of a unit dropped on the same edge) gave 3.9 and 4.5 mV on the same bench and unit, so the bench does see the hazard. The row's two runs take about 61 s of CPU time each (75 to 90 s of wall time on a loaded machine), and the bench also runs at tt, ss_cold and ff_hot (at most 0.003 mV, at most 203 s of wall time).
 
 ## Per-sample figures
 
