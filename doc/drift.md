@@ -46,7 +46,7 @@ Sigma of the additive part over fixed-seed samples, schematic, 2026-12-23:
 | ff_hot | inverter and gate | 20 | 0.067 mV (1st) | at most 0.025 mV | 0.058 mV | 0.28 to 0.39 mV | -0.19 to -0.16 mV |
 | ff_hot_low | inverter and gate | 20 | 0.023 mV (1st) | at most 0.014 mV | 0.014 mV | -0.09 to -0.04 mV | -0.23 to -0.19 mV |
 
-The additive sigma is within the 0.1 mV budget at both corners. With 20 samples the upper end of its 95 % confidence interval is about 1.37 times the estimate, 0.092 mV at ff_hot.
+The additive sigma is within the 0.1 mV budget at both corners. With 20 samples the one-sided 95 % upper confidence bound of a sigma is about 1.37 times the estimate, 0.092 mV at ff_hot.
 
 The steady common-mode move of -0.16 to -0.23 mV per evaluation, which repeats from the third evaluation on, is a constant leakage of about 0.15 nA off each top plate, most likely the gate current of the first preamplifier's input pair. It is the same on both plates and its mismatch is part of a_k.
 
@@ -56,7 +56,7 @@ The first evaluation carries most of what remains at ff_hot. At the launch edge 
 
 ### Scale part
 
-s_1 is about 1 % smaller than s_15 in both units, with a sigma of the change of 0.02 to 0.03 mV. Its cause was not traced. With the plates now held at VSS, the off M3 has no drain-source voltage and a floating plate follows a top-plate step only partly, relaxing towards DRV with the same 190 ns, so the signal in a challenge is that which sysdv reads (r = 1.89 at ff_hot, read 95 ns after SWAP). The first-cut unit gave a signal about 15 % larger during a challenge, only because its plates had drifted to where M3 saturates.
+s_1 is about 1 % smaller than s_15 in both units, with a sigma of the change of 0.02 to 0.03 mV. Its cause was not traced. With the plates now held at VSS, the off M3 has no drain-source voltage and a floating plate follows a top-plate step only partly, relaxing towards DRV with the same 190 ns, which is the condition under which sysdv reads r (1.89 at ff_hot, 95 ns after SWAP, unchanged by the new unit). The first-cut unit gave a signal 14 to 16 % larger during a challenge, most likely because its plates had drifted to where M3 saturates and no longer relaxes them.
 
 ## Back-to-back challenges
 
