@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PLACEMENT = ROOT / "tests/cases/twin_placement.txt"
+PLACEMENT = ROOT / "layout/twin_placement.txt"
 
 TWINS = 64
 GROUP = 8

@@ -1,16 +1,16 @@
 #!/usr/bin/env python3
+import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PLACEMENT = ROOT / "tests/cases/twin_placement.txt"
+PLACEMENT = ROOT / "layout/twin_placement.txt"
 OUTPUT = ROOT / "spice/gulcap_array.spice"
+UNIT_NETLIST = ROOT / "build/netlist/gulcap_unit.spice"
+LVS_OUTPUT = ROOT / "build/layout/gulcap_array_lvs.spice"
 
 TWINS = 64
 UNIT_SIDE = "1.15e-6"
-DRIVE_WIRE = "1f"       # Metal1 to Metal3 under the own twin
-TOP_WIRE = "4f"         # TopMetal1 comb
-TOP_COUPLING = "1.5f"   # TA to TB
 
 # enable, its complement and the complement of the data, for each array
 PORTS = ("ENA", "ENA_N", "DA_N", "ENB", "ENB_N", "DB_N")
@@ -38,22 +38,21 @@ def continued(names, per_line=16):
     return ["+ " + " ".join(names[i:i + per_line]) for i in range(0, len(names), per_line)]
 
 
-def main():
-    places = read_placement(PLACEMENT)
+def array_lines(places):
     rows = 1 + max(row for row, _ in places.values())
     columns = 1 + max(column for _, column in places.values())
     twins = range(TWINS)
 
-    out = [f"* Written by bench/gulcap_array.py from {PLACEMENT.relative_to(ROOT)}. Edit those, not this file.",
-           ".subckt gulcap_array TA TB"]
+    out = [".subckt gulcap_array TA TB"]
     for prefix in PORTS:
         out += continued([f"{prefix}{i}" for i in twins])
     out += ["+ VDDA VSS", ""]
 
     out.append("* TWINS")
-    out.append("* A_i sits directly above B_i in mirror image, and a grounded Metal5 guard separates twin rows")
+    out.append("* A_i and B_i are mirror images about the line between them, A on top in even twin rows")
     for row in range(rows):
-        out.append(f"* twin row {row}, unit rows {2 * row + 1} (A) and {2 * row + 2} (B)")
+        upper, lower = ("A", "B") if row % 2 == 0 else ("B", "A")
+        out.append(f"* twin row {row}, {upper} over {lower}")
         for column in range(columns):
             twin = next(t for t, place in places.items() if place == (row, column))
             out.append(f"XA{twin} TA ENA{twin} ENA_N{twin} DA_N{twin} VDDA VSS gulcap_unit")
@@ -66,17 +65,39 @@ def main():
     ring = 2 * unit_columns + 2 * (unit_rows - 2)
     for index in range(ring):
         out.append(f"XD{index} VSS VSS cap_cmim w={UNIT_SIDE} l={UNIT_SIDE}")
-    out.append("")
-
-    out.append("* WIRE LOADS")
-    for prefix in PORTS:
-        for i in twins:
-            out.append(f"XW{prefix}{i} {prefix}{i} VSS cparasitic C={DRIVE_WIRE}")
-    out.append(f"XWTA TA VSS cparasitic C={TOP_WIRE}")
-    out.append(f"XWTB TB VSS cparasitic C={TOP_WIRE}")
-    out.append(f"XWTATB TA TB cparasitic C={TOP_COUPLING}")
     out.append(".ends gulcap_array")
-    OUTPUT.write_text("\n".join(out) + "\n")
+    return out
+
+
+def unit_lines(path):
+    """The unit's subcircuit from xschem's netlist, without its estimated wire load."""
+    if not path.exists():
+        sys.exit(f"{path} is missing: build the netlists first")
+    text = path.read_text()
+    body = re.search(r"(?ms)^\*\*\.subckt (gulcap_unit .*?)$(.*?)^\*\*\.ends", text)
+    if not body:
+        sys.exit(f"{path}: no gulcap_unit subcircuit")
+    out = [f".subckt {body[1].strip()}"]
+    for line in body[2].splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        if "cparasitic" in line:
+            continue
+        out.append(line)
+    out.append(".ends gulcap_unit")
+    return out
+
+
+def main():
+    places = read_placement(PLACEMENT)
+    source = PLACEMENT.relative_to(ROOT)
+    header = f"* Written by layout/gulcap_array.py from {source}. Edit those, not this file."
+    OUTPUT.write_text("\n".join([header] + array_lines(places)) + "\n")
+
+    # The schematic for LVS carries its own unit, without the unit's estimated wire load
+    LVS_OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    header = f"* Written by layout/gulcap_array.py from {source} and {UNIT_NETLIST.relative_to(ROOT)}."
+    LVS_OUTPUT.write_text("\n".join([header] + unit_lines(UNIT_NETLIST) + [""] + array_lines(places)) + "\n")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,360 @@
+# Run from the project's root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/gulcap_array.tcl
+# GULCAP_GDS names the GDS written (build/layout/gulcap_array.gds), and GULCAP_TWIN_ROWS draws only the
+# first twin rows of the placement, for the extracted strip.
+
+# UNIT DEVICES
+# Keep these equal to xschem/gulcap_unit.sch.
+set cap_side 1.15       ;# cap_cmim, 2.17 fF
+set pmos_w 0.30         ;# pull-up pair, settles the plate within a few ns
+set pmos_l 0.13
+set nmos_w 0.15         ;# pull-down pair, minimum length leaks least
+set nmos_l 0.13
+
+# PITCHES
+# Every figure is in um. The plate is Metal5 and covers the whole driver.
+set plate_x 1.65        ;# half width of the bottom plate
+set plate_y 1.60        ;# half height
+set column_pitch 3.60
+set plate_gap 0.30      ;# plate to guard or shield
+set guard_width 0.60
+set track_pitch 0.42
+set spine_gap 8.00      ;# real column to dummy column, room for a TopMetal1 spine
+set spine_clearance 3.00 ;# finger end to the other net's spine
+
+set placement_file layout/twin_placement.txt
+set gds_file [expr {[info exists env(GULCAP_GDS)] ? $env(GULCAP_GDS) : "build/layout/gulcap_array.gds"}]
+
+drc off
+crashbackups stop
+units microns
+snap internal
+
+# Cells are made in memory, so that no stale .mag file in the working folder is read instead
+proc new_cell {name} {
+    cellname create $name
+    load $name
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc around {layer x y half_x half_y} {
+    rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+}
+
+# Vias from Metal1 up through the given number of levels. The pads between them are large enough for
+# the area rules, and Metal5 is left to the plate or guard above.
+proc stack {x y levels} {
+    set pads {m2 m3 m4}
+    set vias {via1 via2 via3 via4}
+    around m1 $x $y 0.155 0.125
+    for {set level 0} {$level < $levels} {incr level} {
+        if {$level < 3} {
+            around [lindex $pads $level] $x $y 0.15 0.25
+        }
+        around [lindex $vias $level] $x $y 0.10 0.10
+    }
+}
+
+proc label_port {name layer x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    label $name c $layer
+    port make
+}
+
+proc device_cell {name type w l} {
+    new_cell $name
+    box 0um 0um 0um 0um
+    set parameters [dict merge [sg13g2::${type}_defaults] \
+        [list w $w l $l topc 0 botc 0 guard 0 viasrc 0 viadrn 0 viagate 0 doports 0]]
+    sg13g2::${type}_draw $parameters
+
+}
+
+proc place {cell x y {orientation 0}} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    getcell $cell $orientation child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+}
+
+proc draw_cap {} {
+    global cap_side
+    box 0um 0um 0um 0um
+    set parameters [dict merge [sg13g2::cap_cmim_defaults] \
+        [list w $cap_side l $cap_side lmin 1.14 wmin 1.14 doports 0]]
+    sg13g2::cap_cmim_draw $parameters
+
+    # The generator's contact leaves no room for a TopVia1 in so small a capacitor: cover it whole
+    around mimcc 0 0 [expr {$cap_side / 2}] [expr {$cap_side / 2}]
+}
+
+# UNIT CELL
+# Drawn with its drive wires leaving at the bottom edge, towards the channel of its twin row.
+# Each pair is two devices side by side, joined on Metal1.
+device_cell gulcap_pfet sg13_lv_pmos $pmos_w $pmos_l
+device_cell gulcap_nfet sg13_lv_nmos $nmos_w $nmos_l
+set pfet_half [expr {$pmos_l / 2 + 0.11 + 0.16 + 0.07 + 0.105}]   ;# device centre to the middle of the pair
+set nfet_half [expr {$nmos_l / 2 + 0.14 + 0.16 + 0.07 + 0.105}]
+set p_contact [expr {$pmos_l / 2 + 0.19}]
+set n_contact [expr {$nmos_l / 2 + 0.22}]
+set p_half [expr {max($pmos_w, 0.30) / 2}]
+set n_half [expr {max($nmos_w, 0.30) / 2}]
+set p_poly [expr {$pmos_w / 2 + 0.18}]
+set n_poly [expr {$nmos_w / 2 + 0.18}]
+
+set y_p 0.50
+set y_n [expr {$y_p - 1.00}]
+set y_dn [expr {$y_p - $pmos_w / 2 - 0.18 - 0.15 - 0.035}]
+
+new_cell gulcap_unit
+place gulcap_pfet -$pfet_half $y_p
+place gulcap_pfet $pfet_half $y_p
+place gulcap_nfet -$nfet_half $y_n
+place gulcap_nfet $nfet_half $y_n
+rect nwell -1.80 [expr {$y_p - $p_half - 0.31}] 1.80 [expr {$plate_y + 0.27}]
+
+# rails, with the taps under them
+rect m1 -1.80 [expr {$plate_y - 0.24}] 1.80 $plate_y
+rect m1 -1.80 -$plate_y 1.80 [expr {-$plate_y + 0.24}]
+around nsd -1.20 [expr {$plate_y - 0.12}] 0.21 0.15
+around nsc -1.20 [expr {$plate_y - 0.12}] 0.08 0.08
+around psd -1.10 [expr {-$plate_y + 0.12}] 0.31 0.18
+around psc -1.20 [expr {-$plate_y + 0.12}] 0.08 0.08
+
+# D_N gate contact between the pairs
+set x_dn [expr {-($pfet_half + $nfet_half) / 2}]
+rect poly [expr {-$pfet_half - $pmos_l / 2}] $y_dn [expr {-$pfet_half + $pmos_l / 2}] [expr {$y_p - $p_poly + 0.01}]
+rect poly [expr {-$nfet_half - $nmos_l / 2}] [expr {$y_n + $n_poly - 0.01}] [expr {-$nfet_half + $nmos_l / 2}] $y_dn
+around poly $x_dn $y_dn 0.15 0.15
+around pc $x_dn $y_dn 0.08 0.08
+around m1 $x_dn $y_dn 0.13 0.18
+
+# EN_N gate contact above the pull-up pair
+set x_enn $pfet_half
+set y_enn [expr {$y_p + $p_poly + 0.15}]
+around poly $x_enn $y_enn 0.15 0.15
+around pc $x_enn $y_enn 0.08 0.08
+rect m1 [expr {$x_enn - 0.13}] [expr {$y_enn - 0.18}] [expr {$x_enn + 0.13}] [expr {$y_enn + 0.18}]
+
+# EN gate contact below the pull-down pair, its metal kept clear of the drain
+set x_en $nfet_half
+set y_en [expr {$y_n - $n_poly - 0.15}]
+around poly $x_en $y_en 0.15 0.15
+around pc $x_en $y_en 0.08 0.08
+rect m1 [expr {$x_en - 0.13}] [expr {$y_en - 0.24}] [expr {$x_en + 0.13}] [expr {$y_en + 0.12}]
+
+# middle nodes, supplies to the rails
+rect m1 [expr {-$pfet_half + $p_contact - 0.13}] [expr {$y_p - 0.08}] [expr {$pfet_half - $p_contact + 0.13}] [expr {$y_p + 0.08}]
+rect m1 [expr {-$nfet_half + $n_contact - 0.13}] [expr {$y_n - 0.08}] [expr {$nfet_half - $n_contact + 0.13}] [expr {$y_n + 0.08}]
+set x_vdd [expr {-$pfet_half - $p_contact}]
+set x_vss [expr {-$nfet_half - $n_contact}]
+rect m1 [expr {$x_vdd - 0.13}] [expr {$y_p - 0.08}] [expr {$x_vdd + 0.13}] [expr {$plate_y - 0.12}]
+rect m1 [expr {$x_vss - 0.13}] [expr {-$plate_y + 0.12}] [expr {$x_vss + 0.13}] [expr {$y_n + 0.08}]
+
+# bottom plate: both drains up to Metal5, its via clear of the capacitor
+set x_pd [expr {$pfet_half + $p_contact}]
+set x_nd [expr {$nfet_half + $n_contact}]
+rect m1 [expr {$x_nd - 0.13}] [expr {$y_n - 0.08}] [expr {$x_nd + 0.13}] [expr {$y_p - 0.20}]
+rect m1 [expr {$x_pd - 0.13}] [expr {$y_p - 0.40}] [expr {$x_pd + 0.13}] [expr {$y_p + 0.08}]
+rect m1 [expr {$x_pd - 0.13}] [expr {$y_p - 0.40}] [expr {$x_nd + 0.13}] [expr {$y_p - 0.20}]
+set x_via [expr {$plate_x - 0.15}]
+rect m1 [expr {$x_nd - 0.13}] [expr {$y_dn - 0.13}] $x_via [expr {$y_dn + 0.13}]
+stack $x_via $y_dn 4
+
+# drive wires: D_N and EN on Metal2, EN_N on Metal3
+stack $x_dn $y_dn 1
+rect m2 [expr {$x_dn - 0.10}] [expr {-$plate_y}] [expr {$x_dn + 0.10}] $y_dn
+stack $x_en [expr {$y_en - 0.06}] 1
+rect m2 [expr {$x_en - 0.10}] [expr {-$plate_y}] [expr {$x_en + 0.10}] $y_en
+stack $x_enn [expr {$y_enn + 0.0}] 2
+rect m3 [expr {$x_enn - 0.10}] [expr {-$plate_y}] [expr {$x_enn + 0.10}] $y_enn
+
+# capacitor, its plate widened over the driver
+draw_cap
+rect m5 -$plate_x -$plate_y $plate_x $plate_y
+
+
+# where each drive wire leaves the unit: name, layer, x
+set unit_exits [list [list D_N m2 $x_dn] [list EN m2 $x_en] [list EN_N m3 $x_enn]]
+
+# DUMMY CELLS
+# Both plates at VSS. The top plate reaches its own bottom plate through a TopVia1 beside the
+# capacitor, and the bottom plate goes down to a VSS rail in the array.
+foreach {name side} {gulcap_dummy x gulcap_dummy_up y} {
+    new_cell $name
+    draw_cap
+    rect m5 -$plate_x -$plate_y $plate_x $plate_y
+    if {$side eq "x"} {
+        rect m5 0 -0.40 2.25 0.40
+        rect m6 0 -0.82 2.53 0.82
+        around via5 1.90 0 0.31 0.31
+    } else {
+        rect m5 -0.40 0 0.40 2.25
+        rect m6 -0.82 0 0.82 2.53
+        around via5 0 1.90 0.31 0.31
+    }
+
+}
+
+# PLACEMENT
+set twins {}
+set twin_rows 0
+set columns 0
+set file [open $placement_file]
+foreach line [split [read $file] "\n"] {
+    set line [string trim [lindex [split $line "#"] 0]]
+    if {$line eq ""} continue
+    lassign $line twin row column
+    dict set twins $row,$column $twin
+    set twin_rows [expr {max($twin_rows, $row + 1)}]
+    set columns [expr {max($columns, $column + 1)}]
+}
+close $file
+if {[info exists env(GULCAP_TWIN_ROWS)]} {
+    set twin_rows $env(GULCAP_TWIN_ROWS)
+}
+
+# GEOMETRY OF THE ARRAY
+# Rows run from the top dummy row (y = 0) downwards. In each twin row the upper unit is drawn as is
+# and the lower one mirrored, so both send their drive wires into the channel between them.
+set tracks 16
+set channel [expr {($tracks - 1) * $track_pitch + 0.20 + 1.00}]
+set twin_height [expr {4 * $plate_y + 2 * $plate_gap + $channel}]
+set guard_step [expr {2 * $plate_y + 2 * $plate_gap + $guard_width}]
+set x_first 0.0
+set x_last [expr {($columns - 1) * $column_pitch}]
+set x_left [expr {$x_first - $spine_gap}]
+set x_right [expr {$x_last + $spine_gap}]
+set x_vdd_strap [expr {$x_left - $plate_x - 0.80}]
+set x_vss_strap [expr {$x_right + $plate_x + 0.80}]
+set x_end_left [expr {$x_left - 4.00}]
+set x_end_right [expr {$x_right + 4.00}]
+set ta_spine [list [expr {$x_first - 0.82 - $spine_clearance - 1.64}] [expr {$x_first - 0.82 - $spine_clearance}]]
+set tb_spine [list [expr {$x_last + 0.82 + $spine_clearance}] [expr {$x_last + 0.82 + $spine_clearance + 1.64}]]
+
+set x_columns {}
+for {set column 0} {$column < $columns} {incr column} {
+    lappend x_columns [expr {$x_first + $column * $column_pitch}]
+}
+
+new_cell gulcap_array
+box 0um 0um 0um 0um
+
+# TWIN ROWS
+set y 0.0
+set y_top [expr {$plate_y + 2.53 + 1.00}]
+set dummy_rows [list 0.0]
+set fingers {TA {} TB {}}
+for {set row 0} {$row < $twin_rows} {incr row} {
+    set upper [expr {$y - $guard_step}]
+    set lower [expr {$upper - $twin_height + 2 * $plate_y}]
+    set center [expr {($upper + $lower) / 2}]
+    lappend guards [expr {$y - $plate_y - $plate_gap - $guard_width / 2}]
+    set arrays [expr {$row % 2 == 0 ? {A B} : {B A}}]
+
+    foreach y_unit [list $upper $lower] array $arrays side {1 -1} {
+        set orientation [expr {$side > 0 ? 0 : "v"}]
+        dict lappend fingers T$array $y_unit
+        foreach x $x_columns column [lsort -integer [lmap c [dict keys $twins "$row,*"] {lindex [split $c ,] 1}]] {
+            set twin [dict get $twins $row,$column]
+            place gulcap_unit $x $y_unit $orientation
+
+            # drive wires into the channel, planar on each layer
+            foreach exit $unit_exits {
+                lassign $exit signal layer offset
+                set port [string map [list EN_N EN${array}_N EN EN$array D_N D${array}_N] $signal]$twin
+                set x_wire [expr {$x + $offset}]
+                if {$column < $columns / 2} {
+                    set x_end $x_end_left
+                    set slot [expr {$layer eq "m3" ? $column : 2 * $column + ($signal eq "EN")}]
+                } else {
+                    set x_end $x_end_right
+                    set slot [expr {$layer eq "m3" ? $columns - 1 - $column : 2 * ($columns - 1 - $column) + ($signal eq "D_N")}]
+                }
+                if {$layer eq "m3"} {
+                    set y_track [expr {$center + $side * (2 * $track_pitch * ($columns / 2 - 1 - $slot) + $track_pitch)}]
+                } else {
+                    set y_track [expr {$center + $side * ($track_pitch * ($columns - 1 - $slot) + $track_pitch / 2)}]
+                }
+                set y_exit [expr {$y_unit - $side * $plate_y}]
+                rect $layer [expr {$x_wire - 0.10}] [expr {min($y_exit, $y_track - 0.10)}] [expr {$x_wire + 0.10}] [expr {max($y_exit, $y_track + 0.10)}]
+                rect $layer [expr {min($x_wire, $x_end) - 0.10}] [expr {$y_track - 0.10}] [expr {max($x_wire, $x_end) + 0.10}] [expr {$y_track + 0.10}]
+                label_port $port $layer $x_end $y_track
+            }
+        }
+
+        # rails of the row, from strap to strap
+        set y_vdd [expr {$y_unit + $side * ($plate_y - 0.12)}]
+        set y_vss [expr {$y_unit - $side * ($plate_y - 0.12)}]
+        rect m1 [expr {$x_vdd_strap - 0.50}] [expr {$y_vdd - 0.12}] [expr {$x_right + $plate_x}] [expr {$y_vdd + 0.12}]
+        rect m1 [expr {$x_left - $plate_x}] [expr {$y_vss - 0.12}] [expr {$x_vss_strap + 0.50}] [expr {$y_vss + 0.12}]
+
+        # dummies at both ends of the row
+        place gulcap_dummy $x_left $y_unit h
+        place gulcap_dummy $x_right $y_unit
+        stack [expr {$x_left + 1.20}] $y_vss 4
+        stack [expr {$x_right - 1.20}] $y_vss 4
+    }
+
+    # grounded shield over the channel, tied to the upper row's VSS rail between the middle columns
+    set shield_top [expr {$upper - $plate_y - $plate_gap}]
+    rect m5 $x_end_left [expr {$lower + $plate_y + $plate_gap}] $x_end_right $shield_top
+    set x_tie [expr {($x_last + $x_first) / 2}]
+    rect m1 [expr {$x_tie - 0.13}] [expr {$shield_top - 0.40}] [expr {$x_tie + 0.13}] [expr {$upper - $plate_y + 0.24}]
+    stack $x_tie [expr {$shield_top - 0.40}] 4
+
+    set y $lower
+}
+set y_bottom_row [expr {$y - $guard_step}]
+lappend guards [expr {$y - $plate_y - $plate_gap - $guard_width / 2}]
+lappend dummy_rows $y_bottom_row
+
+# GUARDS
+# Grounded Metal5 between twin rows and towards the dummy rows, tied to the VSS strap.
+foreach y_guard $guards {
+    rect m5 [expr {$x_left - $plate_x}] [expr {$y_guard - $guard_width / 2}] [expr {$x_vss_strap + 0.50}] [expr {$y_guard + $guard_width / 2}]
+    stack $x_vss_strap $y_guard 4
+}
+
+# DUMMY ROWS
+foreach y_dummy $dummy_rows orientation {0 v} side {1 -1} {
+    foreach x [concat $x_left $x_columns $x_right] {
+        place gulcap_dummy_up $x $y_dummy $orientation
+        stack [expr {$x + 1.20}] [expr {$y_dummy - $side * ($plate_y - 0.12)}] 4
+    }
+    set y_vss [expr {$y_dummy - $side * ($plate_y - 0.12)}]
+    rect m1 [expr {$x_left - $plate_x}] [expr {$y_vss - 0.12}] [expr {$x_vss_strap + 0.50}] [expr {$y_vss + 0.12}]
+}
+
+# SUPPLY STRAPS
+set y_low [expr {$y_bottom_row - $plate_y}]
+set y_high $plate_y
+rect m1 [expr {$x_vdd_strap - 0.50}] $y_low [expr {$x_vdd_strap + 0.50}] $y_high
+rect m1 [expr {$x_vss_strap - 0.50}] $y_low [expr {$x_vss_strap + 0.50}] $y_high
+label_port VDDA m1 $x_vdd_strap $y_high
+label_port VSS m1 $x_vss_strap $y_high
+
+# TOP-PLATE COMBS
+# TA and TB both leave at the top edge. Same-array rows meet across each guard, so TA faces TB only
+# across the channel of a twin row.
+set x_finger_end [expr {$x_last + 0.82}]
+set x_finger_start [expr {$x_first - 0.82}]
+foreach y_finger [dict get $fingers TA] {
+    rect m6 [lindex $ta_spine 0] [expr {$y_finger - 0.82}] $x_finger_end [expr {$y_finger + 0.82}]
+}
+foreach y_finger [dict get $fingers TB] {
+    rect m6 $x_finger_start [expr {$y_finger - 0.82}] [lindex $tb_spine 1] [expr {$y_finger + 0.82}]
+}
+rect m6 [lindex $ta_spine 0] [expr {[tcl::mathfunc::min {*}[dict get $fingers TA]] - 0.82}] [lindex $ta_spine 1] $y_top
+rect m6 [lindex $tb_spine 0] [expr {[tcl::mathfunc::min {*}[dict get $fingers TB]] - 0.82}] [lindex $tb_spine 1] $y_top
+label_port TA m6 [expr {([lindex $ta_spine 0] + [lindex $ta_spine 1]) / 2}] [expr {$y_top - 0.82}]
+label_port TB m6 [expr {([lindex $tb_spine 0] + [lindex $tb_spine 1]) / 2}] [expr {$y_top - 0.82}]
+
+
+select top cell
+file mkdir [file dirname $gds_file]
+gds write $gds_file
+puts "wrote $gds_file"
+quit -noprompt
