@@ -92,7 +92,7 @@ proc draw_cap {} {
 
 # UNIT CELL
 # Drawn with its drive wires leaving at the bottom edge, towards the channel of its twin row.
-# Each pair is two devices side by side, joined on Metal1.
+# M1 and M4 form an inverter on D_N, M2 and M3 a transmission gate to the plate, each pair side by side.
 device_cell gulcap_pfet sg13_lv_pmos $pmos_w $pmos_l
 device_cell gulcap_nfet sg13_lv_nmos $nmos_w $nmos_l
 set pfet_half [expr {$pmos_l / 2 + 0.11 + 0.16 + 0.07 + 0.105}]   ;# device centre to the middle of the pair
@@ -145,9 +145,12 @@ around poly $x_en $y_en 0.15 0.15
 around pc $x_en $y_en 0.08 0.08
 rect m1 [expr {$x_en - 0.13}] [expr {$y_en - 0.24}] [expr {$x_en + 0.13}] [expr {$y_en + 0.12}]
 
-# middle nodes, supplies to the rails
+# DRV: the inverter's output and the transmission gate's input, in the middle of both pairs
 rect m1 [expr {-$pfet_half + $p_contact - 0.13}] [expr {$y_p - 0.08}] [expr {$pfet_half - $p_contact + 0.13}] [expr {$y_p + 0.08}]
 rect m1 [expr {-$nfet_half + $n_contact - 0.13}] [expr {$y_n - 0.08}] [expr {$nfet_half - $n_contact + 0.13}] [expr {$y_n + 0.08}]
+rect m1 -0.13 $y_n 0.13 $y_p
+
+# supplies to the rails
 set x_vdd [expr {-$pfet_half - $p_contact}]
 set x_vss [expr {-$nfet_half - $n_contact}]
 rect m1 [expr {$x_vdd - 0.13}] [expr {$y_p - 0.08}] [expr {$x_vdd + 0.13}] [expr {$plate_y - 0.12}]

@@ -7,7 +7,7 @@ E {}
 T {UNIT CAPACITOR} 0 -320 0 0 0.3 0.3 {}
 T {1.15 um square: 2.17 fF, above the 1.30 um2 MIM minimum} 0 -280 0 0 0.2 0.2 {}
 T {TRI-STATE DRIVER} 400 -320 0 0 0.3 0.3 {}
-T {An inverter on D_N gated by EN and EN_N, so the bottom plate follows D from VDDA while EN is high and floats while it is low.} 400 -280 0 0 0.2 0.2 {}
+T {An inverter on D_N drives DRV, and a transmission gate on EN and EN_N passes it to the bottom plate, so the plate follows D from VDDA while EN is high and floats while it is low.} 400 -280 0 0 0.2 0.2 {}
 T {The logic supplies the complements, which keeps the unit at four devices. Minimum length leaks least in this process, so a floating plate keeps its charge longest.} 400 -250 0 0 0.2 0.2 {}
 T {0.3/0.13: the plate settles within a few ns} 460 -170 0 0 0.15 0.15 {}
 T {0.3/0.13: same as M1, off while floating} 460 -60 0 0 0.15 0.15 {}
@@ -39,17 +39,17 @@ C {devices/lab_pin.sym} 40 -30 0 0 {name=l1 lab=TOP}
 C {devices/lab_pin.sym} 40 30 0 0 {name=l2 lab=BOT}
 C {devices/lab_pin.sym} 420 -210 0 0 {name=l3 lab=VDDA}
 C {devices/lab_pin.sym} 380 -180 0 0 {name=l4 lab=D_N}
-C {devices/lab_pin.sym} 420 -150 0 0 {name=l5 lab=PULLUP}
+C {devices/lab_pin.sym} 420 -150 0 0 {name=l5 lab=DRV}
 C {devices/lab_pin.sym} 420 -180 0 0 {name=l6 lab=VDDA}
-C {devices/lab_pin.sym} 420 -100 0 0 {name=l7 lab=PULLUP}
+C {devices/lab_pin.sym} 420 -100 0 0 {name=l7 lab=DRV}
 C {devices/lab_pin.sym} 380 -70 0 0 {name=l8 lab=EN_N}
 C {devices/lab_pin.sym} 420 -40 0 0 {name=l9 lab=BOT}
 C {devices/lab_pin.sym} 420 -70 0 0 {name=l10 lab=VDDA}
 C {devices/lab_pin.sym} 420 70 0 0 {name=l11 lab=BOT}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l12 lab=EN}
-C {devices/lab_pin.sym} 420 130 0 0 {name=l13 lab=PULLDN}
+C {devices/lab_pin.sym} 420 130 0 0 {name=l13 lab=DRV}
 C {devices/lab_pin.sym} 420 100 0 0 {name=l14 lab=VSS}
-C {devices/lab_pin.sym} 420 180 0 0 {name=l15 lab=PULLDN}
+C {devices/lab_pin.sym} 420 180 0 0 {name=l15 lab=DRV}
 C {devices/lab_pin.sym} 380 210 0 0 {name=l16 lab=D_N}
 C {devices/lab_pin.sym} 420 240 0 0 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 420 210 0 0 {name=l18 lab=VSS}
