@@ -9,9 +9,9 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 RTL := rtl/gulcap_seq.sv
 COSIM := build/cosim/gulcap_seq_cosim.vvp
 
-.PHONY: all netlists cosim drives logic-bench run test clean
+.PHONY: all netlists cosim drives layout logic-bench run test clean
 
-all: netlists cosim drives
+all: netlists cosim drives layout
 
 netlists: $(NETLISTS)
 
@@ -24,9 +24,25 @@ build/netlist/%.spice: xschem/%.sch
 
 drives: build/bench/sysdv_drive.spice
 
-build/bench/sysdv_drive.spice: bench/sysdv_drive.py tests/cases/sysdv_challenges.txt
+build/bench/sysdv_drive.spice: bench/sysdv_drive.py tests/cases/sysdv_challenges.txt layout/twin_placement.txt
 	@mkdir -p $(dir $@)
 	python3 bench/sysdv_drive.py tests/cases/sysdv_challenges.txt $@
+
+# ARRAY LAYOUT
+# The layout script and the netlist writer read the same placement file. Magic exits 0 even when the
+# script stops, so the GDS is removed first and must come back.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/gulcap_array.gds build/layout/gulcap_array_lvs.spice
+
+build/layout/gulcap_array.gds: layout/gulcap_array.tcl layout/twin_placement.txt
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	GULCAP_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/gulcap_array.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s $@ || { echo "Magic wrote no GDS; see build/layout/magic.log"; exit 1; }
+
+build/layout/gulcap_array_lvs.spice: layout/gulcap_array.py layout/twin_placement.txt build/netlist/gulcap_unit.spice
+	python3 layout/gulcap_array.py
 
 cosim: $(COSIM)
 

@@ -14,13 +14,19 @@ set nmos_l 0.13
 # PITCHES
 # Every figure is in um. The plate is Metal5 and covers the whole driver.
 set plate_x 1.65        ;# half width of the bottom plate
-set plate_y 1.60        ;# half height
-set column_pitch 3.60
-set plate_gap 0.30      ;# plate to guard or shield
-set guard_width 0.60
+set plate_y 1.36        ;# half height, clear of the rails
+set rail_y 1.60         ;# outer edge of the rails and the drive wires' exit
+set column_pitch 4.30    ;# plates 1 um apart
+set plate_gap 1.00      ;# plate to guard or shield
+set guard_width 4.00     ;# rows that face each other across it keep their combs apart
+set spine_shield 4.00    ;# shield beyond a spine where it crosses a channel
+set spine_edge 5.00      ;# and beyond the channel's edge, past the rows on either side
 set track_pitch 0.42
-set spine_gap 8.00      ;# real column to dummy column, room for a TopMetal1 spine
-set spine_clearance 3.00 ;# finger end to the other net's spine
+set track_margin 2.00    ;# drive wires this far inside the shield, away from the combs
+set finger_overhang 4.00 ;# both combs run this far past the end plates, over the end guard
+set spine_clearance 4.00 ;# finger end to the other comb's spine, far enough that the end plates do not see it
+set spine_gap 14.00     ;# real column to dummy column, room for a TopMetal1 spine
+set edge_gap 3.00       ;# outer guard to the dummy row, to keep the dummies' top plates off TA
 
 set placement_file layout/twin_placement.txt
 set gds_file [expr {[info exists env(GULCAP_GDS)] ? $env(GULCAP_GDS) : "build/layout/gulcap_array.gds"}]
@@ -113,15 +119,16 @@ place gulcap_pfet -$pfet_half $y_p
 place gulcap_pfet $pfet_half $y_p
 place gulcap_nfet -$nfet_half $y_n
 place gulcap_nfet $nfet_half $y_n
-rect nwell -1.80 [expr {$y_p - $p_half - 0.31}] 1.80 [expr {$plate_y + 0.27}]
+set half_pitch [expr {$column_pitch / 2}]
+rect nwell -$half_pitch [expr {$y_p - $p_half - 0.31}] $half_pitch [expr {$rail_y + 0.27}]
 
 # rails, with the taps under them
-rect m1 -1.80 [expr {$plate_y - 0.24}] 1.80 $plate_y
-rect m1 -1.80 -$plate_y 1.80 [expr {-$plate_y + 0.24}]
-around nsd -1.20 [expr {$plate_y - 0.12}] 0.21 0.15
-around nsc -1.20 [expr {$plate_y - 0.12}] 0.08 0.08
-around psd -1.10 [expr {-$plate_y + 0.12}] 0.31 0.18
-around psc -1.20 [expr {-$plate_y + 0.12}] 0.08 0.08
+rect m1 -$half_pitch [expr {$rail_y - 0.24}] $half_pitch $rail_y
+rect m1 -$half_pitch -$rail_y $half_pitch [expr {-$rail_y + 0.24}]
+around nsd -1.20 [expr {$rail_y - 0.12}] 0.21 0.15
+around nsc -1.20 [expr {$rail_y - 0.12}] 0.08 0.08
+around psd -1.10 [expr {-$rail_y + 0.12}] 0.31 0.18
+around psc -1.20 [expr {-$rail_y + 0.12}] 0.08 0.08
 
 # D_N gate contact between the pairs
 set x_dn [expr {-($pfet_half + $nfet_half) / 2}]
@@ -153,8 +160,8 @@ rect m1 -0.13 $y_n 0.13 $y_p
 # supplies to the rails
 set x_vdd [expr {-$pfet_half - $p_contact}]
 set x_vss [expr {-$nfet_half - $n_contact}]
-rect m1 [expr {$x_vdd - 0.13}] [expr {$y_p - 0.08}] [expr {$x_vdd + 0.13}] [expr {$plate_y - 0.12}]
-rect m1 [expr {$x_vss - 0.13}] [expr {-$plate_y + 0.12}] [expr {$x_vss + 0.13}] [expr {$y_n + 0.08}]
+rect m1 [expr {$x_vdd - 0.13}] [expr {$y_p - 0.08}] [expr {$x_vdd + 0.13}] [expr {$rail_y - 0.12}]
+rect m1 [expr {$x_vss - 0.13}] [expr {-$rail_y + 0.12}] [expr {$x_vss + 0.13}] [expr {$y_n + 0.08}]
 
 # bottom plate: both drains up to Metal5, its via clear of the capacitor
 set x_pd [expr {$pfet_half + $p_contact}]
@@ -168,11 +175,11 @@ stack $x_via $y_dn 4
 
 # drive wires: D_N and EN on Metal2, EN_N on Metal3
 stack $x_dn $y_dn 1
-rect m2 [expr {$x_dn - 0.10}] [expr {-$plate_y}] [expr {$x_dn + 0.10}] $y_dn
+rect m2 [expr {$x_dn - 0.10}] [expr {-$rail_y}] [expr {$x_dn + 0.10}] $y_dn
 stack $x_en [expr {$y_en - 0.06}] 1
-rect m2 [expr {$x_en - 0.10}] [expr {-$plate_y}] [expr {$x_en + 0.10}] $y_en
+rect m2 [expr {$x_en - 0.10}] [expr {-$rail_y}] [expr {$x_en + 0.10}] $y_en
 stack $x_enn [expr {$y_enn + 0.0}] 2
-rect m3 [expr {$x_enn - 0.10}] [expr {-$plate_y}] [expr {$x_enn + 0.10}] $y_enn
+rect m3 [expr {$x_enn - 0.10}] [expr {-$rail_y}] [expr {$x_enn + 0.10}] $y_enn
 
 # capacitor, its plate widened over the driver
 draw_cap
@@ -188,7 +195,7 @@ set unit_exits [list [list D_N m2 $x_dn] [list EN m2 $x_en] [list EN_N m3 $x_enn
 foreach {name side} {gulcap_dummy x gulcap_dummy_up y} {
     new_cell $name
     draw_cap
-    rect m5 -$plate_x -$plate_y $plate_x $plate_y
+    rect m5 -$plate_x -$rail_y $plate_x $rail_y
     if {$side eq "x"} {
         rect m5 0 -0.40 2.25 0.40
         rect m6 0 -0.82 2.53 0.82
@@ -223,7 +230,7 @@ if {[info exists env(GULCAP_TWIN_ROWS)]} {
 # Rows run from the top dummy row (y = 0) downwards. In each twin row the upper unit is drawn as is
 # and the lower one mirrored, so both send their drive wires into the channel between them.
 set tracks 16
-set channel [expr {($tracks - 1) * $track_pitch + 0.20 + 1.00}]
+set channel [expr {($tracks - 1) * $track_pitch + 0.20 + 2 * $track_margin}]
 set twin_height [expr {4 * $plate_y + 2 * $plate_gap + $channel}]
 set guard_step [expr {2 * $plate_y + 2 * $plate_gap + $guard_width}]
 set x_first 0.0
@@ -234,8 +241,10 @@ set x_vdd_strap [expr {$x_left - $plate_x - 0.80}]
 set x_vss_strap [expr {$x_right + $plate_x + 0.80}]
 set x_end_left [expr {$x_left - 4.00}]
 set x_end_right [expr {$x_right + 4.00}]
-set ta_spine [list [expr {$x_first - 0.82 - $spine_clearance - 1.64}] [expr {$x_first - 0.82 - $spine_clearance}]]
-set tb_spine [list [expr {$x_last + 0.82 + $spine_clearance}] [expr {$x_last + 0.82 + $spine_clearance + 1.64}]]
+set x_finger_start [expr {$x_first - $plate_x - $finger_overhang}]
+set x_finger_end [expr {$x_last + $plate_x + $finger_overhang}]
+set ta_spine [list [expr {$x_finger_start - $spine_clearance - 1.64}] [expr {$x_finger_start - $spine_clearance}]]
+set tb_spine [list [expr {$x_finger_end + $spine_clearance}] [expr {$x_finger_end + $spine_clearance + 1.64}]]
 
 set x_columns {}
 for {set column 0} {$column < $columns} {incr column} {
@@ -247,14 +256,14 @@ box 0um 0um 0um 0um
 
 # TWIN ROWS
 set y 0.0
-set y_top [expr {$plate_y + 2.53 + 1.00}]
+set y_top [expr {$rail_y + 2.53 + 1.00}]
 set dummy_rows [list 0.0]
 set fingers {TA {} TB {}}
 for {set row 0} {$row < $twin_rows} {incr row} {
-    set upper [expr {$y - $guard_step}]
+    set upper [expr {$y - $guard_step - ($row == 0 ? $edge_gap : 0)}]
     set lower [expr {$upper - $twin_height + 2 * $plate_y}]
     set center [expr {($upper + $lower) / 2}]
-    lappend guards [expr {$y - $plate_y - $plate_gap - $guard_width / 2}]
+    lappend guards [expr {$upper + $plate_y + $plate_gap + $guard_width / 2}]
     set arrays [expr {$row % 2 == 0 ? {A B} : {B A}}]
 
     foreach y_unit [list $upper $lower] array $arrays side {1 -1} {
@@ -281,7 +290,7 @@ for {set row 0} {$row < $twin_rows} {incr row} {
                 } else {
                     set y_track [expr {$center + $side * ($track_pitch * ($columns - 1 - $slot) + $track_pitch / 2)}]
                 }
-                set y_exit [expr {$y_unit - $side * $plate_y}]
+                set y_exit [expr {$y_unit - $side * $rail_y}]
                 rect $layer [expr {$x_wire - 0.10}] [expr {min($y_exit, $y_track - 0.10)}] [expr {$x_wire + 0.10}] [expr {max($y_exit, $y_track + 0.10)}]
                 rect $layer [expr {min($x_wire, $x_end) - 0.10}] [expr {$y_track - 0.10}] [expr {max($x_wire, $x_end) + 0.10}] [expr {$y_track + 0.10}]
                 label_port $port $layer $x_end $y_track
@@ -289,8 +298,8 @@ for {set row 0} {$row < $twin_rows} {incr row} {
         }
 
         # rails of the row, from strap to strap
-        set y_vdd [expr {$y_unit + $side * ($plate_y - 0.12)}]
-        set y_vss [expr {$y_unit - $side * ($plate_y - 0.12)}]
+        set y_vdd [expr {$y_unit + $side * ($rail_y - 0.12)}]
+        set y_vss [expr {$y_unit - $side * ($rail_y - 0.12)}]
         rect m1 [expr {$x_vdd_strap - 0.50}] [expr {$y_vdd - 0.12}] [expr {$x_right + $plate_x}] [expr {$y_vdd + 0.12}]
         rect m1 [expr {$x_left - $plate_x}] [expr {$y_vss - 0.12}] [expr {$x_vss_strap + 0.50}] [expr {$y_vss + 0.12}]
 
@@ -303,37 +312,51 @@ for {set row 0} {$row < $twin_rows} {incr row} {
 
     # grounded shield over the channel, tied to the upper row's VSS rail between the middle columns
     set shield_top [expr {$upper - $plate_y - $plate_gap}]
-    rect m5 $x_end_left [expr {$lower + $plate_y + $plate_gap}] $x_end_right $shield_top
+    set shield_bottom [expr {$lower + $plate_y + $plate_gap}]
+    rect m5 $x_end_left $shield_bottom $x_end_right $shield_top
+
+    # The shield runs on under each spine, so that the spine's edges see no drive wire
+    set x_inner_left [expr {$x_first - $plate_x - $plate_gap}]
+    set x_inner_right [expr {$x_last + $plate_x + $plate_gap}]
+    rect m5 [expr {[lindex $ta_spine 0] - $spine_shield}] [expr {$shield_bottom - $spine_edge}] $x_inner_left [expr {$shield_top + $spine_edge}]
+    rect m5 $x_inner_right [expr {$shield_bottom - $spine_edge}] [expr {[lindex $tb_spine 1] + $spine_shield}] [expr {$shield_top + $spine_edge}]
     set x_tie [expr {($x_last + $x_first) / 2}]
-    rect m1 [expr {$x_tie - 0.13}] [expr {$shield_top - 0.40}] [expr {$x_tie + 0.13}] [expr {$upper - $plate_y + 0.24}]
+    rect m1 [expr {$x_tie - 0.13}] [expr {$shield_top - 0.40}] [expr {$x_tie + 0.13}] [expr {$upper - $rail_y + 0.24}]
     stack $x_tie [expr {$shield_top - 0.40}] 4
 
     set y $lower
 }
-set y_bottom_row [expr {$y - $guard_step}]
+set y_bottom_row [expr {$y - $guard_step - $edge_gap}]
 lappend guards [expr {$y - $plate_y - $plate_gap - $guard_width / 2}]
 lappend dummy_rows $y_bottom_row
 
 # GUARDS
-# Grounded Metal5 between twin rows and towards the dummy rows, tied to the VSS strap.
+# Grounded Metal5 between twin rows and towards the dummy rows, tied to the VSS strap. The end
+# columns get a guard beside them too, reaching to the spines, so that where a finger ends and where
+# it runs on to its spine look alike to the end plates and to the drive wires below.
 foreach y_guard $guards {
     rect m5 [expr {$x_left - $plate_x}] [expr {$y_guard - $guard_width / 2}] [expr {$x_vss_strap + 0.50}] [expr {$y_guard + $guard_width / 2}]
     stack $x_vss_strap $y_guard 4
+}
+set y_guards [lsort -real $guards]
+set end_guard [expr {$finger_overhang + $spine_clearance - $plate_gap - 0.60}]
+foreach x_edge [list [expr {$x_first - $plate_x - $plate_gap - $end_guard}] [expr {$x_last + $plate_x + $plate_gap}]] {
+    rect m5 $x_edge [lindex $y_guards 0] [expr {$x_edge + $end_guard}] [lindex $y_guards end]
 }
 
 # DUMMY ROWS
 foreach y_dummy $dummy_rows orientation {0 v} side {1 -1} {
     foreach x [concat $x_left $x_columns $x_right] {
         place gulcap_dummy_up $x $y_dummy $orientation
-        stack [expr {$x + 1.20}] [expr {$y_dummy - $side * ($plate_y - 0.12)}] 4
+        stack [expr {$x + 1.20}] [expr {$y_dummy - $side * ($rail_y - 0.12)}] 4
     }
-    set y_vss [expr {$y_dummy - $side * ($plate_y - 0.12)}]
+    set y_vss [expr {$y_dummy - $side * ($rail_y - 0.12)}]
     rect m1 [expr {$x_left - $plate_x}] [expr {$y_vss - 0.12}] [expr {$x_vss_strap + 0.50}] [expr {$y_vss + 0.12}]
 }
 
 # SUPPLY STRAPS
-set y_low [expr {$y_bottom_row - $plate_y}]
-set y_high $plate_y
+set y_low [expr {$y_bottom_row - $rail_y}]
+set y_high $rail_y
 rect m1 [expr {$x_vdd_strap - 0.50}] $y_low [expr {$x_vdd_strap + 0.50}] $y_high
 rect m1 [expr {$x_vss_strap - 0.50}] $y_low [expr {$x_vss_strap + 0.50}] $y_high
 label_port VDDA m1 $x_vdd_strap $y_high
@@ -341,17 +364,17 @@ label_port VSS m1 $x_vss_strap $y_high
 
 # TOP-PLATE COMBS
 # TA and TB both leave at the top edge. Same-array rows meet across each guard, so TA faces TB only
-# across the channel of a twin row.
-set x_finger_end [expr {$x_last + 0.82}]
-set x_finger_start [expr {$x_first - 0.82}]
+# across the channel of a twin row. The fingers overhang the end plates alike on both sides.
 foreach y_finger [dict get $fingers TA] {
     rect m6 [lindex $ta_spine 0] [expr {$y_finger - 0.82}] $x_finger_end [expr {$y_finger + 0.82}]
 }
 foreach y_finger [dict get $fingers TB] {
     rect m6 $x_finger_start [expr {$y_finger - 0.82}] [lindex $tb_spine 1] [expr {$y_finger + 0.82}]
 }
-rect m6 [lindex $ta_spine 0] [expr {[tcl::mathfunc::min {*}[dict get $fingers TA]] - 0.82}] [lindex $ta_spine 1] $y_top
-rect m6 [lindex $tb_spine 0] [expr {[tcl::mathfunc::min {*}[dict get $fingers TB]] - 0.82}] [lindex $tb_spine 1] $y_top
+# Both spines reach the lowest finger, so that they cross the same shields
+set y_spine [expr {[tcl::mathfunc::min {*}[dict get $fingers TA] {*}[dict get $fingers TB]] - 0.82}]
+rect m6 [lindex $ta_spine 0] $y_spine [lindex $ta_spine 1] $y_top
+rect m6 [lindex $tb_spine 0] $y_spine [lindex $tb_spine 1] $y_top
 label_port TA m6 [expr {([lindex $ta_spine 0] + [lindex $ta_spine 1]) / 2}] [expr {$y_top - 0.82}]
 label_port TB m6 [expr {([lindex $tb_spine 0] + [lindex $tb_spine 1]) / 2}] [expr {$y_top - 0.82}]
 
