@@ -1,4 +1,3 @@
-.include ../spice/gulcap_array.spice
 .include ../spice/gulcap_comp.spice
 .include ../spice/gulcap_core.spice
 

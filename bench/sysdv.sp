@@ -1,5 +1,4 @@
 Gulcap systematic differential step of the arrays, 32 challenges
-.include ../spice/gulcap_array.spice
 .include ../build/bench/sysdv_drive.spice
 .csparam vdd={vdd}
 
