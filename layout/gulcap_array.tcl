@@ -17,8 +17,8 @@ set plate_x 1.65        ;# half width of the bottom plate
 set plate_y 1.36        ;# half height, clear of the rails
 set rail_y 1.60         ;# outer edge of the rails and the drive wires' exit
 set column_pitch 4.30    ;# plates 1 um apart
-set plate_gap 1.00      ;# plate to guard or shield
-set guard_width 4.00     ;# rows that face each other across it keep their combs apart
+set plate_gap 2.00      ;# plate to guard or shield, which keeps C_b and the combs' fringe to ground down
+set guard_width 2.00     ;# rows that face each other across it stay 6 um apart, their combs 7 um
 set spine_shield 4.00    ;# shield beyond a spine where it crosses a channel
 set spine_edge 5.00      ;# and beyond the channel's edge, past the rows on either side
 set track_pitch 0.42
