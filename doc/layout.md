@@ -1,0 +1,106 @@
+# Unit array layout
+
+The two 64-unit arrays are drawn by one Magic script, layout/gulcap_array.tcl, which `make layout` runs into build/layout/gulcap_array.gds.
+The twin order comes from layout/twin_placement.txt, which layout/gulcap_array.py also reads to write spice/gulcap_array.spice and the LVS schematic build/layout/gulcap_array_lvs.spice.
+The LVS schematic carries the unit's subcircuit from xschem's netlist without its estimated bottom-plate wire load, since the drawing replaces it.
+
+## Unit
+
+Each unit is a cap_cmim of 1.15 x 1.15 um with its four-device driver under its own Metal5 bottom plate (3.3 x 2.72 um).
+The devices come from Magic's sg13g2 generators with the sizes set at the top of the script, so a change of the unit's devices is made there.
+M1 and M4 form the inverter on D_N that drives DRV, and M2 and M3 the transmission gate from DRV to the plate, as in xschem/gulcap_unit.sch.
+The plate is reached by a via stack at its side, at least 0.81 um from the capacitor, because Magic's rules keep Via4 away from a MIM.
+The TopVia1 contact is drawn over the whole capacitor, since the generator's contact leaves no room for a via in so small a MIM.
+The VDDA and VSS rails (Metal1) and the taps lie under the plate's edges and run along the row.
+D_N and EN leave the unit on Metal2 and EN_N on Metal3, all at the edge that faces the channel of the twin row.
+
+## Array
+
+- Twin i has A_i and B_i directly above each other in mirror image. Even twin rows are A over B and odd ones B over A, so that across each guard an array faces only itself.
+- Between the two rows of a twin row lies the channel, where the drive wires of that twin row run to the left (columns 0 to 3) or right (columns 4 to 7) edge. Each layer is routed without crossings, and every wire stays at least 2 um inside a grounded Metal5 shield. EN, EN_N and D_N therefore run only under their own unit.
+- A grounded Metal5 guard, 2 um wide, runs between twin rows and outside the outer rows. Every plate sees a guard or a shield 2 um from its long edges.
+- A grounded Metal5 guard beside each end column reaches from 2 um off the end plates to the spines.
+- TA and TB are TopMetal1 combs with one finger per unit row. Both overhang the end plates by 4 um, over the end guards, and the TA spine (left) and TB spine (right) both run up to the top edge, where a later LSB sub-DAC can attach. Each spine is shielded by Metal5 where it crosses a channel.
+- A full ring of dummy units surrounds the array. Their bottom plates go down to a VSS rail and their top plates reach their own bottom plate through a TopVia1 beside the capacitor.
+
+The drawing is 66.3 x 229.9 um (15,242 um2).
+
+| Port | Layer | Place |
+|---|---|---|
+| TA, TB | TopMetal1 | top end of the left and right spine |
+| ENA_i, ENA_N_i, DA_N_i, ENB_i, ENB_N_i, DB_N_i | Metal2 (EN, D_N) and Metal3 (EN_N) | wire ends at the left edge for columns 0 to 3 and the right edge for columns 4 to 7 |
+| VDDA | Metal1 | left strap |
+| VSS | Metal1 | right strap |
+
+![Whole array](layout_array.png)
+
+## Symmetry as the extraction sees it
+
+The systematic dV of a challenge is the sum over its 16 twins of the charge that the A unit sends to TA minus the charge that the B unit sends to TB.
+A twin whose units differ by 0.01 fF already moves dV by about 0.1 mV, so every difference between A_i and B_i counts.
+We took each difference from the netlist of `signoff extract` and read it against a linear charge model of the sysdv challenges, which followed the simulated dV within about 30 %.
+The first drawing gave 4.3 mV at tt, and these were the causes, in the order they were removed:
+
+- The TA fingers ended over the last column's plates while the TB fingers ran on to their spine, and the reverse at the first column, so the end units differed by 0.15 fF. Both combs now overhang alike.
+- Bottom plates of the end columns saw the other array's spine, and the drive wires of column 0 passed under the TA spine close to the shield's edge. The end guards, the spine shields and 4 um between finger ends and spines took these under 0.001 fF.
+- The outer rows are A rows, which face the dummy ring, while every B row faces another B row and its TB finger across a guard. With the rows of facing twin rows 6 um apart, their combs are 7 um apart and the outer rows match the inner ones within 0.002 fF.
+
+## Extracted strip
+
+Before the whole array, two twin rows were drawn and extracted (`GULCAP_TWIN_ROWS=2` with the script, then Magic with `ext2spice cthresh 0`).
+
+| Figure | Strip | Budget |
+|---|---|---|
+| Bottom-plate wiring of a unit, median | 1.53 fF, of which 0.36 fF goes to its own top plate and acts as part of C_u |  |
+| C_b, the wiring less the own top plate, with the driver junctions (0.38 fF, from the schematic bench) | 1.55 fF | at most 1.5 fF |
+| TA to TB coupling | 0.245 fF for two twin rows, so about 1 fF for eight | at most 3 fF |
+| TA to everything but its own plates | 23.1 fF for two twin rows |  |
+| r, estimated from these | about 3.5 | at most 1.8 |
+
+The figures above are from the strip of the final drawing, extracted on 2026-12-23.
+The first strip, with plates 0.3 um from each other and from the guards, had a median bottom-plate wiring of 3.3 fF, half of it to the guards and neighbours, which is why the plates are now 1 um apart and 2 um from guards and shields.
+
+![Strip of two twin rows](layout_strip.png)
+
+The estimate takes r = (48 C_u C_b / (C_u + C_b) + C_top + 2 C_TATB + C_rest) / (16 C_u), with C_u = 2.53 fF (the MIM and the finger over its plate), C_top scaled to eight twin rows and C_rest = 10.5 fF for the reset switches and the stage-1 input, which is what the schematic sysdv bench left at tt.
+The comb's share shows already in the strip: a 1.64 um TopMetal1 finger costs about 0.08 fF per um over bare field and 0.2 fF per um over Metal5, against the 4 fF that the netlist estimate gave the whole net.
+
+## Whole array
+
+All figures below are from the extracted layout (`signoff run signoff/gulcap_array.toml -j 2`, 2026-12-23, no mismatch).
+
+| Figure | tt | ss_cold | ff_hot | Limit or budget |
+|---|---|---|---|---|
+| sys_dv, worst of 32 challenges at 1.32 V | 0.080 mV | 0.078 mV | 0.091 mV | at most 0.2 mV |
+| sys_dv with the guard between twin rows 3 and 4 left out (fault) | 0.620 mV | 0.619 mV | 0.454 mV | must exceed 0.2 mV |
+
+The macro configuration's sysdv bench, with gulcap_tgrst and the first preamplifier on the extracted array (`signoff sim signoff/gulcap.toml sysdv --corner tt`), gave sys_dv = 0.077 mV and r = 3.12 at tt, against 1.67 on the schematic with estimated wire loads.
+
+| Figure | Extracted array | Budget |
+|---|---|---|
+| TA to TB coupling | 0.98 fF | at most 3 fF |
+| Bottom-plate wiring of a unit, median | 1.53 fF, of which 0.36 fF goes to its own top plate | |
+| C_b, wiring less the own top plate, with the junctions | about 1.55 fF | at most 1.5 fF |
+| TA to everything but its own plates | 83.6 fF | 12 fF with the switches and stage 1 |
+| r (macro sysdv bench, tt) | 3.12 | at most 1.8 |
+
+With the extracted array the function bench no longer checks the comparator.
+Its challenge was chosen from the unit capacitances of its two samples on the schematic, and the extracted netlist draws other mismatch values for the units, so the challenge now gives a step of only 0.55 mV and 0.82 mV (tt, samples 1 and 2) against 5.7 mV and -8.2 mV before.
+Decisions are judged only where the step exceeds 1 mV, so both runs report no error without judging one. A new challenge must be chosen on the extracted array.
+
+r misses its budget by far, and the signal sigma at 1.08 V falls from about 1.2 mV to about 0.8 mV.
+The comb's 580 um of TopMetal1 per net is most of it. Shorter combs need a shorter array (fewer channel tracks per twin row, drive wires on Metal1 as well) or fingers that do not overhang, and each such change must keep the symmetry above.
+
+## Run times
+
+| Run | Wall | CPU |
+|---|---|---|
+| `signoff run signoff/gulcap_array.toml -j 2`, whole, faults included | 3.8 min | 6.9 min |
+| sysdv, array configuration, tt, alone on the machine | 41 s | 40 s |
+| sysdv, macro configuration, tt, extracted array | 56 s | 54 s |
+| sysdv, macro configuration, tt, `--schematic` | 46 s | 46 s |
+| function, macro configuration, tt, 2 samples, extracted array | 11.9 min | 11.7 min |
+| function, macro configuration, tt, 2 samples, `--schematic` | 10.6 min | 10.4 min |
+
+The function runs were made together while the machine's load average was 9 to 13, so their CPU time is higher than on a quiet machine.
+Note that `--schematic` now simulates the LVS schematic of the array, which has no wire loads at all.
