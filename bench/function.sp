@@ -16,19 +16,21 @@ Rstart start_src start 1k
 Venrol enrol_src 0 {vdd}
 Renrol enrol_src enrol 1k
 
-* CHALLENGE G = 3004000000022c04, V = 01080000e100000a (twins 2 10 11 13 17 50 60 61 and 1 3 24 29 30 31 51 56)
-* The top-plate step of this challenge is about +3.5 mV in the first fixed mismatch sample and about
-* -5 mV in the second, read from their unit capacitances, so every decision is judged and a comparator
-* stuck at either level fails one of them.
+* CHALLENGE G = 0000841510200100, V = 6600000002040880 (twins 8 21 28 32 34 36 42 47 and 7 11 18 25 57 58 61 62)
+* On the extracted array the top-plate step of this challenge is about +2.8 mV in the first fixed
+* mismatch sample and about -2.9 mV in the second, so every decision is judged and a comparator stuck
+* at either level fails one of them. It was chosen from the single-twin steps of the extracted array in
+* those samples, and it must be chosen again whenever the drawing changes, because the extracted netlist
+* then draws other mismatch values for the units.
 abridge_chal [
-+ 0 0 0 0 0 0 0 hi 0 0 0 0 hi 0 0 0
++ 0 hi hi 0 0 hi hi 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ hi hi hi 0 0 0 0 hi 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 hi 0 hi 0
-+ 0 0 hi hi 0 0 0 0 0 0 0 0 0 hi 0 0
++ 0 0 0 0 0 0 hi 0 0 0 0 0 0 hi 0 0
++ 0 0 0 0 hi 0 0 0 hi 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hi 0
-+ 0 0 hi 0 hi hi 0 0 0 0 0 0 0 hi 0 0
++ hi 0 0 0 0 hi 0 0 0 0 0 hi 0 hi 0 hi
++ 0 0 0 hi 0 0 0 0 0 0 hi 0 0 0 0 0
++ 0 0 0 0 0 0 0 hi 0 0 0 0 0 0 0 0
 + ] [
 + d_v63 d_v62 d_v61 d_v60 d_v59 d_v58 d_v57 d_v56 d_v55 d_v54 d_v53 d_v52 d_v51 d_v50 d_v49 d_v48
 + d_v47 d_v46 d_v45 d_v44 d_v43 d_v42 d_v41 d_v40 d_v39 d_v38 d_v37 d_v36 d_v35 d_v34 d_v33 d_v32

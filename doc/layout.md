@@ -84,9 +84,11 @@ The macro configuration's sysdv bench, with gulcap_tgrst and the first preamplif
 | TA to everything but its own plates | 83.6 fF | 12 fF with the switches and stage 1 |
 | r (macro sysdv bench, tt) | 3.12 | at most 1.8 |
 
-With the extracted array the function bench no longer checks the comparator.
-Its challenge was chosen from the unit capacitances of its two samples on the schematic, and the extracted netlist draws other mismatch values for the units, so the challenge now gives a step of only 0.55 mV and 0.82 mV (tt, samples 1 and 2) against 5.7 mV and -8.2 mV before.
-Decisions are judged only where the step exceeds 1 mV, so both runs report no error without judging one. A new challenge must be chosen on the extracted array.
+The function bench's challenge had been chosen from the unit capacitances of its two samples on the schematic.
+The extracted netlist draws other mismatch values for the units, so that challenge gave only 0.55 mV and 0.82 mV (tt, samples 1 and 2), under the 1 mV above which decisions are judged, and both runs passed without judging a decision.
+We chose a new one from the single-twin steps of the extracted array alone in the same two samples (64 periods, one twin each, at 1.2 V).
+In the function bench on the extracted array it gives +2.85 mV and -2.94 mV (`signoff sim signoff/gulcap.toml function --corner tt`, 2026-12-23), with every decision right.
+The choice holds only for this drawing: any change of the layout reorders the extracted devices and their mismatch draws, so the challenge must be chosen again.
 
 r misses its budget by far, and the signal sigma at 1.08 V falls from about 1.2 mV to about 0.8 mV.
 The comb's 580 um of TopMetal1 per net is most of it. Shorter combs need a shorter array (fewer channel tracks per twin row, drive wires on Metal1 as well) or fingers that do not overhang, and each such change must keep the symmetry above.
@@ -99,8 +101,9 @@ The comb's 580 um of TopMetal1 per net is most of it. Shorter combs need a short
 | sysdv, array configuration, tt, alone on the machine | 41 s | 40 s |
 | sysdv, macro configuration, tt, extracted array | 56 s | 54 s |
 | sysdv, macro configuration, tt, `--schematic` | 46 s | 46 s |
-| function, macro configuration, tt, 2 samples, extracted array | 11.9 min | 11.7 min |
+| function, macro configuration, tt, 2 samples, extracted array, old challenge | 11.9 min | 11.7 min |
+| function, macro configuration, tt, 2 samples, extracted array, new challenge, `-j 2` | 6.2 min | 12.3 min |
 | function, macro configuration, tt, 2 samples, `--schematic` | 10.6 min | 10.4 min |
 
-The function runs were made together while the machine's load average was 9 to 13, so their CPU time is higher than on a quiet machine.
+The function runs were made while the machine's load average was 5 to 13, so their CPU time is higher than on a quiet machine.
 Note that `--schematic` now simulates the LVS schematic of the array, which has no wire loads at all.
