@@ -9,9 +9,9 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 RTL := rtl/gulcap_seq.sv
 COSIM := build/cosim/gulcap_seq_cosim.vvp
 
-.PHONY: all netlists cosim drives logic-bench run drift test crossings noise clean
+.PHONY: all netlists cosim drives layout logic-bench run drift test crossings noise clean
 
-all: netlists cosim drives
+all: netlists cosim drives layout
 
 netlists: $(NETLISTS)
 
@@ -24,14 +24,14 @@ build/netlist/%.spice: xschem/%.sch
 
 drives: build/bench/sysdv_drive.spice build/bench/drift_drive.spice build/bench/backtoback_drive.spice
 
-build/bench/sysdv_drive.spice: bench/sysdv_drive.py tests/cases/sysdv_challenges.txt
+build/bench/sysdv_drive.spice: bench/sysdv_drive.py tests/cases/sysdv_challenges.txt layout/twin_placement.txt
 	@mkdir -p $(dir $@)
 	python3 bench/sysdv_drive.py tests/cases/sysdv_challenges.txt $@
 
-# The function bench's challenge, then the same with G and V exchanged
+# The first cut's function challenge, then the same with G and V exchanged
 DRIFT_X := 3004000000022c04:01080000e100000a
 DRIFT_X_SWAPPED := 01080000e100000a:3004000000022c04
-# Its G and V units float in the function bench's challenge, which follows it
+# Its G and V units float in that challenge, which follows it
 BACKTOBACK_Y := 8002101004001081:0210210200108040
 
 build/bench/drift_drive.spice: bench/drift_drive.py
@@ -39,6 +39,22 @@ build/bench/drift_drive.spice: bench/drift_drive.py
 
 build/bench/backtoback_drive.spice: bench/drift_drive.py
 	python3 $< $@ $(DRIFT_X) $(BACKTOBACK_Y) $(DRIFT_X)
+
+# ARRAY LAYOUT
+# The layout script and the netlist writer read the same placement file. Magic exits 0 even when the
+# script stops, so the GDS is removed first and must come back.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/gulcap_array.gds build/layout/gulcap_array_lvs.spice
+
+build/layout/gulcap_array.gds: layout/gulcap_array.tcl layout/twin_placement.txt
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	GULCAP_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/gulcap_array.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s $@ || { echo "Magic wrote no GDS; see build/layout/magic.log"; exit 1; }
+
+build/layout/gulcap_array_lvs.spice: layout/gulcap_array.py layout/twin_placement.txt build/netlist/gulcap_unit.spice
+	python3 layout/gulcap_array.py
 
 cosim: $(COSIM)
 

@@ -1,4 +1,3 @@
-.include ../spice/gulcap_array.spice
 
 * SUPPLIES AND REFERENCE
 VDDA vdda 0 {vdd}
