@@ -20,6 +20,19 @@ Figures come from schematic runs of `signoff sim` unless the entry says otherwis
 - **A plate left floating between challenges.** The first-cut sequencer dropped EN and D of the C_V group on the same edge at the end of a challenge, so their plates could float into the next challenge at any level. On the back-to-back bench this gave 3.9 and 4.5 mV of step change at ff_hot_low. The sequencer now parks every plate at VSS between challenges, and the change is 0.0002 mV.
 - **The whole macro was too slow to simulate.** The 8-transistor unit driver made about 1,170 MOS in all, and the operating point of a macro whose plates float failed through gmin and source stepping before a transient fallback. The unit now has 4 MOS, because the sequencer supplies the complements of EN and D, and the macro benches start from zero with uic and a 50 ns supply ramp. One enrolment at tt now runs in about 1 to 2 minutes.
 
+## Array layout
+
+Figures in this section come from Magic extractions of the drawn array (capacitance only) and from signoff runs on them.
+
+- **The first strip's C_b was about 3 fF.** Its bottom-plate wiring had a median of 3.3 fF, half of it to guards and neighbours 0.3 um away. Plates are now 1 um apart and 2 um from guards and shields, and the median is 1.53 fF, of which 0.36 fF goes to the unit's own top plate and acts as part of C_u.
+- **Extracted sys_dv was 4.3 mV at tt.** TA fingers ended over the last column's plates while TB fingers ran on to their spine, and the reverse at the first column, so the end units differed by 0.15 fF. Both combs now overhang the end plates alike, by 4 um over grounded end guards.
+- **Then 0.71 mV, then about 0.3 mV.** End plates saw the other array's spine, and column-0 drive wires coupled to the TA spine near the shield's edge. End guards now reach the spines, Metal5 surrounds each spine where it crosses a channel, finger ends keep 4 um from the spines, and wires stay 2 um inside the shield. Each difference was found by reading the extraction against a linear charge model, which followed the simulation within about 30 %.
+- **Outer A rows face the dummy ring while B rows face B rows.** The outer A units read up to 0.01 fF lower. Facing twin rows are now 6 um apart and match within 0.002 fF. A 6 um guard would match better still, but the guard fault would then move sys_dv by only about 0.1 mV (an estimate), so the guard stays 2 um wide.
+- **The TopMetal1 combs give about 84 fF per plate against 4 fF estimated**, so r is 3.12 at tt on the extracted array. A 1.64 um finger costs about 0.08 fF/um over field and 0.2 fF/um over Metal5. Not fixed.
+- **Magic exits 0 when the script stops, and `load` read stale .mag files from the working folder.** The Makefile removes the GDS and checks that it comes back, and the script creates its cells in memory.
+- **Magic's cap_cmim generator refuses 1.15 um, and its TopVia1 contact is too small for a via.** The script overrides the generator's minimum length and width and draws the contact over the whole MIM.
+- **The function bench's challenge judged no decision on the extracted array.** The extraction's devices draw other mismatch values than the schematic's, and the old challenge gave only 0.55 and 0.82 mV, under the 1 mV from which decisions are judged. It was chosen again from the single-twin steps of the extracted array and gives +2.85 and -2.94 mV.
+
 ## Benches and simulator
 
 - **d_cosim hung on a 135-bit input port.** ngspice's Icarus bridge keeps each port in one 32-bit word. The wrapper cuts both vectors into ports of at most 32 bits, declared from the top down.
