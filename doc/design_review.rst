@@ -23,7 +23,7 @@ First review
      - high
      - Unselected drivers toggled with every swap, so the 48 floating bottom plates of each array leaked 9 to 28 mV in 0.5 us at ff_hot_low. With minimum devices the A to B drift reached 1 to 8 mV per die against a 1.7 mV signal, and only at authentication corners.
      - D of an unselected unit stays low, so its driver never toggles. The strobe comes about 100 ns after SWAP, so plates float for less than 260 ns. The plan's long plate-side devices turned out to leak more than minimum-length ones (DR18).
-     - function bench at ff_hot_low (function_corners), the model's drift run (pending, key model) and a one-off drift run of the arrays with mismatch at ff_hot_low (pending, key drift_run)
+     - function bench at ff_hot_low (function_corners), the drift run at ff_hot and ff_hot_low recorded in the drift notes, and the model's drift run (pending, key model)
    * - DR2
      - high
      - A plain NMOS power-down pull-down on TA and TB sees VCM across it while off, and its leakage mismatch gives about 1.4 mV of differential droop at ff_hot_low.
@@ -43,7 +43,7 @@ First review
      - high
      - With A and B columns alternating, a selected twin beside a floating one moved TA and TB apart by about 2 mV through Metal5 sidewall coupling, and 87 % of random challenges broke the 0.2 mV sys_dv limit.
      - Twins are interleaved by rows with A_i above B_i, a grounded Metal5 guard runs between twin rows, and EN and D run only under their own twin.
-     - sysdv bench with 32 challenges that place every neighbour boundary in both orientations (schematic now, extracted array pending, key layout)
+     - sysdv bench with 32 challenges that place every neighbour boundary in both orientations, on the extracted array alone in its own configuration (0.080, 0.078 and 0.091 mV at tt, ss_cold and ff_hot) and under the macro's stage-1 load, and the guard fault (0.45 to 0.62 mV)
    * - DR6
      - high
      - C_b was taken as 0.5 fF and TA to TB coupling was ignored, so r was 1.3 to 1.7 and the signal sigma 0.75 to 0.8 mV. A 1.14 um square unit also breaks the MIM minimum area.
@@ -63,7 +63,7 @@ First review
      - medium
      - Without mismatch each array's step is zero whatever the driver or C_P, so the planned faults could not fail sys_dv, and the planned model fault left every row passing.
      - Faults sized to fail: one B unit drawn 1.15 x 1.21 um, one B MIM drawn 0.1 um longer, one preamplifier load cut to a fifth.
-     - faults check (pending, keys fault_array, fault_layout, fault_model)
+     - faults check: the guard fault of the drawn array fails sys_dv and the bias start-up fault fails bias_start; the model fault is pending (key fault_model). The drawn array is simulated from its extraction, so a unit drawn too large would only fail LVS, and that fault was dropped
    * - DR10
      - medium
      - The agreement bench could not redraw the transistors' mismatch in Python, and C_P from the array alone missed the stage-1 gate and switch junctions.
@@ -98,7 +98,7 @@ These cases came from a second reading of the plan and were checked against the 
      - high
      - One EN and one D wire drove both units of a twin, so a later SAR mode could never move TA against TB, and the drawn array would have to be redrawn.
      - gulcap_array has separate drive ports for the A and B unit of every twin, and each gulcap_tgrst has its own VCM input. In the PUF mode gulcap_core ties them to the same sequencer outputs.
-     - netlist of gulcap_core read against gulcap_array's ports, and the array's layout (pending, key layout)
+     - netlist of gulcap_core read against gulcap_array's ports, and LVS of the drawn array with its separate A and B drive ports
    * - DR14
      - high
      - The wake bench stopped at the first decision that matched its input, so a comparator stuck at 1 passed.
@@ -157,3 +157,54 @@ The split ports held, and are tied per twin in gulcap_core and in the sysdv benc
      - 64 two-level units a side give at most 129 differential levels, about 7 bits, so a 10-bit SAR mode cannot be reached through the array's ports alone.
      - The array stays as it is. Its 64 units a side give the six most significant bits as a thermometer code (seven with the differential sign), and the remaining bits come from a small LSB sub-DAC that is a block of its own outside the array, coupling into TA and TB at the array's edge. That block belongs to the later release. This release keeps the split A and B drive ports, never merges a unit with its twin, and brings TA and TB out of the array at one edge.
      - gulcap_array's ports and its layout, where TA and TB leave at one edge
+
+Review of the first cut and the plan for the drawn array
+--------------------------------------------------------
+
+One independent reader worked cases through the revised plan for the drawn array and the model, and its findings were checked against the first cut's netlists and signoff's extraction settings.
+Held-out runs of the first cut at other mismatch draws and corners were made beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR22
+     - high
+     - At the last evaluation of a challenge the sequencer dropped EN and D of one group on the same edge, so up to 8 bottom plates per array could float into the next challenge at an undefined level, and the response depended on the previous challenge.
+     - Every unit is parked at VSS (EN high, D low) while no challenge runs. A challenge only lowers EN of its unselected units and raises D of its C_V units, so no edge changes EN and D of one unit together.
+     - logic bench (no half period in which EN and D of one unit both change, every plate parked while idle), tests of the drift drive, and the back_to_back row at ff_hot_low with two samples (0.0002 mV on the schematic array, 0.029 mV on the extracted one, against 0.1 mV; a drive that idles as the first cut did gave 3.9 and 4.5 mV)
+   * - DR23
+     - high
+     - Floating plates leaked at 105 C. Each top plate moved 12 to 18 mV in common mode in the first evaluation, and the additive sigma of TA - TB over a challenge was 1.4 mV at ff_hot and 1.6 mV at ff_hot_low.
+     - The node between the driver's two PMOS charged to VDDA once EN fell, and the PMOS at the plate then leaked about 1 nA into it. The same four devices now form an inverter on D_N and a transmission gate, so a floating plate's gate devices have no drain-source voltage.
+     - drift run at ff_hot and ff_hot_low with 20 samples (additive sigma 0.067 and 0.023 mV on the schematic array), recorded with its attempts in the drift notes; the model's drift parameter (pending, key model)
+   * - DR24
+     - high
+     - A preamplifier load cut to a fifth mostly stores its own offset and moves intra-chip HD by under 0.1 %, so it could not fail intra_hd.
+     - The model fault is the gate of gulcap_tgrst's middle-node holder tied to its off level.
+     - faults check with the model (pending, key fault_model)
+   * - DR25
+     - high
+     - With A over B in every twin row, the TA and TB fingers faced each other along every row, about 25 fF of coupling against 3 fF.
+     - Twin rows alternate their orientation, so across each Metal5 guard an array faces itself.
+     - extracted coupling of 0.98 fF for the whole array (0.245 fF in the two-row strip) in the layout notes; sys_dv met on the extracted array. r on the extracted array is 3.12 at tt against its budget of 1.8, because of the combs' capacitance to ground (pending, key parasitic_budget)
+   * - DR26
+     - medium
+     - Bisection offsets for the model at enrolment and at each corner on 30 seeds would take 60 CPU minutes, and a single agree run with 32 challenges would exceed 5 minutes.
+     - The model reads offsets from the stage outputs with a zero and a known input on at least 20 seeds, and the agree bench drives the array directly in runs of at most 5 minutes.
+     - model and agree run times (pending, keys model and agree)
+   * - DR27
+     - medium
+     - Magic's default ext2spice threshold of 2 fF on this kit would drop every coupling that sys_dv and the layout fault rely on.
+     - Any extraction the project runs itself sets cthresh 0, as signoff's own does.
+     - the guard fault fails sys_dv on signoff's extraction at all three corners (0.45 to 0.62 mV against 0.2 mV)
+   * - DR28
+     - high
+     - Held-out whole-macro runs stopped with "Timestep too small" at a strobe edge, and runs started together ended with a segmentation fault before the first time point.
+     - ROBUST_FIX
+     - ROBUST_COVER
