@@ -7,7 +7,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 RTL := rtl/gulcap_seq.sv
-COSIM := build/cosim/gulcap_seq_cosim.vvp
+COSIM := build/cosim/gulcap_seq_cosim.so
+WRAPPER := bench/cosim/gulcap_seq_cosim.v
 
 .PHONY: all netlists cosim drives logic-bench run test clean
 
@@ -30,9 +31,19 @@ build/bench/sysdv_drive.spice: bench/sysdv_drive.py tests/cases/sysdv_challenges
 
 cosim: $(COSIM)
 
-$(COSIM): $(RTL) bench/cosim/gulcap_seq_cosim.sv
+# ngspice's vlnggen script verilates the sequencer into a d_cosim library that runs in ngspice's own
+# thread. It exits 0 even when a step fails, so the library is removed first and checked afterwards.
+# The port list of the built shim must match the order that the deck's node lists assume, and the
+# compile log must show no -march=native.
+$(COSIM): $(RTL) $(WRAPPER) bench/cosim/gulcap_seq_cosim.ports
+	@rm -rf $@ build/cosim/gulcap_seq_cosim_obj_dir
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $^
+	cd $(dir $@) && ngspice -- vlnggen $(abspath $(RTL)) $(abspath $(WRAPPER)) >vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -s $@ || { cat build/cosim/vlnggen.log; echo "vlnggen built no $@"; exit 1; }
+	@! grep -q -e '-march=native' build/cosim/vlnggen.log || { echo "the cosim library was compiled with -march=native"; exit 1; }
+	@cat build/cosim/gulcap_seq_cosim_obj_dir/inputs.h build/cosim/gulcap_seq_cosim_obj_dir/outputs.h \
+	  | grep '^VL_DATA' | diff - bench/cosim/gulcap_seq_cosim.ports \
+	  || { echo "the built shim's ports differ from bench/cosim/gulcap_seq_cosim.ports"; rm -f $@; exit 1; }
 
 # The sequencer's self-checking testbench, as the logic bench of signoff runs it. It fails only when
 # the testbench did not run to its summary line, so that failures are printed as a figure.

@@ -34,11 +34,12 @@ xmacro clk eval pd vcm
 + swap dec ta tb vdda 0 gulcap_core
 
 * SEQUENCER
-* Nodes are listed from in[134] down to in[0] and from out[202] down to out[0], as the wrapper declares them.
-* The deck bridges its challenge onto d_g0..d_g63 and d_v0..d_v63.
+* The sequencer is verilated into a library that runs in ngspice's own thread. Nodes are listed from
+* in[134] down to in[0] and from out[202] down to out[0], the order of the built shim's ports, which the
+* build checks. The deck bridges its challenge onto d_g0..d_g63 and d_v0..d_v63.
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=5f t_rise=200p t_fall=200p)
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/gulcap_seq_cosim.vvp"] delay=100p queue_size=256
+.model sequencer d_cosim simulation="$ROOT/build/cosim/gulcap_seq_cosim.so" delay=100p queue_size=256
 abridge_ctl [clk rst_n pd start enrol swap dec] [d_clk d_rst_n d_pd d_start d_enrol d_swap d_dec] bridge_in
 aseq [
 + d_v63 d_v62 d_v61 d_v60 d_v59 d_v58 d_v57 d_v56 d_v55 d_v54 d_v53 d_v52 d_v51 d_v50 d_v49 d_v48

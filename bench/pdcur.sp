@@ -38,9 +38,19 @@ abridge_chal [
 + ] bridge_in
 
 .control
-save i(VDDA) v(ta) v(tb)
+save i(VDDA) v(ta) v(tb) v(en0) v(d_n0) v(en_n0)
 * Taken from a transient, because a failed operating point would fall back to one without saying so.
 tran 1n 3u 0 20n uic
+let vh = $&vdd/2
+
+* SEQUENCER CHECK
+* In power-down the sequencer drives EN and D_N high and EN_N low on every unit. A library that did not
+* load leaves all three low, so the current is not printed then and the row fails.
+meas tran enable_low min v(en0) from=2u to=3u
+meas tran data_n_low min v(d_n0) from=2u to=3u
+meas tran enable_n_high max v(en_n0) from=2u to=3u
+let driven = (enable_low gt vh) & (data_n_low gt vh) & (enable_n_high lt vh)
+
 meas tran supply_current avg i(VDDA) from=2u to=3u
 meas tran plate_a max v(ta) from=2u to=3u
 meas tran plate_b max v(tb) from=2u to=3u
@@ -49,6 +59,10 @@ let plate_a_mv = plate_a*1e3
 let plate_b_mv = plate_b*1e3
 echo "plate_a_mv = $&plate_a_mv"
 echo "plate_b_mv = $&plate_b_mv"
-echo "ipd_ua = $&ipd_ua"
+if driven
+  echo "ipd_ua = $&ipd_ua"
+else
+  echo "the sequencer does not drive the plates to VSS"
+end
 .endc
 .end

@@ -47,8 +47,25 @@ abridge_chal [
 + ] bridge_in
 
 .control
-save i(VDDA) i(VCM)
+save i(VDDA) i(VCM) v(xmacro.strobe)
 tran 1n 8u 0 10n uic
+let vh = $&vdd/2
+
+* SEQUENCER CHECK
+* Only the sequencer's EVAL lets the phase generator strobe, so five strobes in the window show that
+* the cosimulated logic ran. Without them the power figure is not printed and the row fails.
+let fifth_strobe = -1
+let sixth_strobe = -1
+meas tran fifth_strobe when v(xmacro.strobe)=$&vh rise=5 td=3u
+meas tran sixth_strobe when v(xmacro.strobe)=$&vh rise=6 td=3u
+let evaluations = 0
+if (fifth_strobe gt 3u) & (fifth_strobe lt 8u)
+  let evaluations = 5
+end
+if (sixth_strobe gt 3u) & (sixth_strobe lt 8u)
+  let evaluations = 6
+end
+echo "evaluations = $&evaluations"
 
 * AVERAGE OVER FIVE EVALUATIONS
 * Power drawn from VDDA and from the VCM reference, which the SoC supplies.
@@ -57,6 +74,10 @@ meas tran reference_current avg i(VCM) from=3u to=8u
 let power_uw = (-supply_current*$&vdd - reference_current*$&vcm)*1e6
 let supply_ua = -supply_current*1e6
 echo "supply_ua = $&supply_ua"
-echo "power_uw = $&power_uw"
+if evaluations = 5
+  echo "power_uw = $&power_uw"
+else
+  echo "the window holds $&evaluations strobes, not 5"
+end
 .endc
 .end
