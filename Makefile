@@ -8,11 +8,12 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 RTL := rtl/gulcap_seq.sv
 COSIM := build/cosim/gulcap_seq_cosim.so
+GUARD := build/osdi/gulcap_step_guard.osdi
 WRAPPER := bench/cosim/gulcap_seq_cosim.v
 
-.PHONY: all netlists cosim drives logic-bench run test clean
+.PHONY: all netlists cosim guard drives logic-bench run test clean
 
-all: netlists cosim drives
+all: netlists cosim guard drives
 
 netlists: $(NETLISTS)
 
@@ -22,6 +23,13 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(abspath $(dir $@)) --tcl 'set undo_type memory' $< >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@ has missing symbols"; exit 1; }
+
+guard: $(GUARD)
+
+$(GUARD): bench/gulcap_step_guard.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@ >$(dir $@)openvaf.log 2>&1 || { cat $(dir $@)openvaf.log; exit 1; }
+	@test -s $@ || { echo "openvaf built no $@"; exit 1; }
 
 drives: build/bench/sysdv_drive.spice
 

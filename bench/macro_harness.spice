@@ -3,8 +3,17 @@
 .include ../spice/gulcap_core.spice
 
 * Trapezoidal integration rang in the latches and flipped a decision, so the decks use gear.
-* trtol = 1 keeps the step that enters a strobe edge short (see the offset bench).
+* ngspice already sets trtol = 1 for a deck with XSPICE devices.
 .option method=gear reltol=1e-4 trtol=1
+
+* STROBE STEP GUARD
+* A time step of about 1 ns that takes in the strobe edge makes Newton diverge in the StrongARM, whose
+* MOS model has no voltage limiting, until the iterate is NaN. ngspice retries the shorter step from that
+* iterate, so every retry fails down to "Timestep too small". The guard bounds the step to 25 ps while
+* the input of the strobe buffer crosses its threshold, and to 200 ps on the approach. It carries no
+* current.
+.model strobe_guard gulcap_step_guard vdd={vdd}
+Nstrobe_guard xmacro.xphase.g5 strobe_guard
 
 * SUPPLIES AND REFERENCE
 * The supplies ramp up at power-on and the decks start from zero with uic, because the operating point of

@@ -2,9 +2,7 @@ Gulcap comparator residual offset after auto-zero
 
 .include ../spice/gulcap_comp.spice
 * The trip point is resolved to a few uV, so the node and current tolerances are tightened to match.
-* trtol = 1 takes the truncation error at its estimate (the default overestimates it sevenfold), so
-* the step that enters the strobe edge is short; with the default, 1 to 6 of 120 runs stopped there
-* with "Timestep too small".
+* trtol = 1 takes the truncation error at its estimate (the default overestimates it sevenfold).
 .option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=1
 
 .param vcm=0.6 amp=0
@@ -28,6 +26,12 @@ Reval eval_s eval 1k
 Vpd pd_s 0 0
 Rpd pd_s pd 1k
 Xphase clk eval pd rst rstb cl1 cl1b cl2 cl2b cl3 cl3b swap strobe vdda 0 gulcap_phase
+
+* STROBE STEP GUARD
+* A long time step across the strobe edge let Newton diverge in the StrongARM to NaN, from which no
+* shorter retry recovered (see the macro harness). The guard bounds the step there and draws no current.
+.model strobe_guard gulcap_step_guard vdd={vdd}
+Nstrobe_guard xphase.g5 strobe_guard
 Xswapload swap 0 cparasitic C=5f
 
 * INPUT STEP AT SWAP

@@ -1,0 +1,23 @@
+`include "disciplines.vams"
+
+module gulcap_step_guard(g);
+  inout g;
+  electrical g;
+
+  parameter real vdd = 1.2;
+  parameter real near_low = 0.15;   // approach window, as a fraction of vdd
+  parameter real fine_low = 0.35;   // edge window
+  parameter real fine_high = 0.75;
+  parameter real near_step = 200e-12 from (0:inf);
+  parameter real fine_step = 25e-12 from (0:inf);
+
+  // BOUND THE STEP
+  // No branch is contributed, so the guard draws no current.
+  analog begin
+    if (V(g) > fine_low*vdd && V(g) < fine_high*vdd)
+      $bound_step(fine_step);
+    else if (V(g) > near_low*vdd && V(g) <= fine_low*vdd)
+      $bound_step(near_step);
+  end
+
+endmodule
