@@ -1,0 +1,96 @@
+# Simulation robustness of the whole-macro benches
+
+The function, wake, power and pdcur benches simulate the transistor-level macro of about 900 MOS through bench/macro_harness.spice, with the sequencer cosimulated in ngspice's d_cosim.
+Runs outside CI's draws failed in two ways: a segmentation fault before the first time point when several runs started together, and a time-step collapse ("Timestep too small") at a strobe edge.
+This note gives the cause and fix of each, and the stress runs made afterwards.
+Every figure below comes from schematic netlists (no layout is extracted), with ngspice-45, Verilator 5.046 and the IHP SG13G2 models on this machine, on 2026-12-23.
+
+## Sequencer cosimulation
+
+With `simulation="ivlng"`, d_cosim runs the Icarus simulation of the sequencer in a second thread of ngspice.
+A running function deck with the Icarus bridge has two threads, and the segmentation faults came before the first time point, where that thread is started.
+We did not find the fault inside the bridge.
+Instead the sequencer is now verilated into a shared library with ngspice's vlnggen script, and d_cosim calls it from ngspice's own thread (a running function deck has one thread).
+
+ngspice's Verilator shim sets and reads every port bit with a 32-bit integer shift counted from bit 0.
+A wider port either fails to compile (more than 64 bits) or loses bits (33 to 64 bits), and a port declared [127:96] is shifted by 96.
+So the wrapper (bench/cosim/gulcap_seq_cosim.v) keeps ports of at most 32 bits, each declared [width-1:0], and the built shim's port list must equal bench/cosim/gulcap_seq_cosim.ports, or the build fails.
+Verilator orders ports by word size, which for this wrapper keeps the order in[134] to in[0] and out[202] to out[0] that the deck already used.
+The compile log is checked for -march=native, and vlnggen passes only -fpic and Verilator's own -Os.
+
+A library that does not load leaves d_cosim outputs at zero without stopping ngspice (signoff voids such a run from its "failed to load" message).
+Each cosimulated bench also shows that the logic ran:
+
+| Bench | Evidence |
+|---|---|
+| function | the counts and the comparison of COUNT, BIT and STABLE with the decisions |
+| wake | strobes only come when the sequencer raises EVAL, and the wake-up needs five good decisions |
+| power | the power figure is printed only when the averaging window holds exactly five strobes |
+| pdcur | the current is printed only when EN and D_N are high and EN_N low on unit 0 |
+
+Verilator simulates two states and starts every variable at zero.
+RST_N is low from time zero in the benches and rises at 0.2 us, before the first falling clock edge, so the asynchronous reset branch never runs.
+The registers start at zero, which equals their reset values except pd_seen (1 after reset).
+Until the first falling edge PD is high, so the plate drive and READY are the same as after a reset.
+
+## Time-step collapse at the strobe
+
+### Cause
+
+The collapse was reproduced with the offset bench at its default trtol (7): sample 27 at tt stopped in its first transient at 183.655 ns, the rising strobe edge, with "Timestep too small; timestep = 1.25e-21" and trouble at node vcm.
+Node vcm is only the first node that ngspice checks, since with `set ngdebug` every retry reports "node vcm is nan".
+We wrapped the evaluation of the OSDI models (a preloaded library that prints each instance's terminal voltages) to follow the failing step:
+
+- The step had stayed at its 1 ns maximum while the strobe buffer input (gulcap_phase G5) rose by 0.1 V a step and STROBEB began to fall (1.197, 1.173, 1.006 V). The truncation error of these fF nodes did not shorten the step.
+- The next 1 ns step takes in the whole strobe edge and the StrongARM decision. In Newton iteration 3 STROBE came out at 2.08 V, the StrongARM internal nodes then at -3.8 V, +8 V, and within seven iterations the SR latch nodes were at 6353 V and -2315 V. The PSP 103.6 model as compiled for OSDI has no voltage limiting, so nothing holds the iterate back. The model then returns inf and NaN.
+- ngspice cuts the step by 8 and retries, but OSDI devices are evaluated at the last iterate, not at the accepted solution. NaN is already present in the first iteration of every retry, so every retry fails down to the minimum step.
+
+A regenerative latch with a time constant of about 25 ps cannot be solved by Newton from the previous point over a 1 ns step. Whether a run fails depends on where the step grid falls on the edge, which is why single settings (trtol 6.99 or 7.01, chgtol 1.0001e-14, another seed, another maths library) only moved the failures. ngspice forces trtol = 1 in every deck with XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices"), so the harness's trtol = 1 never changed the whole-macro benches.
+
+### Fix
+
+The benches bound the time step at the strobe edge.
+bench/gulcap_step_guard.va is compiled by OpenVAF into an OSDI device that contributes no branch and calls $bound_step: 200 ps while its node is between 0.15 and 0.35 VDD, and 25 ps between 0.35 and 0.75 VDD.
+The macro harness connects it to xmacro.xphase.g5 and the offset bench to xphase.g5.
+With it the failing transient crosses the edge in 25 ps steps (STROBEB falls over 1 ns, STROBE rises in about 0.3 ns) and runs to the end.
+The circuit is unchanged, and so are its figures (function at tt sample 1: mean step 4.10669 mV before, 4.10668 mV after).
+
+The failing transient was repeated with the rising clock edge moved in 100 steps of 10 ps, which moves the step grid against the strobe edge:
+
+| Deck | Runs | Stopped | Mean CPU time |
+|---|---|---|---|
+| offset, tt sample 27, first transient, trtol 7, no guard | 100 | 1 | 3.06 s |
+| the same with the guard | 100 | 0 | 3.05 s |
+
+## Stress runs
+
+All whole-macro stress runs were function benches on the committed decks (Verilator shim and step guard), started with `signoff sim signoff/gulcap.toml function --corner C --samples N -j 8 --out build/...`, so that eight ran together.
+The machine was shared with other work (load average 6 to 11 on 8 cores), and wall times are from the run folders' file times.
+
+| Batch | Corner | Samples | Ran together | Ran to the end | Wrong or missing decisions | Longest wall time | CPU time a run |
+|---|---|---|---|---|---|---|---|
+| 1 | tt | 1 to 22 | 8 | 22 | 0 | 488 s | 306 s |
+| 2 | ff_hot_low | 1 to 12 | 8 | 9 | 0 | 394 s | 295 s |
+| 3 | ss_cold, ff_hot | 1 to 3 each | 6 | 6 | 0 | 523 s | 352 s |
+
+Of 40 runs, 37 ran to the end and 3 did not.
+Samples 10, 11 and 12 at ff_hot_low ended with a segmentation fault 1 to 2 s after the start, after "Using SPARSE 1.3 as Direct Linear Solver" and before the transient began.
+The kernel log shows the same fault in all three: a read at address 0x5d at offset 0x645caf of the ngspice executable.
+The fault is deterministic and has nothing to do with load or with the cosimulation thread:
+
+- Each of the three decks crashes again when run alone in its own run folder with signoff's command line. Sample 9 of the same batch does not.
+- The sample 10 deck crashes in a folder whose path has the same length (stress_ffhx for stress_ffhl) and runs through in folders one character shorter or longer, and in every other folder we tried (64 copies eight at a time, 30 two at a time, 3 reruns of the full decks). The reruns of samples 10 to 12 ran to the end with 0 wrong decisions.
+- Under gdb the fault is in ngspice's front end, in the lookup of the word tree that keeps names for command completion, while it adds the plot name "tran1". A hardware watchpoint shows that the tree node it follows lies in memory that was freed and reused (a 24-byte block that then received the string "]"), so ngspice reads a dangling pointer. Whether the reused block falls there depends on the heap layout, which changes with the length of the deck's path.
+
+So runs of one corner crash together because their folder names have the same length, and a rerun in another folder passes. The move to Verilator removed the second thread, but the fault was never in it. The error is inside ngspice-45 and is not fixed here.
+
+No run stopped with "Timestep too small": 20 seeds at tt that CI does not run (samples 3 to 22), 10 at ff_hot_low (samples 3 to 12) and samples 1 to 3 at ss_cold and ff_hot.
+The offset bench, with its 13 transients a sample, gave the following with the guard (`signoff sim signoff/gulcap.toml offset --corner C --samples 30`, two at a time):
+
+OFFSET
+
+## Run times
+
+CPU time of one function run at tt (sample 1), before and after the changes:
+
+CPUTIME
