@@ -87,10 +87,23 @@ So runs of one corner crash together because their folder names have the same le
 No run stopped with "Timestep too small": 20 seeds at tt that CI does not run (samples 3 to 22), 10 at ff_hot_low (samples 3 to 12) and samples 1 to 3 at ss_cold and ff_hot.
 The offset bench, with its 13 transients a sample, gave the following with the guard (`signoff sim signoff/gulcap.toml offset --corner C --samples 30`, two at a time):
 
-OFFSET
+| Corner | Samples run to the end | Offset sigma | Before the guard (README) |
+|---|---|---|---|
+| tt | 30 of 30 | 0.0497 mV | 0.049 mV |
+| ss_cold | 30 of 30 | 0.0345 mV | 0.034 mV |
+| ff_hot | 30 of 30 | 0.0742 mV | 0.073 mV |
+| ff_hot_low | 30 of 30 | 0.1354 mV | 0.135 mV |
+
+The ss_cold and ff_hot figures are the sample standard deviation of the run logs' offset_mv, because that signoff run was stopped before its ff_hot_low part, which ran on its own. The wake row gave 1.2186 us at ss_cold, the power row 88.05 uW at tt and the power-down current 1.428 uA at ff_hot, all on the committed decks.
 
 ## Run times
 
-CPU time of one function run at tt (sample 1), before and after the changes:
+CPU time of one function run at tt (sample 1), with the deck from before the changes (Icarus bridge, no guard) and the committed one run side by side on the loaded machine (load average about 5):
 
-CPUTIME
+| Deck | Time points | CPU time | Mean step |
+|---|---|---|---|
+| before | 12,907 | 303 s | 4.10671 mV |
+| after | 15,578 | 319 s | 4.10669 mV |
+
+The guard adds about a fifth of the time points, most of them cheap, and about 5 % of CPU time.
+Under the stress load the function runs took 306 s of CPU time at tt and up to 523 s of wall time (ss_cold), against 5 minutes a run in CI. With eight of our own runs and the other work on 8 cores, the wall time of a run is not a CI figure, but the margin is thin.
