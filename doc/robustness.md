@@ -7,10 +7,9 @@ Every figure below comes from schematic netlists (no layout is extracted), with 
 
 ## Sequencer cosimulation
 
-With `simulation="ivlng"`, d_cosim runs the Icarus simulation of the sequencer in a second thread of ngspice.
-A running function deck with the Icarus bridge has two threads, and the segmentation faults came before the first time point, where that thread is started.
-We did not find the fault inside the bridge.
-Instead the sequencer is now verilated into a shared library with ngspice's vlnggen script, and d_cosim calls it from ngspice's own thread (a running function deck has one thread).
+With `simulation="ivlng"`, d_cosim runs the Icarus simulation of the sequencer in a second thread of ngspice (a running function deck has two threads).
+The segmentation faults came before the first time point, where that thread is started, so the sequencer is now verilated into a shared library with ngspice's vlnggen script, and d_cosim calls it from ngspice's own thread (a running function deck has one thread).
+The fault turned out to lie elsewhere in ngspice, as the stress runs below show.
 
 ngspice's Verilator shim sets and reads every port bit with a 32-bit integer shift counted from bit 0.
 A wider port either fails to compile (more than 64 bits) or loses bits (33 to 64 bits), and a port declared [127:96] is shifted by 96.
@@ -25,7 +24,7 @@ Each cosimulated bench also shows that the logic ran:
 |---|---|
 | function | the counts and the comparison of COUNT, BIT and STABLE with the decisions |
 | wake | strobes only come when the sequencer raises EVAL, and the wake-up needs five good decisions |
-| power | the power figure is printed only when the averaging window holds exactly five strobes |
+| power | a fifth strobe must fall inside the averaging window, or the measure fails and voids the run |
 | pdcur | the current is printed only when EN and D_N are high and EN_N low on unit 0 |
 
 Verilator simulates two states and starts every variable at zero.
@@ -53,7 +52,7 @@ The benches bound the time step at the strobe edge.
 bench/gulcap_step_guard.va is compiled by OpenVAF into an OSDI device that contributes no branch and calls $bound_step: 200 ps while its node is between 0.15 and 0.35 VDD, and 25 ps between 0.35 and 0.75 VDD.
 The macro harness connects it to xmacro.xphase.g5 and the offset bench to xphase.g5.
 With it the failing transient crosses the edge in 25 ps steps (STROBEB falls over 1 ns, STROBE rises in about 0.3 ns) and runs to the end.
-The circuit is unchanged, and so are its figures (function at tt sample 1: mean step 4.10669 mV before, 4.10668 mV after).
+The circuit is unchanged, and so are its figures (function at tt sample 1: mean step 4.1067 mV with and without the guard).
 
 The failing transient was repeated with the rising clock edge moved in 100 steps of 10 ps, which moves the step grid against the strobe edge:
 
@@ -79,7 +78,7 @@ The kernel log shows the same fault in all three: a read at address 0x5d at offs
 The fault is deterministic and has nothing to do with load or with the cosimulation thread:
 
 - Each of the three decks crashes again when run alone in its own run folder with signoff's command line. Sample 9 of the same batch does not.
-- The sample 10 deck crashes in a folder whose path has the same length (stress_ffhx for stress_ffhl) and runs through in folders one character shorter or longer, and in every other folder we tried (64 copies eight at a time, 30 two at a time, 3 reruns of the full decks). The reruns of samples 10 to 12 ran to the end with 0 wrong decisions.
+- The sample 10 deck crashes in a folder whose path has the same length (stress_ffhx for stress_ffhl) and runs through in folders one character shorter or longer, and in every other folder we tried (64 copies of the deck shortened to 20 ns eight at a time, 30 two at a time, and the three full decks rerun three at a time). The reruns of samples 10 to 12 ran to the end with 0 wrong decisions.
 - Under gdb the fault is in ngspice's front end, in the lookup of the word tree that keeps names for command completion, while it adds the plot name "tran1". A hardware watchpoint shows that the tree node it follows lies in memory that was freed and reused (a 24-byte block that then received the string "]"), so ngspice reads a dangling pointer. Whether the reused block falls there depends on the heap layout, which changes with the length of the deck's path.
 
 So runs of one corner crash together because their folder names have the same length, and a rerun in another folder passes. The move to Verilator removed the second thread, but the fault was never in it. The error is inside ngspice-45 and is not fixed here.
