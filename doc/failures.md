@@ -44,7 +44,8 @@ Figures in this section come from Magic extractions of the drawn array (capacita
 - **The offset bench's operating point was singular**, because the floating bottom plates of its passive array load had no DC path. Each carries a 1 TOhm bench resistor that stands for its off driver.
 - **The bias settling measure found nothing** when the current did not overshoot, which voided the run. The settling time is computed from the vectors.
 - **sysdv read r too early.** It took the step 35 ns after SWAP, while a floating plate was still relaxing at 105 C, so r at ff_hot read about a fifth lower than at the strobe. The step is now read 95 ns after SWAP, close to the strobe delay at tt.
-- **Rare time-step collapses at the latch decision.** 1 to 6 of the 120 offset runs, and now and then a whole-macro run, stopped with ngspice's "Timestep too small" at a strobe edge, always reported at the first free node of the deck (vcm). In a failing run the step had grown to 0.9 ns just before the strobe inverter switched; every retry then failed down to 1e-21 s, and raising the iteration limit to 500 changed nothing, so the solution itself went bad rather than converging slowly. Runs repeat exactly on one machine, but which runs fail depends on the CPU's maths library: with glibc's FMA and AVX2 code paths switched off (GLIBC_TUNABLES) a different 2 of 120 offset runs failed and the one that failed before ran through. A clean-clone run here therefore does not predict the CI machine. KLU and a larger pivot threshold made it worse (13 and 4 of 120); tighter tolerances, a step limit, more VCM decoupling, backward Euler, a node shunt and latch wire loads had only moved the failures (the wire loads were taken out again). Fix: trtol = 1, so the truncation error is taken at its estimate instead of seven times it and the step that enters a strobe edge stays short. With it, 0 of 120 offset runs failed with the normal maths library and 0 of 120 with FMA and AVX2 off, against 1 and 2 of 120 without it, for about 45 % more CPU time in the offset bench. The root cause inside ngspice is not known, so a collapse is still possible.
-- **ngspice ended with a segmentation fault** at the start of the transient: once in the wake bench during a full run, and in both ff_hot runs of one function run made while eight simulations shared the machine. Each deck then ran to the end on its own, under gdb, six at a time and in a repeated function run at ff_hot. The crash comes before the first time point, where d_cosim starts the Icarus simulation in a second thread; the cause is not known and it is not fixed.
+- **Rare time-step collapses at the latch decision.** 1 to 6 of the 120 offset runs, and now and then a whole-macro run, stopped with "Timestep too small" at a strobe edge, always reported at vcm, which is only the first node ngspice checks. Tolerances, KLU, a step limit, backward Euler, wire loads and trtol = 1 only moved the failures, and ngspice already forces trtol = 1 in a deck with XSPICE devices. Following the failing step (tt sample 27 of the offset bench at the default trtol) showed the cause: the step sat at its 1 ns maximum while the strobe buffer's input rose slowly, and the next step took in the whole strobe edge and the StrongARM decision. Newton then diverged, because the kit's PSP model has no voltage limiting, and the iterate went to NaN within seven iterations. ngspice retries OSDI devices from that iterate, so every shorter retry failed as well. Fix: a Verilog-A step guard in the benches, which draws no current, bounds the step to 25 ps while the strobe buffer's input crosses its threshold and to 200 ps on the approach. With the clock edge shifted in 100 steps of 10 ps, 1 of 100 runs stopped without it and 0 of 100 with it, and no collapse was seen in the stress runs of the robustness notes. It costs about 5 % more CPU time in a function run.
+- **Segmentation fault at the start of a run.** It was taken to come from the Icarus thread of d_cosim, but it came back after the sequencer moved to Verilator. Under gdb ngspice-45 reads a freed block in its command-completion word tree while it adds the plot name tran1. It is deterministic for a given deck and length of the run folder's path, so runs of one corner crash together and reruns elsewhere pass (3 of 40 function runs, ff_hot_low samples 10 to 12). Not fixed, since it lies in ngspice itself.
+- **Verilator shim port width.** ngspice's Verilator shim sets and reads each bit with a 32-bit shift counted from bit 0, so ports wider than 32 bits lose bits and a port declared [127:96] is shifted by 96. The wrapper keeps ports of at most 32 bits declared from bit 0, and the build checks the shim's port order.
 - **VCM had only a source resistance and junctions on it.** The benches give the SoC's VCM reference 2 pF of decoupling.
 - **sysdv read C_u 1.4 to 3 % off** when the charge was integrated through a source. C_u and C_b are taken from a capacitive divider with a bench capacitor.
