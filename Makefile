@@ -116,11 +116,13 @@ test: all
 # Each block's shortest bench at the crossings of the specification's ranges, once and outside CI.
 # The results are recorded in doc/crossings.md.
 CROSSINGS := ss_cold,ss_cold_high,ff_hot_low,sf,fs,ss_cold_bcs,ff_hot_wcs
+# the whole macro already runs at ss_cold and ff_hot_low in CI
+FUNCTION_CROSSINGS := ss_cold_high,sf,fs,ss_cold_bcs,ff_hot_wcs
 
 crossings: all
 	signoff sim bench/outside_ci.toml bias sysdv --corner $(CROSSINGS) -j 2 --out build/crossings/blocks
 	signoff sim bench/outside_ci.toml offset --corner $(CROSSINGS) --samples 10 -j 2 --out build/crossings/offset
-	signoff sim bench/outside_ci.toml function --corner $(CROSSINGS) --samples 2 -j 2 --out build/crossings/function
+	signoff sim bench/outside_ci.toml function --corner $(FUNCTION_CROSSINGS) --samples 2 -j 5 --out build/crossings/function
 
 # NOISE ESTIMATE
 # .noise of the preamplifier chain at the specification's corners, recorded in doc/noise.md.

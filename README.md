@@ -47,8 +47,10 @@ This sequential output-offset storage is what sets the design apart.
 SWAP exchanges the two groups, which moves each top plate by (C_G - C_V) VDD / (C_G + C_V + C_P), and STROBE fires the StrongARM latch about 100 ns later.
 The SR latch holds DEC, which the sequencer counts at the next falling edge.
 
-The sequencer drives twin i of both arrays from the same wires, with EN[i] = PD or G[i] or V[i] and D[i] = not PD and ((G[i] and SWAP) or (V[i] and not SWAP)).
-Each unit's bottom plate has a tri-state inverter on VDDA with minimum-length devices, and the sequencer supplies EN, EN_N and D_N, so the plate follows D while EN is high and floats while it is low.
+The sequencer drives twin i of both arrays from the same wires, with EN[i] = PD or IDLE or G[i] or V[i] and D[i] = not PD and not IDLE and ((G[i] and SWAP) or (V[i] and not SWAP)), where IDLE is high whenever no challenge runs.
+Every plate is therefore parked at VSS between challenges, and no clock edge changes EN and D of one unit together.
+Each unit's bottom plate is driven by an inverter on D_N and a transmission gate on EN and EN_N, all minimum-length devices on VDDA, and the sequencer supplies EN, EN_N and D_N, so the plate follows D while EN is high and floats while it is low.
+While a plate floats, the inverter holds the gate's inner node at VSS, so the gate devices see no drain-source voltage and the plate stays at VSS at 105 C.
 D stays low on unselected units, so their floating drivers never toggle.
 The PD pin itself enters these equations beside its sampled copy, so power-down grounds every plate even when CLK has already stopped.
 BIT is a count of 8 or more, and in enrolment STABLE marks a count of 1 or less, or 14 or more.
@@ -124,12 +126,15 @@ The noise estimate (.noise plus reset and storage kT/C) belongs to the model, wh
 
 ## Use
 
-The project needs the IHP SG13G2 kit under PDK_ROOT, xschem, ngspice with d_cosim, Icarus Verilog, Python 3 with pytest, and `signoff`, the project's tested sign-off command.
+The project needs the IHP SG13G2 kit under PDK_ROOT, xschem, Magic, Netgen and KLayout, ngspice with d_cosim and OSDI, Verilator (ngspice's vlnggen verilates the sequencer for d_cosim), OpenVAF (the benches' strobe step guard), Icarus Verilog (the logic bench), Python 3 with pytest and numpy, and `signoff`, the project's tested sign-off command.
 Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
 ```
-make run     # the whole macro wakes and enrols one challenge at tt, and prints COUNT, BIT and STABLE
-make test    # the project's own tests, then signoff run on every configuration in signoff/
+make run        # the whole macro wakes and enrols one challenge at tt, and prints COUNT, BIT and STABLE
+make test       # the project's own tests, then signoff run on every configuration in signoff/
+make drift      # outside CI: leakage drift of the floating plates at ff_hot and ff_hot_low, 20 samples
+make crossings  # outside CI: each block's shortest bench at the crossings of the ranges
+make noise      # outside CI: the comparator's noise estimate at the four corners
 ```
 
 CI runs .ci/run, which installs the Python packages, builds everything from source and calls `make test`.
@@ -139,9 +144,10 @@ CI runs .ci/run, which installs the Python packages, builds everything from sour
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells (gulcap_unit, gulcap_tgrst, gulcap_pre, gulcap_strongarm, gulcap_srlatch, gulcap_bias, gulcap_phase) |
-| spice/ | gulcap_array (written by bench/gulcap_array.py from tests/cases/twin_placement.txt), gulcap_comp, gulcap_core |
+| layout/ | the array's placement file, its Magic script (gulcap_array.tcl), the writer of its netlist and LVS schematic (gulcap_array.py) and the plot script of the layout pictures |
+| spice/ | gulcap_array (written by layout/gulcap_array.py from layout/twin_placement.txt), gulcap_comp, gulcap_core |
 | rtl/ | gulcap_seq.sv |
-| bench/ | ngspice testbenches, the macro harness with the sequencer in d_cosim, and the drive generator of the sysdv bench |
+| bench/ | ngspice testbenches, the macro harness with the verilated sequencer in d_cosim, the strobe step guard (Verilog-A), the drive generators of the sysdv, drift and back-to-back benches, and the configurations of the runs made outside CI |
 | tests/ | the sequencer's self-checking testbench, the drive generator's tests, and the project's own cases |
-| signoff/ | the configuration, the locked limits and the list of open items |
-| doc/ | design review, design failures and attempt records |
+| signoff/ | the macro's configuration, the drawn array's configuration, the locked limits and the list of open items |
+| doc/ | design review, design failures, attempt records, and the notes of the layout, drift, noise, crossing and robustness runs |

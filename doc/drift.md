@@ -58,6 +58,23 @@ The first evaluation carries most of what remains at ff_hot. At the launch edge 
 
 s_1 is about 1 % smaller than s_15 in both units, with a sigma of the change of 0.02 to 0.03 mV. Its cause was not traced. With the plates now held at VSS, the off M3 has no drain-source voltage and a floating plate follows a top-plate step only partly, relaxing towards DRV with the same 190 ns, which is the condition under which sysdv reads r (1.89 at ff_hot, 95 ns after SWAP, unchanged by the new unit). The first-cut unit gave a signal 14 to 16 % larger during a challenge, most likely because its plates had drifted to where M3 saturates and no longer relaxes them.
 
+## On the extracted array
+
+Once the array was drawn, the same bench was run on its extraction (`make drift` for ff_hot and ff_hot_low, and `signoff sim bench/drift.toml drift --corner tt --samples 20 -j 3`, 2026-12-23, after the merge of the drawn array; tables in build/drift/ of that run, not committed).
+
+| Corner | Samples | Worst evaluation | Last evaluation | a_15 - a_1 | CM in evaluation 1 | CM in evaluation 15 |
+|---|---|---|---|---|---|---|
+| tt | 20 | 0.004 mV (1st) | 0.0025 mV | 0.002 mV | | |
+| ff_hot | 20 | 0.223 mV (1st) | 0.185 mV | 0.044 mV | 0.45 to 0.97 mV | 0.59 to 1.04 mV |
+| ff_hot_low | 20 | 0.181 mV (1st) | 0.124 mV | 0.068 mV | | |
+
+On the extracted array the additive sigma misses the 0.1 mV budget at both hot corners, while at tt it is only 0.004 mV, so it is a leakage effect that will differ between enrolment and authentication.
+Unlike the schematic result it is nearly the same in every evaluation, and each top plate moves by 0.5 to 1 mV in common mode in each window.
+No device of the extraction touches TA or TB except the MIM top plates, so the move must come from the floating bottom plates.
+Our working explanation, not yet checked by a run, is the Metal5 sidewall coupling between neighbouring plates of one row, which the schematic did not carry: a selected neighbour that swings by VDD kicks a floating plate by tens of millivolts, and the transmission gate pulls it back much faster from below VSS than from above, so part of the recovery does not reverse with the challenge.
+The back-to-back row reads 0.029 mV on the extracted array against 0.0002 mV on the schematic, which fits the same picture.
+This stays open in the pending list (key drift_extracted).
+
 ## Back-to-back challenges
 
 The sequencer parks every plate at VSS for at least one period between challenges. The backtoback bench (bench/backtoback.sp, row back_to_back of signoff/gulcap.toml) runs X from the parked state, then a challenge Y whose 16 selected units all float in X, then X again, and compares the A step, the B step and their difference evaluation by evaluation. At ff_hot_low with two fixed-seed samples the worst difference is 0.0002 mV, so the parked period returns every plate to the same state. A scratch drive that parks as the first-cut sequencer did (every unit floating while idle, EN and D of a unit dropped on the same edge) gave 3.9 and 4.5 mV on the same bench and unit, so the bench does see the hazard. The row's two runs take about 61 s of CPU time each (75 to 90 s of wall time on a loaded machine), and the bench also runs at tt, ss_cold and ff_hot (at most 0.003 mV, at most 203 s of wall time).
