@@ -62,11 +62,11 @@ s_1 is about 1 % smaller than s_15 in both units, with a sigma of the change of 
 
 Once the array was drawn, the same bench was run on its extraction (`make drift` for ff_hot and ff_hot_low, and `signoff sim bench/drift.toml drift --corner tt --samples 20 -j 3`, 2026-12-23, after the merge of the drawn array; tables in build/drift/ of that run, not committed).
 
-| Corner | Samples | Worst evaluation | Last evaluation | a_15 - a_1 | CM in evaluation 1 | CM in evaluation 15 |
+| Corner | Samples | Worst evaluation | Last evaluation | sigma of a_15 - a_1 | CM in evaluation 1 | CM in evaluation 15 |
 |---|---|---|---|---|---|---|
-| tt | 20 | 0.004 mV (1st) | 0.0025 mV | 0.002 mV | | |
+| tt | 20 | 0.004 mV (1st) | 0.0025 mV | 0.002 mV | -0.02 to -0.01 mV | about -0.01 mV |
 | ff_hot | 20 | 0.223 mV (1st) | 0.185 mV | 0.044 mV | 0.45 to 0.97 mV | 0.59 to 1.04 mV |
-| ff_hot_low | 20 | 0.181 mV (1st) | 0.124 mV | 0.068 mV | | |
+| ff_hot_low | 20 | 0.181 mV (1st) | 0.124 mV | 0.068 mV | -0.06 to 0.38 mV | 0.43 to 0.72 mV |
 
 On the extracted array the additive sigma misses the 0.1 mV budget at both hot corners, while at tt it is only 0.004 mV, so it is a leakage effect that will differ between enrolment and authentication.
 Unlike the schematic result it is nearly the same in every evaluation, and each top plate moves by 0.5 to 1 mV in common mode in each window.
