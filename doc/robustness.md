@@ -106,3 +106,19 @@ CPU time of one function run at tt (sample 1), with the deck from before the cha
 
 The guard adds about a fifth of the time points, most of them cheap, and about 5 % of CPU time.
 Under the stress load the function runs took 306 s of CPU time at tt and up to 523 s of wall time (ss_cold), against 5 minutes a run in CI. With eight of our own runs and the other work on 8 cores, the wall time of a run is not a CI figure, but the margin is thin.
+
+## The segmentation fault after the merge
+
+The first clean-clone CI run after the drawn array, the drift mend and the guard were merged (2026-12-23) stopped with a segmentation fault in the wake run at ss_cold, and two function runs at ss_cold_high of the crossings did the same.
+The wake fault repeated within 2 s each time the run was started again with the CI run's environment and folder, so it could be probed by copies of that deck in folders whose paths differ only in length (20 to 45 lengths each, 10 s a copy, six at a time):
+
+| Deck | Folder lengths | Crashed |
+|---|---|---|
+| as in CI | 45 | 4 |
+| without the d_cosim sequencer | 45 | 2 |
+| without the step guard | 45 | 2 |
+| as in CI, without the duplicate `set num_threads=1` of the configuration | 16 | 3 (against 1 of 16 with it) |
+
+The fault therefore needs neither the cosimulation nor the guard, and a deck crashes in a few per cent of folder lengths, whatever is changed.
+No deck without XSPICE devices (offset, sysdv, drift, back-to-back) is known to have crashed.
+It cannot be mended from the project, so every CI run carries a small chance of a whole-macro run ending this way (pending, key cosim_crash).
