@@ -76,7 +76,12 @@ VCM is 0.6 V because the first preamplifier's tail must keep its saturation marg
 
 ## Results
 
-The table is signoff's specification table from `signoff run signoff/gulcap.toml` in the CI run of 2026-12-23 on a clean clone. Every transistor figure comes from the schematic netlists with estimated wire loads, since no layout is extracted yet. The model, agreement and flow rows are not built, and every row that is not met is listed in signoff/pending with its reason.
+The table is signoff's specification table from `signoff run signoff/gulcap.toml` in a clean-clone run of .ci/run on 2026-12-23 (commit 06ec02a).
+The array is drawn, and every bench that holds it simulates its extraction (capacitance only), while the comparator, reset cells, bias and phase generator stay schematic, which signoff's status column calls "on the schematic".
+The model, agreement and flow rows are not built, and every row that is not met is listed in signoff/pending with its reason.
+In that run both function runs at ss_cold ended with an ngspice segmentation fault during setup, so function_corners has no figure there and the run ended SIGNOFF FAIL. An earlier clean-clone run of commit 02baec5 met function_corners at every corner and lost the wake run at ss_cold the same way.
+This fault lies in ngspice-45 and depends on the length of the run folder's path (robustness notes, pending key cosim_crash).
+The whole macro also ran without error at the five crossings of the crossing notes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -86,13 +91,13 @@ The table is signoff's specification table from `signoff run signoff/gulcap.toml
 | Challenges stable at enrolment (model) | at least 35 |  | % |  |  |  | not measured |
 | Model dV error over 32 challenges, as a share of max(10 % of dV, 0.2 mV) (model vs transistors) | at most 1 |  |  |  |  |  | not measured |
 | Challenges whose model sign differs from the transistors' decision where the model margin exceeds 3 noise sigma | at most 0 |  |  |  |  |  | not measured |
-| Residual comparator offset sigma after auto-zero (transistors, fixed-seed mismatch) | at most 0.25 | 0.13515 | mV | ff_hot_low, sigma of 30 samples | 0.034484 | 0.13515 | met on the schematic |
-| Systematic differential dV of the arrays without mismatch, worst of 32 challenges at 1.32 V (transistors, extracted arrays) | at most 0.2 | 0 | mV | tt vdd=1.32 | 0 | 0 | met on the schematic |
+| Residual comparator offset sigma after auto-zero (transistors, fixed-seed mismatch) | at most 0.25 | 0.13539 | mV | ff_hot_low, sigma of 30 samples | 0.034482 | 0.13539 | met on the schematic |
+| Systematic differential dV of the arrays without mismatch, worst of 32 challenges at 1.32 V (transistors, extracted arrays) | at most 0.2 | 0.0959 | mV | ff_hot vdd=1.32 | 0.0745 | 0.0959 | met on the schematic |
 | Wake-up from power-down to the first valid decision, 1 MHz clock (transistors) | at most 2 | 1.2186 | us | ss_cold | 1.2186 | 1.2186 | met on the schematic |
-| Power at 1.2 V, 27 C and a 1 MHz clock (transistors) | at most 200 | 88.047 | uW | tt | 88.047 | 88.047 | met on the schematic |
-| Analog power-down current (transistors) | at most 2 | 1.428 | uA | ff_hot | 1.428 | 1.428 | met on the schematic |
+| Power at 1.2 V, 27 C and a 1 MHz clock (transistors) | at most 200 | 88.062 | uW | tt | 88.062 | 88.062 | met on the schematic |
+| Analog power-down current (transistors) | at most 2 | 1.4777 | uA | ff_hot | 1.4777 | 1.4777 | met on the schematic |
 | Whole macro at the typical corner: wrong or missing decisions and counts (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| Whole macro at every corner: wrong or missing decisions and counts (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| Whole macro at every corner: wrong or missing decisions and counts (transistors) | at most 0 |  |  |  |  |  | not measured |
 | Bias settles within 2 % of its final current after power-down is released (transistors) | at most 800 | 112.92 | ns | ss_cold | 39.783 | 112.92 | met on the schematic |
 | Bias current after a slow supply ramp, error against its settled value (transistors) | at most 2 | 0.00020532 | % | ss_cold | 3.4927e-05 | 0.00020532 | met on the schematic |
 | Sequencer self-checking bench failures (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -100,29 +105,33 @@ The table is signoff's specification table from `signoff run signoff/gulcap.toml
 | Routing violations of the sequencer's OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Top-plate steps of a challenge run right after another, against the same challenge run from the parked state, worst evaluation (transistors, arrays with both reset cells) | at most 0.1 | 0.0291 | mV | ff_hot_low sample 2 | 0.0237 | 0.0291 | met on the schematic |
 
-The offset row's sigma is 0.049 mV at tt, 0.034 mV at ss_cold, 0.073 mV at ff_hot and 0.135 mV at ff_hot_low, each over 30 fixed-seed samples (schematic).
+The offset row's sigma is 0.049 mV at tt, 0.034 mV at ss_cold, 0.074 mV at ff_hot and 0.135 mV at ff_hot_low, each over 30 fixed-seed samples (schematic comparator).
+The drawn array's own configuration, signoff/gulcap_array.toml, ended SIGNOFF PASS in its last full run (zero DRC errors, an LVS match, sys_dv 0.080, 0.078 and 0.091 mV at tt, ss_cold and ff_hot on the extracted array alone, and the guard fault caught); the clean-clone run above stopped before it.
 
 ## Budgets
 
-We hold each block to the plan's budgets at the worst corner. The figures below are schematic figures from the benches of the same CI run (sysdv at 1.32 V without mismatch at every corner, so its ff_hot_low run repeats ff_hot, and offset over 30 fixed-seed mismatch samples at each corner). Budgets are the plan's, not rows of the specification, and the ones that are missed are listed in signoff/pending.
+We hold each block to the plan's budgets at the worst corner. Budgets are the plan's, not rows of the specification, and the ones that are missed are listed in signoff/pending. Figures come from the extracted array unless the line says otherwise.
 
-| Budget | Plan | Measured | Bench |
+| Budget | Plan | Measured | Run |
 |---|---|---|---|
-| Unit capacitance C_u | 2.17 fF | 2.17 fF (tt), 2.37 fF (ss_cold, cap wcs), 1.97 fF (ff, cap bcs) | sysdv |
-| Bottom-plate node C_b | at most 1.5 fF | 1.38 fF (tt), 1.48 fF (ss_cold), 1.46 fF (ff_hot) | sysdv |
-| Parasitic ratio r, read 95 ns after SWAP | at most 1.8 | 1.67 (tt), 1.63 (ss_cold), 1.89 (ff_hot), **missed at ff** | sysdv |
-| Signal sigma at 1.08 V, sqrt(2) VDD sigma_u / (4 (1 + r)) with sigma_u = 0.87 % | at least 1.2 mV | 1.24 mV (tt), 1.26 mV (ss_cold), 1.15 mV (ff), **missed at ff**, computed from r | sysdv |
-| First-stage gain | at least 5 | 4.5 to 5.1 (tt), 4.8 to 5.8 (ss_cold), 4.2 to 4.4 (ff_hot), 3.6 to 3.8 (ff_hot_low), **missed** | offset |
-| Residual offset sigma | 0.12 mV target | 0.049 mV (tt), 0.034 mV (ss_cold), 0.073 mV (ff_hot), 0.135 mV (ff_hot_low), over 30 samples each, **missed at ff_hot_low** | offset |
+| Unit capacitance C_u | 2.17 fF | 2.17 fF (tt), 2.37 fF (cap wcs), 1.97 fF (cap bcs) | sysdv's spare unit (schematic) |
+| Bottom-plate node C_b | at most 1.5 fF | about 1.55 fF, **missed** | extraction of the array (layout notes) |
+| TA to TB coupling | at most 3 fF | 0.98 fF | extraction of the array |
+| Parasitic ratio r, read 95 ns after SWAP | at most 1.8 | 3.12 (tt), 2.93 (ss_cold), 3.56 (ff_hot_low), **missed** | sysdv, crossings |
+| Signal sigma at 1.08 V | at least 1.2 mV | about 0.8 mV, from r, **missed** | sysdv |
+| First-stage gain | at least 5 | 3.7 to 6.7 over corners, **missed** at ff and at sf, fs | offset (schematic) |
+| Residual offset sigma | 0.12 mV target | 0.135 mV at ff_hot_low, **missed** | offset (schematic) |
+| Additive drift of TA - TB over a challenge | at most 0.1 mV sigma | 0.067 / 0.023 mV on the schematic array, 0.22 / 0.18 mV on the extracted array (ff_hot / ff_hot_low, 20 samples), **missed** on the extracted array | make drift |
+| Noise estimate (.noise plus the kT/C left after the release sequence) | at most 0.45 mV | 0.13 to 0.22 mV, an estimate | make noise (schematic) |
 | Bias settling after PD | within 0.8 us | 40 to 113 ns | bias |
 | Wake-up to the first good decision | about 1.3 us | 1.22 us (ss_cold) | wake |
-| Power at tt | about 90 uW | 88.0 uW (73.4 uA from VDDA) | power |
-| Power-down current at ff_hot | under 2 uA | 1.43 uA | pdcur |
-| Release sequence and strobe | SWAP within 200 ns of the rising edge, STROBE about 100 ns after SWAP | SWAP 62 to 100 ns after the edge, STROBE 86 to 119 ns after SWAP, over the four corners | function |
-| CI on 8 cores | about 30 min, no run over 5 min | 17 min of wall time (spec check 1,019 s). The offset runs take about 45 % more CPU time than before, since the truncation error is now taken at its estimate. Under that load the longest runs took 6.2 min (sysdv at ss_cold) and 4.3 min (function at tt), from the run folders' file times; CPU minutes were not measured, **missed** | .ci/run |
+| Power at tt | about 90 uW | 88.1 uW | power |
+| Power-down current at ff_hot | under 2 uA | 1.48 uA | pdcur |
+| CI on 8 cores | about 30 min, no run over 5 min | 18 min of wall time; a function run on the extracted array takes about 6 CPU minutes, **missed** | .ci/run |
 
-The noise estimate (.noise plus reset and storage kT/C) belongs to the model, which is not built yet.
+The runs made once outside CI are recorded in doc/: the drift run, the noise estimate, the crossings and the robustness stress runs.
 
 ## Use
 
