@@ -121,4 +121,4 @@ The wake fault repeated within 2 s each time the run was started again with the 
 
 The fault therefore needs neither the cosimulation nor the guard, and a deck crashes in a few per cent of folder lengths, whatever is changed.
 No deck without XSPICE devices (offset, sysdv, drift, back-to-back) is known to have crashed.
-It cannot be mended from the project, so every CI run carries a small chance of a whole-macro run ending this way (pending, key cosim_crash).
+It cannot be mended from the project, so every CI run carries a small chance of a whole-macro run ending this way (pending, key ngspice_crash).
