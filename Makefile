@@ -7,13 +7,18 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 RTL := rtl/gulcap_seq.sv
-COSIM := build/cosim/gulcap_seq_cosim.so
+CHALLENGES := function common
+COSIM := $(foreach c,$(CHALLENGES),build/cosim/$(c)/gulcap_seq_cosim.so)
 GUARD := build/osdi/gulcap_step_guard.osdi
 WRAPPER := bench/cosim/gulcap_seq_cosim.v
 
-.PHONY: all netlists cosim guard drives layout logic-bench run drift test crossings noise clean
+.PHONY: all cards netlists cosim guard drives layout logic-bench run drift test crossings noise clean
 
-all: netlists cosim guard drives layout
+all: cards netlists cosim guard drives layout
+
+# No XSPICE card of a deck may be longer than ngspice-45's card parser can hold (bench/check_cards.py).
+cards:
+	@python3 bench/check_cards.py bench/*.sp bench/*.spice
 
 netlists: $(NETLISTS)
 
@@ -68,16 +73,18 @@ build/layout/gulcap_array_lvs.spice: layout/gulcap_array.py layout/twin_placemen
 cosim: $(COSIM)
 
 # ngspice's vlnggen script verilates the sequencer into a d_cosim library that runs in ngspice's own
-# thread. It exits 0 even when a step fails, so the library is removed first and checked afterwards.
-# The port list of the built shim must match the order that the deck's node lists assume, and the
-# compile log must show no -march=native.
-$(COSIM): $(RTL) $(WRAPPER) bench/cosim/gulcap_seq_cosim.ports
-	@rm -rf $@ build/cosim/gulcap_seq_cosim_obj_dir
+# thread, one library for each bench challenge (bench/cosim/challenge_*.vh), which the wrapper holds
+# as a constant. It exits 0 even when a step fails, so the library is removed first and checked
+# afterwards. The port list of the built shim must match the order that the deck's node lists assume,
+# and the compile log must show no -march=native.
+build/cosim/%/gulcap_seq_cosim.so: $(RTL) $(WRAPPER) bench/cosim/challenge_%.vh bench/cosim/gulcap_seq_cosim.ports
+	@rm -rf $(dir $@)
 	@mkdir -p $(dir $@)
-	cd $(dir $@) && ngspice -- vlnggen $(abspath $(RTL)) $(abspath $(WRAPPER)) >vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
-	@test -s $@ || { cat build/cosim/vlnggen.log; echo "vlnggen built no $@"; exit 1; }
-	@! grep -q -e '-march=native' build/cosim/vlnggen.log || { echo "the cosim library was compiled with -march=native"; exit 1; }
-	@cat build/cosim/gulcap_seq_cosim_obj_dir/inputs.h build/cosim/gulcap_seq_cosim_obj_dir/outputs.h \
+	@cp bench/cosim/challenge_$*.vh $(dir $@)gulcap_seq_challenge.vh
+	cd $(dir $@) && ngspice -- vlnggen -I$(abspath $(dir $@)) $(abspath $(RTL)) $(abspath $(WRAPPER)) >vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -s $@ || { cat $(dir $@)vlnggen.log; echo "vlnggen built no $@"; exit 1; }
+	@! grep -q -e '-march=native' $(dir $@)vlnggen.log || { echo "the cosim library was compiled with -march=native"; exit 1; }
+	@cat $(dir $@)gulcap_seq_cosim_obj_dir/inputs.h $(dir $@)gulcap_seq_cosim_obj_dir/outputs.h \
 	  | grep '^VL_DATA' | diff - bench/cosim/gulcap_seq_cosim.ports \
 	  || { echo "the built shim's ports differ from bench/cosim/gulcap_seq_cosim.ports"; rm -f $@; exit 1; }
 

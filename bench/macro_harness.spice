@@ -23,7 +23,6 @@ VCM vcm_src 0 {vcm}
 RCM vcm_src vcm 200
 * decoupling of the SoC's VCM reference
 CCM vcm 0 2p
-VHI hi 0 {vdd}
 
 * MACRO
 xmacro clk eval pd vcm
@@ -42,23 +41,17 @@ xmacro clk eval pd vcm
 + swap dec ta tb vdda 0 gulcap_core
 
 * SEQUENCER
-* The sequencer is verilated into a library that runs in ngspice's own thread. Nodes are listed from
-* in[134] down to in[0] and from out[202] down to out[0], the order of the built shim's ports, which the
-* build checks. The deck bridges its challenge onto d_g0..d_g63 and d_v0..d_v63.
+* The sequencer is verilated into a library that runs in ngspice's own thread. The deck that includes
+* this harness names that library in its .model sequencer card, since each library holds the challenge
+* of its bench as a constant (bench/cosim/challenge_*.vh). Nodes are listed from in[6] down to in[0] and
+* from out[202] down to out[0], the order of the built shim's ports, which the build checks.
+* ngspice-45 keeps every token of an A-device card in a static table of 512 entries, twice over, and
+* writes past its end into the front end's own data when a card is longer (doc/robustness.md). So no
+* card here carries more than 250 tokens, which the build checks, and the drive bridges are split.
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=5f t_rise=200p t_fall=200p)
-.model sequencer d_cosim simulation="$ROOT/build/cosim/gulcap_seq_cosim.so" delay=100p queue_size=256
 abridge_ctl [clk rst_n pd start enrol swap dec] [d_clk d_rst_n d_pd d_start d_enrol d_swap d_dec] bridge_in
-aseq [
-+ d_v63 d_v62 d_v61 d_v60 d_v59 d_v58 d_v57 d_v56 d_v55 d_v54 d_v53 d_v52 d_v51 d_v50 d_v49 d_v48
-+ d_v47 d_v46 d_v45 d_v44 d_v43 d_v42 d_v41 d_v40 d_v39 d_v38 d_v37 d_v36 d_v35 d_v34 d_v33 d_v32
-+ d_v31 d_v30 d_v29 d_v28 d_v27 d_v26 d_v25 d_v24 d_v23 d_v22 d_v21 d_v20 d_v19 d_v18 d_v17 d_v16
-+ d_v15 d_v14 d_v13 d_v12 d_v11 d_v10 d_v9 d_v8 d_v7 d_v6 d_v5 d_v4 d_v3 d_v2 d_v1 d_v0
-+ d_g63 d_g62 d_g61 d_g60 d_g59 d_g58 d_g57 d_g56 d_g55 d_g54 d_g53 d_g52 d_g51 d_g50 d_g49 d_g48
-+ d_g47 d_g46 d_g45 d_g44 d_g43 d_g42 d_g41 d_g40 d_g39 d_g38 d_g37 d_g36 d_g35 d_g34 d_g33 d_g32
-+ d_g31 d_g30 d_g29 d_g28 d_g27 d_g26 d_g25 d_g24 d_g23 d_g22 d_g21 d_g20 d_g19 d_g18 d_g17 d_g16
-+ d_g15 d_g14 d_g13 d_g12 d_g11 d_g10 d_g9 d_g8 d_g7 d_g6 d_g5 d_g4 d_g3 d_g2 d_g1 d_g0
-+ d_dec d_swap d_enrol d_start d_pd d_rst_n d_clk ] [
+aseq [d_dec d_swap d_enrol d_start d_pd d_rst_n d_clk] [
 + d_stable d_bit d_count3 d_count2 d_count1 d_count0 d_err d_done d_busy d_ready d_eval
 + d_en_n63 d_en_n62 d_en_n61 d_en_n60 d_en_n59 d_en_n58 d_en_n57 d_en_n56 d_en_n55 d_en_n54 d_en_n53 d_en_n52 d_en_n51 d_en_n50 d_en_n49 d_en_n48
 + d_en_n47 d_en_n46 d_en_n45 d_en_n44 d_en_n43 d_en_n42 d_en_n41 d_en_n40 d_en_n39 d_en_n38 d_en_n37 d_en_n36 d_en_n35 d_en_n34 d_en_n33 d_en_n32
@@ -76,28 +69,34 @@ aseq [
 
 * SEQUENCER OUTPUTS
 abridge_status [d_stable d_bit d_count3 d_count2 d_count1 d_count0 d_err d_done d_busy d_ready] [stable bit count3 count2 count1 count0 err done busy ready] bridge_out
-abridge_drive [d_eval
+abridge_en_n [
 + d_en_n63 d_en_n62 d_en_n61 d_en_n60 d_en_n59 d_en_n58 d_en_n57 d_en_n56 d_en_n55 d_en_n54 d_en_n53 d_en_n52 d_en_n51 d_en_n50 d_en_n49 d_en_n48
 + d_en_n47 d_en_n46 d_en_n45 d_en_n44 d_en_n43 d_en_n42 d_en_n41 d_en_n40 d_en_n39 d_en_n38 d_en_n37 d_en_n36 d_en_n35 d_en_n34 d_en_n33 d_en_n32
 + d_en_n31 d_en_n30 d_en_n29 d_en_n28 d_en_n27 d_en_n26 d_en_n25 d_en_n24 d_en_n23 d_en_n22 d_en_n21 d_en_n20 d_en_n19 d_en_n18 d_en_n17 d_en_n16
 + d_en_n15 d_en_n14 d_en_n13 d_en_n12 d_en_n11 d_en_n10 d_en_n9 d_en_n8 d_en_n7 d_en_n6 d_en_n5 d_en_n4 d_en_n3 d_en_n2 d_en_n1 d_en_n0
++ ] [
++ en_ns63 en_ns62 en_ns61 en_ns60 en_ns59 en_ns58 en_ns57 en_ns56 en_ns55 en_ns54 en_ns53 en_ns52 en_ns51 en_ns50 en_ns49 en_ns48
++ en_ns47 en_ns46 en_ns45 en_ns44 en_ns43 en_ns42 en_ns41 en_ns40 en_ns39 en_ns38 en_ns37 en_ns36 en_ns35 en_ns34 en_ns33 en_ns32
++ en_ns31 en_ns30 en_ns29 en_ns28 en_ns27 en_ns26 en_ns25 en_ns24 en_ns23 en_ns22 en_ns21 en_ns20 en_ns19 en_ns18 en_ns17 en_ns16
++ en_ns15 en_ns14 en_ns13 en_ns12 en_ns11 en_ns10 en_ns9 en_ns8 en_ns7 en_ns6 en_ns5 en_ns4 en_ns3 en_ns2 en_ns1 en_ns0
++ ] bridge_out
+abridge_d_n [
 + d_d_n63 d_d_n62 d_d_n61 d_d_n60 d_d_n59 d_d_n58 d_d_n57 d_d_n56 d_d_n55 d_d_n54 d_d_n53 d_d_n52 d_d_n51 d_d_n50 d_d_n49 d_d_n48
 + d_d_n47 d_d_n46 d_d_n45 d_d_n44 d_d_n43 d_d_n42 d_d_n41 d_d_n40 d_d_n39 d_d_n38 d_d_n37 d_d_n36 d_d_n35 d_d_n34 d_d_n33 d_d_n32
 + d_d_n31 d_d_n30 d_d_n29 d_d_n28 d_d_n27 d_d_n26 d_d_n25 d_d_n24 d_d_n23 d_d_n22 d_d_n21 d_d_n20 d_d_n19 d_d_n18 d_d_n17 d_d_n16
 + d_d_n15 d_d_n14 d_d_n13 d_d_n12 d_d_n11 d_d_n10 d_d_n9 d_d_n8 d_d_n7 d_d_n6 d_d_n5 d_d_n4 d_d_n3 d_d_n2 d_d_n1 d_d_n0
++ ] [
++ d_ns63 d_ns62 d_ns61 d_ns60 d_ns59 d_ns58 d_ns57 d_ns56 d_ns55 d_ns54 d_ns53 d_ns52 d_ns51 d_ns50 d_ns49 d_ns48
++ d_ns47 d_ns46 d_ns45 d_ns44 d_ns43 d_ns42 d_ns41 d_ns40 d_ns39 d_ns38 d_ns37 d_ns36 d_ns35 d_ns34 d_ns33 d_ns32
++ d_ns31 d_ns30 d_ns29 d_ns28 d_ns27 d_ns26 d_ns25 d_ns24 d_ns23 d_ns22 d_ns21 d_ns20 d_ns19 d_ns18 d_ns17 d_ns16
++ d_ns15 d_ns14 d_ns13 d_ns12 d_ns11 d_ns10 d_ns9 d_ns8 d_ns7 d_ns6 d_ns5 d_ns4 d_ns3 d_ns2 d_ns1 d_ns0
++ ] bridge_out
+abridge_en [d_eval
 + d_en63 d_en62 d_en61 d_en60 d_en59 d_en58 d_en57 d_en56 d_en55 d_en54 d_en53 d_en52 d_en51 d_en50 d_en49 d_en48
 + d_en47 d_en46 d_en45 d_en44 d_en43 d_en42 d_en41 d_en40 d_en39 d_en38 d_en37 d_en36 d_en35 d_en34 d_en33 d_en32
 + d_en31 d_en30 d_en29 d_en28 d_en27 d_en26 d_en25 d_en24 d_en23 d_en22 d_en21 d_en20 d_en19 d_en18 d_en17 d_en16
 + d_en15 d_en14 d_en13 d_en12 d_en11 d_en10 d_en9 d_en8 d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1 d_en0
 + ] [eval_s
-+ en_ns63 en_ns62 en_ns61 en_ns60 en_ns59 en_ns58 en_ns57 en_ns56 en_ns55 en_ns54 en_ns53 en_ns52 en_ns51 en_ns50 en_ns49 en_ns48
-+ en_ns47 en_ns46 en_ns45 en_ns44 en_ns43 en_ns42 en_ns41 en_ns40 en_ns39 en_ns38 en_ns37 en_ns36 en_ns35 en_ns34 en_ns33 en_ns32
-+ en_ns31 en_ns30 en_ns29 en_ns28 en_ns27 en_ns26 en_ns25 en_ns24 en_ns23 en_ns22 en_ns21 en_ns20 en_ns19 en_ns18 en_ns17 en_ns16
-+ en_ns15 en_ns14 en_ns13 en_ns12 en_ns11 en_ns10 en_ns9 en_ns8 en_ns7 en_ns6 en_ns5 en_ns4 en_ns3 en_ns2 en_ns1 en_ns0
-+ d_ns63 d_ns62 d_ns61 d_ns60 d_ns59 d_ns58 d_ns57 d_ns56 d_ns55 d_ns54 d_ns53 d_ns52 d_ns51 d_ns50 d_ns49 d_ns48
-+ d_ns47 d_ns46 d_ns45 d_ns44 d_ns43 d_ns42 d_ns41 d_ns40 d_ns39 d_ns38 d_ns37 d_ns36 d_ns35 d_ns34 d_ns33 d_ns32
-+ d_ns31 d_ns30 d_ns29 d_ns28 d_ns27 d_ns26 d_ns25 d_ns24 d_ns23 d_ns22 d_ns21 d_ns20 d_ns19 d_ns18 d_ns17 d_ns16
-+ d_ns15 d_ns14 d_ns13 d_ns12 d_ns11 d_ns10 d_ns9 d_ns8 d_ns7 d_ns6 d_ns5 d_ns4 d_ns3 d_ns2 d_ns1 d_ns0
 + ens63 ens62 ens61 ens60 ens59 ens58 ens57 ens56 ens55 ens54 ens53 ens52 ens51 ens50 ens49 ens48
 + ens47 ens46 ens45 ens44 ens43 ens42 ens41 ens40 ens39 ens38 ens37 ens36 ens35 ens34 ens33 ens32
 + ens31 ens30 ens29 ens28 ens27 ens26 ens25 ens24 ens23 ens22 ens21 ens20 ens19 ens18 ens17 ens16

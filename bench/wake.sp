@@ -29,26 +29,8 @@ Binject inject_src 0 V = {inject} * v(swap) / {vdd} * v(sign)
 Rinject inject_src inject 1k
 Cinject inject ta 1f
 
-* CHALLENGE G = 80002000b0008210, V = 052000010000140a (twins 4 9 15 28 29 31 45 63 and 1 3 10 12 32 53 56 58)
-abridge_chal [
-+ 0 0 0 0 0 hi 0 hi 0 0 hi 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hi
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 hi 0 hi 0 0 0 0 0 0 hi 0 hi 0
-+ hi 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 hi 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ hi 0 hi hi 0 0 0 0 0 0 0 0 0 0 0 0
-+ hi 0 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0
-+ ] [
-+ d_v63 d_v62 d_v61 d_v60 d_v59 d_v58 d_v57 d_v56 d_v55 d_v54 d_v53 d_v52 d_v51 d_v50 d_v49 d_v48
-+ d_v47 d_v46 d_v45 d_v44 d_v43 d_v42 d_v41 d_v40 d_v39 d_v38 d_v37 d_v36 d_v35 d_v34 d_v33 d_v32
-+ d_v31 d_v30 d_v29 d_v28 d_v27 d_v26 d_v25 d_v24 d_v23 d_v22 d_v21 d_v20 d_v19 d_v18 d_v17 d_v16
-+ d_v15 d_v14 d_v13 d_v12 d_v11 d_v10 d_v9 d_v8 d_v7 d_v6 d_v5 d_v4 d_v3 d_v2 d_v1 d_v0
-+ d_g63 d_g62 d_g61 d_g60 d_g59 d_g58 d_g57 d_g56 d_g55 d_g54 d_g53 d_g52 d_g51 d_g50 d_g49 d_g48
-+ d_g47 d_g46 d_g45 d_g44 d_g43 d_g42 d_g41 d_g40 d_g39 d_g38 d_g37 d_g36 d_g35 d_g34 d_g33 d_g32
-+ d_g31 d_g30 d_g29 d_g28 d_g27 d_g26 d_g25 d_g24 d_g23 d_g22 d_g21 d_g20 d_g19 d_g18 d_g17 d_g16
-+ d_g15 d_g14 d_g13 d_g12 d_g11 d_g10 d_g9 d_g8 d_g7 d_g6 d_g5 d_g4 d_g3 d_g2 d_g1 d_g0
-+ ] bridge_in
+* CHALLENGE G = 80002000b0008210, V = 052000010000140a (twins 4 9 15 28 29 31 45 63 and 1 3 10 12 32 53 56 58); the sequencer library holds it as a constant, from bench/cosim/challenge_common.vh
+.model sequencer d_cosim simulation="$ROOT/build/cosim/common/gulcap_seq_cosim.so" delay=100p queue_size=256
 
 .control
 save v(pd) v(xmacro.strobe) v(dec) v(sign)
