@@ -206,5 +206,5 @@ Held-out runs of the first cut at other mismatch draws and corners were made bes
    * - DR28
      - high
      - Held-out whole-macro runs stopped with "Timestep too small" at a strobe edge, and runs started together ended with a segmentation fault before the first time point.
-     - The collapse came from Newton diverging to NaN across a 1 ns step that took in the strobe edge, since the PSP model has no voltage limiting and ngspice retries from the NaN iterate. A step guard in the benches bounds the step while the strobe buffer switches. The sequencer is cosimulated through Verilator's shim, in ngspice's own thread. The crash turned out to be a use of freed memory inside ngspice-45 that depends on the run folder's path length, and it is not fixed.
-     - function bench on tt samples 3 to 22 and ff_hot_low samples 3 to 12, 120 offset samples and 100 runs with a shifted clock, without a collapse, recorded in the robustness notes; 40 function runs eight at a time, of which 3 crashed in ngspice (pending, key ngspice_crash)
+     - The collapse came from Newton diverging to NaN across a 1 ns step that took in the strobe edge, since the PSP model has no voltage limiting and ngspice retries from the NaN iterate. A step guard in the benches bounds the step while the strobe buffer switches. The sequencer is cosimulated through Verilator's shim, in ngspice's own thread. The crash came from cards of more than 250 tokens, which overrun a static token table of ngspice-45's XSPICE parser. The challenge is now a constant of the cosimulated library, the drive bridge is split, and the build checks every card's length.
+     - function bench on tt samples 3 to 22 and ff_hot_low samples 3 to 12, 120 offset samples and 100 runs with a shifted clock, without a collapse, recorded in the robustness notes; 40 function runs eight at a time, of which 3 crashed before the card fix; the card check with its tests and the four whole-macro decks probed in 60 folder lengths each after the fix, recorded in the robustness notes

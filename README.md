@@ -80,7 +80,7 @@ The table is signoff's specification table from `signoff run signoff/gulcap.toml
 The array is drawn, and every bench that holds it simulates its extraction (capacitance only), while the comparator, reset cells, bias and phase generator stay schematic, which signoff's status column calls "on the schematic".
 The model, agreement and flow rows are not built, and every row that is not met is listed in signoff/pending with its reason.
 In that run both function runs at ss_cold ended with an ngspice segmentation fault during setup, so function_corners has no figure there and the run ended SIGNOFF FAIL. An earlier clean-clone run of commit 02baec5 met function_corners at every corner and lost the wake run at ss_cold the same way.
-This fault lies in ngspice-45 and depends on the length of the run folder's path (robustness notes, pending key ngspice_crash).
+The fault came from XSPICE cards longer than ngspice-45's card parser can hold, which depended on the length of the run folder's path, and it was fixed after that run (robustness notes).
 The whole macro also ran without error at the five crossings of the crossing notes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |

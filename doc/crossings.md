@@ -63,6 +63,6 @@ Every evaluation was judged, since every step exceeded 1 mV.
 | ff_hot_wcs | 15, 2.58, 0 | 0, 3.42, 0 |
 | ss_cold_high | ngspice ended with a segmentation fault | ngspice ended with a segmentation fault |
 
-Both ss_cold_high runs ended with exit code -11 about five minutes into the run, in folders whose paths have the same length, which matches the open ngspice fault of the robustness notes (pending, key ngspice_crash).
+Both ss_cold_high runs ended with exit code -11 about five minutes into the run, in folders whose paths have the same length, which matches the card overrun of the robustness notes, found and fixed after these runs. The crash came later in these runs than in the probed ones, and these two were not probed.
 The same two decks, rerun with `--out build/crossings/function_ss_cold_high` so that their folders' paths have another length, ran to the end: 15 ones with a least step of 3.32 mV and 0 ones with 3.44 mV, no errors.
 

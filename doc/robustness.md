@@ -9,12 +9,13 @@ Every figure below comes from schematic netlists (no layout is extracted), with 
 
 With `simulation="ivlng"`, d_cosim runs the Icarus simulation of the sequencer in a second thread of ngspice (a running function deck has two threads).
 The segmentation faults came before the first time point, where that thread is started, so the sequencer is now verilated into a shared library with ngspice's vlnggen script, and d_cosim calls it from ngspice's own thread (a running function deck has one thread).
-The fault turned out to lie elsewhere in ngspice, as the stress runs below show.
+The fault turned out to lie elsewhere in ngspice, in its parser of XSPICE cards (see the cause below).
 
 ngspice's Verilator shim sets and reads every port bit with a 32-bit integer shift counted from bit 0.
 A wider port either fails to compile (more than 64 bits) or loses bits (33 to 64 bits), and a port declared [127:96] is shifted by 96.
 So the wrapper (bench/cosim/gulcap_seq_cosim.v) keeps ports of at most 32 bits, each declared [width-1:0], and the built shim's port list must equal bench/cosim/gulcap_seq_cosim.ports, or the build fails.
-Verilator orders ports by word size, which for this wrapper keeps the order in[134] to in[0] and out[202] to out[0] that the deck already used.
+Verilator orders ports by word size, which for this wrapper keeps the order in[6] to in[0] and out[202] to out[0] that the deck uses.
+The challenge is a constant of the library (bench/cosim/challenge_function.vh for the function bench, challenge_common.vh for wake, power and pdcur), because 128 challenge ports made the card too long for ngspice (below).
 The compile log is checked for -march=native, and vlnggen passes only -fpic and Verilator's own -Os.
 
 A library that does not load leaves d_cosim outputs at zero without stopping ngspice (signoff voids such a run from its "failed to load" message).
@@ -81,7 +82,7 @@ The fault is deterministic and has nothing to do with load or with the cosimulat
 - The sample 10 deck crashes in a folder whose path has the same length (stress_ffhx for stress_ffhl) and runs through in folders one character shorter or longer, and in every other folder we tried (64 copies of the deck shortened to 20 ns eight at a time, 30 two at a time, and the three full decks rerun three at a time). The reruns of samples 10 to 12 ran to the end with 0 wrong decisions.
 - Under gdb the fault is in ngspice's front end, in the lookup of the word tree that keeps names for command completion, while it adds the plot name "tran1". A hardware watchpoint shows that the tree node it follows lies in memory that was freed and reused (a 24-byte block that then received the string "]"), so ngspice reads a dangling pointer. Whether the reused block falls there depends on the heap layout, which changes with the length of the deck's path.
 
-So runs of one corner crash together because their folder names have the same length, and a rerun in another folder passes. The move to Verilator removed the second thread, but the fault was never in it. The error is inside ngspice-45 and is not fixed here.
+So runs of one corner crash together because their folder names have the same length, and a rerun in another folder passes. The move to Verilator removed the second thread, but the fault was never in it. The dangling pointer was found later to be written by ngspice's XSPICE card parser (below).
 
 No run stopped with "Timestep too small": 20 seeds at tt that CI does not run (samples 3 to 22), 10 at ff_hot_low (samples 3 to 12) and samples 1 to 3 at ss_cold and ff_hot.
 The offset bench, with its 13 transients a sample, gave the following with the guard (`signoff sim signoff/gulcap.toml offset --corner C --samples 30`, two at a time):
@@ -119,6 +120,38 @@ The wake fault repeated within 2 s each time the run was started again with the 
 | without the step guard | 45 | 2 |
 | as in CI, without the duplicate `set num_threads=1` of the configuration | 16 | 3 (against 1 of 16 with it) |
 
-The fault therefore needs neither the cosimulation nor the guard, and a deck crashes in a few per cent of folder lengths, whatever is changed.
+The fault therefore needs neither the cosimulation nor the guard, and a deck crashes in a few per cent of folder lengths, whatever of these is changed.
 No deck without XSPICE devices (offset, sysdv, drift, back-to-back) is known to have crashed.
-It cannot be mended from the project, so every CI run carries a small chance of a whole-macro run ending this way (pending, key ngspice_crash).
+
+## Cause of the segmentation fault
+
+We watched the root of the plot-name tree (class 8 of the command-completion keyword table) under gdb in the CI wake deck at ss_cold, in a folder whose path length crashed.
+The root was written twice: once by the tree code when the plot "const" was added at start-up, and once by the XSPICE card parser while it read the card abridge_drive.
+
+- ngspice's parser of A-device cards (MIF_INP2A) keeps a pointer to every token that it copies from one card in a static table of 512 entries, with a counter and no bound, and frees the tokens at the end of the card. It reads each card twice, so a card of n tokens stores about 2n pointers.
+- The harness had cards of 344 tokens (the sequencer), 392 (the drive bridge) and 262 (the challenge bridge). The counter reached 785, and every entry from 512 on lands in the front end's own static data. Entry 772 is the flag that switches the keyword tree off, and entry 784 is the root of the plot-name tree, which then points at the freed token "]".
+- ngspice writes the tree only while that flag is zero. The pointer stored over it reads as zero only when the low byte of the token's heap address is zero, about one time in 16. That address moves with the heap layout and so with the length of the folder's path, which explains the few per cent of folder lengths and the reruns that passed. Under valgrind the allocator places blocks elsewhere, so the flag was never zero and no invalid read was reported.
+
+Every other crossing of the table's end also overwrote static data of ngspice's front end, so a run that did not crash was not known to be sound either.
+
+### Fix
+
+No XSPICE card of a deck carries more than 250 tokens, so that a card stores at most about 500 entries.
+
+- The sequencer's challenge is a constant of its library, built once for each challenge, and the challenge bridge is gone. The sequencer card has 7 inputs and 203 outputs (216 tokens).
+- The drive bridge is split into three bridges of 64 or 65 bits (134 to 136 tokens).
+- `make cards` (bench/check_cards.py, part of `make all`) fails the build when a card in bench/ is longer, with tests on cases of 250 and 251 tokens.
+
+Under gdb the counter now reaches at most 434 in the wake deck.
+The decks were then probed as before, each copied into 60 folders of path lengths 1 to 60 and run until the transient began (bench/probe_folders.py, two at a time, on the decks that `signoff sim signoff/gulcap.toml BENCH --corner ss_cold` wrote):
+
+
+| Deck | Cards over 250 tokens | Folder lengths | Crashed |
+|---|---|---|---|
+| wake at ss_cold, before the fix | 3 | 64 | 4 (lengths 6, 41, 48 and 60) |
+| wake at ss_cold | 0 | 60 | 0 |
+| function at ss_cold, sample 1 | 0 | 60 | 0 |
+| power at ss_cold | 0 | 60 | 0 |
+| pdcur at ss_cold | 0 | 60 | 0 |
+
+A whole wake run at tt on the new harness met its row (1.166 us).
