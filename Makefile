@@ -18,7 +18,7 @@ all: cards netlists cosim guard drives layout
 
 # No XSPICE card of a deck may be longer than ngspice-45's card parser can hold (bench/check_cards.py).
 cards:
-	@python3 bench/check_cards.py bench/*.sp bench/*.spice
+	@python3 bench/check_cards.py bench/*.sp bench/*.spice tests/cases/agree_control.sp
 
 netlists: $(NETLISTS)
 

@@ -25,13 +25,13 @@ PERIOD = 160
 
 
 def fail(message):
-    sys.exit(f"sysdv_drive: {message}")
+    sys.exit(f"{Path(sys.argv[0]).stem}: {message}")
 
 
 def read_challenges(path):
     challenges = []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not line.strip():
+        if not line.strip() or line.startswith("#"):
             continue
         fields = line.split()
         if len(fields) != 2:

@@ -1,0 +1,458 @@
+"""Measurements in the benches' control sections, on sources of known waveforms."""
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from waveforms import figure, pulses, run, steps
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+# SYSDV AND SYSDV_ARRAY
+
+def plate_steps(period, at, back, moves, rest=0.6):
+    """A plate that moves by moves[k] at offset at in period k and returns to rest at offset back."""
+    changes = []
+    for k, move in enumerate(moves):
+        changes += [(k * period + at, rest + move), (k * period + back, rest)]
+    return steps(rest, changes)
+
+
+def sysdv_run(tmp_path, bench, steps_a, steps_b, stop=480e-9):
+    csparams = {"vdd": 1.2, "challenges": 2, "period": 160e-9, "before": 48e-9, "after": 145e-9, "stop": stop}
+    # C_u = C_b = 2 fF against the 2 fF bench capacitor: unit step VDD/2, series step 0.2 * 2/3 V
+    calt = steps(0.6, [(30e-9, 1.2), (80e-9, 0.6), (110e-9, 0.6 + 0.2 * 2 / 3)])
+    voltages = {"ta": plate_steps(160e-9, 100e-9, 155e-9, steps_a), "tb": plate_steps(160e-9, 100e-9, 155e-9, steps_b), "calt": calt}
+    return run(tmp_path, bench, csparams, voltages)
+
+
+@pytest.mark.parametrize("bench", ["sysdv.sp", "sysdv_array.sp"])
+@pytest.mark.parametrize("larger", [0, 1])
+def test_sysdv_worst_step_and_ratio(tmp_path, bench, larger):
+    # differential steps of 0.8 and -1.2 mV in either order, then a G step of 150 mV (r = 3)
+    pairs = [(1.0e-3, 0.2e-3), (-0.5e-3, 0.7e-3)]
+    if larger == 0:
+        pairs.reverse()
+    steps_a = [pairs[0][0], pairs[1][0], 0.15]
+    steps_b = [pairs[0][1], pairs[1][1], 0.12]
+    text = sysdv_run(tmp_path, bench, steps_a, steps_b)
+    assert figure(text, "dv_max_mv") == pytest.approx(1.2, rel=1e-6)
+    assert figure(text, "g_step_mv") == pytest.approx(150, rel=1e-6)
+    if bench == "sysdv.sp":
+        assert figure(text, "r_ratio") == pytest.approx(3, rel=1e-6)
+        assert figure(text, "cu_ff") == pytest.approx(2, rel=1e-6)
+        assert figure(text, "cb_ff") == pytest.approx(2, rel=1e-5)
+    else:
+        assert figure(text, "g_step_b_mv") == pytest.approx(120, rel=1e-6)
+
+
+@pytest.mark.parametrize("bench", ["sysdv.sp", "sysdv_array.sp"])
+def test_sysdv_fails_when_a_window_is_outside_the_run(tmp_path, bench):
+    # the last period's step is read at 465 ns
+    text = sysdv_run(tmp_path, bench, [1e-3, 0, 0.15], [0, 0, 0.15], stop=400e-9)
+    assert figure(text, "dv_max_mv") is None
+    assert "measurements failed" in text
+
+
+# BACKTOBACK AND DRIFT
+
+def evaluation_run(tmp_path, bench, steps_a, steps_b, stop=None, challenges=None):
+    """steps_a[c][k] is the TA step of evaluation k of challenge c, from the release of CL3 to the strobe."""
+    samples = len(steps_a[0])
+    period, first_edge, challenge_period = 1000e-9, 2500e-9, (samples + 1) * 1000e-9
+    csparams = {"challenges": challenges or len(steps_a), "samples": samples, "period": period,
+                "first_edge": first_edge, "challenge_period": challenge_period, "cl3_at": 60e-9,
+                "strobe_at": 180e-9, "stop": stop or first_edge + len(steps_a) * challenge_period}
+    voltages = {}
+    for node, table in (("ta", steps_a), ("tb", steps_b)):
+        changes = []
+        for c, row in enumerate(table):
+            for k, move in enumerate(row):
+                edge = first_edge + c * challenge_period + k * period
+                changes += [(edge + 100e-9, 0.6 + move * 1e-3), (edge + 500e-9, 0.6)]
+        voltages[node] = steps(0.6, changes)
+    return run(tmp_path, bench, csparams, voltages)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_backtoback_repeat_error(tmp_path, order):
+    first_a, first_b = [1.0, 2.0], [0.5, -1.0]
+    again_a, again_b = [1.05, 2.0], [0.5, -1.2]          # changes of 0.05 and 0.2 mV
+    if order:
+        first_a, first_b, again_a, again_b = first_a[::-1], first_b[::-1], again_a[::-1], again_b[::-1]
+    text = evaluation_run(tmp_path, "backtoback.sp", [first_a, [3, -3], again_a], [first_b, [0.1, 0.2], again_b])
+    assert figure(text, "repeat_err_mv") == pytest.approx(0.2, rel=1e-6)
+    assert figure(text, "step_first_mv") == pytest.approx(first_a[0] - first_b[0], rel=1e-6)
+    assert figure(text, "step_between_mv") == pytest.approx(2.9, rel=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["stop", "challenges"])
+def test_backtoback_fails_on_missing_input(tmp_path, damage):
+    table = [[1.0, 2.0], [3, -3], [1.0, 2.0]]
+    if damage == "stop":
+        text = evaluation_run(tmp_path, "backtoback.sp", table, table, stop=9000e-9)
+    else:
+        text = evaluation_run(tmp_path, "backtoback.sp", table[:2], table[:2])
+    assert figure(text, "repeat_err_mv") is None
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_drift_splits_scale_and_additive_parts(tmp_path, order):
+    x_a, x_b = [2.0, 2.2], [0.5, 0.4]          # x = 1.5, 1.8 mV
+    y_a, y_b = [-1.0, -1.3], [0.4, 0.3]        # y = -1.4, -1.6 mV
+    if order:
+        x_a, x_b, y_a, y_b = x_a[::-1], x_b[::-1], y_a[::-1], y_b[::-1]
+    text = evaluation_run(tmp_path, "drift.sp", [x_a, y_a], [x_b, y_b])
+    first, last = (0, 1) if order == 0 else (1, 0)
+    add = [0.05, 0.1]
+    scale = [1.45, 1.7]
+    common = [0.475, 0.4]
+    assert figure(text, "step_first_mv") == pytest.approx([1.5, 1.8][first], rel=1e-6)
+    assert figure(text, "step_last_mv") == pytest.approx([1.5, 1.8][last], rel=1e-6)
+    assert figure(text, "add_first_mv") == pytest.approx(add[first], rel=1e-6)
+    assert figure(text, "add_last_mv") == pytest.approx(add[last], rel=1e-6)
+    assert figure(text, "add_worst_mv") == pytest.approx(0.1, rel=1e-6)
+    assert figure(text, "add_change_mv") == pytest.approx(add[last] - add[first], rel=1e-6)
+    assert figure(text, "scale_first_mv") == pytest.approx(scale[first], rel=1e-6)
+    assert figure(text, "scale_last_mv") == pytest.approx(scale[last], rel=1e-6)
+    assert figure(text, "common_first_mv") == pytest.approx(common[first], rel=1e-6)
+    assert figure(text, "common_last_mv") == pytest.approx(common[last], rel=1e-6)
+
+
+def test_drift_worst_keeps_its_sign(tmp_path):
+    text = evaluation_run(tmp_path, "drift.sp", [[1.0, 1.0], [-1.0, -1.4]], [[0, 0], [0, 0]])
+    assert figure(text, "add_worst_mv") == pytest.approx(-0.2, rel=1e-6)
+
+
+def test_drift_fails_on_a_window_outside_the_run(tmp_path):
+    text = evaluation_run(tmp_path, "drift.sp", [[1, 1], [1, 1]], [[0, 0], [0, 0]], stop=6500e-9)
+    assert figure(text, "add_worst_mv") is None
+    assert "measurements failed" in text
+
+
+# FUNCTION
+
+def count_bits(count):
+    return [count >> bit & 1 for bit in range(4)]
+
+
+def function_run(tmp_path, steps_mv, decisions, count=None, bit=None, stable=None, swaps=15, done=17.0e-6):
+    """Evaluation n has its clock edge at 2.5 + n us, SWAP 78 ns and STROBE 180 ns after it."""
+    ones = sum(decisions)
+    count = ones if count is None else count
+    bit = int(ones >= 8) if bit is None else bit
+    stable = int(ones <= 1 or ones >= 14) if stable is None else stable
+    swap, strobe, plate, dec = [], [], [], []
+    for n, (step, one) in enumerate(zip(steps_mv, decisions)):
+        edge = 2.5e-6 + n * 1e-6
+        if n < swaps:
+            swap += [(edge + 78e-9, 1.2), (edge + 500e-9, 0)]
+        strobe += [(edge + 180e-9, 1.2), (edge + 500e-9, 0)]
+        plate += [(edge + 100e-9, 0.6 + step * 1e-3), (edge + 600e-9, 0.6)]
+        dec += [(edge + 190e-9, 1.2 * one)]
+    voltages = {"ta": steps(0.6, plate), "tb": steps(0.6, []), "swap": steps(0, swap),
+                "xmacro.strobe": steps(0, strobe), "dec": steps(0, dec), "done": steps(0, [(done, 1.2), (done + 0.1e-6, 0)])}
+    for index, level in enumerate(count_bits(count)):
+        voltages[f"count{index}"] = steps(0, [(done - 50e-9, 1.2 * level)])
+    voltages["bit"] = steps(0, [(done - 50e-9, 1.2 * bit)])
+    voltages["stable"] = steps(0, [(done - 50e-9, 1.2 * stable)])
+    return run(tmp_path, "function.sp", {"vdd": 1.2}, voltages)
+
+
+def enrolment(first_small=False):
+    steps_mv = [2.0] * 10 + [-2.0] * 5
+    steps_mv[0 if first_small else 14] = 0.5 if first_small else -0.5
+    return steps_mv, [int(step > 0) for step in steps_mv]
+
+
+@pytest.mark.parametrize("first_small", [False, True])
+def test_function_counts_a_clean_enrolment(tmp_path, first_small):
+    steps_mv, decisions = enrolment(first_small)
+    text = function_run(tmp_path, steps_mv, decisions)
+    assert figure(text, "errors") == 0
+    assert figure(text, "ones") == 10
+    assert figure(text, "count") == 10
+    assert figure(text, "bit") == 1
+    assert figure(text, "stable") == 0
+    assert figure(text, "swap_delay_ns") == pytest.approx(78, abs=0.1)
+    assert figure(text, "strobe_delay_ns") == pytest.approx(102, abs=0.1)
+    assert figure(text, "step_least_mv") == pytest.approx(0.5, rel=1e-6)
+    assert figure(text, "step_mean_mv") == pytest.approx(sum(steps_mv) / 15, rel=1e-6)
+
+
+def test_function_judges_only_steps_over_1_mv(tmp_path):
+    steps_mv, decisions = enrolment()
+    decisions[14] = 1 - decisions[14]      # the 0.5 mV step
+    assert figure(function_run(tmp_path, steps_mv, decisions), "errors") == 0
+    decisions[3] = 1 - decisions[3]        # a 2 mV step
+    assert figure(function_run(tmp_path, steps_mv, decisions), "errors") == 1
+
+
+@pytest.mark.parametrize("wrong", ["count", "bit", "stable"])
+def test_function_counts_wrong_results(tmp_path, wrong):
+    steps_mv, decisions = enrolment()
+    given = {"count": {"count": 9}, "bit": {"bit": 0}, "stable": {"stable": 1}}[wrong]
+    assert figure(function_run(tmp_path, steps_mv, decisions, **given), "errors") == 1
+
+
+@pytest.mark.parametrize("missing", ["swap", "done"])
+def test_function_counts_missing_evaluations(tmp_path, missing):
+    steps_mv, decisions = enrolment()
+    if missing == "swap":
+        text = function_run(tmp_path, steps_mv, decisions, swaps=14)
+    else:
+        text = function_run(tmp_path, steps_mv, decisions, done=16.0e-6)
+    assert figure(text, "errors") >= 1
+
+
+# WAKE
+
+def wake_run(tmp_path, wrong, strobes=5):
+    """wrong[w] lists the evaluations (1 to 5) of wake-up w whose decision differs from the input's sign."""
+    pd = steps(1.2, [(1.5e-6, 0), (7.0e-6, 1.2), (9.5e-6, 0)])
+    strobe, sign, dec = [], [], []
+    for w in range(2):
+        release = 2.5e-6 + 8e-6 * w
+        for n in range(1, 6):
+            edge = release + (n - 1) * 1e-6
+            positive = n % 2
+            sign += [(edge + 50e-9, 0.1 if positive else -0.1)]
+            if n <= strobes:
+                strobe += [(edge + 180e-9, 1.2), (edge + 400e-9, 0)]
+            one = positive != (n in wrong[w])
+            dec += [(edge + 190e-9, 1.2 * one)]
+    voltages = {"pd": pd, "xmacro.strobe": steps(0, strobe), "sign": steps(0, sign), "dec": steps(0, dec)}
+    return run(tmp_path, "wake.sp", {"vdd": 1.2}, voltages)
+
+
+@pytest.mark.parametrize("slow", [0, 1])
+def test_wake_takes_the_slower_wake_up(tmp_path, slow):
+    # the slow wake-up is good from its second strobe, 3.68 us after its edge at 2.5 us less 1.5 us
+    wrong = [[], []]
+    wrong[slow] = [1]
+    text = wake_run(tmp_path, wrong)
+    pd_fall = [1.5e-6, 9.5e-6][slow]
+    good = 2.5e-6 + 8e-6 * slow + 1e-6 + 180e-9
+    assert figure(text, "wake_us") == pytest.approx((good - pd_fall) * 1e6, abs=2e-3)
+
+
+def test_wake_needs_every_later_decision_right(tmp_path):
+    # a wrong fourth decision moves the end of the wake-up to the fifth strobe
+    text = wake_run(tmp_path, [[1, 4], []])
+    assert figure(text, "wake_us") == pytest.approx(6.68 - 1.5, abs=2e-3)
+
+
+@pytest.mark.parametrize("damage", ["last_wrong", "no_strobe"])
+def test_wake_fails_without_a_good_last_decision(tmp_path, damage):
+    text = wake_run(tmp_path, [[5], []]) if damage == "last_wrong" else wake_run(tmp_path, [[], []], strobes=4)
+    assert figure(text, "wake_us") == pytest.approx(1e6)
+
+
+# POWER AND PDCUR
+
+def power_run(tmp_path, strobes=5, spike=-1e-3):
+    times = [3.2e-6 + k * 1e-6 for k in range(strobes)]
+    strobe = steps(0, [change for time in times for change in ((time, 1.2), (time + 300e-9, 0))])
+    currents = {"VDDA": pulses(-20e-6, times, spike), "VCM": steps(-1e-6, [])}
+    return run(tmp_path, "power.sp", {"vdd": 1.2, "vcm": 0.6}, {"xmacro.strobe": strobe}, currents)
+
+
+def test_power_averages_the_strobe_spikes(tmp_path):
+    # 20 uA steady and 0.9 pC at each of five strobes in 5 us, 1 uA from VCM
+    text = power_run(tmp_path)
+    assert figure(text, "evaluations") == 5
+    assert figure(text, "supply_ua") == pytest.approx(20.9, rel=1e-3)
+    assert figure(text, "power_uw") == pytest.approx(20.9 * 1.2 + 0.6, rel=1e-3)
+
+
+def test_power_needs_five_strobes(tmp_path):
+    text = power_run(tmp_path, strobes=4)
+    assert figure(text, "power_uw") is None
+
+
+def pdcur_run(tmp_path, peak_a, peak_b, en0=1.2):
+    currents = {"VDDA": steps(-50e-9, [(2.5e-6, -60e-9)])}
+    voltages = {"en0": steps(1.2, [(2.7e-6, en0)]), "d_n0": steps(1.2, []), "en_n0": steps(0, []),
+                "ta": steps(0, [(peak_a, 5e-3), (peak_a + 10e-9, 1e-3)]),
+                "tb": steps(0, [(peak_b, 3e-3), (peak_b + 10e-9, 1e-3)])}
+    return run(tmp_path, "pdcur.sp", {"vdd": 1.2}, voltages, currents)
+
+
+@pytest.mark.parametrize("peaks", [(2.2e-6, 2.8e-6), (2.8e-6, 2.2e-6)])
+def test_pdcur_reads_current_and_plates(tmp_path, peaks):
+    # ngspice's avg is not trapezoidal across a sparse step (here 0.13 % high), hence the tolerance
+    text = pdcur_run(tmp_path, *peaks)
+    assert figure(text, "ipd_ua") == pytest.approx(0.055, rel=3e-3)
+    assert figure(text, "plate_a_mv") == pytest.approx(5, rel=1e-6)
+    assert figure(text, "plate_b_mv") == pytest.approx(3, rel=1e-6)
+
+
+def test_pdcur_needs_the_plates_driven(tmp_path):
+    text = pdcur_run(tmp_path, 2.2e-6, 2.8e-6, en0=0)
+    assert figure(text, "ipd_ua") is None
+
+
+# DRIFT TABLE
+
+def drift_log(folder, sample, additive, first=1.0):
+    lines = [f"evaluation {n} x_mv {first + n} y_mv 0 add_mv {value} scale_mv 1 common_a_mv 0 common_b_mv 0"
+             for n, value in enumerate(additive, 1)]
+    figures = {"step_first_mv": first, "add_first_mv": additive[0], "add_last_mv": additive[-1], "add_worst_mv": max(additive),
+               "scale_first_mv": 1.5, "scale_last_mv": 1.25, "common_first_mv": 0, "common_last_mv": 0}
+    lines += [f"{name} = {value}" for name, value in figures.items()]
+    path = folder / "spec" / "drift" / f"ff_hot_sample_{sample}" / "run.log"
+    path.parent.mkdir(parents=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def drift_table(folder):
+    return subprocess.run([sys.executable, str(ROOT / "bench/drift_table.py"), str(folder)],
+                          capture_output=True, text=True, timeout=60)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_drift_table_sigmas(tmp_path, order):
+    # evaluation 7 spreads most (0.2 and -0.2 mV), and the changes over a challenge are 0.1 and 0.3 mV
+    runs = [[0.0] * 15, [0.0] * 15]
+    runs[0][6], runs[1][6] = 0.2, -0.2
+    runs[0][14], runs[1][14] = 0.1, 0.3
+    if order:
+        runs.reverse()
+    for sample, additive in enumerate(runs, 1):
+        drift_log(tmp_path, sample, additive)
+    done = drift_table(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figure(done.stdout, "samples") == 2
+    assert "add_sigma_worst_mv = 0.2828 (evaluation 7)" in done.stdout
+    assert figure(done.stdout, "add_sigma_first_mv") == 0
+    assert figure(done.stdout, "add_sigma_last_mv") == pytest.approx(0.1414, abs=1e-4)
+    assert figure(done.stdout, "add_change_sigma_mv") == pytest.approx(0.1414, abs=1e-4)
+    assert figure(done.stdout, "scale_change_sigma_mv") == 0
+
+
+@pytest.mark.parametrize("damage", ["one_run", "missing_figure", "missing_evaluation", "failed"])
+def test_drift_table_fails_on_bad_runs(tmp_path, damage):
+    first = drift_log(tmp_path, 1, [0.0] * 15)
+    if damage != "one_run":
+        second = drift_log(tmp_path, 2, [0.1] * 15)
+        text = second.read_text()
+        if damage == "missing_figure":
+            text = text.replace("add_last_mv = 0.1\n", "")
+        elif damage == "missing_evaluation":
+            text = text.replace("evaluation 9 ", "evaluation 99 ")
+        elif damage == "failed":
+            text = "drift: 1 measurements failed\n" + text
+        second.write_text(text)
+    assert first.exists()
+    done = drift_table(tmp_path)
+    assert done.returncode != 0
+    assert "drift_table:" in done.stderr
+
+
+# BIAS
+
+def bias_run(tmp_path, peak=25e-6, final=20e-6, ramped=20.2e-6):
+    """The tail current rises at 100 ns to peak, settles to final at 300 ns, and ends at ramped after the slow ramp."""
+    lines = [".param tpd=100n tstop=1.5u vstart=1.2 tramp=1n pdhigh=1.2",
+             ".csparam tpd={tpd}", ".csparam tstop={tstop}",
+             "Vtail1 tail 0 0",
+             f"Bload 0 tail I = ({{pdhigh}} > 0.6) * pwl(time, 0, 0, 100n, 0, 200n, {peak}, 300n, {final}, 2u, {final})"
+             f" + ({{pdhigh}} < 0.6) * pwl(time, 0, 0, 10u, 10u, 20u, {ramped}, 23u, {ramped})"]
+    return run(tmp_path, "bias.sp", lines=lines)
+
+
+def test_bias_start_and_ramp_error(tmp_path):
+    text = bias_run(tmp_path)
+    # leaves the 2 % band 8 ns before it settles at 300 ns
+    assert figure(text, "start_ns") == pytest.approx(192, abs=1.5)
+    assert figure(text, "tail_ua") == pytest.approx(20, rel=1e-4)
+    assert figure(text, "ramp_err_pct") == pytest.approx(1, rel=1e-3)
+
+
+def test_bias_ramp_error_either_side(tmp_path):
+    assert figure(bias_run(tmp_path, ramped=19.6e-6), "ramp_err_pct") == pytest.approx(2, rel=1e-3)
+
+
+def test_bias_core_that_never_starts(tmp_path):
+    text = bias_run(tmp_path, peak=1e-6, final=1e-6, ramped=1e-6)
+    assert figure(text, "start_ns") == pytest.approx(1400, abs=1e-6)
+    assert "did not start" in text
+
+
+# OFFSET
+
+def offset_run(tmp_path, trip_mv):
+    """A linear chain of gains 5, 4 and 3 behind a plate step of 0.8 amp at SWAP, deciding at trip_mv."""
+    lines = [".param amp=0 vdd=1.2 tstop=320n", ".csparam tstop={tstop}", ".csparam vdd={vdd}",
+             "Vswap swap 0 pwl(0 0 100n 0 100.1n 1.2)", "Vstrobe strobe 0 pwl(0 0 200n 0 200.1n 1.2)",
+             "Bta ta 0 V = 0.6 + 0.8 * {amp} * (time > 101n)", "Vtb tb 0 0.6",
+             "Bo1p xcomp.o1p 0 V = 0.6 + 2.5 * (v(ta) - v(tb))", "Bo1n xcomp.o1n 0 V = 0.6 - 2.5 * (v(ta) - v(tb))",
+             "Bo2p xcomp.o2p 0 V = 0.6 + 2 * (v(xcomp.o1p) - v(xcomp.o1n))",
+             "Bo2n xcomp.o2n 0 V = 0.6 - 2 * (v(xcomp.o1p) - v(xcomp.o1n))",
+             "Bo3p xcomp.o3p 0 V = 0.6 + 1.5 * (v(xcomp.o2p) - v(xcomp.o2n))",
+             "Bo3n xcomp.o3n 0 V = 0.6 - 1.5 * (v(xcomp.o2p) - v(xcomp.o2n))",
+             f"Bdec dec 0 V = 1.2 * (time > 205n) * ((v(ta) - v(tb)) > {trip_mv * 1e-3})"]
+    return run(tmp_path, "offset.sp", lines=lines)
+
+
+@pytest.mark.parametrize("trip_mv", [0.1, -0.13])
+def test_offset_search_finds_the_trip_point(tmp_path, trip_mv):
+    text = offset_run(tmp_path, trip_mv)
+    # nine halvings of a bracket of 96 mV of plate step
+    window = 96 / 2 ** 9
+    assert figure(text, "trip_window_mv") == pytest.approx(window, rel=1e-6)
+    assert figure(text, "offset_mv") == pytest.approx(trip_mv, abs=window / 2)
+    assert figure(text, "gain1") == pytest.approx(5, rel=1e-6)
+    assert figure(text, "gain2") == pytest.approx(4, rel=1e-6)
+    assert figure(text, "gain3") == pytest.approx(3, rel=1e-6)
+
+
+def test_offset_fails_outside_the_bracket(tmp_path):
+    text = offset_run(tmp_path, 60)
+    assert figure(text, "offset_mv") is None
+    assert "does not bracket" in text
+
+
+# NOISE
+
+def noise_run(tmp_path, gain=50):
+    """A 1 kOhm resistor into 1 pF, amplified by +-gain on the two outputs, and a tail drop of 0.37 V."""
+    lines = [".param vdd=1.2 vcm=0.6", ".csparam vdd={vdd}", ".csparam vcm={vcm}",
+             "Vdp xpre1.dp 0 {vdd - 0.37}", "Rdp xpre1.dp 0 1meg noisy=0",
+             "Btemp celsius 0 V=temper", "Rtemp celsius 0 1Meg noisy=0",
+             "Vin in 0 dc 0 ac 1", "Rs in x 1k", "Cx x 0 1p",
+             f"Eop o3p 0 x 0 {gain}", f"Eon o3n 0 x 0 {-gain}"]
+    return run(tmp_path, "noise.sp", lines=lines)
+
+
+@pytest.mark.parametrize("gain", [50, 20])
+def test_noise_refers_the_output_to_the_input(tmp_path, gain):
+    text = noise_run(tmp_path, gain)
+    kelvin = 300.15
+    boltzmann = 1.380649e-23
+    pole = 1 / (2 * math.pi * 1e3 * 1e-12)
+    # white noise of 4kTR shaped by the RC pole, integrated from 1 kHz to 10 GHz
+    band = pole * (math.atan(10e9 / pole) - math.atan(1e3 / pole))
+    input_rms = math.sqrt(4 * boltzmann * kelvin * 1e3 * band)
+    gain_1mhz = 2 * gain / math.hypot(1, 1e6 / pole)
+    assert figure(text, "tail_ua") == pytest.approx(20, rel=1e-6)
+    assert figure(text, "gain") == pytest.approx(gain_1mhz, rel=1e-4)
+    assert figure(text, "output_mv") == pytest.approx(2 * gain * input_rms * 1e3, rel=0.02)
+    assert figure(text, "chain_uv") == pytest.approx(math.sqrt(2) * 2 * gain * input_rms / gain_1mhz * 1e6, rel=0.02)
+    storage = math.sqrt(2 * boltzmann * kelvin / 152e-15) / gain_1mhz * 1e6
+    assert figure(text, "storage_uv") == pytest.approx(storage, rel=1e-4)
+    assert figure(text, "reset_cancelled_uv") == pytest.approx(math.sqrt(2 * boltzmann * kelvin / 96e-15) * 1e6, rel=1e-4)
+    assert figure(text, "noise_estimate_uv") == pytest.approx(math.hypot(figure(text, "chain_uv"), storage), rel=1e-6)
+
+
+def test_noise_fails_without_the_input_source(tmp_path):
+    assert figure(noise_run(tmp_path), "noise_estimate_uv") is not None
+    deck = tmp_path / "noise.sp"
+    deck.write_text(deck.read_text().replace("Vin in 0 dc 0 ac 1", "Rin in 0 1"))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert "Error" in done.stdout + done.stderr
+    assert figure(done.stdout, "noise_estimate_uv") is None

@@ -1,0 +1,50 @@
+# Agreement of the step model with the transistors
+
+The agree bench (bench/agree.py with the deck bench/agree.sp) checks the top-plate step equation of the model against the extracted array with the whole comparator attached.
+It drives 32 challenges (tests/cases/agree_challenges.txt, drawn at random with a fixed seed, none of them in the sysdv set) straight into the array from PWL sources, without the sequencer and without XSPICE.
+The phases of each challenge come from PWL sources too, in the order of the phase generator: RST opens, CL1, CL2 and CL3 open 10 ns apart, SWAP follows, and STROBE comes 95 ns after SWAP, about the delay at tt.
+
+## Method
+
+Each run first reads the charges that the model needs, on the same netlist and mismatch draw as the steps that follow (DR10).
+While the charges are read, TA and TB are held by ideal switches at sources whose currents are integrated, and the tgrst cells are off.
+
+- Each bottom plate rises from VSS to VDDA in turn with every other bottom plate driven, so the charge into each hold source is that unit's C VDD, for twin i of both arrays at once.
+- The units of the first challenge are then driven and the others float, the clamps are opened and the stage-1 bias runs. Each plate is stepped by 2 mV in turn with the other held.
+- C_P is taken from the load of a differential step (TA up, TB down), built from the two single steps. The coupling between TA and TB, about 10 fF and mostly the Miller part of stage 1, then counts twice, as it does in V(TA) - V(TB). Taking each plate's load with the other held instead made the model's steps about 5 % too large.
+- The charges are read from the trapezoidal running integral of each hold current, because ngspice's `meas integ` overstated a 1 ns pulse by 5 % in a test.
+
+The transistor step of a challenge is V(TA) - V(TB) 1 ns before the strobe less the same 2 ns before SWAP, and the decision is DEC 15 ns after the strobe.
+The model step is `top_plate_step` of model/step.py with the unit capacitances and C_P read in the same run.
+
+| Figure | Definition |
+|---|---|
+| dv_err_ratio | worst over the 32 challenges of \|model - transistors\| / max(10 % of the transistor step, 0.2 mV) |
+| sign_errors | decisions whose sign differs from the model's where \|model\| exceeds 3 times the noise estimate |
+| sign_judged | challenges whose sign was judged |
+| step_max_mv | largest transistor step, the analog figure that differs between samples |
+| dv_err_rms_mv | rms of model - transistors over the challenges |
+| plate_err_rms_mv | rms over the challenges of the mean of the two plates' own errors (transistor plate step less model plate step) |
+| cp_a_ff, cp_b_ff, cu_mean_ff, c_ab_ff | C_P of each plate, mean unit capacitance, coupling between the plates |
+
+The noise estimate is a constant of the bench, taken from the `.noise` estimate of the comparator noise note (0.164 mV at tt).
+The 32 challenges are split over two ngspice runs of 16 (every other challenge), each about 2 min 45 s of wall time on this machine. Both runs read the charges again, and the bench fails unless they agree to within 1e-6, which shows that both drew the same mismatch.
+
+## Results
+
+`signoff sim signoff/gulcap.toml agree --corner tt -j 2` on the extracted array (comparator, reset cells and bias on the schematic), 2 fixed mismatch samples.
+
+| Sample | dv_err_ratio | sign_errors (judged) | step_max_mv | dv_err_rms_mv | plate_err_rms_mv | cp_a_ff | cp_b_ff | c_ab_ff |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 0.892 | 0 (17) | 1.616 | 0.085 | 2.22 | 157.2 | 155.0 | 10.7 |
+| 2 | **1.431** | 0 (14) | 1.581 | 0.102 | 2.24 | 156.0 | 154.0 | 10.1 |
+
+agree_sign is met. agree_dv is missed in the second sample, where the worst challenge (the second of the file) steps by 0.516 mV against 0.802 mV from the model, and two more challenges exceed the bound.
+
+## What the model misses
+
+Each plate's own step differs from its model step by about 2.2 mV rms, almost equally on TA and TB, while their difference agrees to about 0.1 mV rms.
+The same bench run by hand without mismatch (the same deck, the kit's typical models) shows the same per-plate error (2.27 mV rms on TA, 2.30 mV on TB) with a differential residual of only 0.024 mV rms, so the per-plate error is systematic in the extracted array.
+In that run it correlates (0.71) with the number of boundaries between a selected unit and a floating neighbour, counted positive for G and negative for V, at about 0.4 mV per boundary.
+We suspect the sidewall coupling between neighbouring bottom plates (DR5): a swinging bottom plate moves a floating neighbour, which couples onto the top plate through its own unit, and the unit charges, read with every neighbour driven, do not see this path.
+Mismatch turns a few percent of that common step into a differential error, which is what fails agree_dv. This has not been shown by a run that removes the coupling.
