@@ -1,4 +1,5 @@
 """The agree bench: its control section on known waveforms, its figures on known charges, its drive."""
+import os
 import re
 import subprocess
 import sys
@@ -226,3 +227,28 @@ def test_plate_load_counts_the_coupling_of_a_differential_step():
     assert result["c_ab_ff"] == pytest.approx(10)
     assert result["cp_a_ff"] == pytest.approx(100 + 20)
     assert result["cp_b_ff"] == pytest.approx(100 + 20)
+
+
+# COMMAND
+
+def run_bench(**environment):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")} | environment
+    return subprocess.run([sys.executable, str(ROOT / "bench/agree.py")], capture_output=True, text=True,
+                          env=env, cwd=ROOT, timeout=120)
+
+
+def test_bench_needs_signoff_environment():
+    done = run_bench()
+    assert done.returncode != 0
+    assert "SIGNOFF_" in done.stderr
+
+
+def test_bench_fails_when_ngspice_fails(tmp_path):
+    # no cells: ngspice stops on the unknown subcircuits
+    (tmp_path / "header.spice").write_text(".param vdd=1.2\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    done = run_bench(SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
+                     SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt")
+    assert done.returncode != 0
+    assert "ngspice failed" in done.stderr
+    assert " = " not in done.stdout

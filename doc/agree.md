@@ -39,6 +39,8 @@ The 32 challenges are split over two ngspice runs of 16 (every other challenge),
 | 1 | 0.892 | 0 (17) | 1.616 | 0.085 | 2.22 | 157.2 | 155.0 | 10.7 |
 | 2 | **1.431** | 0 (14) | 1.581 | 0.102 | 2.24 | 156.0 | 154.0 | 10.1 |
 
+The unit charges give a mean C_u of 2.49 fF on the extracted array, against 2.17 fF for the spare schematic unit of the sysdv bench. A unit charge counts every path from the swinging bottom node and its drive onto the held top plate, and the difference has not been traced further.
+
 agree_sign is met. agree_dv is missed in the second sample, where the worst challenge (the second of the file) steps by 0.516 mV against 0.802 mV from the model, and two more challenges exceed the bound.
 
 ## What the model misses
