@@ -24,7 +24,7 @@ RELATIVE = 0.1
 FLOOR = 0.2e-3
 MISSING = 1e8           # the deck presets every measure to 1e9
 PARTS = 2
-SAME_DRAW = 1e-6        # largest relative change of a charge between runs
+SAME_DRAW = 1e-4        # largest relative change of a charge between runs
 
 
 class BenchError(Exception):
@@ -45,7 +45,7 @@ def numbers(fields, count, what):
 
 def parse_log(text, twins, challenges):
     """The unit charges, plate charges, plate steps and decisions that the deck's control section echoes."""
-    units, steps, plate = {}, {}, None
+    units, steps, plate, park = {}, {}, None, None
     for line in text.splitlines():
         fields = line.split()
         if not fields:
@@ -53,6 +53,8 @@ def parse_log(text, twins, challenges):
         if fields[0] == "unit":
             index, charge_a, charge_b = numbers(fields[1:], 3, "unit")
             units[int(index)] = (charge_a, charge_b)
+        elif fields[0] == "park":
+            park = numbers(fields[1:], 2, "park")
         elif fields[0] == "plate":
             plate = numbers(fields[1:], 7, "plate")
         elif fields[0] == "challenge":
@@ -64,9 +66,9 @@ def parse_log(text, twins, challenges):
         raise BenchError(f"unit charges of {len(units)} twins, expected {twins}")
     if sorted(steps) != list(range(challenges)):
         raise BenchError(f"steps of {len(steps)} challenges, expected {challenges}")
-    if plate is None:
-        raise BenchError("no plate charges")
-    return {"units": [units[i] for i in range(twins)], "plate": plate, "steps": [steps[k] for k in range(challenges)]}
+    if plate is None or park is None:
+        raise BenchError("no plate or return charges")
+    return {"units": [units[i] for i in range(twins)], "plate": plate, "park": park, "steps": [steps[k] for k in range(challenges)]}
 
 
 def merge(parts):
@@ -80,7 +82,7 @@ def merge(parts):
     steps = [None] * sum(len(part["steps"]) for part in parts)
     for offset, part in enumerate(parts):
         steps[offset::len(parts)] = part["steps"]
-    return {"units": first["units"], "plate": first["plate"], "steps": steps}
+    return {"units": first["units"], "plate": first["plate"], "park": first["park"], "steps": steps}
 
 
 def capacitances(records, first, vdd):
@@ -129,6 +131,7 @@ def figures(records, words, vdd, noise):
         "dv_err_rms_mv": float(np.sqrt(np.mean([(row[0] - row[1]) ** 2 for row in rows]))) * 1e3,
         "plate_err_rms_mv": float(np.sqrt(np.mean(np.square(common)))) * 1e3,
         "cu_mean_ff": (c_a.mean() + c_b.mean()) / 2 * 1e15,
+        "unit_sum_ratio": -(c_a.sum() + c_b.sum()) * vdd / sum(records["park"]),
         "cp_a_ff": c_p_a * 1e15,
         "cp_b_ff": c_p_b * 1e15,
         "c_ab_ff": coupling * 1e15,

@@ -95,6 +95,24 @@ while i < twins
   let i = i + 1
 end
 
+* RETURN OF ALL UNITS
+* Every bottom plate falls back to VSS at once, so this charge checks the sum of the unit charges.
+let park_a = 1e9
+let park_b = 1e9
+let a_from = 1e9
+let a_to = 1e9
+let b_from = 1e9
+let b_to = 1e9
+meas tran a_from find charge_a at=$&park_from
+meas tran a_to find charge_a at=$&park_to
+meas tran b_from find charge_b at=$&park_from
+meas tran b_to find charge_b at=$&park_to
+if abs(a_from) < 1e8 & abs(a_to) < 1e8 & abs(b_from) < 1e8 & abs(b_to) < 1e8
+  let park_a = a_to - a_from
+  let park_b = b_to - b_from
+end
+echo "park $&park_a $&park_b"
+
 * PLATE CHARGES
 * With the clamps open, each hold source in turn steps its plate by delta while the other plate stays
 * held. The first window gives the charge that flows with no step.

@@ -38,6 +38,7 @@ def test_control_section_reads_known_charges_and_levels(tmp_path):
     charges = np.array(records["units"])
     assert charges[:, 0] == pytest.approx([2.6e-15, 2.5e-15, 2.7e-15], rel=1e-4)
     assert charges[:, 1] == pytest.approx([2.5e-15, 2.6e-15, 2.4e-15], rel=1e-4)
+    assert records["park"] == pytest.approx([-7.8e-15, -7.5e-15], rel=1e-4)
     delta, base_a, base_b, step_aa, step_ba, step_ab, step_bb = records["plate"]
     assert delta == 0.002
     assert base_a == pytest.approx(4e-21, rel=1e-3)
@@ -62,7 +63,7 @@ def test_control_section_fails_on_a_window_outside_the_run(tmp_path):
 
 def good_log():
     lines = [f"unit {i} 2.6e-15 2.5e-15" for i in range(3)]
-    lines += ["plate 0.002 0 0 -2e-16 0 0 -2e-16", "challenge 0 0.001 0 1.2",
+    lines += ["park -7.8e-15 -7.5e-15", "plate 0.002 0 0 -2e-16 0 0 -2e-16", "challenge 0 0.001 0 1.2",
               "challenge 1 0 0.001 0", "agree deck done"]
     return "\n".join(lines)
 
@@ -73,7 +74,7 @@ def test_parse_accepts_a_whole_log():
     assert records["steps"][1][1] == 0.001
 
 
-@pytest.mark.parametrize("damage", ["garbled", "sentinel", "short", "missing_unit", "unfinished", "no_plate"])
+@pytest.mark.parametrize("damage", ["garbled", "sentinel", "short", "missing_unit", "unfinished", "no_plate", "no_park"])
 def test_parse_rejects_damaged_logs(damage):
     text = good_log()
     if damage == "garbled":
@@ -86,6 +87,8 @@ def test_parse_rejects_damaged_logs(damage):
         text = text.replace("unit 2 2.6e-15 2.5e-15\n", "")
     elif damage == "unfinished":
         text = text.replace("agree deck done", "")
+    elif damage == "no_park":
+        text = text.replace("park -7.8e-15 -7.5e-15\n", "")
     elif damage == "no_plate":
         text = text.replace("plate 0.002 0 0 -2e-16 0 0 -2e-16\n", "")
     with pytest.raises(agree.BenchError):
@@ -101,8 +104,9 @@ def records_for(c_a, c_b, c_p_a, c_p_b, vdd, words, steps, decisions, delta=0.00
     load_a = c_a[driven].sum() + c_p_a
     load_b = c_b[driven].sum() + c_p_b
     plate = [delta, 0.0, 0.0, -load_a * delta, 0.0, 0.0, -load_b * delta]
+    park = [-c_a.sum() * vdd, -c_b.sum() * vdd]
     levels = [[step, 0.0, vdd * one] for step, one in zip(steps, decisions)]
-    return {"units": [(a * vdd, b * vdd) for a, b in zip(c_a, c_b)], "plate": plate, "steps": levels}
+    return {"units": [(a * vdd, b * vdd) for a, b in zip(c_a, c_b)], "plate": plate, "park": park, "steps": levels}
 
 
 def arrays():
@@ -128,6 +132,7 @@ def test_figures_known_answer():
     records = records_for(c_a, c_b, 100e-15, 100e-15, 1.2, WORDS, steps, [1, 1])
     result, rows = agree.figures(records, WORDS, 1.2, 164e-6)
     assert result["cp_a_ff"] == pytest.approx(100, rel=1e-9)
+    assert result["unit_sum_ratio"] == pytest.approx(1, rel=1e-12)
     assert result["cu_mean_ff"] == pytest.approx((2 + 0.2 / 64 + 2 + 0.1 / 64) / 2, rel=1e-9)
     first = abs(model[0] - steps[0]) / (0.1 * abs(steps[0]))
     second = 1e-4 / max(0.1 * abs(steps[1]), 0.2e-3)

@@ -26,19 +26,21 @@ The model step is `top_plate_step` of model/step.py with the unit capacitances a
 | dv_err_rms_mv | rms of model - transistors over the challenges |
 | plate_err_rms_mv | rms over the challenges of the mean of the two plates' own errors (transistor plate step less model plate step) |
 | cp_a_ff, cp_b_ff, cu_mean_ff, c_ab_ff | C_P of each plate, mean unit capacitance, coupling between the plates |
+| unit_sum_ratio | sum of the unit charges against the charge when every bottom plate falls back at once |
 
 The noise estimate is a constant of the bench, taken from the `.noise` estimate of the comparator noise note (0.164 mV at tt).
 The 32 challenges are split over two ngspice runs of 16 (every other challenge), each about 2 min 45 s of wall time on this machine. Both runs read the charges again, and the bench fails unless they agree to within 1e-6, which shows that both drew the same mismatch.
 
 ## Results
 
-`signoff sim signoff/gulcap.toml agree --corner tt -j 2` on the extracted array (comparator, reset cells and bias on the schematic), 2 fixed mismatch samples.
+`signoff sim signoff/gulcap.toml agree --corner tt -j 2 --out build/agree_runs/agree_tt_3` on the extracted array (comparator, reset cells and bias on the schematic), 2 fixed mismatch samples (seeds 1 and 2), 5 min 18 s of wall time for both samples on two cores.
 
 | Sample | dv_err_ratio | sign_errors (judged) | step_max_mv | dv_err_rms_mv | plate_err_rms_mv | cp_a_ff | cp_b_ff | c_ab_ff |
 |---|---|---|---|---|---|---|---|---|
 | 1 | 0.892 | 0 (17) | 1.616 | 0.085 | 2.22 | 157.2 | 155.0 | 10.7 |
 | 2 | **1.431** | 0 (14) | 1.581 | 0.102 | 2.24 | 156.0 | 154.0 | 10.1 |
 
+The unit charges add up to 0.992 of the charge drawn when all bottom plates fall back at once, in both samples.
 The unit charges give a mean C_u of 2.49 fF on the extracted array, against 2.17 fF for the spare schematic unit of the sysdv bench. A unit charge counts every path from the swinging bottom node and its drive onto the held top plate, and the difference has not been traced further.
 
 agree_sign is met. agree_dv is missed in the second sample, where the worst challenge (the second of the file) steps by 0.516 mV against 0.802 mV from the model, and two more challenges exceed the bound.
@@ -49,4 +51,5 @@ Each plate's own step differs from its model step by about 2.2 mV rms, almost eq
 The same bench run by hand without mismatch (the same deck, the kit's typical models) shows the same per-plate error (2.27 mV rms on TA, 2.30 mV on TB) with a differential residual of only 0.024 mV rms, so the per-plate error is systematic in the extracted array.
 In that run it correlates (0.71) with the number of boundaries between a selected unit and a floating neighbour, counted positive for G and negative for V, at about 0.4 mV per boundary.
 We suspect the sidewall coupling between neighbouring bottom plates (DR5): a swinging bottom plate moves a floating neighbour, which couples onto the top plate through its own unit, and the unit charges, read with every neighbour driven, do not see this path.
+The extraction holds 0.16 fF between neighbouring bottom plates in a row. With about 1.4 fF from a floating bottom plate to ground and 2.5 fF to its top plate, a 1.2 V swing moves the neighbour by about 47 mV and the top plate by about 0.6 mV, the size of the fitted 0.4 mV per boundary.
 Mismatch turns a few percent of that common step into a differential error, which is what fails agree_dv. This has not been shown by a run that removes the coupling.
