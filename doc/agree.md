@@ -48,7 +48,7 @@ agree_sign is met. agree_dv is missed in the second sample, where the worst chal
 ## What the model misses
 
 Each plate's own step differs from its model step by about 2.2 mV rms, almost equally on TA and TB, while their difference agrees to about 0.1 mV rms.
-The same bench run by hand without mismatch (the same deck, the kit's typical models) shows the same per-plate error (2.27 mV rms on TA, 2.30 mV on TB) with a differential residual of only 0.024 mV rms, so the per-plate error is systematic in the extracted array.
+An earlier version of the deck, run by hand without mismatch on the kit's typical models, shows the same per-plate error (2.27 mV rms on TA, 2.30 mV on TB) with a differential residual of only 0.024 mV rms, so the per-plate error is systematic in the extracted array. That version read the charges with `meas integ`, which moves the model's plate steps by a few percent of their own size, far below these errors.
 In that run it correlates (0.71) with the number of boundaries between a selected unit and a floating neighbour, counted positive for G and negative for V, at about 0.4 mV per boundary.
 We suspect the sidewall coupling between neighbouring bottom plates (DR5): a swinging bottom plate moves a floating neighbour, which couples onto the top plate through its own unit, and the unit charges, read with every neighbour driven, do not see this path.
 The extraction holds 0.16 fF between neighbouring bottom plates in a row. With about 1.4 fF from a floating bottom plate to ground and 2.5 fF to its top plate, a 1.2 V swing moves the neighbour by about 47 mV and the top plate by about 0.6 mV, the size of the fitted 0.4 mV per boundary.
