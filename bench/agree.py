@@ -165,11 +165,12 @@ def main():
     if corner not in NOISE:
         sys.exit(f"agree: no noise estimate for corner {corner}")
 
-    # The challenges are split over runs of at most 5 minutes. Each run reads the charges again on the
-    # same netlist and seed, and they must agree, which shows that every run drew the same mismatch.
+    # The challenges are split over two runs of at most 5 minutes, started together. Each run reads
+    # the charges again on the same netlist and seed, and they must agree, which shows that every run
+    # drew the same mismatch.
     challenges = read_challenges(CHALLENGES)
     words = challenge_words(CHALLENGES)
-    parts = []
+    runs = []
     for part in range(PARTS):
         chosen = challenges[part::PARTS]
         drive = folder / f"agree_drive_{part}.spice"
@@ -177,13 +178,20 @@ def main():
         deck = folder / f"agree_{part}.sp"
         deck.write_text(deck_text(header, netlist, drive))
         log = folder / f"agree_{part}.log"
-        with log.open("w") as output:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        output = log.open("w")
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        runs.append((process, output, log, len(chosen)))
+
+    # RESULTS OF BOTH RUNS
+    codes = [process.wait() for process, output, log, count in runs]
+    parts = []
+    for code, (process, output, log, count) in zip(codes, runs):
+        output.close()
         text = log.read_text(errors="replace")
-        if done.returncode != 0 or spice_errors(text):
-            sys.exit(f"agree: ngspice failed (exit {done.returncode}): {'; '.join(spice_errors(text)[:2])}; see {log}")
+        if code != 0 or spice_errors(text):
+            sys.exit(f"agree: ngspice failed (exit {code}): {'; '.join(spice_errors(text)[:2])}; see {log}")
         try:
-            parts.append(parse_log(text, TWINS, len(chosen)))
+            parts.append(parse_log(text, TWINS, count))
         except BenchError as error:
             sys.exit(f"agree: {error}; see {log}")
 
