@@ -12,7 +12,7 @@ COSIM := $(foreach c,$(CHALLENGES),build/cosim/$(c)/gulcap_seq_cosim.so)
 GUARD := build/osdi/gulcap_step_guard.osdi
 WRAPPER := bench/cosim/gulcap_seq_cosim.v
 
-.PHONY: all cards netlists cosim guard drives layout logic-bench run drift test crossings noise clean
+.PHONY: all cards netlists cosim guard drives layout logic-bench flow run drift test crossings noise clean
 
 all: cards netlists cosim guard drives layout
 
@@ -95,6 +95,11 @@ logic-bench:
 	@iverilog -g2012 -o build/logic/gulcap_seq_tb.vvp rtl/gulcap_seq.sv tests/logic/gulcap_seq_tb.sv
 	@cd build/logic && vvp -N gulcap_seq_tb.vvp | tee bench.log
 	@grep -q '^[0-9]* passed, [0-9]* failed$$' build/logic/bench.log
+
+# SEQUENCER FLOW
+# The kit's OpenROAD flow on the sequencer, built in build/flow/, with its violations and worst slacks.
+flow:
+	flow/run.sh
 
 # LEAKAGE DRIFT
 # Outside CI. Both hot corners with fixed-seed mismatch, tabulated per sample into build/drift/.

@@ -33,8 +33,12 @@ Cinject inject ta 1f
 .model sequencer d_cosim simulation="$ROOT/build/cosim/common/gulcap_seq_cosim.so" delay=100p queue_size=256
 
 .control
-save v(pd) v(xmacro.strobe) v(dec) v(sign)
+save v(pd) v(xmacro.strobe) v(dec) v(sign) v(ta) v(tb)
 tran 1n 15u 0 10n uic
+
+* WAVEFORM
+* Kept in the run folder for the datasheet's plot (doc/plots.py).
+wrdata wake_waveform.txt v(pd) v(xmacro.strobe) v(dec) v(sign) v(ta) v(tb)
 let vh = $&vdd/2
 
 * WAKE-UPS

@@ -1,0 +1,15 @@
+# SLACK AT EACH CORNER
+set report $::env(REPORTS_DIR)/6_corner_slack.rpt
+set file [open $report w]
+close $file
+foreach corner $::env(CORNERS) {
+  set file [open $report a]
+  puts $file "corner $corner"
+  close $file
+  report_checks -path_delay max -scenes $corner -format end >> $report
+  report_checks -path_delay min -scenes $corner -format end >> $report
+}
+
+# CONSTRAINTS
+# check_setup prints nothing when every endpoint is clocked and every port constrained.
+check_setup -verbose > $::env(REPORTS_DIR)/6_check_setup.rpt
