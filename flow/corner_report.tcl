@@ -1,4 +1,6 @@
 # SLACK AT EACH CORNER
+# This OpenROAD's report_worst_slack takes no corner, so the worst path of each group is reported
+# one scene at a time.
 set report $::env(REPORTS_DIR)/6_corner_slack.rpt
 set file [open $report w]
 close $file
