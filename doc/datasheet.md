@@ -81,7 +81,7 @@ These are the budgets of the sequencer's timing constraints, which the OpenROAD 
 |---|---|
 | CLK | 1 MHz, 0.2 ns setup and 0.05 ns hold uncertainty |
 | PD, START, ENROL, CHAL_G, CHAL_V, RST_N | change 0 to 100 ns after the rising edge, sampled on the falling edge |
-| DEC | valid 100 to 400 ns after the rising edge |
+| DEC | changes 100 to 400 ns after the rising edge, sampled on the falling edge |
 | SWAP to D and D_N | at most 10 ns, because each ns is lost from the amplify window |
 | Outputs | launched on the falling edge, valid 100 ns before the next rising edge |
 
