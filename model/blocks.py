@@ -1,0 +1,441 @@
+"""Block simulations that give the model its parameters at one corner."""
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from model.step import challenge_masks
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import check_cards  # noqa: E402
+TWINS = 64
+UNIT_SIZE = "w=1.15u l=1.15u"
+
+# SEQUENCER TIMING
+# in ns, as the sequencer launches a challenge on a falling edge and releases on the next rising one
+LAUNCH = 20
+HALF_PERIOD = 500
+LOGIC = 1
+EDGE = 0.5
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
+KIT_FAULT = re.compile(r"error|timestep too small|singular matrix|aborted",
+                       re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# HEADER
+
+def corner_header(text, seed=None, vdd=None, temp=None, mismatch=False):
+    """The corner's header, with the kit's mismatch sections, a seed, or another supply and temperature."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if mismatch and len(words) == 3 and words[0].lower() == ".lib" and not words[2].startswith("dio"):
+            line = f"{words[0]} {words[1]} {words[2]}_mismatch"
+        elif seed is not None and line.lower().startswith(".option seed"):
+            line = f".option seed={seed}"
+        elif temp is not None and line.lower().startswith(".temp"):
+            line = f".temp {temp:g}"
+        elif vdd is not None and line.lower().startswith(".param vdd"):
+            line = f".param vdd={vdd:g}"
+        lines.append(line)
+    header = "\n".join(lines)
+    if seed is not None and f".option seed={seed}" not in header:
+        raise SimulationError("the corner header sets no seed to replace")
+    return header
+
+
+def read_figures(text):
+    """Every "name = number" line of an ngspice log, each name with the list of its values."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return figures
+
+
+def simulate(folder, name, deck, needs):
+    """Run one deck in batch mode and return its figures; every name in needs must be there and finite."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {done.returncode} (see {folder / name}.log)")
+    for line in log.splitlines():
+        if KIT_FAULT.search(line) and "= " not in line:
+            raise SimulationError(f"{name}: {line.strip()} (see {folder / name}.log)")
+    figures = read_figures(log)
+    for key in needs:
+        values = figures.get(key)
+        if not values or not all(math.isfinite(value) for value in values):
+            raise SimulationError(f"{name}: no finite figure {key} (see {folder / name}.log)")
+    return figures
+
+
+def run_all(jobs, workers):
+    """Run (folder, name, deck, needs) jobs in parallel; the first failure ends the model."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(simulate, *job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def deck(title, header, netlist, body):
+    text = f"{title}\n{header}\n.include {netlist}\n{body}\n.end\n"
+
+    # ngspice-45 corrupts its front end on an XSPICE card of more than 250 tokens, so the model's own
+    # decks go through the build's card check too.
+    for number, name, count in check_cards.long_cards(text):
+        raise SimulationError(f"{title}: line {number}, A-device card {name} has {count} tokens")
+    return text
+
+
+# UNIT SIGMA
+
+def unit_deck(units):
+    lines = [".csparam vdd={vdd}"]
+    for i in range(units):
+        lines += [f"V{i} n{i} 0 dc 0 ac 1", f"X{i} n{i} 0 cap_cmim {UNIT_SIZE}"]
+    lines += [".control", "ac lin 1 1e6 1e6"]
+    for i in range(units):
+        lines += [f"let c{i} = 1e15 * abs(imag(v{i}#branch)) / (2 * pi * 1e6)", f'echo "unit_ff = $&c{i}"']
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def unit_statistics(values):
+    values = np.asarray(values, dtype=float)
+    mean = values.mean()
+    return mean, values.std(ddof=1) / mean
+
+
+# DRIVE OF THE ARRAY
+
+def pwl(name, node, start, events, vdd_text="{vdd}"):
+    """A source and its 1 kOhm line resistance, with 0.5 ns edges at the event times (ns)."""
+    level = start
+    points = ["0", vdd_text if level else "0"]
+    for time, new in events:
+        if new != level:
+            points += [f"{time:.4f}n", vdd_text if level else "0",
+                       f"{time + EDGE:.4f}n", vdd_text if new else "0"]
+            level = new
+    return [f"V{name} {node}_src 0 pwl({' '.join(points)})", f"R{name} {node}_src {node} 1k"]
+
+
+def array_drive(g, v, phases, stop_after):
+    """Group sources for one challenge launched from the parked state, one evaluation.
+
+    phases holds rst, cl1 and swap in ns after the rising clock edge, as the offset run reads them
+    from gulcap_phase at the same corner.
+    """
+    launch = LAUNCH + LOGIC
+    rise = LAUNCH + HALF_PERIOD
+    swap = rise + phases["swap"] + LOGIC
+    lines = []
+    lines += pwl("RST", "rst", 1, [(rise + phases["rst"], 0)])
+    lines += pwl("RSTB", "rstb", 0, [(rise + phases["rst"], 1)])
+    lines += pwl("CL1", "cl1", 1, [(rise + phases["cl1"], 0)])
+    lines += pwl("CL1B", "cl1b", 0, [(rise + phases["cl1"], 1)])
+    lines += pwl("ENOFF", "en_off", 1, [(launch, 0)])
+    lines += pwl("ENNOFF", "en_n_off", 0, [(launch, 1)])
+    lines += pwl("DNG", "d_n_g", 1, [(swap, 0)])
+    lines += pwl("DNV", "d_n_v", 1, [(launch, 0), (swap, 1)])
+    lines += ["Von on 0 {vdd}", "Voff off 0 0"]
+    for i in range(TWINS):
+        selected = g[i] or v[i]
+        lines.append(f"Ren{i} {'on' if selected else 'en_off'} en{i} 1k")
+        lines.append(f"Ren_n{i} {'off' if selected else 'en_n_off'} en_n{i} 1k")
+        lines.append(f"Rd_n{i} {'d_n_g' if g[i] else 'd_n_v' if v[i] else 'on'} d_n{i} 1k")
+    stop = rise + stop_after
+    lines.append(f".csparam stop={stop}e-9")
+    return lines
+
+
+HARNESS = f".include {ROOT / 'bench' / 'plate_harness.spice'}"
+
+
+# PARASITIC RATIO
+
+def ratio_deck(g, v):
+    """Charge sharing on both plates: the G units step up alone, then the V units step down alone.
+
+    Each step is VDD C_group / (C_G + C_V + C_P), so their sum gives r = C_P / (C_G + C_V) without a
+    unit calibration. Each is read 100 ns after its edge, about where the strobe reads the signal.
+    """
+    launch = LAUNCH + LOGIC
+    lines = [".csparam vdd={vdd}", HARNESS]
+    lines += pwl("RST", "rst", 1, [(60, 0)])
+    lines += pwl("RSTB", "rstb", 0, [(60, 1)])
+    lines += pwl("CL1", "cl1", 1, [(80, 0)])
+    lines += pwl("CL1B", "cl1b", 0, [(80, 1)])
+    lines += pwl("ENOFF", "en_off", 1, [(launch, 0)])
+    lines += pwl("ENNOFF", "en_n_off", 0, [(launch, 1)])
+    lines += pwl("DNG", "d_n_g", 1, [(100, 0)])
+    lines += pwl("DNV", "d_n_v", 1, [(launch, 0), (210, 1)])
+    lines += ["Von on 0 {vdd}", "Voff off 0 0"]
+    for i in range(TWINS):
+        selected = g[i] or v[i]
+        lines.append(f"Ren{i} {'on' if selected else 'en_off'} en{i} 1k")
+        lines.append(f"Ren_n{i} {'off' if selected else 'en_n_off'} en_n{i} 1k")
+        lines.append(f"Rd_n{i} {'d_n_g' if g[i] else 'd_n_v' if v[i] else 'on'} d_n{i} 1k")
+    lines += """.option reltol=1e-4
+.control
+save v(ta) v(tb)
+tran 0.5n 320n
+let a0 = 1e9
+let a1 = 1e9
+let a2 = 1e9
+let b0 = 1e9
+let b1 = 1e9
+let b2 = 1e9
+meas tran a0 find v(ta) at=99n
+meas tran a1 find v(ta) at=200n
+meas tran a2 find v(ta) at=310n
+meas tran b0 find v(tb) at=99n
+meas tran b1 find v(tb) at=200n
+meas tran b2 find v(tb) at=310n
+if abs(a0) < 1e8 & abs(a1) < 1e8 & abs(a2) < 1e8 & abs(b0) < 1e8 & abs(b1) < 1e8 & abs(b2) < 1e8
+  let ratio_a = vdd / ((a1 - a0) + (a1 - a2)) - 1
+  let ratio_b = vdd / ((b1 - b0) + (b1 - b2)) - 1
+  let g_step_mv = 1e3 * (a1 - a0)
+  let v_step_mv = 1e3 * (a1 - a2)
+  echo "ratio_a = $&ratio_a"
+  echo "ratio_b = $&ratio_b"
+  echo "g_step_mv = $&g_step_mv"
+  echo "v_step_mv = $&v_step_mv"
+else
+  echo "ratio: a plate measurement failed"
+end
+.endc""".splitlines()
+    return "\n".join(lines)
+
+
+# RESIDUAL OFFSET
+
+def offset_circuit():
+    """The circuit of the offset row's bench, with its include made absolute."""
+    text = (ROOT / "bench" / "offset.sp").read_text()
+    circuit = text.split(".control")[0].splitlines()[1:]
+    comp = ROOT / "spice" / "gulcap_comp.spice"
+    return "\n".join(f".include {comp}" if line.startswith(".include") else line for line in circuit)
+
+
+OFFSET_CONTROL = """.control
+set half = $&vdd
+let half = $half/2
+set half = "$&half"
+save v(clk) v(ta) v(tb) v(swap) v(strobe) v(rst) v(cl1) v(cl3) v(xcomp.o3p) v(xcomp.o3n)
+let run_stop = tstop
+set run = 0
+repeat 2
+  if $run = 0
+    alterparam amp = 0
+  else
+    alterparam amp = {probe}
+  end
+  reset
+  if $run = 0
+    * The first run ends just after the strobe, where the stage outputs are read.
+    stop when v(strobe) > $half
+  end
+  if $run = 1
+    delete all
+  end
+  tran 1n $&run_stop
+  let clk_at = 0
+  let rst_at = 0
+  let cl1_at = 0
+  let cl3_at = 0
+  let swap_at = 0
+  let strobe_at = 0
+  meas tran clk_at when v(clk)=$&half rise=1
+  meas tran rst_at when v(rst)=$&half fall=1
+  meas tran cl1_at when v(cl1)=$&half fall=1
+  meas tran cl3_at when v(cl3)=$&half fall=1
+  meas tran swap_at when v(swap)=$&half rise=1
+  meas tran strobe_at when v(strobe)=$&half rise=1
+  let before_swap = swap_at - 1n
+  let before_strobe = strobe_at - 1n
+  let dab = v(ta) - v(tb)
+  let d3 = v(xcomp.o3p) - v(xcomp.o3n)
+  let before = 1e9
+  let after = 1e9
+  let latch_in = 1e9
+  meas tran before find dab at=$&before_swap
+  meas tran after find dab at=$&before_strobe
+  meas tran latch_in find d3 at=$&before_strobe
+  let step = after - before
+  if $run = 0
+    set step_zero = "$&step"
+    set latch_zero = "$&latch_in"
+    * Vectors do not outlive the plot of their run, so the phases are kept as variables.
+    let phase = 1e9 * (rst_at - clk_at)
+    set phase_rst = "$&phase"
+    let phase = 1e9 * (cl1_at - clk_at)
+    set phase_cl1 = "$&phase"
+    let phase = 1e9 * (cl3_at - clk_at)
+    set phase_cl3 = "$&phase"
+    let phase = 1e9 * (swap_at - clk_at)
+    set phase_swap = "$&phase"
+    let phase = 1e9 * (strobe_at - clk_at)
+    set phase_strobe = "$&phase"
+  else
+    * The trip point is the input step at which the latch input crosses zero, on the line
+    * through the two runs.
+    let gain = (latch_in - $latch_zero) / (step - $step_zero)
+    let chain_offset_mv = 1e3 * ($step_zero - $latch_zero / gain)
+    if abs(before) < 1e8 & abs(after) < 1e8 & abs(latch_in) < 1e8
+      echo "chain_offset_mv = $&chain_offset_mv"
+      echo "chain_gain = $&gain"
+      echo "phase_rst_ns = $phase_rst"
+      echo "phase_cl1_ns = $phase_cl1"
+      echo "phase_cl3_ns = $phase_cl3"
+      echo "phase_swap_ns = $phase_swap"
+      echo "phase_strobe_ns = $phase_strobe"
+    else
+      echo "offset: a measurement failed"
+    end
+  end
+  let run_stop = strobe_at + 2n
+  set run = 1
+end
+.endc"""
+
+
+def offset_deck(probe):
+    return offset_circuit() + "\n" + OFFSET_CONTROL.replace("{probe}", f"{probe:g}")
+
+
+# LATCH OFFSET
+# The latch input is clamped to VCM and read, not auto-zeroed, so the StrongARM's own offset is taken
+# by a search on the latch alone and divided by the chain's gain.
+
+LATCH_DECK = """.csparam vdd={vdd}
+Vdd vdda 0 {vdd}
+Vp inp_s 0 0.6
+Rp inp_s inp 1k
+Vn inn_s 0 0.6
+Rn inn_s inn 1k
+Vstrobe strobe_s 0 pwl(0 0 2n 0 2.05n {vdd})
+Rstrobe strobe_s strobe 1k
+Xlatch inp inn strobe lp ln vdda 0 gulcap_strongarm
+Xhold ln lp dec decb vdda 0 gulcap_srlatch
+XCp inp 0 cparasitic C=2f
+XCn inn 0 cparasitic C=2f
+XClp lp 0 cparasitic C=1f
+XCln ln 0 cparasitic C=1f
+.option reltol=1e-4
+.control
+save v(lp) v(ln)
+set lo = -0.05
+set hi = 0.05
+set ok = 1
+set run = 0
+repeat 12
+  if $run = 0
+    set din = $hi
+  end
+  if $run = 1
+    set din = $lo
+  end
+  if $run > 1
+    let mid = ($lo + $hi) / 2
+    set din = "$&mid"
+  end
+  * The inputs are altered in place, so the kit's models are not read again for each run.
+  let plus = 0.6 + $din / 2
+  let minus = 0.6 - $din / 2
+  alter vp dc = $&plus
+  alter vn dc = $&minus
+  tran 20p 5n
+  let high = 1e9
+  let low = 1e9
+  meas tran high find v(lp) at=4.5n
+  meas tran low find v(ln) at=4.5n
+  if abs(high) > 1e8 | abs(low) > 1e8
+    set ok = 0
+  end
+  if $run = 0 & high < low
+    set ok = 0
+  end
+  if $run = 1 & high > low
+    set ok = 0
+  end
+  if $run > 1
+    if high > low
+      set hi = $din
+    else
+      set lo = $din
+    end
+  end
+  let next = $run + 1
+  set run = "$&next"
+end
+if $ok = 1
+  let trip_mv = 1e3 * ($lo + $hi) / 2
+  echo "latch_trip_mv = $&trip_mv"
+else
+  echo "latch: the search interval does not bracket the trip point"
+end
+.endc"""
+
+
+# ADDITIVE DRIFT
+
+def drift_deck(g, v, phases):
+    """One challenge from the parked state, read on both plates from the last clamp's release to the strobe."""
+    lines = [".csparam vdd={vdd}", HARNESS]
+    lines += array_drive(g, v, phases, phases["strobe"] + 3)
+    rise = LAUNCH + HALF_PERIOD
+    lines.append(f".csparam cl3_at={rise + phases['cl3']:.4f}e-9")
+    lines.append(f".csparam strobe_at={rise + phases['strobe']:.4f}e-9")
+    lines += """.option reltol=1e-4
+.control
+save v(ta) v(tb)
+tran 1n $&stop 0 10n
+let a0 = 1e9
+let a1 = 1e9
+let b0 = 1e9
+let b1 = 1e9
+meas tran a0 find v(ta) at=$&cl3_at
+meas tran a1 find v(ta) at=$&strobe_at
+meas tran b0 find v(tb) at=$&cl3_at
+meas tran b1 find v(tb) at=$&strobe_at
+if abs(a0) < 1e8 & abs(a1) < 1e8 & abs(b0) < 1e8 & abs(b1) < 1e8
+  let window_mv = 1e3 * ((a1 - a0) - (b1 - b0))
+  echo "window_mv = $&window_mv"
+else
+  echo "drift: a plate measurement failed"
+end
+.endc""".splitlines()
+    return "\n".join(lines)
+
+
+# NOISE
+
+def noise_deck():
+    """The comparator noise bench, whole."""
+    lines = (ROOT / "bench" / "noise.sp").read_text().splitlines()[1:]
+    return "\n".join(line for line in lines if line.strip().lower() != ".end")
+
+
+def masks(challenge):
+    return challenge_masks(*challenge, twins=TWINS)
+
+
+def workers():
+    return max(1, int(os.environ.get("GULCAP_MODEL_JOBS", "2")))
