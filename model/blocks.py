@@ -124,8 +124,8 @@ def unit_statistics(values):
 
 # DRIVE OF THE ARRAY
 
-def pwl(name, node, start, events, vdd_text="{vdd}"):
-    """A source and its 1 kOhm line resistance, with 0.5 ns edges at the event times (ns)."""
+def source(name, node, start, events, vdd_text="{vdd}"):
+    """A PWL source with 0.5 ns edges at the event times (ns)."""
     level = start
     points = ["0", vdd_text if level else "0"]
     for time, new in events:
@@ -133,7 +133,27 @@ def pwl(name, node, start, events, vdd_text="{vdd}"):
             points += [f"{time:.4f}n", vdd_text if level else "0",
                        f"{time + EDGE:.4f}n", vdd_text if new else "0"]
             level = new
-    return [f"V{name} {node}_src 0 pwl({' '.join(points)})", f"R{name} {node}_src {node} 1k"]
+    return [f"V{name} {node} 0 pwl({' '.join(points)})"]
+
+
+def pwl(name, node, start, events):
+    """A source and its 1 kOhm line resistance."""
+    return source(name, f"{node}_src", start, events) + [f"R{name} {node}_src {node} 1k"]
+
+
+def twin_lines(g, v):
+    """Each twin's EN, EN_N and D_N line through its own 1 kOhm from its group's source.
+
+    A resistor shared by a group would put the kicks of all its lines on one node, a source
+    impedance some 50 times that of one line, and the floating units' gates would move with it.
+    """
+    lines = ["Von on 0 {vdd}", "Voff off 0 0"]
+    for i in range(TWINS):
+        selected = g[i] or v[i]
+        lines.append(f"Ren{i} {'on' if selected else 'en_off'} en{i} 1k")
+        lines.append(f"Ren_n{i} {'off' if selected else 'en_n_off'} en_n{i} 1k")
+        lines.append(f"Rd_n{i} {'d_n_g' if g[i] else 'd_n_v' if v[i] else 'on'} d_n{i} 1k")
+    return lines
 
 
 def array_drive(g, v, phases, stop_after):
@@ -150,16 +170,11 @@ def array_drive(g, v, phases, stop_after):
     lines += pwl("RSTB", "rstb", 0, [(rise + phases["rst"], 1)])
     lines += pwl("CL1", "cl1", 1, [(rise + phases["cl1"], 0)])
     lines += pwl("CL1B", "cl1b", 0, [(rise + phases["cl1"], 1)])
-    lines += pwl("ENOFF", "en_off", 1, [(launch, 0)])
-    lines += pwl("ENNOFF", "en_n_off", 0, [(launch, 1)])
-    lines += pwl("DNG", "d_n_g", 1, [(swap, 0)])
-    lines += pwl("DNV", "d_n_v", 1, [(launch, 0), (swap, 1)])
-    lines += ["Von on 0 {vdd}", "Voff off 0 0"]
-    for i in range(TWINS):
-        selected = g[i] or v[i]
-        lines.append(f"Ren{i} {'on' if selected else 'en_off'} en{i} 1k")
-        lines.append(f"Ren_n{i} {'off' if selected else 'en_n_off'} en_n{i} 1k")
-        lines.append(f"Rd_n{i} {'d_n_g' if g[i] else 'd_n_v' if v[i] else 'on'} d_n{i} 1k")
+    lines += source("ENOFF", "en_off", 1, [(launch, 0)])
+    lines += source("ENNOFF", "en_n_off", 0, [(launch, 1)])
+    lines += source("DNG", "d_n_g", 1, [(swap, 0)])
+    lines += source("DNV", "d_n_v", 1, [(launch, 0), (swap, 1)])
+    lines += twin_lines(g, v)
     stop = rise + stop_after
     lines.append(f".csparam stop={stop}e-9")
     return lines
@@ -182,16 +197,11 @@ def ratio_deck(g, v):
     lines += pwl("RSTB", "rstb", 0, [(60, 1)])
     lines += pwl("CL1", "cl1", 1, [(80, 0)])
     lines += pwl("CL1B", "cl1b", 0, [(80, 1)])
-    lines += pwl("ENOFF", "en_off", 1, [(launch, 0)])
-    lines += pwl("ENNOFF", "en_n_off", 0, [(launch, 1)])
-    lines += pwl("DNG", "d_n_g", 1, [(100, 0)])
-    lines += pwl("DNV", "d_n_v", 1, [(launch, 0), (210, 1)])
-    lines += ["Von on 0 {vdd}", "Voff off 0 0"]
-    for i in range(TWINS):
-        selected = g[i] or v[i]
-        lines.append(f"Ren{i} {'on' if selected else 'en_off'} en{i} 1k")
-        lines.append(f"Ren_n{i} {'off' if selected else 'en_n_off'} en_n{i} 1k")
-        lines.append(f"Rd_n{i} {'d_n_g' if g[i] else 'd_n_v' if v[i] else 'on'} d_n{i} 1k")
+    lines += source("ENOFF", "en_off", 1, [(launch, 0)])
+    lines += source("ENNOFF", "en_n_off", 0, [(launch, 1)])
+    lines += source("DNG", "d_n_g", 1, [(100, 0)])
+    lines += source("DNV", "d_n_v", 1, [(launch, 0), (210, 1)])
+    lines += twin_lines(g, v)
     lines += """.option reltol=1e-4
 .control
 save v(ta) v(tb)
@@ -438,4 +448,4 @@ def masks(challenge):
 
 
 def workers():
-    return max(1, int(os.environ.get("GULCAP_MODEL_JOBS", "2")))
+    return max(1, int(os.environ.get("GULCAP_MODEL_JOBS", "3")))

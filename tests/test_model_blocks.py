@@ -75,6 +75,9 @@ def test_drive_follows_the_challenge():
     assert "Rd_n0 d_n_g d_n0 1k" in lines and "Rd_n2 d_n_v d_n2 1k" in lines
     assert "Rd_n4 on d_n4 1k" in lines and "Ren4 en_off en4 1k" in lines
     assert "Ren0 on en0 1k" in lines and "Ren_n3 off en_n3 1k" in lines
+    # every line has its own resistor straight from its group's source
+    assert not any(line.startswith(("RENOFF", "RENNOFF", "RDNG", "RDNV")) for line in lines)
+    assert any(line.startswith("VDNG d_n_g 0 pwl(") for line in lines)
 
 
 def test_long_a_card_is_refused():
