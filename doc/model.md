@@ -1,0 +1,103 @@
+# PUF model
+
+The model enrols and authenticates 1,000 virtual dies on 128 challenges and gives the figures of the rows inter_hd, intra_hd, intra_hd_stretch and stable.
+It is the command bench `model` of signoff/gulcap.toml (`python3 -m model.run`), and it takes every parameter from block simulations that it runs itself at the corner, through the corner's header and netlist.
+The array is the extracted layout and the comparator, reset switches and phase generator are schematic.
+
+## Equations
+
+Each die draws its 64 A units and 64 B units as C_i = C_u (1 + sigma_u z_i) with z_i standard normal.
+For a challenge with groups G and V, twin i of both arrays being driven alike, the top-plate step of one array is
+
+    dV = VDD (sum_G C_i - sum_V C_i) / (sum_G+V C_i + C_P),    C_P = r 16 C_u
+
+and the comparator sees dV_A - dV_B (`top_plate_step` in model/step.py).
+Evaluation j of challenge k on die d reads a one when
+
+    dV_A - dV_B + a_dk + n_dkj > o_d
+
+where o_d is the residual offset after auto-zero (the input step at which the latch trips), a_dk the additive leakage drift and n_dkj the noise, drawn afresh for each evaluation.
+Each challenge is evaluated 15 times, and the count of ones is kept.
+
+| Quantity | Rule |
+|---|---|
+| BIT | count of 8 or more |
+| STABLE | count of 1 or less, or 14 or more, at enrolment |
+| inter_hd_pct | mean distance over every pair of dies of the unmasked 128-bit responses at the corner |
+| intra_hd_pct | mean over dies of the share of enrolment-stable bits whose bit at the corner differs from enrolment |
+| stable_pct | share of die and challenge pairs that are stable at enrolment |
+
+Enrolment is at 1.08 V and 27 C and authentication at the corner's supply and temperature, both at the corner's process and passive corners.
+The same unit draws serve both, while C_u, sigma_u, r and the noise are those of the run at each condition.
+The offset pair (o at enrolment, o at the corner) of a die is drawn from the normal law fitted to the pairs of the fixed-seed offset runs, so the per-die offset and its change between the two conditions both come from simulation.
+The drift pair of each die and challenge is drawn the same way from the drift runs.
+Challenges are drawn with a fixed seed and are valid only with exactly 8 units in G, 8 in V and none in both.
+
+The counts are written as soft-response files in the run folder (enrol_counts.txt and auth_counts.txt, one line a die, one hex digit a challenge) and read back by the Hamming-distance code (model/hamming.py), which refuses a truncated or garbled file.
+
+## Block runs
+
+Every run is made at both conditions, enrolment and the corner, and its deck and log stay in the run folder under runs/.
+Mismatch runs use the kit's *_mismatch sections with fixed seeds, because the model rows carry no samples.
+
+| Run | Circuit | What it gives |
+|---|---|---|
+| units_* | 512 cap_cmim units of 1.15 x 1.15 um, one mismatch draw each, seed 1, read by an AC current at 1 MHz | C_u and sigma_u |
+| ratio_* | extracted array with both gulcap_tgrst cells, stage 1 and its bias (the plate harness), no mismatch, the function bench's challenge | r of each array |
+| offset_*_1 to 20 | the circuit of the offset row's bench (gulcap_comp, gulcap_phase, both gulcap_tgrst cells, plate load), seeds 1 to 20 | residual chain offset, chain gain and the phase timing |
+| latch_*_1 to 20 | gulcap_strongarm with gulcap_srlatch, seeds 1 to 20 | latch trip point |
+| drift_*_1 to 6 | plate harness on the extracted array, one challenge and the same with G and V exchanged, from the parked state, seeds 1 to 6 | additive drift |
+| noise_* | the comparator noise bench (three preamplifiers in their amplify phase) | noise estimate |
+
+- The parasitic ratio is taken by charge sharing. With the plates released, the 8 G units step up alone and then the 8 V units step down alone, and each step is read 100 ns after its edge. Each step is VDD C_group / (C_G + C_V + C_P), so r = VDD / (step_G + step_V) - 1 needs no unit calibration.
+- The residual offset is read without a search. Each seed runs the offset circuit twice, with no input and with the offset bench's 10 mV injection step at SWAP, and reads the top-plate step and the latch input 1 ns before the strobe. The line through the two runs gives the chain gain and the step at which the latch input crosses zero.
+- The latch input is clamped to VCM rather than auto-zeroed, so the StrongARM's own offset is not in that reading. It is found by a 10-step search on the latch alone (inputs altered in place, so the models are read once) and divided by the chain gain. The two parts come from different devices and so are independent draws, and each seed keeps its own pair across the two conditions.
+- The drift runs launch the challenge on a falling clock edge from the parked state, release at the next rising edge and read TA - TB from the release of the last clamp (CL3) to the strobe, the window in which a move of a plate reaches the latch. RST, CL1, CL3, SWAP and STROBE follow the median phase timing that the offset runs read from gulcap_phase at the same condition. The challenge with G and V exchanged reverses the signal and not the leakage, so half the sum of the two readings is the additive part a.
+- Every EN, EN_N and D_N line has its own 1 kOhm from its group's source, as in the drift bench. A first version shared one resistor among the lines of a group, which gave the floating units' gates a common source impedance about 50 times higher, and the additive part came out about five times smaller than the drift bench's.
+- On seed 1 at ff_hot_low, with the drift bench's phase timing, the model's drift deck gives the drift bench's first-evaluation steps within 1 uV (0.5799 and -0.7818 mV against 0.5793 and -0.7820 mV, `signoff sim bench/drift.toml drift --corner ff_hot_low --samples 2`). The exchanged challenge run first from the parked state gave the same step within 2 uV as when it follows the first challenge, so the separate runs lose nothing.
+- Only the first evaluation of a challenge is simulated. It carried the largest additive part in every recorded drift run (see the leakage drift notes). The drift of the function bench's challenge is used for all 128 challenges.
+- Both the offset runs and the drift runs hold the two gulcap_tgrst cells and the stage-1 input, so the mismatch of their leakage is counted twice. This is pessimistic and small against the latch's part.
+- The noise is an estimate. It is the .noise of the preamplifier chain, sampled twice, together with the last clamp's storage kT/C, as in the comparator noise notes. The reset kT/C of the top plates and the first two clamps' samples are stored by the clamp behind them and cancelled with the offsets.
+
+## Results
+
+Model figures on the extracted array with the schematic comparator, `signoff sim signoff/gulcap.toml model --corner C` with two workers, 2026-12-23.
+
+| Figure | tt | ss_cold | ff_hot | ff_hot_low |
+|---|---|---|---|---|
+| C_u (fF) | 2.168 | 2.366 | 1.970 | 1.970 |
+| sigma_u (%) | 0.890 | 0.890 | 0.890 | 0.890 |
+| r at the corner, A and B | 3.26, 3.21 | 3.06, 3.02 | 3.64, 3.60 | 3.65, 3.61 |
+| r at enrolment, A and B | 3.26, 3.22 | 3.06, 3.02 | 3.49, 3.44 | 3.49, 3.44 |
+| chain gain at enrolment and corner | 106, 134 | 124, 185 | 94, 94 | 94, 61 |
+| offset sigma at enrolment and corner (mV) | 0.080, 0.054 | 0.061, 0.039 | 0.100, 0.082 | 0.100, 0.173 |
+| sigma of the offset shift (mV), 95 % interval | 0.028 (0.021 to 0.041) | 0.024 (0.018 to 0.035) | 0.027 (0.020 to 0.039) | 0.075 (0.057 to 0.109) |
+| drift sigma at enrolment and corner (mV) | 0.003, 0.002 | 0.001, 0.003 | 0.011, 0.231 | 0.011, 0.170 |
+| noise estimate at enrolment and corner (mV) | 0.172, 0.164 | 0.168, 0.134 | 0.176, 0.201 | 0.176, 0.220 |
+| inter_hd_pct | 50.01 | 50.02 | 50.02 | 50.01 |
+| intra_hd_pct | 0.029 | 0.016 | 2.66 | 2.50 |
+| stable_pct | 79.1 | 80.6 | 77.7 | 77.7 |
+| ngspice CPU time (s) | 398 | 546 | 423 | 398 |
+| wall time (s) | 205 | 280 | 218 | 205 |
+
+inter_hd and stable are met at every corner. intra_hd is met at tt and ss_cold and missed at ff_hot (2.66 %) and ff_hot_low (2.50 %), so it stays open.
+The misses come from the additive leakage drift of the extracted array at 105 C, 0.23 and 0.17 mV against 0.011 mV at enrolment, which agrees with the drift record of the extracted array (0.22 and 0.18 mV over 20 samples).
+With the corner drift's spread removed, the same dies at ff_hot_low give 0.32 %.
+The runs at enrolment are the same at ff_hot and ff_hot_low, as they should be, since both enrol at ff, 1.08 V and 27 C on the same seeds.
+At ff_hot_low the chain gain falls to 61, so the latch's trip point, divided by a smaller gain, also moves between enrolment and authentication.
+The drift runs use 6 seeds, so their sigmas are known only to within a factor of about 0.6 to 2.5.
+The area is that of the drawn array, 15,242 um2, and gates nothing.
+
+The offset runs at ff_hot_low give an offset sigma of 0.173 mV at the corner, against 0.135 mV from the offset row's bisection over 30 samples on the same circuit. With 20 seeds the 95 % interval of a sigma spans about 0.76 to 1.46 times the estimate, so the two agree within it. A test that compares them at tt is not written.
+
+## Model fault
+
+The planted fault tests/faults/tgrst_hold_off.patch puts the gate of gulcap_tgrst's M5, which holds the middle node of the T-switch at VCM, on VDDA.
+It cannot be shown to fail intra_hd, because that row already misses at ff_hot_low without it.
+On a patched copy at ff_hot_low the model gave intra_hd_pct = 2.05 % with a corner drift sigma of 0.152 mV, against 2.50 % and 0.170 mV unpatched, a difference within the spread of 6 drift seeds.
+The series device M3 then leaks only through the floating middle node, and the plate moves for about 126 ns between the release of CL3 and the strobe, so the droop stays far below the 1.4 mV that the plan expected from 0.5 us of floating on 65 fF.
+
+## Run time
+
+A corner takes 400 to 550 s of CPU time in ngspice and about 4 s for the dies. With two parallel ngspice runs on a loaded machine that was 3.4 to 4.7 minutes of wall time. Most of it is the 40 offset runs. This is above the plan's 3 CPU minutes a corner.
+The number of parallel ngspice runs is set by GULCAP_MODEL_JOBS and is 3 unless given.
