@@ -251,6 +251,7 @@ set half = "$&half"
 save v(clk) v(ta) v(tb) v(swap) v(strobe) v(rst) v(cl1) v(cl3) v(xcomp.o3p) v(xcomp.o3n)
 let run_stop = tstop
 set run = 0
+set zero_failed = 0
 repeat 2
   if $run = 0
     alterparam amp = 0
@@ -290,6 +291,9 @@ repeat 2
   meas tran latch_in find d3 at=$&before_strobe
   let step = after - before
   if $run = 0
+    if abs(before) > 1e8 | abs(after) > 1e8 | abs(latch_in) > 1e8
+      set zero_failed = 1
+    end
     set step_zero = "$&step"
     set latch_zero = "$&latch_in"
     * Vectors do not outlive the plot of their run, so the phases are kept as variables.
@@ -308,7 +312,7 @@ repeat 2
     * through the two runs.
     let gain = (latch_in - $latch_zero) / (step - $step_zero)
     let chain_offset_mv = 1e3 * ($step_zero - $latch_zero / gain)
-    if abs(before) < 1e8 & abs(after) < 1e8 & abs(latch_in) < 1e8
+    if $zero_failed = 0 & abs(before) < 1e8 & abs(after) < 1e8 & abs(latch_in) < 1e8
       echo "chain_offset_mv = $&chain_offset_mv"
       echo "chain_gain = $&gain"
       echo "phase_rst_ns = $phase_rst"

@@ -99,6 +99,9 @@ def main():
             phase: float(np.median([one(f"offset_{condition}_{seed}", f"phase_{phase}_ns")
                                     for seed in OFFSET_SEEDS]))
             for phase in ("rst", "cl1", "cl3", "swap", "strobe")}
+        timing = phases[condition]
+        if not 0 < timing["rst"] < timing["cl1"] < timing["cl3"] < timing["swap"] < timing["strobe"] < 450:
+            raise blocks.SimulationError(f"phase timing out of order at {condition}: {timing}")
     jobs, names = [], []
     for condition in conditions:
         for seed in DRIFT_SEEDS:
