@@ -27,6 +27,7 @@ set finger_overhang 4.00 ;# both combs run this far past the end plates, over th
 set spine_clearance 4.00 ;# finger end to the other comb's spine, far enough that the end plates do not see it
 set spine_gap 14.00     ;# real column to dummy column, room for a TopMetal1 spine
 set edge_gap 3.00       ;# outer guard to the dummy row, to keep the dummies' top plates off TA
+set fence_width 0.30    ;# grounded Metal5 between neighbouring plates of a row
 
 set placement_file layout/twin_placement.txt
 set gds_file [expr {[info exists env(GULCAP_GDS)] ? $env(GULCAP_GDS) : "build/layout/gulcap_array.gds"}]
@@ -295,6 +296,14 @@ for {set row 0} {$row < $twin_rows} {incr row} {
                 rect $layer [expr {min($x_wire, $x_end) - 0.10}] [expr {$y_track - 0.10}] [expr {max($x_wire, $x_end) + 0.10}] [expr {$y_track + 0.10}]
                 label_port $port $layer $x_end $y_track
             }
+        }
+
+        # Fences between the plates of the row, from the guard to the channel shield. A driven plate
+        # kicked its floating neighbour through 0.16 fF, and at 105 C the kick leaked away before the
+        # strobe, which showed as drift.
+        foreach x [lrange $x_columns 0 end-1] {
+            set x_fence [expr {$x + $column_pitch / 2}]
+            rect m5 [expr {$x_fence - $fence_width / 2}] [expr {$y_unit - $plate_y - $plate_gap}] [expr {$x_fence + $fence_width / 2}] [expr {$y_unit + $plate_y + $plate_gap}]
         }
 
         # rails of the row, from strap to strap

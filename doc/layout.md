@@ -20,6 +20,7 @@ D_N and EN leave the unit on Metal2 and EN_N on Metal3, all at the edge that fac
 - Between the two rows of a twin row lies the channel, where the drive wires of that twin row run to the left (columns 0 to 3) or right (columns 4 to 7) edge. Each layer is routed without crossings, and every wire stays at least 2 um inside a grounded Metal5 shield. EN, EN_N and D_N therefore run only under their own unit.
 - A grounded Metal5 guard, 2 um wide, runs between twin rows and outside the outer rows. Every plate sees a guard or a shield 2 um from its long edges.
 - A grounded Metal5 guard beside each end column reaches from 2 um off the end plates to the spines.
+- A grounded Metal5 fence, 0.3 um wide, runs between neighbouring plates of a row from the guard to the channel shield. Without it a plate coupled 0.16 fF to each neighbour, and a driven neighbour's swing moved a floating plate, which leaked back at 105 C (drift notes).
 - TA and TB are TopMetal1 combs with one finger per unit row. Both overhang the end plates by 4 um, over the end guards, and the TA spine (left) and TB spine (right) both run up to the top edge, where a later LSB sub-DAC can attach. Each spine is shielded by Metal5 where it crosses a channel.
 - A full ring of dummy units surrounds the array. Their bottom plates go down to a VSS rail and their top plates reach their own bottom plate through a TopVia1 beside the capacitor.
 
@@ -67,22 +68,26 @@ The comb's share shows already in the strip: a 1.64 um TopMetal1 finger costs ab
 
 ## Whole array
 
-All figures below are from the extracted layout (`signoff run signoff/gulcap_array.toml -j 2`, 2026-12-23, no mismatch).
+All figures below are from the extracted layout with the plate fences (`signoff run signoff/gulcap_array.toml -j 2`, 2026-12-23, no mismatch).
 
 | Figure | tt | ss_cold | ff_hot | Limit or budget |
 |---|---|---|---|---|
-| sys_dv, worst of 32 challenges at 1.32 V | 0.080 mV | 0.078 mV | 0.091 mV | at most 0.2 mV |
-| sys_dv with the guard between twin rows 3 and 4 left out (fault) | 0.620 mV | 0.619 mV | 0.454 mV | must exceed 0.2 mV |
+| sys_dv, worst of 32 challenges at 1.32 V | 0.075 mV | 0.073 mV | 0.064 mV | at most 0.2 mV |
+| sys_dv with the guard between twin rows 3 and 4 left out (fault) | 0.460 mV | 0.464 mV | 0.379 mV | must exceed 0.2 mV |
 
-The macro configuration's sysdv bench, with gulcap_tgrst and the first preamplifier on the extracted array (`signoff sim signoff/gulcap.toml sysdv --corner tt`), gave sys_dv = 0.077 mV and r = 3.12 at tt, against 1.67 on the schematic with estimated wire loads.
+Before the fences the same run gave 0.080, 0.078 and 0.091 mV, and 0.620, 0.619 and 0.454 mV with the fault. The strip figures above are from the drawing before the fences.
+
+The macro configuration's sysdv bench, with gulcap_tgrst and the first preamplifier on the extracted array (`signoff sim signoff/gulcap.toml sysdv --corner tt`), gave sys_dv = 0.077 mV and r = 3.12 at tt before the plate fences, and 0.072 mV and r = 3.79 with them, against 1.67 on the schematic with estimated wire loads.
+
+The table gives the extraction with the plate fences, from the netlist of that tt run, with the figures before the fences in parentheses.
 
 | Figure | Extracted array | Budget |
 |---|---|---|
-| TA to TB coupling | 0.98 fF | at most 3 fF |
-| Bottom-plate wiring of a unit, median | 1.53 fF, of which 0.36 fF goes to its own top plate | |
-| C_b, wiring less the own top plate, with the junctions | about 1.55 fF | at most 1.5 fF |
-| TA to everything but its own plates | 83.6 fF | 12 fF with the switches and stage 1 |
-| r (macro sysdv bench, tt) | 3.12 | at most 1.8 |
+| TA to TB coupling | 0.98 fF (0.98 fF) | at most 3 fF |
+| Bottom-plate wiring of a unit, median | 1.99 fF (1.53 fF), of which 0.32 fF goes to its own top plate | |
+| C_b, wiring less the own top plate, with the junctions | about 2.05 fF (1.55 fF) | at most 1.5 fF |
+| TA to everything but its own plates | 86.8 fF (83.6 fF) | 12 fF with the switches and stage 1 |
+| r (macro sysdv bench, tt) | 3.79 (3.12) | at most 1.8 |
 
 The function bench's challenge had been chosen from the unit capacitances of its two samples on the schematic.
 The extracted netlist draws other mismatch values for the units, so that challenge gave only 0.55 mV and 0.82 mV (tt, samples 1 and 2), under the 1 mV above which decisions are judged, and both runs passed without judging a decision.
