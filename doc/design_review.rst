@@ -181,23 +181,23 @@ Held-out runs of the first cut at other mismatch draws and corners were made bes
    * - DR23
      - high
      - Floating plates leaked at 105 C. Each top plate moved 12 to 18 mV in common mode in the first evaluation, and the additive sigma of TA - TB over a challenge was 1.4 mV at ff_hot and 1.6 mV at ff_hot_low.
-     - The node between the driver's two PMOS charged to VDDA once EN fell, and the PMOS at the plate then leaked about 1 nA into it. The same four devices now form an inverter on D_N and a transmission gate, so a floating plate's gate devices have no drain-source voltage.
-     - drift run at ff_hot and ff_hot_low with 20 samples (additive sigma 0.067 and 0.023 mV on the schematic array), recorded with its attempts in the drift notes; the model's drift parameter (pending, key model)
+     - The node between the driver's two PMOS charged to VDDA once EN fell, and the PMOS at the plate then leaked about 1 nA into it. The same four devices now form an inverter on D_N and a transmission gate, so a floating plate's gate devices have no drain-source voltage. On the drawn array a driven neighbour kicked a floating plate through 0.16 fF of sidewall coupling, and the kick leaked back before the strobe, so grounded Metal5 fences now separate the plates of a row.
+     - drift run at ff_hot and ff_hot_low with 20 samples on the schematic and on the extracted array, recorded with its attempts in the drift notes; the model's drift runs at every corner in CI (model bench, intra_hd rows)
    * - DR24
      - high
      - A preamplifier load cut to a fifth mostly stores its own offset and moves intra-chip HD by under 0.1 %, so it could not fail intra_hd.
      - The model fault is the gate of gulcap_tgrst's middle-node holder tied to its off level.
-     - faults check with the model (pending, key fault_model)
+     - faults check with the model on the row intra_hd_hot; the fault is not caught, because the plates float only about 126 ns before the strobe (pending, key gulcap:faults:tgrst_hold_off)
    * - DR25
      - high
      - With A over B in every twin row, the TA and TB fingers faced each other along every row, about 25 fF of coupling against 3 fF.
      - Twin rows alternate their orientation, so across each Metal5 guard an array faces itself.
-     - extracted coupling of 0.98 fF for the whole array (0.245 fF in the two-row strip) in the layout notes; sys_dv met on the extracted array. r on the extracted array is 3.12 at tt against its budget of 1.8, because of the combs' capacitance to ground (pending, key parasitic_budget)
+     - extracted coupling of 0.98 fF for the whole array (0.245 fF in the two-row strip) in the layout notes; sys_dv met on the extracted array. r on the extracted array is 3.79 at tt with the plate fences against its budget of 1.8, because of the combs' capacitance to ground (pending, key parasitic_budget)
    * - DR26
      - medium
      - Bisection offsets for the model at enrolment and at each corner on 30 seeds would take 60 CPU minutes, and a single agree run with 32 challenges would exceed 5 minutes.
      - The model reads offsets from the stage outputs with a zero and a known input on at least 20 seeds, and the agree bench drives the array directly in runs of at most 5 minutes.
-     - model and agree run times (pending, keys model and agree)
+     - model and agree run times in the model notes and the agreement notes; the model still takes 400 to 550 CPU seconds a corner (pending, key model_budget)
    * - DR27
      - medium
      - Magic's default ext2spice threshold of 2 fF on this kit would drop every coupling that sys_dv and the layout fault rely on.

@@ -135,11 +135,12 @@ The runs made once outside CI are recorded in doc/: the drift run, the noise est
 
 ## Use
 
-The project needs the IHP SG13G2 kit under PDK_ROOT, xschem, Magic, Netgen and KLayout, ngspice with d_cosim and OSDI, Verilator (ngspice's vlnggen verilates the sequencer for d_cosim), OpenVAF (the benches' strobe step guard), Icarus Verilog (the logic bench), Python 3 with pytest and numpy, and `signoff`, the project's tested sign-off command.
+The project needs the IHP SG13G2 kit under PDK_ROOT, xschem, Magic, Netgen and KLayout, ngspice with d_cosim and OSDI, Verilator (ngspice's vlnggen verilates the sequencer for d_cosim), OpenVAF (the benches' strobe step guard), Icarus Verilog (the logic bench), Yosys, OpenROAD and OpenROAD-flow-scripts with the ihp-sg13g2 platform under FLOW_HOME (the sequencer's flow), Python 3 with pytest and numpy, and `signoff`, the project's tested sign-off command.
 Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
 ```
 make run        # the whole macro wakes and enrols one challenge at tt, and prints COUNT, BIT and STABLE
+make flow       # the sequencer through the kit's OpenROAD flow, with its violations and worst slacks
 make test       # the project's own tests, then signoff run on every configuration in signoff/
 make drift      # outside CI: leakage drift of the floating plates at ff_hot and ff_hot_low, 20 samples
 make crossings  # outside CI: each block's shortest bench at the crossings of the ranges
@@ -156,7 +157,9 @@ CI runs .ci/run, which installs the Python packages, builds everything from sour
 | layout/ | the array's placement file, its Magic script (gulcap_array.tcl), the writer of its netlist and LVS schematic (gulcap_array.py) and the plot script of the layout pictures |
 | spice/ | gulcap_array (written by layout/gulcap_array.py from layout/twin_placement.txt), gulcap_comp, gulcap_core |
 | rtl/ | gulcap_seq.sv |
-| bench/ | ngspice testbenches, the macro harness with the verilated sequencer in d_cosim, the strobe step guard (Verilog-A), the drive generators of the sysdv, drift and back-to-back benches, and the configurations of the runs made outside CI |
-| tests/ | the sequencer's self-checking testbench, the drive generator's tests, and the project's own cases |
+| bench/ | ngspice testbenches, the macro harness with the verilated sequencer in d_cosim and the challenge of each cosimulated bench, the strobe step guard (Verilog-A), the agreement bench, the drive generators, the card-length check and the configurations of the runs made outside CI |
+| model/ | the PUF model: the top-plate step equation, the block runs at each corner, the virtual dies and the Hamming-distance code |
+| flow/ | the sequencer's OpenROAD flow: configuration, constraints and the reader of its reports |
+| tests/ | the sequencer's self-checking testbench, the tests of the benches' measurements, the model and the flow reader, the planted faults and the project's own cases |
 | signoff/ | the macro's configuration, the drawn array's configuration, the locked limits and the list of open items |
-| doc/ | design review, design failures, attempt records, and the notes of the layout, drift, noise, crossing and robustness runs |
+| doc/ | datasheet, design review, design failures, attempt records, the notes of the model, agreement, layout, drift, noise, crossing and robustness runs, and the plot script of the datasheet's pictures |

@@ -53,3 +53,14 @@ In that run it correlates (0.71) with the number of boundaries between a selecte
 We suspect the sidewall coupling between neighbouring bottom plates (DR5): a swinging bottom plate moves a floating neighbour, which couples onto the top plate through its own unit, and the unit charges, read with every neighbour driven, do not see this path.
 The extraction holds 0.16 fF between neighbouring bottom plates in a row. With about 1.4 fF from a floating bottom plate to ground and 2.5 fF to its top plate, a 1.2 V swing moves the neighbour by about 47 mV and the top plate by about 0.6 mV, the size of the fitted 0.4 mV per boundary.
 Mismatch turns a few percent of that common step into a differential error, which is what fails agree_dv. This has not been shown by a run that removes the coupling.
+
+## With the plate fences
+
+The array now has grounded Metal5 fences between the plates of each row (layout notes), which cut the coupling that the previous section suspected. The same bench (`signoff sim signoff/gulcap.toml agree --corner tt --samples 2`, 2026-12-23) then gave:
+
+| Sample | dv_err_ratio | sign_errors (judged) | step_max_mv | dv_err_rms_mv | plate_err_rms_mv | cp_a_ff | cp_b_ff |
+|---|---|---|---|---|---|---|---|
+| 1 | 0.717 | 0 (17) | 1.520 | 0.062 | 0.152 | 169.5 | 167.5 |
+| 2 | **1.027** | 0 (14) | 1.513 | 0.069 | 0.153 | 170.8 | 168.5 |
+
+The per-plate error fell from 2.2 to 0.15 mV rms, which confirms the neighbour path. agree_dv is still missed by a little in the second sample, where a challenge of 0.466 mV reads 0.672 mV in the model. The remaining differential error of about 0.07 mV rms has not been traced.

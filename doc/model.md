@@ -101,3 +101,17 @@ The series device M3 then leaks only through the floating middle node, and the p
 
 A corner takes 400 to 550 s of CPU time in ngspice and about 4 s for the dies. With two parallel ngspice runs on a loaded machine that was 3.4 to 4.7 minutes of wall time. Most of it is the 40 offset runs. This is above the plan's 3 CPU minutes a corner.
 The number of parallel ngspice runs is set by GULCAP_MODEL_JOBS and is 3 unless given.
+
+## With the plate fences
+
+The figures above are from the array before the plate fences (layout notes). With the fences, the same bench gave the following (`GULCAP_MODEL_JOBS=2 signoff sim signoff/gulcap.toml model --corner C`, 2026-12-23). The CI run in the README gives all four corners.
+
+| Figure | ff_hot | ff_hot_low |
+|---|---|---|
+| inter_hd_pct | 50.01 | 49.95 |
+| intra_hd_pct | 0.054 | 0.366 |
+| stable_pct | 75.0 | 75.0 |
+| drift sigma at the corner (mV) | 0.007 | 0.015 |
+| ratio r at enrolment, TA and TB | 4.07, 4.02 | 4.07, 4.02 |
+
+The model fault on a patched copy at ff_hot_low raised the corner drift sigma from 0.015 to 0.036 mV and intra_hd from 0.37 % to 0.40 %, so it is still not caught (pending).
