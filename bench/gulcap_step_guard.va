@@ -5,9 +5,9 @@ module gulcap_step_guard(g);
   electrical g;
 
   parameter real vdd = 1.2;
-  parameter real near_low = 0.15;   // approach window, as a fraction of vdd
+  parameter real near_low = 0.05;   // approach window, as a fraction of vdd
   parameter real fine_low = 0.35;   // edge window
-  parameter real fine_high = 0.75;
+  parameter real fine_high = 0.95;  // the latch decides after the buffer has switched
   parameter real near_step = 200e-12 from (0:inf);
   parameter real fine_step = 25e-12 from (0:inf);
 

@@ -50,7 +50,7 @@ A regenerative latch with a time constant of about 25 ps cannot be solved by New
 ### Fix
 
 The benches bound the time step at the strobe edge.
-bench/gulcap_step_guard.va is compiled by OpenVAF into an OSDI device that contributes no branch and calls $bound_step: 200 ps while its node is between 0.15 and 0.35 VDD, and 25 ps between 0.35 and 0.75 VDD.
+bench/gulcap_step_guard.va is compiled by OpenVAF into an OSDI device that contributes no branch and calls $bound_step: 200 ps while its node is between 0.05 and 0.35 VDD, and 25 ps between 0.35 and 0.95 VDD. The first guard stopped at 0.75 VDD and began at 0.15 VDD (see the end of this note).
 The macro harness connects it to xmacro.xphase.g5 and the offset bench to xphase.g5.
 With it the failing transient crosses the edge in 25 ps steps (STROBEB falls over 1 ns, STROBE rises in about 0.3 ns) and runs to the end.
 The circuit is unchanged, and so are its figures (function at tt sample 1: mean step 4.1067 mV with and without the guard).
@@ -155,3 +155,11 @@ The decks were then probed as before, each copied into 60 folders of path length
 | pdcur at ss_cold | 0 | 60 | 0 |
 
 A whole wake run at tt on the new harness met its row (1.166 us).
+
+## A collapse at ss_cold with the plate fences
+
+The first clean-clone CI run after the plate fences (commit 68d2eb0, 2026-12-23) lost the function run at ss_cold, sample 1, to "Timestep too small" at 2.70687 us, at the first strobe edge, with trouble reported at the guard's node.
+The deck repeated the failure when copied and run alone with its stop time cut to 4 us.
+At ss and -40 C the latch decides late against the strobe buffer's input, which had already passed 0.75 VDD, where the first guard stopped bounding the step.
+Two copies with a wider window (0.05 to 0.95 VDD) and with a 100 ps approach step both ran through, and so did the deck with the guard's new defaults (0.05 to 0.35 VDD at 200 ps, 0.35 to 0.95 VDD at 25 ps).
+The next CI run is the stress run of the new window.
