@@ -13,6 +13,9 @@ DOC = Path(__file__).resolve().parent
 # FONT
 # 5 x 7 glyphs for tick and lane labels, since matplotlib is not installed here.
 GLYPHS = {
+    "F": "11111 10000 10000 11110 10000 10000 10000",
+    "H": "10001 10001 10001 11111 10001 10001 10001",
+    "L": "10000 10000 10000 10000 10000 10000 11111",
     "0": "01110 10001 10011 10101 11001 10001 01110",
     "1": "00100 01100 00100 00100 00100 00100 01110",
     "2": "01110 10001 00001 00010 00100 01000 11111",
@@ -213,10 +216,57 @@ def wake_plot(time, vectors, path, start=1.0e-6, stop=7.0e-6):
     canvas.save(path)
 
 
+# MODEL FIGURES AT EACH CORNER
+
+CORNERS = [("tt", "TT"), ("ss_cold", "SS"), ("ff_hot", "FF"), ("ff_hot_low", "FF 1.08")]
+
+
+def model_values(path):
+    values = {}
+    for line in Path(path).read_text().splitlines()[1:]:
+        row, where, value = line.split(",")[:3]
+        if row in ("intra_hd", "stable") and where in dict(CORNERS):
+            values[row, where] = float(value)
+    missing = [(row, corner) for row in ("intra_hd", "stable") for corner, _ in CORNERS if (row, corner) not in values]
+    if missing:
+        raise ValueError(f"{path}: no value for {missing}")
+    return values
+
+
+def bar_panel(canvas, values, row, left, right, top, bottom, high, step):
+    def y_of(value):
+        return bottom - value / high * (bottom - top)
+
+    value = 0.0
+    while value <= high + 1e-9:
+        canvas.line(left, y_of(value), right, y_of(value), GREY)
+        canvas.text(left - 8, y_of(value) - 7, label(value), anchor="right")
+        value += step
+    width = (right - left) / len(CORNERS)
+    for index, (corner, name) in enumerate(CORNERS):
+        x0 = left + index * width
+        canvas.fill(x0 + width * 0.25, y_of(values[row, corner]), x0 + width * 0.75, bottom, BLUE)
+        canvas.text(x0 + width / 2, bottom + 12, name, anchor="centre")
+    canvas.line(left, bottom, right, bottom, BLACK)
+    canvas.line(left, top, left, bottom, BLACK)
+
+
+def model_plot(values, path):
+    canvas = Canvas(560, 600)
+    bar_panel(canvas, values, "intra_hd", 80, 530, 20, 250, 0.5, 0.1)
+    canvas.text(305, 282, "INTRA HD", anchor="centre")
+    bar_panel(canvas, values, "stable", 80, 530, 320, 550, 100.0, 20.0)
+    canvas.text(305, 582, "STABLE", anchor="centre")
+    canvas.save(path)
+
+
 def main(argv):
-    if len(argv) != 3:
-        print("usage: plots.py OFFSET_RUN_FOLDER WAKE_WAVEFORM_TXT", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: plots.py OFFSET_RUN_FOLDER WAKE_WAVEFORM_TXT [SPEC_VALUES_CSV]", file=sys.stderr)
         return 2
+    if len(argv) == 4:
+        model_plot(model_values(argv[3]), DOC / "model_corners.png")
+        print("model: intra_hd and stable at four corners")
     values = offsets(argv[1])
     sigma = offset_plot(values, DOC / "offset_tt.png")
     print(f"offset: {len(values)} samples, sigma {sigma:.4f} mV")

@@ -76,39 +76,43 @@ VCM is 0.6 V because the first preamplifier's tail must keep its saturation marg
 
 ## Results
 
-The table is signoff's specification table from `signoff run signoff/gulcap.toml` in a clean-clone run of .ci/run on 2026-12-23 (commit 06ec02a).
-The array is drawn, and every bench that holds it simulates its extraction (capacitance only), while the comparator, reset cells, bias and phase generator stay schematic, which signoff's status column calls "on the schematic".
-The model, agreement and flow rows are not built, and every row that is not met is listed in signoff/pending with its reason.
-In that run both function runs at ss_cold ended with an ngspice segmentation fault during setup, so function_corners has no figure there and the run ended SIGNOFF FAIL. An earlier clean-clone run of commit 02baec5 met function_corners at every corner and lost the wake run at ss_cold the same way.
-The fault came from XSPICE cards longer than ngspice-45's card parser can hold, which depended on the length of the run folder's path, and it was fixed after that run (robustness notes).
-The whole macro also ran without error at the five crossings of the crossing notes.
+The table is signoff's specification table from `signoff run signoff/gulcap.toml` in a clean-clone run of .ci/run on 2026-12-23 (commit 80fd5cf, 34 min 43 s of wall time, 8 cores), which ended SIGNOFF OPEN.
+The array is drawn with the plate fences, and every bench that holds it simulates its extraction (capacitance only), while the comparator, reset cells, bias and phase generator stay schematic, which signoff's status column calls "on the schematic".
+The PUF rows come from the model, whose block runs are transistor simulations of the same netlists at each corner.
+Every row that is not met, and the model fault that is not caught, are listed in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Inter-chip Hamming distance of unmasked 128-bit responses (model) | at least 45, at most 55 |  | % |  |  |  | not measured |
-| Mean intra-chip Hamming distance over enrolled-stable bits (model) | at most 2 |  | % |  |  |  | not measured |
-| Mean intra-chip Hamming distance, stretch (model) | at most 1 |  | % |  |  |  | not measured (stretch) |
-| Challenges stable at enrolment (model) | at least 35 |  | % |  |  |  | not measured |
-| Model dV error over 32 challenges, as a share of max(10 % of dV, 0.2 mV) (model vs transistors) | at most 1 |  |  |  |  |  | not measured |
-| Challenges whose model sign differs from the transistors' decision where the model margin exceeds 3 noise sigma | at most 0 |  |  |  |  |  | not measured |
-| Residual comparator offset sigma after auto-zero (transistors, fixed-seed mismatch) | at most 0.25 | 0.13539 | mV | ff_hot_low, sigma of 30 samples | 0.034482 | 0.13539 | met on the schematic |
-| Systematic differential dV of the arrays without mismatch, worst of 32 challenges at 1.32 V (transistors, extracted arrays) | at most 0.2 | 0.0959 | mV | ff_hot vdd=1.32 | 0.0745 | 0.0959 | met on the schematic |
+| Inter-chip Hamming distance of unmasked 128-bit responses (model) | at least 45, at most 55 | 49.947 | % | ff_hot_low | 49.947 | 50.018 | met on the schematic |
+| Mean intra-chip Hamming distance over enrolled-stable bits (model) | at most 2 | 0.36616 | % | ff_hot_low | 0.021197 | 0.36616 | met on the schematic |
+| Mean intra-chip Hamming distance, stretch (model) | at most 1 | 0.36616 | % | ff_hot_low | 0.021197 | 0.36616 | met on the schematic (stretch) |
+| Challenges stable at enrolment (model) | at least 35 | 74.984 | % | ff_hot_low | 74.984 | 78.137 | met on the schematic |
+| Model dV error over 32 challenges, as a share of max(10 % of dV, 0.2 mV) (model vs transistors) | at most 1 | 1.0271 |  | tt sample 2 | 0.71747 | 1.0271 | missed on the schematic |
+| Challenges whose model sign differs from the transistors' decision where the model margin exceeds 3 noise sigma | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| Residual comparator offset sigma after auto-zero (transistors, fixed-seed mismatch) | at most 0.25 | 0.13539 | mV | ff_hot_low, sigma of 30 samples | 0.034481 | 0.13539 | met on the schematic |
+| Systematic differential dV of the arrays without mismatch, worst of 32 challenges at 1.32 V (transistors, extracted arrays) | at most 0.2 | 0.0722 | mV | tt vdd=1.32 | 0.0663 | 0.0722 | met on the schematic |
 | Wake-up from power-down to the first valid decision, 1 MHz clock (transistors) | at most 2 | 1.2186 | us | ss_cold | 1.2186 | 1.2186 | met on the schematic |
-| Power at 1.2 V, 27 C and a 1 MHz clock (transistors) | at most 200 | 88.062 | uW | tt | 88.062 | 88.062 | met on the schematic |
+| Power at 1.2 V, 27 C and a 1 MHz clock (transistors) | at most 200 | 88.091 | uW | tt | 88.091 | 88.091 | met on the schematic |
 | Analog power-down current (transistors) | at most 2 | 1.4777 | uA | ff_hot | 1.4777 | 1.4777 | met on the schematic |
 | Whole macro at the typical corner: wrong or missing decisions and counts (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| Whole macro at every corner: wrong or missing decisions and counts (transistors) | at most 0 |  |  |  |  |  | not measured |
+| Whole macro at every corner: wrong or missing decisions and counts (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | Bias settles within 2 % of its final current after power-down is released (transistors) | at most 800 | 112.92 | ns | ss_cold | 39.783 | 112.92 | met on the schematic |
 | Bias current after a slow supply ramp, error against its settled value (transistors) | at most 2 | 0.00020532 | % | ss_cold | 3.4927e-05 | 0.00020532 | met on the schematic |
 | Sequencer self-checking bench failures (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Routing violations of the sequencer's OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Top-plate steps of a challenge run right after another, against the same challenge run from the parked state, worst evaluation (transistors, arrays with both reset cells) | at most 0.1 | 0.0291 | mV | ff_hot_low sample 2 | 0.0237 | 0.0291 | met on the schematic |
+| Routing violations of the sequencer's OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack at the slow and fast corners with a 5 % derate | at least 0 | 7.65 | ns | tt | 7.65 | 7.65 | met |
+| Worst hold slack at the slow and fast corners with a 5 % derate | at least 0 | 0.12 | ns | tt | 0.12 | 0.12 | met |
+| Top-plate steps of a challenge run right after another, against the same challenge run from the parked state, worst evaluation (transistors, arrays with both reset cells) | at most 0.1 | 0.0407 | mV | ff_hot_low sample 2 | 0.0161 | 0.0407 | met on the schematic |
+| Mean intra-chip Hamming distance over enrolled-stable bits at the hot, low-supply corner (model) | at most 2 | 0.36616 | % | ff_hot_low | 0.36616 | 0.36616 | met on the schematic |
 
-The offset row's sigma is 0.049 mV at tt, 0.034 mV at ss_cold, 0.074 mV at ff_hot and 0.135 mV at ff_hot_low, each over 30 fixed-seed samples (schematic comparator).
-The drawn array's own configuration, signoff/gulcap_array.toml, ended SIGNOFF PASS in its last full run (zero DRC errors, an LVS match, sys_dv 0.080, 0.078 and 0.091 mV at tt, ss_cold and ff_hot on the extracted array alone, and the guard fault caught); the clean-clone run above stopped before it.
+The model gives inter-chip HD 50.01, 50.02, 50.01 and 49.95 %, intra-chip HD 0.039, 0.021, 0.054 and 0.366 %, and a stable share of 76.6, 78.1, 75.0 and 75.0 % at tt, ss_cold, ff_hot and ff_hot_low.
+The offset row's sigma is 0.050 mV at tt, 0.034 mV at ss_cold, 0.074 mV at ff_hot and 0.135 mV at ff_hot_low, each over 30 fixed-seed samples (schematic comparator).
+Every function run at every corner (two samples each) had no wrong or missing decision.
+In the same CI run the drawn array's own configuration, signoff/gulcap_array.toml, ended SIGNOFF PASS: zero DRC errors, an LVS match, sys_dv met on the extracted array alone at tt, ss_cold and ff_hot, and the guard fault caught.
+The CI run before it (commit 68d2eb0) lost one function run at ss_cold to a time-step collapse at the first strobe, which the wider step-guard window of commit 80fd5cf removed (robustness notes).
+The last commit after that run changed only documents, the layout picture and the text of the open list.
+The whole macro also ran without error at the five crossings of the crossing notes, on the array before the plate fences.
 
 ## Budgets
 
@@ -117,19 +121,19 @@ We hold each block to the plan's budgets at the worst corner. Budgets are the pl
 | Budget | Plan | Measured | Run |
 |---|---|---|---|
 | Unit capacitance C_u | 2.17 fF | 2.17 fF (tt), 2.37 fF (cap wcs), 1.97 fF (cap bcs) | sysdv's spare unit (schematic) |
-| Bottom-plate node C_b | at most 1.5 fF | about 1.55 fF, **missed** | extraction of the array (layout notes) |
+| Bottom-plate node C_b | at most 1.5 fF | about 2.05 fF with the plate fences, **missed** | extraction of the array (layout notes) |
 | TA to TB coupling | at most 3 fF | 0.98 fF | extraction of the array |
-| Parasitic ratio r, read 95 ns after SWAP | at most 1.8 | 3.12 (tt), 2.93 (ss_cold), 3.56 (ff_hot_low), **missed** | sysdv, crossings |
-| Signal sigma at 1.08 V | at least 1.2 mV | about 0.8 mV, from r, **missed** | sysdv |
+| Parasitic ratio r, read 95 ns after SWAP | at most 1.8 | 3.79 (tt), 3.56 (ss_cold), 4.27 (ff_hot) with the plate fences, 3.12 at tt before them, **missed** | sysdv in CI |
+| Signal sigma at 1.08 V | at least 1.2 mV | about 0.6 to 0.7 mV, from r, **missed** | sysdv in CI |
 | First-stage gain | at least 5 | 3.7 to 6.7 over corners, **missed** at ff and at sf, fs | offset (schematic) |
 | Residual offset sigma | 0.12 mV target | 0.135 mV at ff_hot_low, **missed** | offset (schematic) |
-| Additive drift of TA - TB over a challenge | at most 0.1 mV sigma | 0.067 / 0.023 mV on the schematic array, 0.22 / 0.18 mV on the extracted array (ff_hot / ff_hot_low, 20 samples), **missed** on the extracted array | make drift |
+| Additive drift of TA - TB over a challenge | at most 0.1 mV sigma | 0.015 / 0.030 mV on the extracted array with the plate fences (ff_hot / ff_hot_low, 20 samples), 0.22 / 0.18 mV before them | drift bench (drift notes) |
 | Noise estimate (.noise plus the kT/C left after the release sequence) | at most 0.45 mV | 0.13 to 0.22 mV, an estimate | make noise (schematic) |
 | Bias settling after PD | within 0.8 us | 40 to 113 ns | bias |
 | Wake-up to the first good decision | about 1.3 us | 1.22 us (ss_cold) | wake |
 | Power at tt | about 90 uW | 88.1 uW | power |
 | Power-down current at ff_hot | under 2 uA | 1.48 uA | pdcur |
-| CI on 8 cores | about 30 min, no run over 5 min | 18 min of wall time; a function run on the extracted array takes about 6 CPU minutes, **missed** | .ci/run |
+| CI on 8 cores | about 30 min, no run over 5 min | 34 min 43 s of wall time (221 CPU minutes); a function run on the extracted array takes about 6 CPU minutes, **missed** | .ci/run, commit 80fd5cf |
 
 The runs made once outside CI are recorded in doc/: the drift run, the noise estimate, the crossings and the robustness stress runs.
 

@@ -91,27 +91,29 @@ In the flow run of the table below, D follows SWAP within 2.15 ns at the slow co
 
 Every figure names the run that made it and says whether it comes from the model, the schematic or the extracted array.
 "Extracted array" means that the drawn arrays are simulated from their extraction (capacitance only) while the comparator, reset cells, bias and phase generator stay schematic.
-The CI figures are from `signoff run signoff/gulcap.toml` in the clean-clone CI run of 2026-12-23 (commit 06ec02a), as tabulated in the README's Results.
+The CI figures are from `signoff run signoff/gulcap.toml` in the clean-clone CI run of 2026-12-23 (commit 80fd5cf), as tabulated in the README's Results.
 
 | Parameter | Conditions | Value | Limit | Source | Run |
 |---|---|---|---|---|---|
-| Inter-chip Hamming distance, unmasked 128-bit responses | every corner, 1,000 dies | not yet measured | 45 to 55 % | model | next CI run |
-| Mean intra-chip Hamming distance over enrolled-stable bits | enrolment at 1.08 V, 27 C, authentication at each corner | not yet measured | at most 2 % | model | next CI run |
-| Stable share of challenges at enrolment, tt | 1,000 dies | not yet measured | at least 35 % | model | next CI run |
-| Stable share of challenges at enrolment, ss_cold | 1,000 dies | not yet measured | at least 35 % | model | next CI run |
-| Stable share of challenges at enrolment, ff_hot | 1,000 dies | not yet measured | at least 35 % | model | next CI run |
-| Stable share of challenges at enrolment, ff_hot_low | 1,000 dies | not yet measured | at least 35 % | model | next CI run |
+| Inter-chip Hamming distance, unmasked 128-bit responses | every corner, 1,000 dies, 128 challenges | 49.95 to 50.02 % | 45 to 55 % | model | CI |
+| Mean intra-chip Hamming distance over enrolled-stable bits | enrolment at 1.08 V, 27 C, authentication at each corner | 0.039 (tt), 0.021 (ss_cold), 0.054 (ff_hot), 0.366 % (ff_hot_low) | at most 2 % | model | CI |
+| Stable share of challenges at enrolment, tt | 1,000 dies | 76.6 % | at least 35 % | model | CI |
+| Stable share of challenges at enrolment, ss_cold | 1,000 dies | 78.1 % | at least 35 % | model | CI |
+| Stable share of challenges at enrolment, ff_hot | 1,000 dies | 75.0 % | at least 35 % | model | CI |
+| Stable share of challenges at enrolment, ff_hot_low | 1,000 dies | 75.0 % | at least 35 % | model | CI |
+| Model step error over 32 challenges, share of max(10 % of dV, 0.2 mV) | tt, 2 samples | 0.72 and 1.03 | at most 1, missed | model against extracted array | CI |
+| Sign errors of the model where its margin exceeds 3 noise sigma | tt, 2 samples | 0 | 0 | model against extracted array | CI |
 | Residual comparator offset sigma after auto-zero | 30 fixed-seed samples, worst at ff_hot_low | 0.135 mV (tt 0.049, ss_cold 0.034, ff_hot 0.074) | at most 0.25 mV | schematic | CI |
-| Systematic differential dV without mismatch | worst of 32 challenges at 1.32 V, worst at ff_hot | 0.096 mV | at most 0.2 mV | extracted array | CI |
+| Systematic differential dV without mismatch | worst of 32 challenges at 1.32 V, worst at tt | 0.072 mV | at most 0.2 mV | extracted array | CI |
 | Wake-up from PD to the first valid decision | ss_cold (ss, 1.08 V, -40 C), 1 MHz | 1.22 us | at most 2 us | extracted array | CI |
 | Power | tt (1.2 V, 27 C), 1 MHz, analog only | 88.1 uW | at most 200 uW | extracted array | CI |
 | Analog power-down current | ff_hot (ff, 1.32 V, 105 C) | 1.48 uA | at most 2 uA | extracted array | CI |
 | Bias start after PD, within 2 % | worst at ss_cold | 113 ns | at most 800 ns | schematic | CI |
-| Steps of a challenge run right after another, against the parked start | ff_hot_low, 2 samples | 0.029 mV | at most 0.1 mV | extracted array | CI |
-| Wrong or missing decisions and counts, whole macro | tt, 2 samples | 0 | 0 | extracted array | CI |
+| Steps of a challenge run right after another, against the parked start | ff_hot_low, 2 samples | 0.041 mV | at most 0.1 mV | extracted array | CI |
+| Wrong or missing decisions and counts, whole macro | every corner, 2 samples each | 0 | 0 | extracted array | CI |
 | Noise estimate, input-referred | .noise plus the last clamp's kT/C, worst at ff_hot_low | 0.13 to 0.22 mV | budget 0.45 mV | schematic | noise notes, Results |
-| Additive drift of TA - TB over a challenge | 20 samples, ff_hot and ff_hot_low | 0.22 and 0.18 mV sigma | budget 0.1 mV, missed | extracted array | drift notes, Results |
-| Parasitic ratio r = C_P / (C_G + C_V) | tt, read 95 ns after SWAP | 3.12 | budget 1.8, missed | extracted array | layout notes, Whole array |
+| Additive drift of TA - TB over a challenge | 20 samples, ff_hot and ff_hot_low | 0.015 and 0.030 mV sigma | budget 0.1 mV | extracted array | drift notes, Per-sample figures |
+| Parasitic ratio r = C_P / (C_G + C_V) | read 95 ns after SWAP at 1.32 V | 3.79 (tt), 3.56 (ss_cold), 4.27 (ff_hot) | budget 1.8, missed | extracted array | sysdv in CI |
 | Unit capacitance C_u | tt, cap wcs, cap bcs | 2.17, 2.37, 1.97 fF | | schematic | crossing notes, Bias and array |
 | TA to TB coupling | | 0.98 fF | budget 3 fF | extracted array | layout notes, Whole array |
 | Array size | both arrays, drivers and dummy ring | 66.3 x 229.9 um | | layout | layout notes, Array |
@@ -121,14 +123,14 @@ The CI figures are from `signoff run signoff/gulcap.toml` in the clean-clone CI 
 | Sequencer size | 2,881 cells with fill excluded | 31,146 um2 of cells on a 331 x 331 um die | | OpenROAD flow | flow bench |
 
 The flow bench figures are from `signoff sim signoff/gulcap.toml flow` of 2026-12-23 (flow/run.sh, 2 min 23 s of wall time on 2 cores), on the sources of this datasheet.
-The CI run above predates the flow, so CI has not yet run it.
+CI ran the same flow bench and gave the same three figures.
 
 The crossings of the ranges (ss at 1.32 V, sf, fs and the passives against the transistors) were run once outside CI and are recorded in the crossing notes.
 Every row was met there. Both whole-macro runs at ss at 1.32 V ended with the open ngspice fault and passed when rerun in another folder.
 
-The model rows are filled from the model's block runs at each corner in the next CI run.
-Until then no Hamming distance or stable share of this design has been measured, and the plan's expectation of about 50 % stable challenges and an intra-chip distance under 1 % is not a result.
-The first-stage gain (3.7 to 6.7 against a budget of 5), r and the extracted drift miss their budgets, and each is listed in the project's open items.
+The model rows come from the model's block runs at each corner in that CI run: unit sigma, r, offsets at enrolment and at the corner, drift and the noise estimate, each simulated on the same netlists, then 1,000 virtual dies on 128 challenges (model notes).
+The model agrees with the transistors in sign on every judged challenge, and its step is within max(10 %, 0.2 mV) on every challenge of the first sample, while the second sample misses by a little (dv_err_ratio 1.03 against 1, agreement notes).
+The first-stage gain (3.7 to 6.7 against a budget of 5) and r (3.6 to 4.3 against 1.8) miss their budgets, and each is listed in the project's open items.
 
 The flow's own power report gives 32 uW for the sequencer at the slow corner and 48 uW at the fast one, with OpenSTA's default switching activity.
 That is an estimate and not a measurement. The power row above does not include the sequencer, which runs as a cosimulated model.
@@ -140,7 +142,7 @@ The red lines mark one sigma on each side of zero.
 
 ![Offset at tt](offset_tt.png)
 
-Wake-up at ss_cold on the extracted array (`signoff sim signoff/gulcap.toml wake --corner ss_cold`, 2026-12-23, wake_us = 1.22 as in CI), from 1 to 7 us.
+Wake-up at ss_cold on the extracted array before the plate fences (`signoff sim signoff/gulcap.toml wake --corner ss_cold`, 2026-12-23, wake_us = 1.22, the same as in CI with the fences), from 1 to 7 us.
 PD falls 2 ns after the rising edge at 1.5 us. The test input on TA alternates its sign (SIGN) from one evaluation to the next, and DEC follows it from the first strobe on.
 Each lane is scaled to its own range.
 
@@ -148,8 +150,11 @@ Each lane is scaled to its own range.
 
 ![Both arrays with their drivers and dummy ring](layout_array.png)
 
-Both pictures of runs are drawn by doc/plots.py from the run folders, with `python3 doc/plots.py OFFSET_RUN_FOLDER WAKE_WAVEFORM`.
-The Hamming distance and stable share plots will come from the model.
+Intra-chip Hamming distance (%) and stable share (%) of the model at tt, ss_cold, ff_hot and ff_hot_low (FF 1.08), from the CI run of commit 80fd5cf.
+
+![Model figures at each corner](model_corners.png)
+
+The pictures of runs are drawn by doc/plots.py from the run folders, with `python3 doc/plots.py OFFSET_RUN_FOLDER WAKE_WAVEFORM [SPEC_VALUES_CSV]`, where the last is the values.csv that signoff leaves in its spec folder.
 
 ## Later release
 

@@ -71,19 +71,47 @@ Once the array was drawn, the same bench was run on its extraction (`make drift`
 On the extracted array the additive sigma misses the 0.1 mV budget at both hot corners, while at tt it is only 0.004 mV, so it is a leakage effect that will differ between enrolment and authentication.
 Unlike the schematic result it is nearly the same in every evaluation, and each top plate moves by 0.5 to 1 mV in common mode in each window.
 No device of the extraction touches TA or TB except the MIM top plates, so the move must come from the floating bottom plates.
-Our working explanation, not yet checked by a run, is the Metal5 sidewall coupling between neighbouring plates of one row, which the schematic did not carry: a selected neighbour that swings by VDD kicks a floating plate by tens of millivolts, and the transmission gate pulls it back much faster from below VSS than from above, so part of the recovery does not reverse with the challenge.
+Our working explanation, checked later by the plate fences below, was the Metal5 sidewall coupling between neighbouring plates of one row, which the schematic did not carry: a selected neighbour that swings by VDD kicks a floating plate by tens of millivolts, and the transmission gate pulls it back much faster from below VSS than from above, so part of the recovery does not reverse with the challenge.
 The back-to-back row reads 0.029 mV on the extracted array against 0.0002 mV on the schematic, which fits the same picture.
 
 ### Plate fences
 
 The explanation was then confirmed by its fix. A grounded Metal5 fence between the plates of each row (attempt 4) took the worst additive part of two ff_hot_low samples from about -0.11 mV to at most 0.022 mV, and the model's drift sigma at ff_hot_low from 0.170 to 0.015 mV.
-The per-sample tables of the fenced array are below.
+Over 20 samples the additive sigma of the fenced array is 0.015 mV at ff_hot and 0.030 mV at ff_hot_low in the worst evaluation, which meets the 0.1 mV budget. The per-sample tables are below.
 
 ## Back-to-back challenges
 
 The sequencer parks every plate at VSS for at least one period between challenges. The backtoback bench (bench/backtoback.sp, row back_to_back of signoff/gulcap.toml) runs X from the parked state, then a challenge Y whose 16 selected units all float in X, then X again, and compares the A step, the B step and their difference evaluation by evaluation. At ff_hot_low with two fixed-seed samples the worst difference is 0.0002 mV, so the parked period returns every plate to the same state. A scratch drive that parks as the first-cut sequencer did (every unit floating while idle, EN and D of a unit dropped on the same edge) gave 3.9 and 4.5 mV on the same bench and unit, so the bench does see the hazard. The row's two runs take about 61 s of CPU time each (75 to 90 s of wall time on a loaded machine), and the bench also runs at tt, ss_cold and ff_hot (at most 0.003 mV, at most 203 s of wall time).
 
 ## Per-sample figures
+
+### ff_hot, extracted array with the plate fences, 20 samples
+
+`signoff sim bench/drift.toml drift --corner ff_hot --samples 20 -j 1 --out build/drift/ff_hot`, then bench/drift_table.py, 2026-12-23. The additive sigma is 0.015 mV in the worst evaluation (the first) and 0.004 mV in the last, against 0.223 and 0.185 mV before the fences.
+
+| Sample | x_1 | x_15 | a_1 | a_15 | worst a_k | s_1 | s_15 | CM 1 | CM 15 |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 0.498 | 0.500 | -0.004 | 0.001 | -0.004 | 0.502 | 0.499 | -0.146 | -0.032 |
+| 2 | 0.833 | 0.832 | 0.004 | 0.000 | 0.004 | 0.829 | 0.832 | -0.161 | -0.028 |
+| 3 | -1.035 | -1.033 | -0.009 | -0.001 | -0.009 | -1.026 | -1.032 | -0.161 | -0.028 |
+| 4 | 0.014 | -0.001 | -0.003 | -0.000 | -0.003 | 0.018 | -0.001 | -0.168 | -0.026 |
+| 5 | -0.624 | -0.631 | 0.002 | 0.006 | 0.006 | -0.627 | -0.637 | -0.153 | -0.031 |
+| 6 | 0.044 | 0.035 | 0.011 | 0.004 | 0.011 | 0.033 | 0.031 | -0.154 | -0.027 |
+| 7 | 0.180 | 0.182 | -0.003 | 0.000 | -0.003 | 0.183 | 0.182 | -0.137 | -0.030 |
+| 8 | -0.651 | -0.629 | -0.025 | 0.002 | -0.025 | -0.626 | -0.631 | -0.151 | -0.028 |
+| 9 | 0.287 | 0.302 | -0.005 | 0.003 | -0.005 | 0.292 | 0.299 | -0.140 | -0.032 |
+| 10 | -0.578 | -0.556 | -0.017 | 0.009 | -0.017 | -0.561 | -0.565 | -0.148 | -0.027 |
+| 11 | -1.049 | -1.072 | 0.017 | -0.001 | 0.017 | -1.066 | -1.071 | -0.174 | -0.024 |
+| 12 | -0.253 | -0.248 | -0.005 | 0.000 | -0.005 | -0.248 | -0.248 | -0.150 | -0.027 |
+| 13 | 0.256 | 0.265 | -0.013 | -0.001 | -0.013 | 0.268 | 0.267 | -0.156 | -0.030 |
+| 14 | -0.368 | -0.380 | -0.002 | -0.004 | -0.004 | -0.366 | -0.376 | -0.161 | -0.029 |
+| 15 | 0.152 | 0.157 | -0.007 | 0.005 | -0.007 | 0.159 | 0.152 | -0.148 | -0.032 |
+| 16 | 0.336 | 0.316 | 0.015 | -0.007 | 0.015 | 0.322 | 0.322 | -0.169 | -0.027 |
+| 17 | 0.037 | 0.068 | -0.032 | 0.002 | -0.032 | 0.069 | 0.067 | -0.157 | -0.028 |
+| 18 | 0.125 | 0.106 | 0.023 | -0.003 | 0.023 | 0.102 | 0.110 | -0.156 | -0.031 |
+| 19 | 0.401 | 0.370 | 0.023 | -0.007 | 0.023 | 0.379 | 0.377 | -0.157 | -0.028 |
+| 20 | -0.654 | -0.656 | -0.009 | 0.003 | -0.009 | -0.645 | -0.659 | -0.166 | -0.027 |
+
 
 ### ff_hot_low, extracted array with the plate fences, 20 samples
 

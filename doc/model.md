@@ -61,7 +61,7 @@ Mismatch runs use the kit's *_mismatch sections with fixed seeds, because the mo
 
 ## Results
 
-Model figures on the extracted array with the schematic comparator, `signoff sim signoff/gulcap.toml model --corner C` with two workers, 2026-12-23.
+Model figures on the extracted array before the plate fences, with the schematic comparator, `signoff sim signoff/gulcap.toml model --corner C` with two workers, 2026-12-23. The fences removed the drift that made intra_hd miss at the hot corners (last section).
 
 | Figure | tt | ss_cold | ff_hot | ff_hot_low |
 |---|---|---|---|---|
@@ -104,7 +104,7 @@ The number of parallel ngspice runs is set by GULCAP_MODEL_JOBS and is 3 unless 
 
 ## With the plate fences
 
-The figures above are from the array before the plate fences (layout notes). With the fences, the same bench gave the following (`GULCAP_MODEL_JOBS=2 signoff sim signoff/gulcap.toml model --corner C`, 2026-12-23). The CI run in the README gives all four corners.
+The figures above are from the array before the plate fences (layout notes). With the fences, the same bench gave the following (`GULCAP_MODEL_JOBS=2 signoff sim signoff/gulcap.toml model --corner C`, 2026-12-23). The CI run of commit 80fd5cf in the README gives all four corners: intra_hd 0.039, 0.021, 0.054 and 0.366 % and stable 76.6, 78.1, 75.0 and 75.0 % at tt, ss_cold, ff_hot and ff_hot_low.
 
 | Figure | ff_hot | ff_hot_low |
 |---|---|---|

@@ -162,4 +162,4 @@ The first clean-clone CI run after the plate fences (commit 68d2eb0, 2026-12-23)
 The deck repeated the failure when copied and run alone with its stop time cut to 4 us.
 At ss and -40 C the latch decides late against the strobe buffer's input, which had already passed 0.75 VDD, where the first guard stopped bounding the step.
 Two copies with a wider window (0.05 to 0.95 VDD) and with a 100 ps approach step both ran through, and so did the deck with the guard's new defaults (0.05 to 0.35 VDD at 200 ps, 0.35 to 0.95 VDD at 25 ps).
-The next CI run is the stress run of the new window.
+The next clean-clone CI run (commit 80fd5cf) ran all eight function runs, the wake, power and pdcur runs and the 120 offset runs with the new window without a collapse.

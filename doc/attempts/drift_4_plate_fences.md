@@ -17,6 +17,8 @@ All on the extracted array, 2026-12-23, fixed seeds:
 - `signoff run signoff/gulcap_array.toml -j 2`: DRC and LVS clean, sys_dv 0.075, 0.073 and 0.064 mV at tt, ss_cold and ff_hot, and the guard fault still fails (0.38 to 0.46 mV).
 - `signoff sim signoff/gulcap.toml function --corner tt --samples 2`: no errors, with steps of +2.69 and -2.74 mV (+2.85 and -2.94 mV before), so the function challenge still holds.
 
+- `signoff sim bench/drift.toml drift` at ff_hot and ff_hot_low with 20 samples each: additive sigma 0.015 and 0.030 mV in the worst evaluation, against 0.223 and 0.181 mV before (drift notes).
+
 ## Outcome
 
 Taken. The fences add bottom-plate capacitance to ground, so r rises (the model's enrolment ratio at ff_hot_low went from 3.49 to 4.07) and the signal falls by about a tenth.
