@@ -17,6 +17,7 @@ Figures come from schematic runs of `signoff sim` unless the entry says otherwis
 - **Unselected bottom plates do not stay floating at ff and 105 C.** The first unit driver's plate-side devices were 0.5 um long, and a floating plate relaxed towards VSS within about 20 ns, so the parasitic ratio r read 2.9 at ff_hot against 1.7 at tt. A pass gate on the D wire with 2 um devices was tried next and read r = 2.8. A review then showed that in this process a longer channel leaks more at small drain voltage, not less (0.12 nA at 0.13 um against 1.55 nA at 2 um, for a 0.15 um NMOS at ff and 105 C), and that r read at the strobe time was 3.5. The unit now has a four-device tri-state inverter on VDDA with minimum-length devices, whose EN_N and D_N complements come from the sequencer. r read at the strobe time is 1.89 at ff_hot.
 - **Floating plates drifted up by half a volt at 105 C.** In the tri-state driver the node between the two PMOS charged to VDDA within about 1 us after EN fell, and the PMOS next to the plate then leaked about 1 nA into it, against 0.2 to 0.8 nA through the off NMOS. Each top plate moved 15 to 18 mV between the last clamp's release and the strobe in the first evaluation, and the additive sigma of TA - TB was 1.4 mV at ff_hot and 1.6 mV at ff_hot_low (drift bench, 12 samples each). The same four devices now form an inverter that drives DRV and a transmission gate from DRV to the plate. A floating plate then sees no drain-source voltage, and the sigma is 0.067 and 0.023 mV (20 samples each).
 - **Launch kick.** At the launch edge the C_V units swing the top plates while the unselected units' gates are still turning off, so the floating plates end about 21 mV below VSS and recover with a time constant of about 190 ns. That tail dominates the first evaluation's drift at ff_hot. Raising the C_V units one period later removes it but would push the wake-up to about 2.2 us, past the 2 us limit. It is not fixed, and it stays within the drift budget.
+- **Drift came back on the extracted array** (0.22 and 0.18 mV sigma at ff_hot and ff_hot_low against 0.067 and 0.023 mV on the schematic array). Each bottom plate coupled 0.16 fF to its row neighbours, so a driven neighbour kicked a floating plate by tens of millivolts at SWAP, and the off transmission gate drained the kick at 105 C before the strobe. The same kick gave the agreement bench a per-plate error of 2.2 mV rms. Fix: grounded Metal5 fences between the plates of a row. Drift is now 0.015 and 0.030 mV, at the cost of r rising from 3.12 to 3.79 at tt.
 - **A plate left floating between challenges.** The first-cut sequencer dropped EN and D of the C_V group on the same edge at the end of a challenge, so their plates could float into the next challenge at any level. On the back-to-back bench this gave 3.9 and 4.5 mV of step change at ff_hot_low. The sequencer now parks every plate at VSS between challenges, and the change is 0.0002 mV.
 - **The whole macro was too slow to simulate.** The 8-transistor unit driver made about 1,170 MOS in all, and the operating point of a macro whose plates float failed through gmin and source stepping before a transient fallback. The unit now has 4 MOS, because the sequencer supplies the complements of EN and D, and the macro benches start from zero with uic and a 50 ns supply ramp. One enrolment at tt now runs in about 1 to 2 minutes.
 
