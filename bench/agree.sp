@@ -61,15 +61,28 @@ Nstrobe_guard strobe strobe_guard
 Sholda ta hold_a hold 0 agree_hold
 Sholdb tb hold_b hold 0 agree_hold
 
+* CHARGE READ
+* Each hold current charges an ideal 1 pF capacitor through a CCCS, so the charge is integrated by the
+* simulator's own method, the one that gave the current from the plate's charges; on the charge-read
+* test case it is within 2e-5 of each unit. A trapezoidal integral of the saved currents, used before,
+* read that case's units 0.3 to 5 % low and its plate charges 1 % low, with errors that move with the
+* time points.
+Fqa 0 qa vholda 1
+Cqa qa 0 1p
+Rqa qa 0 1e13
+Fqb 0 qb vholdb 1
+Cqb qb 0 1p
+Rqb qb 0 1e13
+
 .control
-save v(ta) v(tb) v(dec) i(vholda) i(vholdb)
+save v(ta) v(tb) v(dec) v(qa) v(qb)
 tran 1n $&stop 0 10n
 
 * CHARGES
-* ngspice's meas integ overstates a pulse of a few time points (5 % on a 1 ns pulse), so the charges
-* are read from the trapezoidal running integral of each hold current.
-let charge_a = integ(i(vholda))
-let charge_b = integ(i(vholdb))
+* The operating point leaves the held plate's leakage times 1e13 Ohm on each integrator, so its value at
+* time zero is taken off before anything is read.
+let charge_a = (v(qa) - v(qa)[0]) * 1e-12
+let charge_b = (v(qb) - v(qb)[0]) * 1e-12
 
 * UNIT CHARGES
 * Each bottom plate rises from VSS to VDDA in turn while both plates are held, so the charge into each

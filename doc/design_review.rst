@@ -23,7 +23,7 @@ First review
      - high
      - Unselected drivers toggled with every swap, so the 48 floating bottom plates of each array leaked 9 to 28 mV in 0.5 us at ff_hot_low. With minimum devices the A to B drift reached 1 to 8 mV per die against a 1.7 mV signal, and only at authentication corners.
      - D of an unselected unit stays low, so its driver never toggles. The strobe comes about 100 ns after SWAP, so plates float for less than 260 ns. The plan's long plate-side devices turned out to leak more than minimum-length ones (DR18).
-     - function bench at ff_hot_low (function_corners), the drift run at ff_hot and ff_hot_low recorded in the drift notes, and the model's drift run (pending, key model)
+     - function bench at ff_hot_low (function_corners), the drift run at ff_hot and ff_hot_low recorded in the drift notes, and the model bench's drift runs at each corner (model notes)
    * - DR2
      - high
      - A plain NMOS power-down pull-down on TA and TB sees VCM across it while off, and its leakage mismatch gives about 1.4 mV of differential droop at ff_hot_low.
@@ -38,7 +38,7 @@ First review
      - high
      - The model's rows carry no samples, so its command could not draw comparator offsets from mismatch.
      - The model builds its own mismatch runs from the kit's mismatch sections with fixed seeds, at enrolment and at authentication conditions.
-     - model bench and its offset test against the offset row at tt (pending, key model)
+     - model bench, whose offsets come from its own fixed-seed mismatch runs at enrolment and at each corner (model notes)
    * - DR5
      - high
      - With A and B columns alternating, a selected twin beside a floating one moved TA and TB apart by about 2 mV through Metal5 sidewall coupling, and 87 % of random challenges broke the 0.2 mV sys_dv limit.
@@ -48,12 +48,12 @@ First review
      - high
      - C_b was taken as 0.5 fF and TA to TB coupling was ignored, so r was 1.3 to 1.7 and the signal sigma 0.75 to 0.8 mV. A 1.14 um square unit also breaks the MIM minimum area.
      - 1.15 um square unit. C_b is budgeted at 1.5 fF, coupling at 3 fF, r at 1.8 and the signal at 1.2 mV, with an offset target of 0.12 mV.
-     - r_ratio printed by the sysdv bench, and the model's parameters at every corner (pending, key model)
+     - r_ratio printed by the sysdv bench, and the model's parameters at every corner (model bench); r stays above its budget (pending, key parasitic_budget)
    * - DR7
      - medium
      - With BIT read as a count of 14 or more at enrolment, every unstable bit read 0, so inter-chip HD fell to 42 % at 60 % stable.
      - BIT is a count of 8 or more in both modes. STABLE is unchanged.
-     - logic tests (tests/logic), inter_hd row of the model (pending, key model)
+     - logic tests (tests/logic), inter_hd row of the model bench
    * - DR8
      - medium
      - Auto-zero stores any input present during reset, so a DC input in the wake or offset bench is cancelled.
@@ -63,12 +63,12 @@ First review
      - medium
      - Without mismatch each array's step is zero whatever the driver or C_P, so the planned faults could not fail sys_dv, and the planned model fault left every row passing.
      - Faults sized to fail: one B unit drawn 1.15 x 1.21 um, one B MIM drawn 0.1 um longer, one preamplifier load cut to a fifth.
-     - faults check: the guard fault of the drawn array fails sys_dv and the bias start-up fault fails bias_start; the model fault is pending (key fault_model). The drawn array is simulated from its extraction, so a unit drawn too large would only fail LVS, and that fault was dropped
+     - faults check: the guard fault of the drawn array fails sys_dv and the bias start-up fault fails bias_start; the model fault is not caught (pending, key gulcap:faults:tgrst_hold_off). The drawn array is simulated from its extraction, so a unit drawn too large would only fail LVS, and that fault was dropped
    * - DR10
      - medium
      - The agreement bench could not redraw the transistors' mismatch in Python, and C_P from the array alone missed the stage-1 gate and switch junctions.
      - Unit capacitances and C_P are read in the same run as the transistor steps, C_P by a charge measurement with the comparator biased.
-     - agree bench (pending, key agree)
+     - agree bench, met at tt in both samples with the charges read by integrating capacitors (agreement notes)
    * - DR11
      - medium
      - With a search per offset sample and long function runs at every corner, CI needed 210 to 330 CPU minutes.
@@ -146,7 +146,7 @@ The split ports held, and are tied per twin in gulcap_core and in the sysdv benc
      - medium
      - sysdv read the step 35 ns after SWAP, while floating plates were still relaxing at 105 C, so r read about a fifth low at the hot corners. Its ff_hot_low run is at 1.32 V because of the row's supply.
      - The step is read 95 ns after SWAP, close to the strobe delay. The model measures r at each corner's own supply.
-     - sysdv bench, and the model (pending, key model)
+     - sysdv bench, and the model bench's ratio runs at each corner's own supply
    * - DR20
      - medium
      - The specification gives each unit a tri-state bottom-plate driver. With a pass gate the plate swing came from the logic's outputs on VDDD, and a p+ drain could be forward-biased into the VDDA well when VDDD is the higher supply.

@@ -15,14 +15,15 @@ import agree_drive  # noqa: E402
 from model.step import challenge_masks, top_plate_step  # noqa: E402
 
 CASE = ROOT / "tests/cases/agree_control.sp"
+UNITS = ROOT / "tests/cases/agree_charge_read.sp"
 CHALLENGES = ROOT / "tests/cases/agree_challenges.txt"
 
 
-def control_deck(tmp_path, **changes):
-    """The test case's sources with the bench's own control section, csparams changed as given."""
+def control_deck(tmp_path, case=CASE, read=True, **changes):
+    """The case's sources with the bench's own charge read and control section, csparams changed as given."""
     bench = (ROOT / "bench/agree.sp").read_text()
-    control = bench[bench.index(".control"):bench.index(".endc") + len(".endc")]
-    case = CASE.read_text()
+    control = bench[bench.index("* CHARGE READ" if read else ".control"):bench.index(".endc") + len(".endc")]
+    case = case.read_text()
     for name, value in changes.items():
         case = re.sub(rf"(?m)^\.csparam {name}=.*$", f".csparam {name}={value}", case)
     deck = tmp_path / "agree_control.sp"
@@ -56,6 +57,27 @@ def test_control_section_fails_on_a_window_outside_the_run(tmp_path):
     # the last decision is read at 630 ns
     text = control_deck(tmp_path, stop="620e-9")
     with pytest.raises(agree.BenchError, match="challenge"):
+        agree.parse_log(text, 3, 2)
+
+
+def test_charge_read_is_exact_on_stored_charge(tmp_path):
+    # gear at the bench's tolerances, where a trapezoidal integral of the hold currents read 0.3 to 5 % low
+    records = agree.parse_log(control_deck(tmp_path, UNITS), 3, 2)
+    charges = np.array(records["units"])
+    assert charges[:, 0] == pytest.approx([3.12e-15, 3.0e-15, 3.24e-15], rel=2e-5)
+    assert charges[:, 1] == pytest.approx([3.0e-15, 3.12e-15, 2.88e-15], rel=2e-5)
+    assert records["park"] == pytest.approx([-9.36e-15, -9.0e-15], rel=2e-5)
+    delta, base_a, base_b, step_aa, step_ba, step_ab, step_bb = records["plate"]
+    assert step_aa == pytest.approx(-117.8e-15 * delta, rel=2e-5)
+    assert step_bb == pytest.approx(-117.5e-15 * delta, rel=2e-5)
+    assert step_ba == pytest.approx(10e-15 * delta, rel=2e-4)
+    assert step_ab == pytest.approx(10e-15 * delta, rel=2e-4)
+    assert abs(base_a) < 1e-22 and abs(base_b) < 1e-22
+
+
+def test_control_section_fails_without_the_charge_read(tmp_path):
+    text = control_deck(tmp_path, UNITS, read=False)
+    with pytest.raises(agree.BenchError):
         agree.parse_log(text, 3, 2)
 
 

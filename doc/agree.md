@@ -12,7 +12,7 @@ While the charges are read, TA and TB are held by ideal switches at sources whos
 - Each bottom plate rises from VSS to VDDA in turn with every other bottom plate driven, so the charge into each hold source is that unit's C VDD, for twin i of both arrays at once.
 - The units of the first challenge are then driven and the others float, the clamps are opened and the stage-1 bias runs. Each plate is stepped by 2 mV in turn with the other held.
 - C_P is taken from the load of a differential step (TA up, TB down), built from the two single steps. The coupling between TA and TB, about 10 fF and mostly the Miller part of stage 1, then counts twice, as it does in V(TA) - V(TB). Taking each plate's load with the other held instead made the model's steps about 5 % too large.
-- The charges are read from the trapezoidal running integral of each hold current, because ngspice's `meas integ` overstated a 1 ns pulse by 5 % in a test.
+- The charges are read from an ideal 1 pF capacitor that each hold current charges through a current-controlled source, so the simulator integrates them with the same method that gave the currents from the plates' charges. On the charge-read test case (ideal capacitors, tests/cases/agree_charge_read.sp) this read is within 2e-5 of each charge. The first two versions of the bench read the charges from the trapezoidal running integral of each saved hold current (ngspice's `meas integ` had overstated a 1 ns pulse by 5 %), which reads that test case's units 0.3 to 5 % low (section With the exact charge read).
 
 The transistor step of a challenge is V(TA) - V(TB) 1 ns before the strobe less the same 2 ns before SWAP, and the decision is DEC 15 ns after the strobe.
 The model step is `top_plate_step` of model/step.py with the unit capacitances and C_P read in the same run.
@@ -64,3 +64,24 @@ The array now has grounded Metal5 fences between the plates of each row (layout 
 | 2 | **1.027** | 0 (14) | 1.513 | 0.069 | 0.153 | 170.8 | 168.5 |
 
 The per-plate error fell from 2.2 to 0.15 mV rms, which confirms the neighbour path. agree_dv is still missed by a little in the second sample, where a challenge of 0.466 mV reads 0.672 mV in the model. The remaining differential error of about 0.07 mV rms has not been traced.
+
+## With the exact charge read
+
+The differential error of about 0.07 mV rms left with the fences was of the size that an error of a few tenths of a per cent in each unit charge gives over the 16 to 32 units that a challenge moves.
+The deck had read every charge from a trapezoidal integral of hold currents that gear had computed, over pulses of a few time points.
+On the charge-read test case, three twins of ideal capacitors with known values, that read came out 0.3 to 5 % low on the units and 1 % low on the plate charges, with errors that follow the time points.
+The bench now integrates each hold current on an ideal capacitor inside the simulation, which reads the same case to within 2e-5 (test_charge_read_is_exact_on_stored_charge).
+The circuit, the challenges and the model's equation were not changed.
+
+`signoff sim signoff/gulcap.toml agree --corner tt --samples 2 -j 2` on the extracted array with the plate fences (comparator, reset cells and bias on the schematic), 2026-12-24, about 6 min of wall time for both samples on a loaded machine:
+
+| Sample | dv_err_ratio | sign_errors (judged) | step_max_mv | dv_err_rms_mv | plate_err_rms_mv | cu_mean_ff | unit_sum_ratio | cp_a_ff | cp_b_ff | c_ab_ff |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 0.032 | 0 (18) | 1.520 | 0.0026 | 0.126 | 2.496 | 1.000 | 174.4 | 172.1 | 11.1 |
+| 2 | 0.024 | 0 (12) | 1.513 | 0.0019 | 0.125 | 2.495 | 1.000 | 172.7 | 170.6 | 10.4 |
+
+agree_dv and agree_sign are met in both samples. The model's step now agrees with the transistors to about 0.002 mV rms, a thirtieth of the error before, and the unit charges add up to the charge of the common return to within the printed digits (0.992 before).
+C_P reads about 3 % higher than with the trapezoidal read, and the judged challenges changed with it (18 and 12 against 17 and 14), because the model's steps moved by up to 0.2 mV.
+Each plate's own step still differs from its model step by about 0.125 mV rms, equally on both plates, so that part is common to TA and TB and does not reach the decision; it has not been traced.
+The attempt is recorded with the earlier two in the attempt notes (agreement attempt 3).
+
