@@ -117,12 +117,23 @@ drift: all
 run: all
 	signoff sim signoff/gulcap.toml function --corner tt --samples 0
 
+# Every configuration is signed off at the same time, each into its own log, which is printed when it
+# ends; the drawn array's run fills the cores that the macro's run leaves idle in its last phases.
 test: all
 	python3 -m pytest -q tests
+	@mkdir -p build/test
+	@status=0; runs=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config > build/test/$$name.log"; \
+	  signoff run $$config > build/test/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	for run in $$runs; do \
+	  wait $${run%%:*} || status=1; \
+	  echo; echo "signoff run signoff/$${run#*:}.toml:"; cat build/test/$${run#*:}.log; \
+	done; \
+	exit $$status
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges, once and outside CI.

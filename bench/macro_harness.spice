@@ -2,8 +2,10 @@
 .include ../spice/gulcap_core.spice
 
 * Trapezoidal integration rang in the latches and flipped a decision, so the decks use gear.
-* ngspice already sets trtol = 1 for a deck with XSPICE devices.
-.option method=gear reltol=1e-4 trtol=1
+* ngspice already sets trtol = 1 for a deck with XSPICE devices. reltol stays at its default: at tt
+* 1e-4 changed no step of the function run by more than 0.1 uV nor its delays, and took 307 s of CPU
+* time against 187 s.
+.option method=gear trtol=1
 
 * STROBE STEP GUARD
 * A time step of about 1 ns that takes in the strobe edge makes Newton diverge in the StrongARM, whose

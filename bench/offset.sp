@@ -3,7 +3,8 @@ Gulcap comparator residual offset after auto-zero
 .include ../spice/gulcap_comp.spice
 * The trip point is resolved to a few uV, so the node and current tolerances are tightened to match.
 * trtol = 1 takes the truncation error at its estimate (the default overestimates it sevenfold).
-.option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=1
+* reltol stays at its default: 1e-4 moved the trip point by less than 0.1 uV and took half as long again.
+.option method=gear abstol=1e-13 vntol=1e-7 trtol=1
 
 .param vcm=0.6 amp=0
 .param tclk=20n tedge=0.5n tstop=320n

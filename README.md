@@ -145,7 +145,7 @@ Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN mean
 ```
 make run        # the whole macro wakes and enrols one challenge at tt, and prints COUNT, BIT and STABLE
 make flow       # the sequencer through the kit's OpenROAD flow, with its violations and worst slacks
-make test       # the project's own tests, then signoff run on every configuration in signoff/
+make test       # the project's own tests, then signoff run on every configuration in signoff/, all at once, each log in build/test/
 make drift      # outside CI: leakage drift of the floating plates at ff_hot and ff_hot_low, 20 samples
 make crossings  # outside CI: each block's shortest bench at the crossings of the ranges
 make noise      # outside CI: the comparator's noise estimate at the four corners

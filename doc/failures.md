@@ -38,7 +38,7 @@ Figures in this section come from Magic extractions of the drawn array (capacita
 
 - **d_cosim hung on a 135-bit input port.** ngspice's Icarus bridge keeps each port in one 32-bit word. The wrapper cuts both vectors into ports of at most 32 bits, declared from the top down.
 - **"time reversal" errors from the Icarus bridge.** With a precision of 1 ps, every rejected analog time step that stepped back by more than 1 ps was reported as an error. The cosimulated modules use a precision of 1 ns.
-- **A decision flipped with 1.18 mV at the input.** With trapezoidal integration one of 15 decisions came out wrong at tt, and the same run with gear was right. The macro benches use gear, and reltol = 1e-4 after a time step collapsed at the StrongARM decision at ss_cold.
+- **A decision flipped with 1.18 mV at the input.** With trapezoidal integration one of 15 decisions came out wrong at tt, and the same run with gear was right. The macro benches use gear. They also took reltol = 1e-4 after a time step collapsed at the StrongARM decision at ss_cold, which did not remove the collapse (its cause and the step guard are below); with the guard they went back to the default reltol, which changed no step of the function run at tt by more than 0.1 uV and cut its CPU time from 307 to 187 s (robustness notes).
 - **The function bench could not see a stuck comparator.** Its first challenge gave positive steps in both fixed samples, so a DEC stuck high would have passed. The challenge now gives about +3.5 mV in one sample and -5 mV in the other, chosen from the unit capacitances of the two samples.
 - **SWAP and STROBE glitch while the supplies ramp up** from a zero start, which shifted the count of crossings by one. The function bench counts crossings from 1.6 us on.
 - **`>` inside an ngspice `let` redirects output to a file**, so a comparison silently became a copy. The decks use gt and lt in `let` lines.
@@ -50,3 +50,4 @@ Figures in this section come from Magic extractions of the drawn array (capacita
 - **Verilator shim port width.** ngspice's Verilator shim sets and reads each bit with a 32-bit shift counted from bit 0, so ports wider than 32 bits lose bits and a port declared [127:96] is shifted by 96. The wrapper keeps ports of at most 32 bits declared from bit 0, and the build checks the shim's port order.
 - **VCM had only a source resistance and junctions on it.** The benches give the SoC's VCM reference 2 pF of decoupling.
 - **sysdv read C_u 1.4 to 3 % off** when the charge was integrated through a source. C_u and C_b are taken from a capacitive divider with a bench capacitor.
+- **The agreement bench missed agree_dv (1.03) on charges it read wrongly.** It integrated the saved hold currents with a trapezoidal sum after the run, which does not add gear's currents back to the plates' charges; on a test case of ideal capacitors it read the units 0.3 to 5 % low. Each hold current now charges an ideal capacitor inside the simulation, which reads that case within 2e-5, and dv_err_ratio is 0.03 (agreement notes).

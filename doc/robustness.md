@@ -163,3 +163,24 @@ The deck repeated the failure when copied and run alone with its stop time cut t
 At ss and -40 C the latch decides late against the strobe buffer's input, which had already passed 0.75 VDD, where the first guard stopped bounding the step.
 Two copies with a wider window (0.05 to 0.95 VDD) and with a 100 ps approach step both ran through, and so did the deck with the guard's new defaults (0.05 to 0.35 VDD at 200 ps, 0.35 to 0.95 VDD at 25 ps).
 The next clean-clone CI run (commit 80fd5cf) ran all eight function runs, the wake, power and pdcur runs and the 120 offset runs with the new window without a collapse.
+
+## Default tolerances (2026-12-24)
+
+The macro harness had set reltol = 1e-4 after the first collapse at ss_cold, before the step guard found its cause, and the offset bench had done the same to resolve its trip point.
+Both now leave reltol at its default of 1e-3 (gear and trtol = 1 stay).
+Profiled on a quiet machine before the change, a function deck at tt without mismatch took 307 s of CPU time in ngspice with reltol = 1e-4 (74,916 Newton iterations, 24,562 time points) and 187 s with the default, and its steps per evaluation (0.03785 mV in that deck) and its SWAP and strobe delays (71.2 and 96.9 ns) did not move by more than 0.1 uV or 0.1 ns.
+The offset bench gave 0.043606 and 0.043589 mV at tt sample 1, and at ff_hot_low samples 1 to 4 0.0871473, 0.159214, 0.232525 and 0.0381003 mV with reltol = 1e-4 against 0.0871582, 0.159208, 0.232559 and 0.0381056 mV with the default, in 2 min 49 s of CPU time against 3 min 41 s.
+
+The model's drift decks keep reltol = 1e-4: at the default, run by hand on six of its tt decks, a seed's drift, the mean of its two mirrored windows, moved by up to 0.022 mV (seed 2 at enrolment), the size of the figure they read. The agreement, bias, drift and back-to-back benches keep it too; they were not tried at the default.
+
+The stress runs were repeated on the committed decks with the default tolerance, six at a time, while two other ngspice runs shared the 8 cores (`signoff sim signoff/gulcap.toml function --corner C --samples N -j 6 --out /tmp/r/stress_C`, 2026-12-24, extracted array with the plate fences):
+
+| Corner | Samples | Ran to the end | Wrong or missing decisions | Wall time a run | CPU time a run (mean) |
+|---|---|---|---|---|---|
+| tt | 1 to 22 | 22 | 0 | 196 to 262 s | 233 s |
+| ff_hot_low | 1 to 12 | 12 | 0 | 247 to 297 s | 268 s |
+
+No run stopped with "Timestep too small" or a segmentation fault, and no log holds either message.
+Decisions whose step is under 1 mV are not judged; the least steps of samples 3 to 22 at tt and 3 to 12 at ff_hot_low range from 0.019 to 0.89 mV, so those samples show that the runs go through, while only samples 1 and 2, whose challenge was chosen for them (pending, key function_challenge), judge their decisions.
+Function runs of samples 1 and 2 at tt, ss_cold and ff_hot_low, three benches at a time, gave no errors, with least steps of 2.6852, 2.5708 and 2.0280 mV in sample 1 (2.69 mV at tt before the change) and 207 to 248 s of CPU time a run.
+
