@@ -15,6 +15,12 @@
 * current.
 .model strobe_guard gulcap_step_guard vdd={vdd}
 Nstrobe_guard xmacro.xphase.g5 strobe_guard
+* G5 rises about tenfold in 10 ns as X5, the last delay node, falls through the inverter's threshold,
+* so a 10 ns step can leap from below the approach window over the whole edge (ss, 1.32 V, -40 C). A
+* second guard bounds the step to 1 ns while X5 falls from 0.8 to 0.45 VDD, which leads G5 into its
+* windows.
+.model approach_guard gulcap_step_guard vdd={vdd} near_low=0.45 fine_low=0.8 fine_high=0.8 near_step=1n
+Napproach_guard xmacro.xphase.x5 approach_guard
 
 * SUPPLIES AND REFERENCE
 * The supplies ramp up at power-on and the decks start from zero with uic, because the operating point of

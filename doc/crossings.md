@@ -17,52 +17,56 @@ ss_cold and ff_hot_low are also CI corners. They are repeated here for the bench
 
 ## Bias and array
 
-`signoff sim bench/outside_ci.toml bias sysdv` at every crossing, 2026-12-23, on the drawn array's extraction after the merge of the drawn array, the drift mend and the step guard.
+`signoff sim bench/outside_ci.toml bias sysdv` at every crossing, 2026-12-24, on the decks of commit 00b1f7f: the drawn array's extraction with the plate fences, the step guard and the default reltol of the macro harness and offset bench.
 sysdv runs at 1.32 V at every corner, as its row states, so ss_cold and ss_cold_high give the same figures.
 
 | Corner | Bias start (ns) | Tail current (uA) | Ramp error (%) | sys_dv (mV) | r | C_u (fF) | C_b (fF) |
 |---|---|---|---|---|---|---|---|
-| ss_cold | 112.9 | 14.6 | 0.0002 | 0.075 | 2.93 | 2.37 | 1.48 |
-| ss_cold_high | 75.2 | 16.5 | 0.0001 | 0.075 | 2.93 | 2.37 | 1.48 |
-| ff_hot_low | 45.7 | 25.9 | 0.00004 | 0.096 | 3.56 | 1.97 | 1.46 |
-| sf | 63.1 | 20.1 | 0.0002 | 0.077 | 3.12 | 2.17 | 1.37 |
-| fs | 58.0 | 20.8 | 0.0000 | 0.077 | 3.12 | 2.17 | 1.38 |
-| ss_cold_bcs | 84.8 | 17.3 | 0.0002 | 0.078 | 3.34 | 1.97 | 1.28 |
-| ff_hot_wcs | 51.9 | 24.2 | 0.0001 | 0.087 | 3.14 | 2.37 | 1.66 |
+| ss_cold | 112.9 | 14.6 | 0.0002 | 0.070 | 3.56 | 2.37 | 1.48 |
+| ss_cold_high | 75.2 | 16.5 | 0.0001 | 0.070 | 3.56 | 2.37 | 1.48 |
+| ff_hot_low | 45.7 | 25.9 | 0.00004 | 0.066 | 4.27 | 1.97 | 1.46 |
+| sf | 63.1 | 20.1 | 0.0002 | 0.072 | 3.79 | 2.17 | 1.37 |
+| fs | 58.0 | 20.8 | 0.0000 | 0.072 | 3.79 | 2.17 | 1.38 |
+| ss_cold_bcs | 84.8 | 17.3 | 0.0002 | 0.073 | 4.05 | 1.97 | 1.28 |
+| ff_hot_wcs | 51.9 | 24.2 | 0.0001 | 0.059 | 3.75 | 2.37 | 1.66 |
 
 Every bias and sys_dv figure meets its row.
-r misses its budget of 1.8 everywhere, as on the CI corners (pending, key parasitic_budget).
-C_b read by the sysdv bench's spare unit, which stays schematic, exceeds its 1.5 fF budget with wcs passives (1.66 fF at ff_hot_wcs).
+r misses its budget of 1.8 everywhere, as on the CI corners (pending, key parasitic_budget); the fences raised it by about 0.6 to 0.7 against the run before them (2.93 to 3.56 at ss_cold).
+C_u and C_b are read by the sysdv bench's spare unit, which stays schematic, so they do not move with the fences; C_b exceeds its 1.5 fF budget with wcs passives (1.66 fF at ff_hot_wcs).
 
 ## Comparator
 
-`signoff sim bench/outside_ci.toml offset --samples 10` at every crossing, 2026-12-23, on commit 4afd22e, before the step guard was added to the offset bench. The comparator's circuit has not changed since.
+`signoff sim bench/outside_ci.toml offset --samples 10` at every crossing, 2026-12-24, on the same decks (the offset bench with the step guard and the default reltol). The comparator's circuit has not changed since the first crossing run.
 
-| Corner | Offset sigma, 10 samples (mV) | First-stage gain |
-|---|---|---|
-| ss_cold | 0.028 | 5.2 to 5.8 |
-| ss_cold_high | 0.016 | 6.0 to 6.7 |
-| ff_hot_low | 0.116 | 3.7 to 3.8 |
-| sf | 0.035 | 4.8 to 5.1 |
-| fs | 0.040 | 4.7 to 5.0 |
-| ss_cold_bcs | 0.035 | 4.7 to 5.3 |
-| ff_hot_wcs | 0.052 | 4.6 to 4.7 |
+| Corner | Offset sigma, 10 samples (mV) | First-stage gain | Before (2026-12-23) |
+|---|---|---|---|
+| ss_cold | 0.028 | 5.2 to 5.8 | 0.028 |
+| ss_cold_high | 0.016 | 6.0 to 6.7 | 0.016 |
+| ff_hot_low | 0.118 | 3.7 to 3.8 | 0.116 |
+| sf | 0.036 | 4.8 to 5.1 | 0.035 |
+| fs | 0.040 | 4.7 to 5.0 | 0.040 |
+| ss_cold_bcs | 0.036 | 4.7 to 5.3 | 0.035 |
+| ff_hot_wcs | 0.052 | 4.6 to 4.7 | 0.052 |
 
-Every sigma meets the 0.25 mV row. The first-stage gain stays under its budget of 5 at ff_hot_low, sf, fs and ff_hot_wcs, as listed under gain_budget.
+Every sigma meets the 0.25 mV row. The first-stage gain stays under its budget of 5 at ff_hot_low, sf, fs and ff_hot_wcs, as listed under gain_budget. The trip window of every search was under 0.005 mV.
 
 ## Whole macro
 
-`signoff sim bench/outside_ci.toml function --samples 2 -j 5` at the five crossings that CI does not run, 2026-12-23, on the extracted array with the verilated sequencer and the step guard.
+`signoff sim bench/outside_ci.toml function --samples 2 -j 5` at the five crossings that CI does not run, 2026-12-24, on the extracted array with the plate fences, the verilated sequencer and the macro harness of commit 00b1f7f with the approach guard on X5 added (robustness notes).
 Every evaluation was judged, since every step exceeded 1 mV.
 
-| Corner | Sample 1: ones, least step (mV), errors | Sample 2: ones, least step (mV), errors |
-|---|---|---|
-| sf | 15, 2.85, 0 | 0, 2.94, 0 |
-| fs | 15, 2.83, 0 | 0, 2.93, 0 |
-| ss_cold_bcs | 15, 2.36, 0 | 0, 2.44, 0 |
-| ff_hot_wcs | 15, 2.58, 0 | 0, 3.42, 0 |
-| ss_cold_high | ngspice ended with a segmentation fault | ngspice ended with a segmentation fault |
+| Corner | Sample 1: ones, least step (mV), errors | Sample 2: ones, least step (mV), errors | Wall time a run |
+|---|---|---|---|
+| sf | 15, 2.69, 0 | 0, 2.74, 0 | 246 to 257 s |
+| fs | 15, 2.68, 0 | 0, 2.73, 0 | 243 to 272 s |
+| ss_cold_bcs | 15, 2.23, 0 | 0, 2.28, 0 | 232 to 235 s |
+| ff_hot_wcs | 15, 2.81, 0 | 0, 2.96, 0 | 324 to 343 s |
+| ss_cold_high | 15, 3.12, 0 | 0, 3.20, 0 | 240 to 243 s |
 
-Both ss_cold_high runs ended with exit code -11 about five minutes into the run, in folders whose paths have the same length, which matches the card overrun of the robustness notes, found and fixed after these runs. The crash came later in these runs than in the probed ones, and these two were not probed.
-The same two decks, rerun with `--out build/crossings/function_ss_cold_high` so that their folders' paths have another length, ran to the end: 15 ones with a least step of 3.32 mV and 0 ones with 3.44 mV, no errors.
+The wall times are from the run folders, with seven ngspice runs on the 8 cores.
 
+The first try of these runs, on commit 00b1f7f without the approach guard, lost ss_cold_high sample 1 to "Timestep too small" 5 ns before the first strobe, and ran the other nine to the end with no errors. The cause and the fix are in the robustness notes (A collapse at ss_cold_high with the default tolerance); the table above is the run after the fix.
+
+## Before the plate fences
+
+The first crossing run (2026-12-23) was made on the array before the plate fences, with reltol = 1e-4 in the macro harness and offset bench. Its figures met every row as well: sys_dv 0.075 to 0.096 mV, r 2.93 to 3.56, offset sigma 0.016 to 0.116 mV, and no wrong decision in the whole-macro runs, of which the two at ss_cold_high ended with the card-overrun segmentation fault of the robustness notes and ran through when repeated in folders of another path length.

@@ -184,3 +184,15 @@ No run stopped with "Timestep too small" or a segmentation fault, and no log hol
 Decisions whose step is under 1 mV are not judged; the least steps of samples 3 to 22 at tt and 3 to 12 at ff_hot_low range from 0.019 to 0.89 mV, so those samples show that the runs go through, while only samples 1 and 2, whose challenge was chosen for them (pending, key function_challenge), judge their decisions.
 Function runs of samples 1 and 2 at tt, ss_cold and ff_hot_low, three benches at a time, gave no errors, with least steps of 2.6852, 2.5708 and 2.0280 mV in sample 1 (2.69 mV at tt before the change) and 207 to 248 s of CPU time a run.
 
+## A collapse at ss_cold_high with the default tolerance
+
+The first crossing run on these decks (`make crossings`, 2026-12-24) lost the function run at ss_cold_high (ss, 1.32 V, -40 C), sample 1, to "Timestep too small" at 2.6431 us, about 5 ns before the first strobe.
+A copy of the deck cut to 2.75 us failed at the same time; the same copy with reltol = 1e-4 ran through.
+The vectors up to the failure show the cause: the step had grown to the deck's 10 ns maximum while X5, the last node of the phase generator's delay line, fell slowly through the threshold of the inverter that drives G5. G5 went from 4.6 mV to 54 mV over the last accepted 10 ns step, still under the guard's approach window (0.05 VDD, 66 mV), and the next 10 ns step took in the whole strobe edge and the latch decision, so Newton diverged as in the first collapse.
+G5 rises about tenfold in 10 ns there, so any window on G5 alone can be leapt over by one long step.
+
+### Fix
+
+A second instance of the same guard watches X5 and bounds the step to 1 ns while X5 falls from 0.8 to 0.45 VDD, which covers the start of G5's rise at every corner and ends after G5 is inside its own windows.
+The circuit is unchanged. The failing copy then ran through, with the first strobe at 2.650798 us against 2.650857 us from the copy at reltol = 1e-4.
+
