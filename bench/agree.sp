@@ -1,7 +1,9 @@
 Gulcap agreement of the model's top-plate step with the transistors, 32 challenges
 * bench/agree.py puts the corner's header, the cells, the comparator and the drive of each run after this title.
 .csparam vdd={vdd}
-.option method=gear reltol=1e-4 trtol=1
+* reltol stays at its default: at tt 1e-4 moved no step by more than 1 uV nor a C_P by more than 0.02 fF
+* (agreement notes), and took four times as long.
+.option method=gear trtol=1
 
 * SUPPLIES AND REFERENCE
 VDDA vdda 0 {vdd}
@@ -65,8 +67,8 @@ Sholdb tb hold_b hold 0 agree_hold
 * Each hold current charges an ideal 1 pF capacitor through a CCCS, so the charge is integrated by the
 * simulator's own method, the one that gave the current from the plate's charges; on the charge-read
 * test case it is within 2e-5 of each unit. A trapezoidal integral of the saved currents, used before,
-* read that case's units 0.3 to 5 % low and its plate charges 1 % low, with errors that move with the
-* time points.
+* read that case's units 0.3 to 5 % low at reltol = 1e-4 and 3.5 % low at the default, and its plate
+* charges 1 % low, with errors that move with the time points.
 Fqa 0 qa vholda 1
 Cqa qa 0 1p
 Rqa qa 0 1e13

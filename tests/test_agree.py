@@ -61,7 +61,7 @@ def test_control_section_fails_on_a_window_outside_the_run(tmp_path):
 
 
 def test_charge_read_is_exact_on_stored_charge(tmp_path):
-    # gear at the bench's tolerances, where a trapezoidal integral of the hold currents read 0.3 to 5 % low
+    # gear at the bench's tolerances, where a trapezoidal integral of the hold currents read 3.5 % low
     records = agree.parse_log(control_deck(tmp_path, UNITS), 3, 2)
     charges = np.array(records["units"])
     assert charges[:, 0] == pytest.approx([3.12e-15, 3.0e-15, 3.24e-15], rel=2e-5)

@@ -2,7 +2,7 @@ Units on held plates for the charge read of the agree bench
 * Three twins of 2.6, 2.5 and 2.7 fF on TA and 2.5, 2.6 and 2.4 fF on TB, held at 0.6 V through 10 Ohm.
 * Each bottom plate rises to 1.2 V in turn and all fall back together. Each plate has 100 fF of its
 * own and 10 fF to the other, and each hold source steps its plate by 2 mV in the plate windows.
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear trtol=1
 .csparam twins=3
 .csparam challenges=2
 .csparam unit_first=20e-9

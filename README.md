@@ -76,23 +76,23 @@ VCM is 0.6 V because the first preamplifier's tail must keep its saturation marg
 
 ## Results
 
-The table is signoff's specification table from `signoff run signoff/gulcap.toml` in a clean-clone run of .ci/run on 2026-12-23 (commit 80fd5cf, 34 min 43 s of wall time, 8 cores), which ended SIGNOFF OPEN.
+The table is signoff's specification table from `signoff run signoff/gulcap.toml` in a clean-clone run of .ci/run on 2026-12-24 (commit 2a99742, 24 min 52 s of wall time and 173 CPU minutes on 8 cores), which ended SIGNOFF OPEN with only the model fault open.
 The array is drawn with the plate fences, and every bench that holds it simulates its extraction (capacitance only), while the comparator, reset cells, bias and phase generator stay schematic, which signoff's status column calls "on the schematic".
 The PUF rows come from the model, whose block runs are transistor simulations of the same netlists at each corner.
-Every row that is not met, and the model fault that is not caught, are listed in signoff/pending with their reasons.
+Every row is met. The model fault that is not caught is listed in signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Inter-chip Hamming distance of unmasked 128-bit responses (model) | at least 45, at most 55 | 49.947 | % | ff_hot_low | 49.947 | 50.018 | met on the schematic |
 | Mean intra-chip Hamming distance over enrolled-stable bits (model) | at most 2 | 0.36616 | % | ff_hot_low | 0.021197 | 0.36616 | met on the schematic |
 | Mean intra-chip Hamming distance, stretch (model) | at most 1 | 0.36616 | % | ff_hot_low | 0.021197 | 0.36616 | met on the schematic (stretch) |
-| Challenges stable at enrolment (model) | at least 35 | 74.984 | % | ff_hot_low | 74.984 | 78.137 | met on the schematic |
-| Model dV error over 32 challenges, as a share of max(10 % of dV, 0.2 mV) (model vs transistors) | at most 1 | 1.0271 |  | tt sample 2 | 0.71747 | 1.0271 | missed on the schematic |
+| Challenges stable at enrolment (model) | at least 35 | 74.986 | % | ff_hot_low | 74.986 | 78.138 | met on the schematic |
+| Model dV error over 32 challenges, as a share of max(10 % of dV, 0.2 mV) (model vs transistors) | at most 1 | 0.032147 |  | tt sample 1 | 0.023839 | 0.032147 | met on the schematic |
 | Challenges whose model sign differs from the transistors' decision where the model margin exceeds 3 noise sigma | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| Residual comparator offset sigma after auto-zero (transistors, fixed-seed mismatch) | at most 0.25 | 0.13539 | mV | ff_hot_low, sigma of 30 samples | 0.034481 | 0.13539 | met on the schematic |
+| Residual comparator offset sigma after auto-zero (transistors, fixed-seed mismatch) | at most 0.25 | 0.13672 | mV | ff_hot_low, sigma of 30 samples | 0.034662 | 0.13672 | met on the schematic |
 | Systematic differential dV of the arrays without mismatch, worst of 32 challenges at 1.32 V (transistors, extracted arrays) | at most 0.2 | 0.0722 | mV | tt vdd=1.32 | 0.0663 | 0.0722 | met on the schematic |
-| Wake-up from power-down to the first valid decision, 1 MHz clock (transistors) | at most 2 | 1.2186 | us | ss_cold | 1.2186 | 1.2186 | met on the schematic |
-| Power at 1.2 V, 27 C and a 1 MHz clock (transistors) | at most 200 | 88.091 | uW | tt | 88.091 | 88.091 | met on the schematic |
+| Wake-up from power-down to the first valid decision, 1 MHz clock (transistors) | at most 2 | 1.2185 | us | ss_cold | 1.2185 | 1.2185 | met on the schematic |
+| Power at 1.2 V, 27 C and a 1 MHz clock (transistors) | at most 200 | 88.089 | uW | tt | 88.089 | 88.089 | met on the schematic |
 | Analog power-down current (transistors) | at most 2 | 1.4777 | uA | ff_hot | 1.4777 | 1.4777 | met on the schematic |
 | Whole macro at the typical corner: wrong or missing decisions and counts (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | Whole macro at every corner: wrong or missing decisions and counts (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |

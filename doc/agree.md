@@ -12,7 +12,7 @@ While the charges are read, TA and TB are held by ideal switches at sources whos
 - Each bottom plate rises from VSS to VDDA in turn with every other bottom plate driven, so the charge into each hold source is that unit's C VDD, for twin i of both arrays at once.
 - The units of the first challenge are then driven and the others float, the clamps are opened and the stage-1 bias runs. Each plate is stepped by 2 mV in turn with the other held.
 - C_P is taken from the load of a differential step (TA up, TB down), built from the two single steps. The coupling between TA and TB, about 10 fF and mostly the Miller part of stage 1, then counts twice, as it does in V(TA) - V(TB). Taking each plate's load with the other held instead made the model's steps about 5 % too large.
-- The charges are read from an ideal 1 pF capacitor that each hold current charges through a current-controlled source, so the simulator integrates them with the same method that gave the currents from the plates' charges. On the charge-read test case (ideal capacitors, tests/cases/agree_charge_read.sp) this read is within 2e-5 of each charge. The first two versions of the bench read the charges from the trapezoidal running integral of each saved hold current (ngspice's `meas integ` had overstated a 1 ns pulse by 5 %), which reads that test case's units 0.3 to 5 % low (section With the exact charge read).
+- The charges are read from an ideal 1 pF capacitor that each hold current charges through a current-controlled source, so the simulator integrates them with the same method that gave the currents from the plates' charges. On the charge-read test case (ideal capacitors, tests/cases/agree_charge_read.sp) this read is within 2e-5 of each charge. The first two versions of the bench read the charges from the trapezoidal running integral of each saved hold current (ngspice's `meas integ` had overstated a 1 ns pulse by 5 %), which reads that test case's units 0.3 to 5 % low (at reltol = 1e-4; 3.5 % low at the default) (section With the exact charge read).
 
 The transistor step of a challenge is V(TA) - V(TB) 1 ns before the strobe less the same 2 ns before SWAP, and the decision is DEC 15 ns after the strobe.
 The model step is `top_plate_step` of model/step.py with the unit capacitances and C_P read in the same run.
@@ -29,7 +29,7 @@ The model step is `top_plate_step` of model/step.py with the unit capacitances a
 | unit_sum_ratio | sum of the unit charges against the charge when every bottom plate falls back at once |
 
 The noise estimate is a constant of the bench, taken from the `.noise` estimate of the comparator noise note (0.164 mV at tt).
-The 32 challenges are split over two ngspice runs of 16 (every other challenge), each about 2 min 45 s of wall time on this machine. Both runs read the charges again, and the bench fails unless they agree to within 1e-6, which shows that both drew the same mismatch.
+The 32 challenges are split over two ngspice runs of 16 (every other challenge), each about 2 min 45 s of wall time on this machine with reltol = 1e-4 and about 70 s at the default (section Default tolerance). Both runs read the charges again, and the bench fails unless they agree to within 1e-6, which shows that both drew the same mismatch.
 
 ## Results
 
@@ -69,7 +69,7 @@ The per-plate error fell from 2.2 to 0.15 mV rms, which confirms the neighbour p
 
 The differential error of about 0.07 mV rms left with the fences was of the size that an error of a few tenths of a per cent in each unit charge gives over the 16 to 32 units that a challenge moves.
 The deck had read every charge from a trapezoidal integral of hold currents that gear had computed, over pulses of a few time points.
-On the charge-read test case, three twins of ideal capacitors with known values, that read came out 0.3 to 5 % low on the units and 1 % low on the plate charges, with errors that follow the time points.
+On the charge-read test case, three twins of ideal capacitors with known values, that read came out 0.3 to 5 % low (at reltol = 1e-4; 3.5 % low at the default) on the units and 1 % low on the plate charges, with errors that follow the time points.
 The bench now integrates each hold current on an ideal capacitor inside the simulation, which reads the same case to within 2e-5 (test_charge_read_is_exact_on_stored_charge).
 The circuit, the challenges and the model's equation were not changed.
 
@@ -84,4 +84,15 @@ agree_dv and agree_sign are met in both samples. The model's step now agrees wit
 C_P reads about 3 % higher than with the trapezoidal read, and the judged challenges changed with it (18 and 12 against 17 and 14), because the model's steps moved by up to 0.2 mV.
 Each plate's own step still differs from its model step by about 0.125 mV rms, equally on both plates, so that part is common to TA and TB and does not reach the decision; it has not been traced.
 The attempt is recorded with the earlier two in the attempt notes (agreement attempt 3).
+
+## Default tolerance
+
+The deck had reltol = 1e-4. With the charges integrated inside the simulation it was run again at the default reltol (gear and trtol = 1 kept) in a scratch copy of the project, `signoff sim signoff/gulcap.toml agree --corner tt --samples 2 -j 2`, 2026-12-24, on a machine with two other ngspice runs: 76 s of wall time and 288 s of CPU time for both samples, against 364 to 367 s of wall time a sample for the same bench at reltol = 1e-4 in the clean-clone CI run of commit 2a99742.
+
+| Sample | dv_err_ratio (1e-4, CI) | dv_err_ratio (default) | dv_err_rms_mv (1e-4, default) | cp_a_ff (1e-4, default) | c_ab_ff (1e-4, default) |
+|---|---|---|---|---|---|
+| 1 | 0.0321 | 0.0288 | 0.00262, 0.00260 | 174.446, 174.436 | 11.09, 11.10 |
+| 2 | 0.0238 | 0.0211 | 0.00192, 0.00197 | 172.653, 172.648 | 10.43, 10.46 |
+
+The transistor steps of the first challenges moved by less than 1 uV, the unit charges not in the printed digits, and sign_errors stayed 0 with 18 and 12 challenges judged. The bench now uses the default reltol.
 

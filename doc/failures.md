@@ -50,4 +50,4 @@ Figures in this section come from Magic extractions of the drawn array (capacita
 - **Verilator shim port width.** ngspice's Verilator shim sets and reads each bit with a 32-bit shift counted from bit 0, so ports wider than 32 bits lose bits and a port declared [127:96] is shifted by 96. The wrapper keeps ports of at most 32 bits declared from bit 0, and the build checks the shim's port order.
 - **VCM had only a source resistance and junctions on it.** The benches give the SoC's VCM reference 2 pF of decoupling.
 - **sysdv read C_u 1.4 to 3 % off** when the charge was integrated through a source. C_u and C_b are taken from a capacitive divider with a bench capacitor.
-- **The agreement bench missed agree_dv (1.03) on charges it read wrongly.** It integrated the saved hold currents with a trapezoidal sum after the run, which does not add gear's currents back to the plates' charges; on a test case of ideal capacitors it read the units 0.3 to 5 % low. Each hold current now charges an ideal capacitor inside the simulation, which reads that case within 2e-5, and dv_err_ratio is 0.03 (agreement notes).
+- **The agreement bench missed agree_dv (1.03) on charges it read wrongly.** It integrated the saved hold currents with a trapezoidal sum after the run, which does not add gear's currents back to the plates' charges; on a test case of ideal capacitors it read the units 0.3 to 5 % low (at reltol = 1e-4; 3.5 % low at the default). Each hold current now charges an ideal capacitor inside the simulation, which reads that case within 2e-5, and dv_err_ratio is 0.03 (agreement notes).

@@ -99,7 +99,9 @@ The series device M3 then leaks only through the floating middle node, and the p
 
 ## Run time
 
-A corner takes 400 to 550 s of CPU time in ngspice and about 4 s for the dies. With two parallel ngspice runs on a loaded machine that was 3.4 to 4.7 minutes of wall time. Most of it is the 40 offset runs. This is above the plan's 3 CPU minutes a corner.
+Before the offset bench went to the default reltol, a corner took 400 to 550 s of CPU time in ngspice and about 4 s for the dies. With two parallel ngspice runs on a loaded machine that was 3.4 to 4.7 minutes of wall time. Most of it is the 40 offset runs. This is above the plan's 3 CPU minutes a corner.
+
+The offset runs take the offset bench's circuit and options, so they went to the default reltol with it (robustness notes, Default tolerances). `GULCAP_MODEL_JOBS=2 signoff sim signoff/gulcap.toml model --corner tt`, 2026-12-24, with six other ngspice runs on the 8 cores, then took 344 s of CPU time and 183 s of wall time, with the same figures as before to the printed digits (intra_hd 0.039 %, stable 76.6 %). Summed over the runs from the run folders' file times (wall time of each run), the 40 offset runs took 187 s, the 40 latch searches 63 s, the 24 drift runs 78 s and the two ratio runs 14 s. The drift decks keep reltol = 1e-4, because at the default a seed's drift moved by up to 0.022 mV. The corner is still above the plan's 3 CPU minutes and the 5 CPU minutes that the model may take (pending, key model_budget).
 The number of parallel ngspice runs is set by GULCAP_MODEL_JOBS and is 3 unless given.
 
 ## With the plate fences

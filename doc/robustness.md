@@ -195,4 +195,5 @@ G5 rises about tenfold in 10 ns there, so any window on G5 alone can be leapt ov
 
 A second instance of the same guard watches X5 and bounds the step to 1 ns while X5 falls from 0.8 to 0.45 VDD, which covers the start of G5's rise at every corner and ends after G5 is inside its own windows.
 The circuit is unchanged. The failing copy then ran through, with the first strobe at 2.650798 us against 2.650857 us from the copy at reltol = 1e-4.
+The tt sample 1 deck of the next clean-clone CI run (commit 2a99742), run by hand side by side with and without the second guard, took 227 and 213 s of CPU time, with the same decisions, least steps of 2.68511 and 2.68516 mV and strobe delays of 94.266 and 94.285 ns, so the guard costs about 7 %.
 

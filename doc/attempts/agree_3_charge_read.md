@@ -11,7 +11,7 @@ bench/agree.sp reads each hold current's charge from an ideal 1 pF capacitor tha
 
 ## Cause it removes
 
-gear gives each hold current from the difference of the plates' charges between time points. A trapezoidal integral of those currents does not sum back to that difference, and the error depends on where the time points fall on each short pulse. On the charge-read test case (tests/cases/agree_charge_read.sp, ideal capacitors of known value) it read the units 0.3 to 5 % low and the plate charges 1 % low. An ideal capacitor integrated by the simulator with the same method keeps the charge to within 2e-5 there. Errors of that kind on every unit charge of a challenge sum to a differential error of the size that was left.
+gear gives each hold current from the difference of the plates' charges between time points. A trapezoidal integral of those currents does not sum back to that difference, and the error depends on where the time points fall on each short pulse. On the charge-read test case (tests/cases/agree_charge_read.sp, ideal capacitors of known value) it read the units 0.3 to 5 % low (at reltol = 1e-4; 3.5 % low at the default) and the plate charges 1 % low. An ideal capacitor integrated by the simulator with the same method keeps the charge to within 2e-5 there. Errors of that kind on every unit charge of a challenge sum to a differential error of the size that was left.
 
 ## Runs
 
