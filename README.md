@@ -76,7 +76,7 @@ VCM is 0.6 V because the first preamplifier's tail must keep its saturation marg
 
 ## Results
 
-The table is signoff's specification table from `signoff run signoff/gulcap.toml` in a clean-clone run of .ci/run on 2026-12-24 (commit 2a99742, 24 min 52 s of wall time and 173 CPU minutes on 8 cores), which ended SIGNOFF OPEN with only the model fault open.
+The table is signoff's specification table from `signoff run signoff/gulcap.toml` in a clean-clone run of .ci/run on 2026-12-24 (commit 462fa47, 25 min 20 s of wall time and 177 CPU minutes on 8 cores), which ended SIGNOFF OPEN with only the model fault open.
 The array is drawn with the plate fences, and every bench that holds it simulates its extraction (capacitance only), while the comparator, reset cells, bias and phase generator stay schematic, which signoff's status column calls "on the schematic".
 The PUF rows come from the model, whose block runs are transistor simulations of the same netlists at each corner.
 Every row is met. The model fault that is not caught is listed in signoff/pending with its reason.
@@ -87,7 +87,7 @@ Every row is met. The model fault that is not caught is listed in signoff/pendin
 | Mean intra-chip Hamming distance over enrolled-stable bits (model) | at most 2 | 0.36616 | % | ff_hot_low | 0.021197 | 0.36616 | met on the schematic |
 | Mean intra-chip Hamming distance, stretch (model) | at most 1 | 0.36616 | % | ff_hot_low | 0.021197 | 0.36616 | met on the schematic (stretch) |
 | Challenges stable at enrolment (model) | at least 35 | 74.986 | % | ff_hot_low | 74.986 | 78.138 | met on the schematic |
-| Model dV error over 32 challenges, as a share of max(10 % of dV, 0.2 mV) (model vs transistors) | at most 1 | 0.032147 |  | tt sample 1 | 0.023839 | 0.032147 | met on the schematic |
+| Model dV error over 32 challenges, as a share of max(10 % of dV, 0.2 mV) (model vs transistors) | at most 1 | 0.028786 |  | tt sample 1 | 0.021093 | 0.028786 | met on the schematic |
 | Challenges whose model sign differs from the transistors' decision where the model margin exceeds 3 noise sigma | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | Residual comparator offset sigma after auto-zero (transistors, fixed-seed mismatch) | at most 0.25 | 0.13672 | mV | ff_hot_low, sigma of 30 samples | 0.034662 | 0.13672 | met on the schematic |
 | Systematic differential dV of the arrays without mismatch, worst of 32 challenges at 1.32 V (transistors, extracted arrays) | at most 0.2 | 0.0722 | mV | tt vdd=1.32 | 0.0663 | 0.0722 | met on the schematic |
@@ -107,12 +107,13 @@ Every row is met. The model fault that is not caught is listed in signoff/pendin
 | Mean intra-chip Hamming distance over enrolled-stable bits at the hot, low-supply corner (model) | at most 2 | 0.36616 | % | ff_hot_low | 0.36616 | 0.36616 | met on the schematic |
 
 The model gives inter-chip HD 50.01, 50.02, 50.01 and 49.95 %, intra-chip HD 0.039, 0.021, 0.054 and 0.366 %, and a stable share of 76.6, 78.1, 75.0 and 75.0 % at tt, ss_cold, ff_hot and ff_hot_low.
-The offset row's sigma is 0.050 mV at tt, 0.034 mV at ss_cold, 0.074 mV at ff_hot and 0.135 mV at ff_hot_low, each over 30 fixed-seed samples (schematic comparator).
+The offset row's sigma is 0.050 mV at tt, 0.035 mV at ss_cold, 0.074 mV at ff_hot and 0.137 mV at ff_hot_low, each over 30 fixed-seed samples (schematic comparator).
+The agreement bench gives dv_err_ratio 0.029 and 0.021 in its two samples, with the model's step within about 0.002 mV rms of the extracted array's (agreement notes).
 Every function run at every corner (two samples each) had no wrong or missing decision.
 In the same CI run the drawn array's own configuration, signoff/gulcap_array.toml, ended SIGNOFF PASS: zero DRC errors, an LVS match, sys_dv met on the extracted array alone at tt, ss_cold and ff_hot, and the guard fault caught.
-The CI run before it (commit 68d2eb0) lost one function run at ss_cold to a time-step collapse at the first strobe, which the wider step-guard window of commit 80fd5cf removed (robustness notes).
-The last commit after that run changed only documents, the layout picture and the text of the open list.
-The whole macro also ran without error at the five crossings of the crossing notes, on the array before the plate fences.
+The run before it (commit 2a99742, 24 min 52 s) gave the same figures except agree_dv (0.032 and 0.024 with the deck's earlier reltol of 1e-4).
+In the run of commit 462fa47 three runs took over 5 minutes of wall time on the loaded machine: the function bench at ff_hot (5 min 2 s and 5 min 11 s) and the model at ss_cold (5 min 45 s for its 110 ngspice runs, three at a time), against 5 minutes (pending, key ci_budget); every other run took under 5 minutes.
+The whole macro also ran without error at the five crossings of the crossing notes, on the fenced array, after the collapse that the first crossing run found was removed (robustness notes).
 
 ## Budgets
 
@@ -133,7 +134,7 @@ We hold each block to the plan's budgets at the worst corner. Budgets are the pl
 | Wake-up to the first good decision | about 1.3 us | 1.22 us (ss_cold) | wake |
 | Power at tt | about 90 uW | 88.1 uW | power |
 | Power-down current at ff_hot | under 2 uA | 1.48 uA | pdcur |
-| CI on 8 cores | about 30 min, no run over 5 min | 34 min 43 s of wall time (221 CPU minutes); a function run on the extracted array takes about 6 CPU minutes, **missed** | .ci/run, commit 80fd5cf |
+| CI on 8 cores | about 30 min, no run over 5 min | 25 min 20 s of wall time (177 CPU minutes); the longest runs took 5 min 11 s (function at ff_hot) and 5 min 45 s (model at ss_cold), **missed** for three single runs | .ci/run, commit 462fa47 |
 
 The runs made once outside CI are recorded in doc/: the drift run, the noise estimate, the crossings and the robustness stress runs.
 

@@ -91,7 +91,7 @@ In the flow run of the table below, D follows SWAP within 2.15 ns at the slow co
 
 Every figure names the run that made it and says whether it comes from the model, the schematic or the extracted array.
 "Extracted array" means that the drawn arrays are simulated from their extraction (capacitance only) while the comparator, reset cells, bias and phase generator stay schematic.
-The CI figures are from `signoff run signoff/gulcap.toml` in the clean-clone CI run of 2026-12-23 (commit 80fd5cf), as tabulated in the README's Results.
+The CI figures are from `signoff run signoff/gulcap.toml` in the clean-clone CI run of 2026-12-24 (commit 462fa47), as tabulated in the README's Results.
 
 | Parameter | Conditions | Value | Limit | Source | Run |
 |---|---|---|---|---|---|
@@ -101,9 +101,9 @@ The CI figures are from `signoff run signoff/gulcap.toml` in the clean-clone CI 
 | Stable share of challenges at enrolment, ss_cold | 1,000 dies | 78.1 % | at least 35 % | model | CI |
 | Stable share of challenges at enrolment, ff_hot | 1,000 dies | 75.0 % | at least 35 % | model | CI |
 | Stable share of challenges at enrolment, ff_hot_low | 1,000 dies | 75.0 % | at least 35 % | model | CI |
-| Model step error over 32 challenges, share of max(10 % of dV, 0.2 mV) | tt, 2 samples | 0.72 and 1.03 | at most 1, missed | model against extracted array | CI |
+| Model step error over 32 challenges, share of max(10 % of dV, 0.2 mV) | tt, 2 samples | 0.029 and 0.021 | at most 1 | model against extracted array | CI |
 | Sign errors of the model where its margin exceeds 3 noise sigma | tt, 2 samples | 0 | 0 | model against extracted array | CI |
-| Residual comparator offset sigma after auto-zero | 30 fixed-seed samples, worst at ff_hot_low | 0.135 mV (tt 0.049, ss_cold 0.034, ff_hot 0.074) | at most 0.25 mV | schematic | CI |
+| Residual comparator offset sigma after auto-zero | 30 fixed-seed samples, worst at ff_hot_low | 0.137 mV (tt 0.050, ss_cold 0.035, ff_hot 0.074) | at most 0.25 mV | schematic | CI |
 | Systematic differential dV without mismatch | worst of 32 challenges at 1.32 V, worst at tt | 0.072 mV | at most 0.2 mV | extracted array | CI |
 | Wake-up from PD to the first valid decision | ss_cold (ss, 1.08 V, -40 C), 1 MHz | 1.22 us | at most 2 us | extracted array | CI |
 | Power | tt (1.2 V, 27 C), 1 MHz, analog only | 88.1 uW | at most 200 uW | extracted array | CI |
@@ -125,11 +125,11 @@ The CI figures are from `signoff run signoff/gulcap.toml` in the clean-clone CI 
 The flow bench figures are from `signoff sim signoff/gulcap.toml flow` of 2026-12-23 (flow/run.sh, 2 min 23 s of wall time on 2 cores), on the sources of this datasheet.
 CI ran the same flow bench and gave the same three figures.
 
-The crossings of the ranges (ss at 1.32 V, sf, fs and the passives against the transistors) were run once outside CI and are recorded in the crossing notes.
-Every row was met there. Both whole-macro runs at ss at 1.32 V ended with the open ngspice fault and passed when rerun in another folder.
+The crossings of the ranges (ss at 1.32 V, sf, fs and the passives against the transistors) were run once outside CI on the fenced array, 2026-12-24, and are recorded in the crossing notes.
+Every row was met there. The first try lost one whole-macro run at ss, 1.32 V and -40 C to a time-step collapse before the strobe, which a second step guard in the bench removed (robustness notes); the circuit did not change.
 
 The model rows come from the model's block runs at each corner in that CI run: unit sigma, r, offsets at enrolment and at the corner, drift and the noise estimate, each simulated on the same netlists, then 1,000 virtual dies on 128 challenges (model notes).
-The model agrees with the transistors in sign on every judged challenge, and its step is within max(10 %, 0.2 mV) on every challenge of the first sample, while the second sample misses by a little (dv_err_ratio 1.03 against 1, agreement notes).
+The model agrees with the transistors in sign on every judged challenge, and its step is within 3 % of the max(10 %, 0.2 mV) bound on every challenge of both samples, about 0.002 mV rms (agreement notes).
 The first-stage gain (3.7 to 6.7 against a budget of 5) and r (3.6 to 4.3 against 1.8) miss their budgets, and each is listed in the project's open items.
 
 The flow's own power report gives 32 uW for the sequencer at the slow corner and 48 uW at the fast one, with OpenSTA's default switching activity.
@@ -150,7 +150,7 @@ Each lane is scaled to its own range.
 
 ![Both arrays with their drivers and dummy ring](layout_array.png)
 
-Intra-chip Hamming distance (%) and stable share (%) of the model at tt, ss_cold, ff_hot and ff_hot_low (FF 1.08), from the CI run of commit 80fd5cf.
+Intra-chip Hamming distance (%) and stable share (%) of the model at tt, ss_cold, ff_hot and ff_hot_low (FF 1.08), from the CI run of commit 80fd5cf; the run of commit 462fa47 gave the same intra-chip HD to the printed digits and stable shares that round to the same tenth of a per cent.
 
 ![Model figures at each corner](model_corners.png)
 
