@@ -10,14 +10,17 @@ module gulcap_step_guard(g);
   parameter real fine_high = 0.95;  // the latch decides after the buffer has switched
   parameter real near_step = 200e-12 from (0:inf);
   parameter real fine_step = 25e-12 from (0:inf);
+  parameter real after = 0 from [0:inf);  // the guard acts from this time on (past a supply ramp)
 
   // BOUND THE STEP
   // No branch is contributed, so the guard draws no current.
   analog begin
-    if (V(g) > fine_low*vdd && V(g) < fine_high*vdd)
-      $bound_step(fine_step);
-    else if (V(g) > near_low*vdd && V(g) <= fine_low*vdd)
-      $bound_step(near_step);
+    if ($abstime >= after) begin
+      if (V(g) > fine_low*vdd && V(g) < fine_high*vdd)
+        $bound_step(fine_step);
+      else if (V(g) > near_low*vdd && V(g) <= fine_low*vdd)
+        $bound_step(near_step);
+    end
   end
 
 endmodule

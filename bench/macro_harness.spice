@@ -7,14 +7,19 @@
 * time against 187 s.
 .option method=gear trtol=1
 
-* STROBE STEP GUARD
+* STROBE STEP GUARDS
 * A time step of about 1 ns that takes in the strobe edge makes Newton diverge in the StrongARM, whose
 * MOS model has no voltage limiting, until the iterate is NaN. ngspice retries the shorter step from that
-* iterate, so every retry fails down to "Timestep too small". The guard bounds the step to 25 ps while
-* the input of the strobe buffer crosses its threshold, and to 200 ps on the approach. It carries no
-* current.
-.model strobe_guard gulcap_step_guard vdd={vdd}
+* iterate, so every retry fails down to "Timestep too small". The first guard bounds the step to 25 ps
+* while the input of the strobe buffer, G5, crosses from 0.35 to 0.75 VDD, which takes in the strobe
+* edge, and to 200 ps on the approach. The latch guards hold 25 ps while either StrongARM output is
+* between 0.05 and 0.95 VDD, so a late decision is covered as well; they start after the supply ramp,
+* through which the outputs follow VDDA. No guard carries current.
+.model strobe_guard gulcap_step_guard vdd={vdd} fine_high=0.75
 Nstrobe_guard xmacro.xphase.g5 strobe_guard
+.model latch_guard gulcap_step_guard vdd={vdd} near_low=0.05 fine_low=0.05 fine_high=0.95 after=0.2u
+Nlatch_guard_p xmacro.xcomp.lp latch_guard
+Nlatch_guard_n xmacro.xcomp.ln latch_guard
 * G5 rises about tenfold in 10 ns as X5, the last delay node, falls through the inverter's threshold,
 * so a 10 ns step can leap from below the approach window over the whole edge (ss, 1.32 V, -40 C). A
 * second guard bounds the step to 1 ns while X5 falls from 0.8 to 0.45 VDD, which leads G5 into its

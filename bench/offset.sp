@@ -28,11 +28,15 @@ Vpd pd_s 0 0
 Rpd pd_s pd 1k
 Xphase clk eval pd rst rstb cl1 cl1b cl2 cl2b cl3 cl3b swap strobe vdda 0 gulcap_phase
 
-* STROBE STEP GUARD
+* STROBE STEP GUARDS
 * A long time step across the strobe edge let Newton diverge in the StrongARM to NaN, from which no
-* shorter retry recovered (see the macro harness). The guard bounds the step there and draws no current.
-.model strobe_guard gulcap_step_guard vdd={vdd}
+* shorter retry recovered. The guards bound the step across the strobe edge and while the StrongARM
+* decides (see the macro harness), and draw no current.
+.model strobe_guard gulcap_step_guard vdd={vdd} fine_high=0.75
 Nstrobe_guard xphase.g5 strobe_guard
+.model latch_guard gulcap_step_guard vdd={vdd} near_low=0.05 fine_low=0.05 fine_high=0.95
+Nlatch_guard_p xcomp.lp latch_guard
+Nlatch_guard_n xcomp.ln latch_guard
 Xswapload swap 0 cparasitic C=5f
 
 * INPUT STEP AT SWAP

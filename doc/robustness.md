@@ -50,7 +50,7 @@ A regenerative latch with a time constant of about 25 ps cannot be solved by New
 ### Fix
 
 The benches bound the time step at the strobe edge.
-bench/gulcap_step_guard.va is compiled by OpenVAF into an OSDI device that contributes no branch and calls $bound_step: 200 ps while its node is between 0.05 and 0.35 VDD, and 25 ps between 0.35 and 0.95 VDD. The first guard stopped at 0.75 VDD and began at 0.15 VDD (see the end of this note).
+bench/gulcap_step_guard.va is compiled by OpenVAF into an OSDI device that contributes no branch and calls $bound_step: 200 ps while its node is between 0.05 and 0.35 VDD, and 25 ps between 0.35 and 0.95 VDD. The first guard stopped at 0.75 VDD and began at 0.15 VDD; the window was then widened to 0.95 VDD and later narrowed again to 0.75 VDD with guards on the StrongARM outputs (see the end of this note).
 The macro harness connects it to xmacro.xphase.g5 and the offset bench to xphase.g5.
 With it the failing transient crosses the edge in 25 ps steps (STROBEB falls over 1 ns, STROBE rises in about 0.3 ns) and runs to the end.
 The circuit is unchanged, and so are its figures (function at tt sample 1: mean step 4.1067 mV with and without the guard).
@@ -196,4 +196,29 @@ G5 rises about tenfold in 10 ns there, so any window on G5 alone can be leapt ov
 A second instance of the same guard watches X5 and bounds the step to 1 ns while X5 falls from 0.8 to 0.45 VDD, which covers the start of G5's rise at every corner and ends after G5 is inside its own windows.
 The circuit is unchanged. The failing copy then ran through, with the first strobe at 2.650798 us against 2.650857 us from the copy at reltol = 1e-4.
 The tt sample 1 deck of the next clean-clone CI run (commit 2a99742), run by hand side by side with and without the second guard, took 227 and 213 s of CPU time, with the same decisions, least steps of 2.68511 and 2.68516 mV and strobe delays of 94.266 and 94.285 ns, so the guard costs about 7 %.
+
+## Guards on the StrongARM outputs
+
+Time points of a function deck at tt (sample 1 of the run of commit 2a99742, cut to 2.75 and 3.7 us, with G5, X5 and the StrongARM outputs LP and LN saved) showed where the guards spend them: about 1,000 time points an evaluation, of which about 470 fall in the 12 ns that G5 spends between 0.35 and 0.95 VDD at 25 ps a step.
+The StrongARM had decided long before: LP and LN were between 0.05 and 0.95 VDD for only 0.16 ns (2.6654 to 2.6656 us), as STROBE rose and while G5 was near 0.5 VDD. The window to 0.95 VDD only served the late decision at ss_cold (section A collapse at ss_cold with the plate fences).
+The guard now ends its fine window at 0.75 VDD again, and two more instances of the same guard hold 25 ps while LP or LN is between 0.05 and 0.95 VDD, so the step stays short for exactly as long as the latch decides, early or late. The guard takes a new parameter, after, from which time on it acts: LP and LN follow VDDA through the 50 ns supply ramp of the macro harness, so their guards there start at 0.2 us. The offset bench, whose supply is constant, has the same guards from time zero.
+
+Side by side on the same machine, 2026-12-24:
+
+| Run | Before | After | Figures |
+|---|---|---|---|
+| function at tt, sample 1 (by hand) against `signoff sim signoff/gulcap.toml function --corner tt -j 2` | 281 s of CPU time | 243 s a run | the same decisions, least steps (2.6851 and 2.7351 mV), SWAP and strobe delays |
+| `signoff sim signoff/gulcap.toml offset --corner ff_hot_low --samples 4 -j 2` | 190 s of CPU time | 155 s | the same offsets to the printed digits (0.0871582, 0.159208, 0.232559, 0.0381056 mV) and trip windows |
+
+The function bench was then run on the new guards at five corners, eight at a time on the 8 cores (`signoff sim bench/outside_ci.toml function --corner tt,ff_hot_low,ss_cold,ss_cold_high,ff_hot --samples 6 -j 8 --out /tmp/r/stress_lg`, 2026-12-24, 17 min of wall time, 126 CPU minutes):
+
+| Corner | Samples | Ran to the end | Wrong or missing decisions | Wall time a run |
+|---|---|---|---|---|
+| tt | 1 to 6 | 6 | 0 | 278 to 296 s |
+| ff_hot_low | 1 to 6 | 6 | 0 | 255 to 318 s |
+| ss_cold | 1 to 6 | 6 | 0 | 227 to 284 s |
+| ss_cold_high | 1 to 6 | 6 | 0 | 214 to 243 s |
+| ff_hot | 1 to 6 | 6 | 0 | 198 to 231 s |
+
+No log holds "Timestep too small" or a segmentation fault. Samples 1 and 2 judged every decision (least steps 2.03 to 3.20 mV); samples 3 to 6 have least steps of 0.019 to 0.94 mV and show only that the runs go through. With eight runs at once a run took about 250 s of CPU time, against 243 s with two, so the wall times above are what CI's last phase sees.
 
