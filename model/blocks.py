@@ -202,10 +202,13 @@ def ratio_deck(g, v):
     lines += source("DNG", "d_n_g", 1, [(100, 0)])
     lines += source("DNV", "d_n_v", 1, [(launch, 0), (210, 1)])
     lines += twin_lines(g, v)
-    lines += """.option reltol=1e-4
+    # pivtol as in the drift deck, for the extracted array at -40 C
+    lines += """.option reltol=1e-4 pivtol=1e-18
 .control
 save v(ta) v(tb)
-tran 0.5n 320n
+* The plates are flat where they are read, so the step may grow to 10 ns between the edges:
+* a fifth of the time points, with r the same to four digits (tt, 2026-12-24).
+tran 0.5n 320n 0 10n
 let a0 = 1e9
 let a1 = 1e9
 let a2 = 1e9
@@ -236,37 +239,69 @@ end
 
 # RESIDUAL OFFSET
 
+INJECTION = "Binj inj_s 0 V = {amp} * v(swap) / {vdd}"
+
+
 def offset_circuit():
-    """The circuit of the offset row's bench, with its include made absolute."""
+    """The circuit of the offset row's bench, with its include made absolute.
+
+    The injection's amplitude comes from a source instead of a parameter, so the known input is set
+    by altering the source, without the reset that parses the deck again. On seeds 1, 3, 7 and 12 at
+    tt the chain offset stayed within 0.03 uV of the reset's (2026-12-24).
+    """
     text = (ROOT / "bench" / "offset.sp").read_text()
     circuit = text.split(".control")[0].splitlines()[1:]
+    if circuit.count(INJECTION) != 1:
+        raise SimulationError("offset: the bench's injection source was not found")
     comp = ROOT / "spice" / "gulcap_comp.spice"
-    return "\n".join(f".include {comp}" if line.startswith(".include") else line for line in circuit)
+    lines = []
+    for line in circuit:
+        if line.startswith(".include"):
+            line = f".include {comp}"
+        elif line == INJECTION:
+            lines.append("Vamp amp 0 0")
+            line = "Binj inj_s 0 V = v(amp) * v(swap) / {vdd}"
+        lines.append(line)
+    return "\n".join(lines)
 
 
+# The stage outputs are read where the strobe's delay node G5 enters the strobe guard's fine window
+# (0.35 VDD, the guard's fine_low), about 2.8 ns before the strobe's half-crossing; up to there the
+# top-plate step and the latch input stayed within 1 uV of their values 1 ns before the strobe
+# (tt, seed 3, 2026-12-24). Only the first seed's first run goes on to the strobe, for the delay
+# from the reading to the strobe that the drift runs need; the other runs stop just past the
+# reading and skip the strobe edge and the latch's decision, which took about a third of the
+# time points.
 OFFSET_CONTROL = """.control
 set half = $&vdd
 let half = $half/2
 set half = "$&half"
-save v(clk) v(ta) v(tb) v(swap) v(strobe) v(rst) v(cl1) v(cl3) v(xcomp.o3p) v(xcomp.o3n)
+let fine = 0.35 * $&vdd
+set fine = "$&fine"
+* The first run stops a little above the reading's level, so that the reading lies inside the run.
+let past = 0.4 * $&vdd
+set past = "$&past"
+save v(clk) v(ta) v(tb) v(swap) v(strobe) v(rst) v(cl1) v(cl3) v(xphase.g5) v(xcomp.o3p) v(xcomp.o3n)
 let run_stop = tstop
 set run = 0
 set zero_failed = 0
 repeat 2
-  if $run = 0
-    alterparam amp = 0
-  else
-    alterparam amp = {probe}
+  if $run = 1
+    alter vamp dc = {probe}
   end
-  reset
   if $run = 0
-    * The first run ends just after the strobe, where the stage outputs are read.
-    stop when v(strobe) > $half
+    if {to_strobe} = 1
+      stop when v(strobe) > $half
+    else
+      stop when v(xphase.g5) > $past
+    end
   end
   if $run = 1
     delete all
   end
-  tran 1n $&run_stop
+  * A step of up to 4 ns between the edges (the bench's tran takes 1 ns) saved about a sixth of
+  * the time points and moved the offset by less than 0.03 uV (tt, seeds 3, 7 and 12, 2026-12-24).
+  tran 1n $&run_stop 0 4n
   let clk_at = 0
   let rst_at = 0
   let cl1_at = 0
@@ -278,9 +313,13 @@ repeat 2
   meas tran cl1_at when v(cl1)=$&half fall=1
   meas tran cl3_at when v(cl3)=$&half fall=1
   meas tran swap_at when v(swap)=$&half rise=1
-  meas tran strobe_at when v(strobe)=$&half rise=1
+  let read_at = 0
+  meas tran read_at when v(xphase.g5)=$fine rise=1
+  if $run = 0 & {to_strobe} = 1
+    meas tran strobe_at when v(strobe)=$&half rise=1
+  end
   let before_swap = swap_at - 1n
-  let before_strobe = strobe_at - 1n
+  let before_strobe = read_at
   let dab = v(ta) - v(tb)
   let d3 = v(xcomp.o3p) - v(xcomp.o3n)
   let before = 1e9
@@ -290,8 +329,16 @@ repeat 2
   meas tran after find dab at=$&before_strobe
   meas tran latch_in find d3 at=$&before_strobe
   let step = after - before
+  * A reading that G5 did not reach after SWAP is a failed measurement.
+  let read_failed = 0
+  if read_at <= swap_at
+    let read_failed = 1
+  end
   if $run = 0
-    if abs(before) > 1e8 | abs(after) > 1e8 | abs(latch_in) > 1e8
+    if abs(before) > 1e8 | abs(after) > 1e8 | abs(latch_in) > 1e8 | read_failed > 0
+      set zero_failed = 1
+    end
+    if {to_strobe} = 1 & strobe_at <= read_at
       set zero_failed = 1
     end
     set step_zero = "$&step"
@@ -305,6 +352,8 @@ repeat 2
     set phase_cl3 = "$&phase"
     let phase = 1e9 * (swap_at - clk_at)
     set phase_swap = "$&phase"
+    let phase = 1e9 * (read_at - clk_at)
+    set phase_read = "$&phase"
     let phase = 1e9 * (strobe_at - clk_at)
     set phase_strobe = "$&phase"
   else
@@ -312,26 +361,30 @@ repeat 2
     * through the two runs.
     let gain = (latch_in - $latch_zero) / (step - $step_zero)
     let chain_offset_mv = 1e3 * ($step_zero - $latch_zero / gain)
-    if $zero_failed = 0 & abs(before) < 1e8 & abs(after) < 1e8 & abs(latch_in) < 1e8
+    if $zero_failed = 0 & abs(before) < 1e8 & abs(after) < 1e8 & abs(latch_in) < 1e8 & read_failed = 0
       echo "chain_offset_mv = $&chain_offset_mv"
       echo "chain_gain = $&gain"
       echo "phase_rst_ns = $phase_rst"
       echo "phase_cl1_ns = $phase_cl1"
       echo "phase_cl3_ns = $phase_cl3"
       echo "phase_swap_ns = $phase_swap"
-      echo "phase_strobe_ns = $phase_strobe"
+      echo "phase_read_ns = $phase_read"
+      if {to_strobe} = 1
+        echo "phase_strobe_ns = $phase_strobe"
+      end
     else
       echo "offset: a measurement failed"
     end
   end
-  let run_stop = strobe_at + 2n
+  let run_stop = read_at + 0.2n
   set run = 1
 end
 .endc"""
 
 
-def offset_deck(probe):
-    return offset_circuit() + "\n" + OFFSET_CONTROL.replace("{probe}", f"{probe:g}")
+def offset_deck(probe, to_strobe=False):
+    control = OFFSET_CONTROL.replace("{probe}", f"{probe:g}").replace("{to_strobe}", "1" if to_strobe else "0")
+    return offset_circuit() + "\n" + control
 
 
 # LATCH OFFSET
@@ -344,7 +397,7 @@ Vp inp_s 0 0.6
 Rp inp_s inp 1k
 Vn inn_s 0 0.6
 Rn inn_s inn 1k
-Vstrobe strobe_s 0 pwl(0 0 2n 0 2.05n {vdd})
+Vstrobe strobe_s 0 pwl(0 0 0.5n 0 0.55n {vdd})
 Rstrobe strobe_s strobe 1k
 Xlatch inp inn strobe lp ln vdda 0 gulcap_strongarm
 Xhold ln lp dec decb vdda 0 gulcap_srlatch
@@ -375,11 +428,16 @@ repeat 12
   let minus = 0.6 - $din / 2
   alter vp dc = $&plus
   alter vn dc = $&minus
-  tran 20p 5n
+  * The step stays bounded by the 20 ps print step: at 100 ps the trip points at 1.08 V moved by
+  * up to 0.4 mV towards zero, while 10 ps and 5 ps agreed with 20 ps within one 0.1 mV bin
+  * (tt, seed 9, 2026-12-24). The strobe rises at 0.5 ns instead of 2 ns, from the same settled
+  * operating point, and the outputs are read 2.5 ns after it, as before: the trip points of seeds
+  * 1, 3, 9 and 16 at 1.08 V stayed the same.
+  tran 20p 3.5n
   let high = 1e9
   let low = 1e9
-  meas tran high find v(lp) at=4.5n
-  meas tran low find v(ln) at=4.5n
+  meas tran high find v(lp) at=3n
+  meas tran low find v(ln) at=3n
   if abs(high) > 1e8 | abs(low) > 1e8
     set ok = 0
   end
@@ -411,29 +469,64 @@ end
 # ADDITIVE DRIFT
 
 def drift_deck(g, v, phases):
-    """One challenge from the parked state, read on both plates from the last clamp's release to the strobe."""
+    """One challenge from the parked state, read on both plates from the last clamp's release to the strobe,
+    then the same challenge with G and V exchanged.
+
+    A selector exchanges the waveforms of the G and V groups' D_N sources for the second run, so both
+    runs share one parse of the extracted array and one mismatch draw. It takes a challenge whose G
+    and V groups share no twin, as the exchange of (g, v) for (v, g) does then.
+    """
+    g = np.asarray(g, dtype=bool)
+    v = np.asarray(v, dtype=bool)
+    if np.any(g & v):
+        raise SimulationError("drift: a twin is in both the G and the V group")
     lines = [".csparam vdd={vdd}", HARNESS]
-    lines += array_drive(g, v, phases, phases["strobe"] + 3)
+    renamed = {"VDNG d_n_g 0 ": "VDNG d_n_g_w 0 ", "VDNV d_n_v 0 ": "VDNV d_n_v_w 0 "}
+    for line in array_drive(g, v, phases, phases["strobe"] + 3):
+        for old, new in renamed.items():
+            if line.startswith(old):
+                line = new + line[len(old):]
+                renamed[old] = None
+        lines.append(line)
+    if any(renamed.values()):
+        raise SimulationError("drift: the D_N group sources were not found in the drive")
+    lines += [
+        "* SELECTOR: 0 drives the challenge, 1 the challenge with G and V exchanged",
+        "Vsel sel 0 0",
+        "Bdng d_n_g 0 V = v(d_n_g_w) + v(sel) * (v(d_n_v_w) - v(d_n_g_w))",
+        "Bdnv d_n_v 0 V = v(d_n_v_w) + v(sel) * (v(d_n_g_w) - v(d_n_v_w))"]
     rise = LAUNCH + HALF_PERIOD
     lines.append(f".csparam cl3_at={rise + phases['cl3']:.4f}e-9")
     lines.append(f".csparam strobe_at={rise + phases['strobe']:.4f}e-9")
-    lines += """.option reltol=1e-4
+    # At -40 C some of the extracted array's pivots fall below SPARSE's default pivtol of 1e-13, and
+    # the matrix was ordered again at every factorisation: 1e-18 kept the iterations and the windows
+    # to the printed digits and took a third of the time (ss_cold, seed 3, 2026-12-24).
+    lines += """.option reltol=1e-4 pivtol=1e-18
 .control
 save v(ta) v(tb)
-tran 1n $&stop 0 10n
-let a0 = 1e9
-let a1 = 1e9
-let b0 = 1e9
-let b1 = 1e9
-meas tran a0 find v(ta) at=$&cl3_at
-meas tran a1 find v(ta) at=$&strobe_at
-meas tran b0 find v(tb) at=$&cl3_at
-meas tran b1 find v(tb) at=$&strobe_at
-if abs(a0) < 1e8 & abs(a1) < 1e8 & abs(b0) < 1e8 & abs(b1) < 1e8
-  let window_mv = 1e3 * ((a1 - a0) - (b1 - b0))
-  echo "window_mv = $&window_mv"
-else
-  echo "drift: a plate measurement failed"
+set run = 0
+repeat 2
+  tran 1n $&stop 0 10n
+  let a0 = 1e9
+  let a1 = 1e9
+  let b0 = 1e9
+  let b1 = 1e9
+  meas tran a0 find v(ta) at=$&cl3_at
+  meas tran a1 find v(ta) at=$&strobe_at
+  meas tran b0 find v(tb) at=$&cl3_at
+  meas tran b1 find v(tb) at=$&strobe_at
+  if abs(a0) < 1e8 & abs(a1) < 1e8 & abs(b0) < 1e8 & abs(b1) < 1e8
+    let window_mv = 1e3 * ((a1 - a0) - (b1 - b0))
+    if $run = 0
+      echo "window_x_mv = $&window_mv"
+    else
+      echo "window_swapped_mv = $&window_mv"
+    end
+  else
+    echo "drift: a plate measurement failed"
+  end
+  alter vsel dc = 1
+  set run = 1
 end
 .endc""".splitlines()
     return "\n".join(lines)

@@ -83,8 +83,11 @@ def main():
         add(f"noise_{condition}", "Gulcap comparator noise, three preamplifiers in their amplify phase",
             condition, None, blocks.noise_deck(), ["noise_estimate_uv"])
         for seed in OFFSET_SEEDS:
+            # the first seed's run goes on to the strobe, for the delay from the reading to the strobe
+            to_strobe = seed == OFFSET_SEEDS[0]
             add(f"offset_{condition}_{seed}", "Gulcap residual offset from the stage outputs", condition,
-                seed, blocks.offset_deck(PROBE_V), ["chain_offset_mv", "chain_gain", "phase_cl3_ns"])
+                seed, blocks.offset_deck(PROBE_V, to_strobe),
+                ["chain_offset_mv", "chain_gain", "phase_cl3_ns"] + (["phase_strobe_ns"] if to_strobe else []))
             add(f"latch_{condition}_{seed}", "Gulcap StrongARM trip point", condition, seed,
                 blocks.LATCH_DECK, ["latch_trip_mv"])
     results = dict(zip(names, blocks.run_all(jobs, workers)))
@@ -98,16 +101,21 @@ def main():
         phases[condition] = {
             phase: float(np.median([one(f"offset_{condition}_{seed}", f"phase_{phase}_ns")
                                     for seed in OFFSET_SEEDS]))
-            for phase in ("rst", "cl1", "cl3", "swap", "strobe")}
+            for phase in ("rst", "cl1", "cl3", "swap", "read")}
+        # The strobe follows G5's entry into the guard's fine window by a buffer's delay, which the
+        # first seed's run measures; the seeds' own timing spreads by several ns at 1.08 V.
+        first = f"offset_{condition}_{OFFSET_SEEDS[0]}"
+        phases[condition]["strobe"] = phases[condition]["read"] + one(first, "phase_strobe_ns") \
+            - one(first, "phase_read_ns")
         timing = phases[condition]
-        if not 0 < timing["rst"] < timing["cl1"] < timing["cl3"] < timing["swap"] < timing["strobe"] < 450:
+        if not 0 < timing["rst"] < timing["cl1"] < timing["cl3"] < timing["swap"] < timing["read"] \
+                < timing["strobe"] < 450:
             raise blocks.SimulationError(f"phase timing out of order at {condition}: {timing}")
     jobs, names = [], []
     for condition in conditions:
         for seed in DRIFT_SEEDS:
-            for label, (first, second) in (("x", (g, v)), ("swapped", (v, g))):
-                add(f"drift_{condition}_{seed}_{label}", "Gulcap leakage drift over one challenge",
-                    condition, seed, blocks.drift_deck(first, second, phases[condition]), ["window_mv"])
+            add(f"drift_{condition}_{seed}", "Gulcap leakage drift over one challenge", condition, seed,
+                blocks.drift_deck(g, v, phases[condition]), ["window_x_mv", "window_swapped_mv"])
     results.update(zip(names, blocks.run_all(jobs, workers)))
 
     # PARAMETERS
@@ -135,7 +143,7 @@ def main():
     offsets = np.array([[one(f"offset_{c}_{s}", "chain_offset_mv")
                          + one(f"latch_{c}_{s}", "latch_trip_mv") / one(f"offset_{c}_{s}", "chain_gain")
                          for c in conditions] for s in OFFSET_SEEDS])
-    drifts = np.array([[(one(f"drift_{c}_{s}_x", "window_mv") + one(f"drift_{c}_{s}_swapped", "window_mv")) / 2
+    drifts = np.array([[(one(f"drift_{c}_{s}", "window_x_mv") + one(f"drift_{c}_{s}", "window_swapped_mv")) / 2
                         for c in conditions] for s in DRIFT_SEEDS])
     shift = offsets[:, 1] - offsets[:, 0]
     low, high = sigma_interval(shift.std(ddof=1), len(shift))

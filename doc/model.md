@@ -44,15 +44,15 @@ Mismatch runs use the kit's *_mismatch sections with fixed seeds, because the mo
 |---|---|---|
 | units_* | 512 cap_cmim units of 1.15 x 1.15 um, one mismatch draw each, seed 1, read by an AC current at 1 MHz | C_u and sigma_u |
 | ratio_* | extracted array with both gulcap_tgrst cells, stage 1 and its bias (the plate harness), no mismatch, the function bench's challenge | r of each array |
-| offset_*_1 to 20 | the circuit of the offset row's bench (gulcap_comp, gulcap_phase, both gulcap_tgrst cells, plate load), seeds 1 to 20 | residual chain offset, chain gain and the phase timing |
+| offset_*_1 to 20 | the circuit of the offset row's bench (gulcap_comp, gulcap_phase, both gulcap_tgrst cells, plate load), seeds 1 to 20, with the injection's amplitude on a source | residual chain offset, chain gain and the phase timing |
 | latch_*_1 to 20 | gulcap_strongarm with gulcap_srlatch, seeds 1 to 20 | latch trip point |
-| drift_*_1 to 6 | plate harness on the extracted array, one challenge and the same with G and V exchanged, from the parked state, seeds 1 to 6 | additive drift |
+| drift_*_1 to 6 | plate harness on the extracted array, one challenge and then the same with G and V exchanged in the same deck, from the parked state, seeds 1 to 6 | additive drift |
 | noise_* | the comparator noise bench (three preamplifiers in their amplify phase) | noise estimate |
 
 - The parasitic ratio is taken by charge sharing. With the plates released, the 8 G units step up alone and then the 8 V units step down alone, and each step is read 100 ns after its edge. Each step is VDD C_group / (C_G + C_V + C_P), so r = VDD / (step_G + step_V) - 1 needs no unit calibration.
-- The residual offset is read without a search. Each seed runs the offset circuit twice, with no input and with the offset bench's 10 mV injection step at SWAP, and reads the top-plate step and the latch input 1 ns before the strobe. The line through the two runs gives the chain gain and the step at which the latch input crosses zero.
+- The residual offset is read without a search. Each seed runs the offset circuit twice, with no input and with the offset bench's 10 mV injection step at SWAP, and reads the top-plate step and the latch input where the strobe's delay node G5 enters the strobe guard's fine window (0.35 VDD), about 2.8 ns before the strobe at tt. The line through the two runs gives the chain gain and the step at which the latch input crosses zero. Up to that point the readings stayed within 1 uV of those 1 ns before the strobe, where the offset bench reads (tt, seed 3), and the runs stop there, so they skip the strobe edge and the latch's decision. The first seed's run goes on to the strobe once, for the delay from the reading to the strobe that the drift runs need. The known input is set by altering a source (Vamp) that the model puts in place of the bench's parameter, so the second run needs no new parse and keeps the draw.
 - The latch input is clamped to VCM rather than auto-zeroed, so the StrongARM's own offset is not in that reading. It is found by a 10-step search on the latch alone (inputs altered in place, so the models are read once) and divided by the chain gain. The two parts come from different devices and so are independent draws, and each seed keeps its own pair across the two conditions.
-- The drift runs launch the challenge on a falling clock edge from the parked state, release at the next rising edge and read TA - TB from the release of the last clamp (CL3) to the strobe, the window in which a move of a plate reaches the latch. RST, CL1, CL3, SWAP and STROBE follow the median phase timing that the offset runs read from gulcap_phase at the same condition. The challenge with G and V exchanged reverses the signal and not the leakage, so half the sum of the two readings is the additive part a.
+- The drift runs launch the challenge on a falling clock edge from the parked state, release at the next rising edge and read TA - TB from the release of the last clamp (CL3) to the strobe, the window in which a move of a plate reaches the latch. RST, CL1, CL3 and SWAP follow the median phase timing that the offset runs read from gulcap_phase at the same condition, and STROBE the median reading time plus the first seed's delay from the reading to the strobe (the seeds' strobe times spread by several ns at 1.08 V). The challenge with G and V exchanged reverses the signal and not the leakage, so half the sum of the two readings is the additive part a. Both run in one deck: a selector source exchanges the waveforms of the G and V groups' D_N sources for the second run, which gave the same two readings within 0.1 uV as separate decks (tt, seed 3: -1.0265 and 1.0316 mV against -1.0265 and 1.0315 mV).
 - Every EN, EN_N and D_N line has its own 1 kOhm from its group's source, as in the drift bench. A first version shared one resistor among the lines of a group, which gave the floating units' gates a common source impedance about 50 times higher, and the additive part came out about five times smaller than the drift bench's.
 - On seed 1 at ff_hot_low, with the drift bench's phase timing, the model's drift deck gives the drift bench's first-evaluation steps within 1 uV (0.5799 and -0.7818 mV against 0.5793 and -0.7820 mV, `signoff sim bench/drift.toml drift --corner ff_hot_low --samples 2`). The exchanged challenge run first from the parked state gave the same step within 2 uV as when it follows the first challenge, so the separate runs lose nothing.
 - Only the first evaluation of a challenge is simulated. It carried the largest additive part in every recorded drift run (see the leakage drift notes). The drift of the function bench's challenge is used for all 128 challenges.
@@ -101,7 +101,27 @@ The series device M3 then leaks only through the floating middle node, and the p
 
 Before the offset bench went to the default reltol, a corner took 400 to 550 s of CPU time in ngspice and about 4 s for the dies. With two parallel ngspice runs on a loaded machine that was 3.4 to 4.7 minutes of wall time. Most of it is the 40 offset runs. This is above the plan's 3 CPU minutes a corner.
 
-The offset runs take the offset bench's circuit and options, so they went to the default reltol with it (robustness notes, Default tolerances). `GULCAP_MODEL_JOBS=2 signoff sim signoff/gulcap.toml model --corner tt`, 2026-12-24, with six other ngspice runs on the 8 cores, then took 344 s of CPU time and 183 s of wall time, with the same figures as before to the printed digits (intra_hd 0.039 %, stable 76.6 %). Summed over the runs from the run folders' file times (wall time of each run), the 40 offset runs took 187 s, the 40 latch searches 63 s, the 24 drift runs 78 s and the two ratio runs 14 s. The drift decks keep reltol = 1e-4, because at the default a seed's drift moved by up to 0.022 mV. The corner is still above the plan's 3 CPU minutes and the 5 CPU minutes that the model may take (pending, key model_budget).
+The offset runs take the offset bench's circuit and options, so they went to the default reltol with it (robustness notes, Default tolerances). `GULCAP_MODEL_JOBS=2 signoff sim signoff/gulcap.toml model --corner tt`, 2026-12-24, with six other ngspice runs on the 8 cores, then took 344 s of CPU time and 183 s of wall time, with the same figures as before to the printed digits (intra_hd 0.039 %, stable 76.6 %). The same bench with three parallel runs on an otherwise idle machine took 398 s of CPU time at tt (2026-12-24): 218 s in the 40 offset runs, 73 s in the 40 latch searches, 86 s in the 24 drift runs and 18 s in the two ratio runs (sums of each run's wall time from the run folders' file times).
+
+The runs were then cut down without changing what they measure (model time attempts):
+
+- The offset runs stop where G5 enters the strobe guard's fine window and read there, and only the first seed's run goes on to the strobe. The strobe edge and the latch's decision had taken about a third of the time points.
+- Their transients take steps of up to 4 ns between the edges (1 ns before), and the known input is altered on a source instead of a parameter, so the second run needs no reset.
+- Each drift deck runs the challenge and the exchanged challenge one after the other, so the extracted array (about 2.3 s to read and expand) is read 12 times instead of 24.
+- The ratio runs take steps of up to 10 ns between the edges.
+- The latch searches raise the strobe at 0.5 ns instead of 2 ns.
+- The decks of the extracted array set pivtol = 1e-18. At -40 C the default 1e-13 made SPARSE order the matrix again at every factorisation, and a drift deck took 16 s instead of 6 s.
+
+Each change was run against the earlier deck on a few seeds (comments in model/blocks.py). At tt the bench's figures are the same as before to the printed digits, except for the drift sigmas, which moved by up to 3 % (enrol drift sigma 0.00167 against 0.00172 mV) because STROBE now comes from the median reading time and the first seed's delay. At the other corners intra_hd and stable are the same as in the earlier CI runs to the printed digits. Each corner alone, with three parallel ngspice runs on an otherwise idle machine (`signoff sim signoff/gulcap.toml model --corner C`, 2026-12-24), took:
+
+| Corner | CPU time of the ngspice runs | CPU time of the dies | wall time | intra_hd | stable |
+|---|---|---|---|---|---|
+| tt | 222.5 s | 3.7 s | 81 s | 0.039 % | 76.6 % |
+| ss_cold | 233.3 s | 3.7 s | 83 s | 0.021 % | 78.1 % |
+| ff_hot | 222.5 s | 3.8 s | 80 s | 0.054 % | 75.0 % |
+| ff_hot_low | 228.5 s | 3.8 s | 82 s | 0.366 % | 75.0 % |
+
+This is within the 5 CPU minutes that the model may take and above the plan's 3 CPU minutes (pending, key model_budget). The CPU time of a run depends on the load: with two corners of the model at once (six ngspice runs), ss_cold took 346 s and ff_hot_low 323 s, and the same offset deck took 3.2 s alone and 4.3 to 4.6 s among six. The CPU time in the CI run, where every bench runs at once, is in the README.
 The number of parallel ngspice runs is set by GULCAP_MODEL_JOBS and is 3 unless given.
 
 ## With the plate fences

@@ -1,0 +1,41 @@
+# Model time attempts: the CPU time of the model bench a corner
+
+The model may take 5 CPU minutes a corner, and the plan gives it 3. Each attempt below was run with `signoff sim signoff/gulcap.toml model --corner C` unless said otherwise; CPU times are the bench's own block_cpu_s (the ngspice runs) and die_cpu_s (the 1,000 dies).
+
+## Attempt 1: the offset runs at the default reltol
+
+The offset runs take the offset bench's circuit and options, and went to reltol = 1e-3 with it (robustness notes, Default tolerances). Before, a corner took 400 to 550 s of CPU time. After, tt took 344 s with two parallel runs among six other ngspice runs (2026-12-24) and 398 s with three parallel runs on an otherwise idle machine (2026-12-24, after a restart of the machine). Not enough.
+
+## Attempt 2: the same measurements in fewer time points and fewer parses
+
+Changes, each run against the earlier deck on a few seeds (model notes, Run time; comments in model/blocks.py):
+
+- offset runs read where the strobe's delay node enters the strobe guard's fine window and stop just past it; the first seed's run goes on to the strobe for the delay to it;
+- offset transients with steps of up to 4 ns between the edges, and the known input altered on a source instead of a parameter with a reset;
+- the drift challenge and the exchanged challenge in one deck, with a selector source that exchanges the G and V groups' D_N waveforms;
+- ratio transients with steps of up to 10 ns between the edges;
+- the latch search's strobe at 0.5 ns instead of 2 ns;
+- pivtol = 1e-18 in the decks of the extracted array, where at -40 C the default made SPARSE order the matrix again at every factorisation (a drift deck took 16 s at ss_cold, 6 s after).
+
+Tried and not taken:
+
+- the latch search with steps of up to 100 ps: its trip points at 1.08 V moved by up to 0.4 mV towards zero (seed 9 at tt: -15.87 mV against -16.16 mV at 5 and 10 ps and -16.26 mV at 20 ps), so the 20 ps bound stays;
+- KLU instead of SPARSE: a drift deck at tt took 3.7 s against 3.1 s, and one at ss_cold had not finished after 10 minutes and was stopped;
+- vntol = 1e-6 and abstol = 1e-12 in the offset runs: 2 to 4 % fewer iterations;
+- noopiter: about 100 fewer iterations of some 3,400 in an offset deck;
+- pivtol = 1e-18 in the whole-macro function bench at ss_cold: 254 s against 257 s, so it stays out of the benches.
+
+Result, each corner alone with three parallel runs on an otherwise idle machine, 2026-12-24:
+
+| Corner | block_cpu_s | die_cpu_s | wall_s |
+|---|---|---|---|
+| tt | 222.5 | 3.7 | 81 |
+| ss_cold | 233.3 | 3.7 | 83 |
+| ff_hot | 222.5 | 3.8 | 80 |
+| ff_hot_low | 228.5 | 3.8 | 82 |
+
+Within the 5 CPU minutes at every corner when the model runs alone, and above the plan's 3. With two corners at once (six ngspice runs on the 8 cores), ss_cold took 346 s and ff_hot_low 323 s: the CPU time of a run grows with the load on the machine. The CI run's figures are in the README.
+
+## What is left
+
+The 40 offset runs are now about 60 % of the time, at about 1,700 iterations a run pair, and the plan asks for two runs a seed at 20 seeds and both conditions (DR26). The 40 latch searches are about a quarter.
