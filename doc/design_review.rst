@@ -197,7 +197,7 @@ Held-out runs of the first cut at other mismatch draws and corners were made bes
      - medium
      - Bisection offsets for the model at enrolment and at each corner on 30 seeds would take 60 CPU minutes, and a single agree run with 32 challenges would exceed 5 minutes.
      - The model reads offsets from the stage outputs with a zero and a known input on at least 20 seeds, and the agree bench drives the array directly in runs of at most 5 minutes.
-     - model and agree run times in the model notes and the agreement notes; the model still takes 400 to 550 CPU seconds a corner (pending, key model_budget)
+     - model and agree run times in the model notes, the agreement notes and the README; in the CI run of 9e272a8 the model took 256 to 268 CPU seconds a corner in its ngspice runs and the agree runs 3 min 46 s and 3 min 47 s, and the plan's 3 CPU minutes for the model are still missed (pending, key model_budget)
    * - DR27
      - medium
      - Magic's default ext2spice threshold of 2 fF on this kit would drop every coupling that sys_dv and the layout fault rely on.

@@ -76,7 +76,7 @@ VCM is 0.6 V because the first preamplifier's tail must keep its saturation marg
 
 ## Results
 
-The table is signoff's specification table from `signoff run signoff/gulcap.toml` in a clean-clone run of .ci/run on 2026-12-24 (commit 462fa47, 25 min 20 s of wall time and 177 CPU minutes on 8 cores), which ended SIGNOFF OPEN with only the model fault open.
+The table is signoff's specification table from `signoff run signoff/gulcap.toml` in a clean-clone run of .ci/run on 2026-12-24 (commit 9e272a8, 19 min 59 s of wall time and 141 CPU minutes on 8 cores), which ended SIGNOFF OPEN with only the model fault open.
 The array is drawn with the plate fences, and every bench that holds it simulates its extraction (capacitance only), while the comparator, reset cells, bias and phase generator stay schematic, which signoff's status column calls "on the schematic".
 The PUF rows come from the model, whose block runs are transistor simulations of the same netlists at each corner.
 Every row is met. The model fault that is not caught is listed in signoff/pending with its reason.
@@ -84,15 +84,15 @@ Every row is met. The model fault that is not caught is listed in signoff/pendin
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Inter-chip Hamming distance of unmasked 128-bit responses (model) | at least 45, at most 55 | 49.947 | % | ff_hot_low | 49.947 | 50.018 | met on the schematic |
-| Mean intra-chip Hamming distance over enrolled-stable bits (model) | at most 2 | 0.36616 | % | ff_hot_low | 0.021197 | 0.36616 | met on the schematic |
-| Mean intra-chip Hamming distance, stretch (model) | at most 1 | 0.36616 | % | ff_hot_low | 0.021197 | 0.36616 | met on the schematic (stretch) |
-| Challenges stable at enrolment (model) | at least 35 | 74.986 | % | ff_hot_low | 74.986 | 78.138 | met on the schematic |
+| Mean intra-chip Hamming distance over enrolled-stable bits (model) | at most 2 | 0.36614 | % | ff_hot_low | 0.021197 | 0.36614 | met on the schematic |
+| Mean intra-chip Hamming distance, stretch (model) | at most 1 | 0.36614 | % | ff_hot_low | 0.021197 | 0.36614 | met on the schematic (stretch) |
+| Challenges stable at enrolment (model) | at least 35 | 74.986 | % | ff_hot | 74.986 | 78.141 | met on the schematic |
 | Model dV error over 32 challenges, as a share of max(10 % of dV, 0.2 mV) (model vs transistors) | at most 1 | 0.028786 |  | tt sample 1 | 0.021093 | 0.028786 | met on the schematic |
 | Challenges whose model sign differs from the transistors' decision where the model margin exceeds 3 noise sigma | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | Residual comparator offset sigma after auto-zero (transistors, fixed-seed mismatch) | at most 0.25 | 0.13672 | mV | ff_hot_low, sigma of 30 samples | 0.034662 | 0.13672 | met on the schematic |
 | Systematic differential dV of the arrays without mismatch, worst of 32 challenges at 1.32 V (transistors, extracted arrays) | at most 0.2 | 0.0722 | mV | tt vdd=1.32 | 0.0663 | 0.0722 | met on the schematic |
 | Wake-up from power-down to the first valid decision, 1 MHz clock (transistors) | at most 2 | 1.2185 | us | ss_cold | 1.2185 | 1.2185 | met on the schematic |
-| Power at 1.2 V, 27 C and a 1 MHz clock (transistors) | at most 200 | 88.089 | uW | tt | 88.089 | 88.089 | met on the schematic |
+| Power at 1.2 V, 27 C and a 1 MHz clock (transistors) | at most 200 | 88.093 | uW | tt | 88.093 | 88.093 | met on the schematic |
 | Analog power-down current (transistors) | at most 2 | 1.4777 | uA | ff_hot | 1.4777 | 1.4777 | met on the schematic |
 | Whole macro at the typical corner: wrong or missing decisions and counts (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | Whole macro at every corner: wrong or missing decisions and counts (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
@@ -104,15 +104,15 @@ Every row is met. The model fault that is not caught is listed in signoff/pendin
 | Worst setup slack at the slow and fast corners with a 5 % derate | at least 0 | 7.65 | ns | tt | 7.65 | 7.65 | met |
 | Worst hold slack at the slow and fast corners with a 5 % derate | at least 0 | 0.12 | ns | tt | 0.12 | 0.12 | met |
 | Top-plate steps of a challenge run right after another, against the same challenge run from the parked state, worst evaluation (transistors, arrays with both reset cells) | at most 0.1 | 0.0407 | mV | ff_hot_low sample 2 | 0.0161 | 0.0407 | met on the schematic |
-| Mean intra-chip Hamming distance over enrolled-stable bits at the hot, low-supply corner (model) | at most 2 | 0.36616 | % | ff_hot_low | 0.36616 | 0.36616 | met on the schematic |
+| Mean intra-chip Hamming distance over enrolled-stable bits at the hot, low-supply corner (model) | at most 2 | 0.36614 | % | ff_hot_low | 0.36614 | 0.36614 | met on the schematic |
 
 The model gives inter-chip HD 50.01, 50.02, 50.01 and 49.95 %, intra-chip HD 0.039, 0.021, 0.054 and 0.366 %, and a stable share of 76.6, 78.1, 75.0 and 75.0 % at tt, ss_cold, ff_hot and ff_hot_low.
 The offset row's sigma is 0.050 mV at tt, 0.035 mV at ss_cold, 0.074 mV at ff_hot and 0.137 mV at ff_hot_low, each over 30 fixed-seed samples (schematic comparator).
 The agreement bench gives dv_err_ratio 0.029 and 0.021 in its two samples, with the model's step within about 0.002 mV rms of the extracted array's (agreement notes).
 Every function run at every corner (two samples each) had no wrong or missing decision.
 In the same CI run the drawn array's own configuration, signoff/gulcap_array.toml, ended SIGNOFF PASS: zero DRC errors, an LVS match, sys_dv met on the extracted array alone at tt, ss_cold and ff_hot, and the guard fault caught.
-The run before it (commit 2a99742, 24 min 52 s) gave the same figures except agree_dv (0.032 and 0.024 with the deck's earlier reltol of 1e-4).
-In the run of commit 462fa47 three runs took over 5 minutes of wall time on the loaded machine: the function bench at ff_hot (5 min 2 s and 5 min 11 s) and the model at ss_cold (5 min 45 s for its 110 ngspice runs, three at a time), against 5 minutes (pending, key ci_budget); every other run took under 5 minutes.
+The runs before it (commits 2a99742, 462fa47 and 85b4932, 24 min 52 s, 25 min 20 s and 23 min 11 s) gave the same figures to the printed digits except agree_dv (0.032 and 0.024 in the first, with the deck's earlier reltol of 1e-4), the power (within 0.01 uW) and the model's intra_hd at ff_hot_low (0.36616 against 0.36614 %, after the model's runs were cut down; model notes, Run time).
+Every one of the run's 161 simulations took under 5 minutes of wall time (run folders' file times); the longest were the array's own sysdv run at ss_cold and 1.32 V (4 min 15 s), the model at each corner (3 min 44 s to 3 min 49 s, 256 to 268 s of CPU time in its ngspice runs and 4 s for the dies) and the agreement bench (3 min 46 s and 3 min 47 s, one a sample). In the runs of commits 462fa47 and 85b4932 the model took 4 min 53 s to 6 min 28 s a corner, and in the first of them the function bench at ff_hot took up to 5 min 11 s (CI time attempts).
 The whole macro also ran without error at the five crossings of the crossing notes, on the fenced array, after the collapse that the first crossing run found was removed (robustness notes).
 
 ## Budgets
@@ -134,7 +134,8 @@ We hold each block to the plan's budgets at the worst corner. Budgets are the pl
 | Wake-up to the first good decision | about 1.3 us | 1.22 us (ss_cold) | wake |
 | Power at tt | about 90 uW | 88.1 uW | power |
 | Power-down current at ff_hot | under 2 uA | 1.48 uA | pdcur |
-| CI on 8 cores | about 30 min, no run over 5 min | 25 min 20 s of wall time (177 CPU minutes); the longest runs took 5 min 11 s (function at ff_hot) and 5 min 45 s (model at ss_cold), **missed** for three single runs | .ci/run, commit 462fa47 |
+| CI on 8 cores | about 30 min, no run over 5 min | 19 min 59 s of wall time (141 CPU minutes); the longest run took 4 min 15 s (the array's sysdv at ss_cold, 1.32 V) | .ci/run, commit 9e272a8 |
+| Model bench a corner | 3 CPU minutes (at most 5) | 260 to 272 s of CPU time in the CI run, 226 to 237 s alone, **missed** against the plan's 3 minutes | model in CI; model notes |
 
 The runs made once outside CI are recorded in doc/: the drift run, the noise estimate, the crossings and the robustness stress runs.
 

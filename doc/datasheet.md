@@ -91,7 +91,7 @@ In the flow run of the table below, D follows SWAP within 2.15 ns at the slow co
 
 Every figure names the run that made it and says whether it comes from the model, the schematic or the extracted array.
 "Extracted array" means that the drawn arrays are simulated from their extraction (capacitance only) while the comparator, reset cells, bias and phase generator stay schematic.
-The CI figures are from `signoff run signoff/gulcap.toml` in the clean-clone CI run of 2026-12-24 (commit 462fa47), as tabulated in the README's Results.
+The CI figures are from `signoff run signoff/gulcap.toml` in the clean-clone CI run of 2026-12-24 (commit 9e272a8), as tabulated in the README's Results.
 
 | Parameter | Conditions | Value | Limit | Source | Run |
 |---|---|---|---|---|---|
@@ -150,7 +150,7 @@ Each lane is scaled to its own range.
 
 ![Both arrays with their drivers and dummy ring](layout_array.png)
 
-Intra-chip Hamming distance (%) and stable share (%) of the model at tt, ss_cold, ff_hot and ff_hot_low (FF 1.08), from the CI run of commit 80fd5cf; the run of commit 462fa47 gave the same intra-chip HD to the printed digits and stable shares that round to the same tenth of a per cent.
+Intra-chip Hamming distance (%) and stable share (%) of the model at tt, ss_cold, ff_hot and ff_hot_low (FF 1.08), from the CI run of commit 80fd5cf; the run of commit 9e272a8 gave the same intra-chip HD to the printed digits and stable shares that round to the same tenth of a per cent.
 
 ![Model figures at each corner](model_corners.png)
 

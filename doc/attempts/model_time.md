@@ -34,7 +34,11 @@ Result, each corner alone with three parallel runs on an otherwise idle machine,
 | ff_hot | 222.5 | 3.8 | 80 |
 | ff_hot_low | 228.5 | 3.8 | 82 |
 
-Within the 5 CPU minutes at every corner when the model runs alone, and above the plan's 3. With two corners at once (six ngspice runs on the 8 cores), ss_cold took 346 s and ff_hot_low 323 s: the CPU time of a run grows with the load on the machine. The CI run's figures are in the README.
+Within the 5 CPU minutes at every corner when the model runs alone, and above the plan's 3. With two corners at once (six ngspice runs on the 8 cores), ss_cold took 346 s and ff_hot_low 323 s: the CPU time of a run grows with the load on the machine. In the clean-clone CI run of commit 9e272a8, with every bench running at once, the four corners took 256.3 to 267.8 s in their ngspice runs and 4.1 to 4.3 s for the dies, and 3 min 44 s to 3 min 49 s of wall time each.
+
+## Outcome
+
+Taken. The model stays within the 5 CPU minutes at every corner, also in CI, and misses the plan's 3 CPU minutes, which stays on the open list (key model_budget).
 
 ## What is left
 
