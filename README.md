@@ -112,7 +112,7 @@ The agreement bench gives dv_err_ratio 0.029 and 0.021 in its two samples, with 
 Every function run at every corner (two samples each) had no wrong or missing decision.
 In the same CI run the drawn array's own configuration, signoff/gulcap_array.toml, ended SIGNOFF PASS: zero DRC errors, an LVS match, sys_dv met on the extracted array alone at tt, ss_cold and ff_hot, and the guard fault caught.
 The runs before it (commits 2a99742, 462fa47 and 85b4932, 24 min 52 s, 25 min 20 s and 23 min 11 s) gave the same figures to the printed digits except agree_dv (0.032 and 0.024 in the first, with the deck's earlier reltol of 1e-4), the power (within 0.01 uW) and the model's intra_hd at ff_hot_low (0.36616 against 0.36614 %, after the model's runs were cut down; model notes, Run time).
-Every one of the run's 161 simulations took under 5 minutes of wall time (run folders' file times); the longest were the array's own sysdv run at ss_cold and 1.32 V (4 min 15 s), the model at each corner (3 min 44 s to 3 min 49 s, 256 to 268 s of CPU time in its ngspice runs and 4 s for the dies) and the agreement bench (3 min 46 s and 3 min 47 s, one a sample). In the runs of commits 462fa47 and 85b4932 the model took 4 min 53 s to 6 min 28 s a corner, and in the first of them the function bench at ff_hot took up to 5 min 11 s (CI time attempts).
+Every one of the run's 161 simulations took under 5 minutes of wall time (run folders' file times); the longest were the array's own sysdv run at ss_cold and 1.32 V (4 min 15 s), the model at each corner (3 min 44 s to 3 min 49 s, 256 to 268 s of CPU time in its ngspice runs and 4 s for the dies) and the agreement bench (3 min 46 s and 3 min 47 s, one a sample). A clean-clone run of commit 24117ae, which changed only the notes and the open list's wording, gave the same table in 17 min 54 s of wall time (127 CPU minutes), with its longest run at 3 min 58 s and the model at 235 to 243 s of CPU time a corner in its ngspice runs. In the runs of commits 462fa47 and 85b4932 the model took 4 min 53 s to 6 min 28 s a corner, and in the first of them the function bench at ff_hot took up to 5 min 11 s (CI time attempts).
 The whole macro also ran without error at the five crossings of the crossing notes, on the fenced array, after the collapse that the first crossing run found was removed (robustness notes).
 
 ## Budgets

@@ -10,6 +10,7 @@ Each CI run below is .ci/run on a clean clone of the named commit with an empty 
 | 462fa47 | 25 min 20 s | 177 | function at ff_hot (5 min 2 s and 5 min 11 s), model at ss_cold (5 min 45 s) |
 | 85b4932 | 23 min 11 s | 161.5 | model corners (5 min 42 s to 6 min 28 s) |
 | 9e272a8 | 19 min 59 s | 141 | none; the longest took 4 min 15 s |
+| 24117ae (notes only after 9e272a8) | 17 min 54 s | 127 | none; the longest took 3 min 58 s |
 
 ## Attempt 1: default reltol in the whole-macro and offset benches (commit 00b1f7f)
 
@@ -29,4 +30,4 @@ The model's measurements were kept and their runs shortened (model time attempts
 
 ## Outcome
 
-Met: within 30 minutes, with no run over 5 minutes, in the run of 9e272a8. The margin of a single run is about 45 s of wall time on this machine.
+Met: within 30 minutes, with no run over 5 minutes, in the runs of 9e272a8 and 24117ae. The margin of a single run was 45 s and 62 s of wall time on this machine.
