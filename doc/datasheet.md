@@ -130,7 +130,7 @@ Every row was met there. The first try lost one whole-macro run at ss, 1.32 V an
 
 The model rows come from the model's block runs at each corner in that CI run: unit sigma, r, offsets at enrolment and at the corner, drift and the noise estimate, each simulated on the same netlists, then 1,000 virtual dies on 128 challenges (model notes).
 The model agrees with the transistors in sign on every judged challenge, and its step is within 3 % of the max(10 %, 0.2 mV) bound on every challenge of both samples, about 0.002 mV rms (agreement notes).
-The first-stage gain (3.7 to 6.7 against a budget of 5) and r (3.6 to 4.3 against 1.8) miss their budgets, and each is listed in the project's open items.
+The first-stage gain (3.58 to 6.7 over the CI corners and the crossings, against a budget of 5) and r (3.6 to 4.3 against 1.8) miss their budgets, and each is listed in the project's open items.
 
 The flow's own power report gives 32 uW for the sequencer at the slow corner and 48 uW at the fast one, with OpenSTA's default switching activity.
 That is an estimate and not a measurement. The power row above does not include the sequencer, which runs as a cosimulated model.
