@@ -143,7 +143,7 @@ CROSSINGS := ss_cold,ss_cold_high,ff_hot_low,sf,fs,ss_cold_bcs,ff_hot_wcs
 FUNCTION_CROSSINGS := ss_cold_high,sf,fs,ss_cold_bcs,ff_hot_wcs
 
 crossings: all
-	signoff sim bench/outside_ci.toml bias sysdv --corner $(CROSSINGS) -j 2 --out build/crossings/blocks
+	signoff sim bench/outside_ci.toml bias sysdv tgrst --corner $(CROSSINGS) -j 2 --out build/crossings/blocks
 	signoff sim bench/outside_ci.toml offset --corner $(CROSSINGS) --samples 10 -j 2 --out build/crossings/offset
 	signoff sim bench/outside_ci.toml function --corner $(FUNCTION_CROSSINGS) --samples 2 -j 5 --out build/crossings/function
 

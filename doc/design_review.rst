@@ -63,7 +63,7 @@ First review
      - medium
      - Without mismatch each array's step is zero whatever the driver or C_P, so the planned faults could not fail sys_dv, and the planned model fault left every row passing.
      - Faults sized to fail: one B unit drawn 1.15 x 1.21 um, one B MIM drawn 0.1 um longer, one preamplifier load cut to a fifth.
-     - faults check: the guard fault of the drawn array fails sys_dv and the bias start-up fault fails bias_start; the model fault is not caught (pending, key gulcap:faults:tgrst_hold_off). The drawn array is simulated from its extraction, so a unit drawn too large would only fail LVS, and that fault was dropped
+     - faults check: the guard fault of the drawn array fails sys_dv and the bias start-up fault fails bias_start; the model fault is not caught through intra_hd (pending, key gulcap:faults:tgrst_hold_off) and the same slip fails the reset cell's row tgrst_mid_hold (DR29). The drawn array is simulated from its extraction, so a unit drawn too large would only fail LVS, and that fault was dropped
    * - DR10
      - medium
      - The agreement bench could not redraw the transistors' mismatch in Python, and C_P from the array alone missed the stage-1 gate and switch junctions.
@@ -187,7 +187,7 @@ Held-out runs of the first cut at other mismatch draws and corners were made bes
      - high
      - A preamplifier load cut to a fifth mostly stores its own offset and moves intra-chip HD by under 0.1 %, so it could not fail intra_hd.
      - The model fault is the gate of gulcap_tgrst's middle-node holder tied to its off level.
-     - faults check with the model on the row intra_hd_hot; the fault is not caught, because the plates float only about 126 ns before the strobe (pending, key gulcap:faults:tgrst_hold_off)
+     - faults check with the model on the row intra_hd_hot; the fault is not caught, because the plates float only about 126 ns before the strobe (pending, key gulcap:faults:tgrst_hold_off). The same slip fails the reset cell's own row tgrst_mid_hold (DR29)
    * - DR25
      - high
      - With A over B in every twin row, the TA and TB fingers faced each other along every row, about 25 fF of coupling against 3 fF.
@@ -208,3 +208,23 @@ Held-out runs of the first cut at other mismatch draws and corners were made bes
      - Held-out whole-macro runs stopped with "Timestep too small" at a strobe edge, and runs started together ended with a segmentation fault before the first time point.
      - The collapse came from Newton diverging to NaN across a 1 ns step that took in the strobe edge, since the PSP model has no voltage limiting and ngspice retries from the NaN iterate. A step guard in the benches bounds the step while the strobe buffer switches. The sequencer is cosimulated through Verilator's shim, in ngspice's own thread. The crash came from cards of more than 250 tokens, which overrun a static token table of ngspice-45's XSPICE parser. The challenge is now a constant of the cosimulated library, the drive bridge is split, and the build checks every card's length.
      - function bench on tt samples 3 to 22 and ff_hot_low samples 3 to 12, 120 offset samples and 100 runs with a shifted clock, without a collapse, recorded in the robustness notes; 40 function runs eight at a time, of which 3 crashed before the card fix; the card check with its tests and the four whole-macro decks probed in 60 folder lengths each after the fix, recorded in the robustness notes
+
+Model fault and the reset cell
+------------------------------
+
+This case came from the faults check of the clean-clone CI runs, where the model fault was not caught, and from the reset cell's bench that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR29
+     - medium
+     - The model fault (M5 of gulcap_tgrst, which holds the T-switch's middle node at VCM, with its gate on VDDA) moved intra_hd at ff_hot_low only from 0.37 % to 0.40 %, because the plates float for about 126 ns between the release of CL3 and the strobe, where DR2 assumed 0.5 us. No row then looked at the holder itself, so a slip in it would pass every check.
+     - gulcap_tgrst got its own bench (bench/tgrst.sp: the cell alone on a 190 fF plate, woken from power-down, reset and left floating for 1 us) and the project row tgrst_mid_hold, which asks for the middle node within 2 mV of VCM while the plate floats, a tenth of kT/q at -40 C. The same slip is planted a second time for that row. The design is unchanged.
+     - faults check: tgrst_hold_off_cell fails tgrst_mid_hold (on a patched copy run by hand, 554 to 838 mV at the four CI corners); the healthy cell gives at most 0.051 mV over 20 samples at nine corners (crossing notes, Reset cell). The model route stays not caught (pending, key gulcap:faults:tgrst_hold_off)

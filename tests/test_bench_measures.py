@@ -456,3 +456,55 @@ def test_noise_fails_without_the_input_source(tmp_path):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     assert "Error" in done.stdout + done.stderr
     assert figure(done.stdout, "noise_estimate_uv") is None
+
+
+# TGRST
+
+def tgrst_run(tmp_path, mid_moves, top_end=0.599, pull_ns=3.0, stop=2.2e-6, with_mid=True):
+    """The cell's nodes: MID at VCM with (time, offset) excursions, TOP falling linearly from 0.6 V at
+    620 ns to top_end at 1.6 us, PD rising at 1.7 us and TOP crossing 5 % of VDD pull_ns later."""
+    csparams = {"vdd": 1.2, "trel": 600e-9, "tend": 1.6e-6, "tpdon": 1.7e-6, "tstop": stop}
+    changes = []
+    for at, offset in mid_moves:
+        changes += [(at, 0.6 + offset), (at + 20e-9, 0.6)]
+    half_at = 1.7e-6 + 0.25e-9
+    voltages = {
+        "vcm": [(0.0, 0.6)],
+        "pd": [(0.0, 1.2), (100e-9, 1.2), (100.5e-9, 0.0), (1.7e-6, 0.0), (1.7005e-6, 1.2)],
+        # linear between 620 ns and 1.6 us, then from 0.6 V down through 0.06 V at half_at + pull_ns
+        "top": [(0.0, 0.0), (620e-9, 0.6), (1.6e-6, top_end), (half_at, top_end),
+                (half_at + 2 * pull_ns * 1e-9, top_end - 2 * (top_end - 0.06))],
+    }
+    if with_mid:
+        voltages["xtg.mid"] = steps(0.0, [(100e-9, 0.6)] + changes)
+    return run(tmp_path, "tgrst.sp", csparams, voltages)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_tgrst_worst_middle_node_in_the_window(tmp_path, order):
+    # 1.5 mV above and 2.5 mV below VCM inside the window, in either order; the 100 mV at 300 ns
+    # lies before the plate floats and must not count
+    moves = [(900e-9, 1.5e-3), (1.3e-6, -2.5e-3)]
+    if order:
+        moves = [(900e-9, -2.5e-3), (1.3e-6, 1.5e-3)]
+    text = tgrst_run(tmp_path, [(300e-9, 0.1)] + moves)
+    assert figure(text, "mid_err_mv") == pytest.approx(2.5, rel=1e-6)
+    assert figure(text, "droop_mv_us") == pytest.approx(1 / 0.98, rel=1e-5)
+    assert figure(text, "pd_pull_ns") == pytest.approx(3.0, abs=1e-3)
+
+
+def test_tgrst_droop_keeps_its_sign(tmp_path):
+    text = tgrst_run(tmp_path, [], top_end=0.602, pull_ns=5.0)
+    assert figure(text, "mid_err_mv") == pytest.approx(0, abs=1e-9)
+    assert figure(text, "droop_mv_us") == pytest.approx(-2 / 0.98, rel=1e-5)
+    assert figure(text, "pd_pull_ns") == pytest.approx(5.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["short_run", "no_mid"])
+def test_tgrst_fails_on_a_short_run_or_a_missing_node(tmp_path, damage):
+    if damage == "short_run":
+        text = tgrst_run(tmp_path, [], stop=1.65e-6)
+    else:
+        text = tgrst_run(tmp_path, [], with_mid=False)
+    assert figure(text, "mid_err_mv") is None
+    assert figure(text, "pd_pull_ns") is None

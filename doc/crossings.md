@@ -34,6 +34,25 @@ Every bias and sys_dv figure meets its row.
 r misses its budget of 1.8 everywhere, as on the CI corners (pending, key parasitic_budget); the fences raised it by about 0.6 to 0.7 against the run before them (2.93 to 3.56 at ss_cold).
 C_u and C_b are read by the sysdv bench's spare unit, which stays schematic, so they do not move with the fences; C_b exceeds its 1.5 fF budget with wcs passives (1.66 fF at ff_hot_wcs).
 
+## Reset cell
+
+`signoff sim bench/outside_ci.toml tgrst --corner C --samples 20 -j 2` at every crossing and at tt and ff_hot, 2026-12-24, 20 mismatch samples each, on gulcap_tgrst alone with a 190 fF plate (bench/tgrst.sp). The row tgrst_mid_hold asks for the T-switch's middle node within 2 mV of VCM while the plate floats; CI runs it at the four CI corners with two samples.
+
+| Corner | Middle node from VCM, worst (mV) | Plate droop (mV/us) | Power-down pull to 5 % of VDD (ns) |
+|---|---|---|---|
+| tt | 0.0009 | -0.0005 to -0.0004 | 2.96 to 3.27 |
+| ss_cold | 0.00004 | -0.0001 to 0 | 4.61 to 5.43 |
+| ss_cold_high | 0.0001 | -0.0002 to -0.0001 | 2.45 to 2.72 |
+| ff_hot | 0.051 | -0.064 to -0.063 | 2.52 to 2.72 |
+| ff_hot_low | 0.042 | -0.042 to -0.041 | 3.74 to 4.15 |
+| sf | 0.0001 | -0.0013 to -0.0012 | 3.17 to 3.53 |
+| fs | 0.0055 | 0.0002 to 0.0003 | 2.79 to 3.08 |
+| ss_cold_bcs | 0.00004 | -0.0001 to 0 | 4.61 to 5.42 |
+| ff_hot_wcs | 0.051 | -0.064 to -0.063 | 2.52 to 2.73 |
+
+Every run meets the row with a margin of about 40 at the worst. A negative droop is a plate that rises: at 105 C the off transmission gate's leakage from VCM outweighs the T-switch's. The droop is read to 0.1 uV (vntol), so the figures at 27 C and below are at that resolution.
+On the patched copy of the model fault (M5's gate on VDDA), the same bench gave 554 to 838 mV at tt, ss_cold, ff_hot and ff_hot_low with two samples each, with the middle node coupled below VSS by PD's fall, and a droop of 0.84 to 0.88 mV/us at ff_hot_low.
+
 ## Comparator
 
 `signoff sim bench/outside_ci.toml offset --samples 10` at every crossing, 2026-12-24, on the same decks (the offset bench with the step guard and the default reltol). The comparator's circuit has not changed since the first crossing run.

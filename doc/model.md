@@ -137,3 +137,5 @@ The figures above are from the array before the plate fences (layout notes). Wit
 | ratio r at enrolment, TA and TB | 4.07, 4.02 | 4.07, 4.02 |
 
 The model fault on a patched copy at ff_hot_low raised the corner drift sigma from 0.015 to 0.036 mV and intra_hd from 0.37 % to 0.40 %, so it is still not caught (pending).
+The reset cell's own bench shows why: on the patched copy the plate droops by 0.84 to 0.88 mV/us at ff_hot_low (crossing notes, Reset cell), so about 0.11 mV a plate in the 126 ns that count, and the two cells' leakage mismatch leaves a small part of that between TA and TB.
+The same slip is therefore planted a second time (fault tgrst_hold_off_cell) for the project row tgrst_mid_hold, which reads the middle node itself and fails by 554 to 838 mV against 2 mV. The model route stays on the open list.
