@@ -197,7 +197,7 @@ Held-out runs of the first cut at other mismatch draws and corners were made bes
      - medium
      - Bisection offsets for the model at enrolment and at each corner on 30 seeds would take 60 CPU minutes, and a single agree run with 32 challenges would exceed 5 minutes.
      - The model reads offsets from the stage outputs with a zero and a known input on at least 20 seeds, and the agree bench drives the array directly in runs of at most 5 minutes.
-     - model and agree run times in the model notes, the agreement notes and the README; in the CI run of 9e272a8 the model took 256 to 268 CPU seconds a corner in its ngspice runs and the agree runs 3 min 46 s and 3 min 47 s, and the plan's 3 CPU minutes for the model are still missed (pending, key model_budget)
+     - model and agree run times in the model notes, the agreement notes and the README; in the CI run of 8630cdb the model took 243 to 250 CPU seconds a corner in its ngspice runs and the agree runs 3 min 33 s and 3 min 36 s, and the plan's 3 CPU minutes for the model are still missed after three attempts (pending, key model_budget)
    * - DR27
      - medium
      - Magic's default ext2spice threshold of 2 fF on this kit would drop every coupling that sys_dv and the layout fault rely on.
@@ -227,4 +227,4 @@ This case came from the faults check of the clean-clone CI runs, where the model
      - medium
      - The model fault (M5 of gulcap_tgrst, which holds the T-switch's middle node at VCM, with its gate on VDDA) moved intra_hd at ff_hot_low only from 0.37 % to 0.40 %, because the plates float for about 126 ns between the release of CL3 and the strobe, where DR2 assumed 0.5 us. No row then looked at the holder itself, so a slip in it would pass every check.
      - gulcap_tgrst got its own bench (bench/tgrst.sp: the cell alone on a 190 fF plate, woken from power-down, reset and left floating for 1 us) and the project row tgrst_mid_hold, which asks for the middle node within 2 mV of VCM while the plate floats, a tenth of kT/q at -40 C. The same slip is planted a second time for that row. The design is unchanged.
-     - faults check: tgrst_hold_off_cell fails tgrst_mid_hold (on a patched copy run by hand, 554 to 838 mV at the four CI corners); the healthy cell gives at most 0.051 mV over 20 samples at nine corners (crossing notes, Reset cell). The model route stays not caught (pending, key gulcap:faults:tgrst_hold_off)
+     - faults check: tgrst_hold_off_cell fails tgrst_mid_hold (554 to 838 mV at the four CI corners in the clean-clone CI run of 8630cdb, and the same on a patched copy run by hand); the healthy cell gives at most 0.051 mV over 20 samples at nine corners (crossing notes, Reset cell). The model route stays not caught (pending, key gulcap:faults:tgrst_hold_off)

@@ -76,10 +76,10 @@ VCM is 0.6 V because the first preamplifier's tail must keep its saturation marg
 
 ## Results
 
-The table is signoff's specification table from `signoff run signoff/gulcap.toml` in a clean-clone run of .ci/run on 2026-12-24 (commit 9e272a8, 19 min 59 s of wall time and 141 CPU minutes on 8 cores), which ended SIGNOFF OPEN with only the model fault open.
+The table is signoff's specification table from `signoff run signoff/gulcap.toml` in a clean-clone run of .ci/run on 2026-12-24 (commit 8630cdb, 19 min 9 s of wall time and 135 CPU minutes on 8 cores), which ended SIGNOFF OPEN with only the model fault's route through intra_hd open.
 The array is drawn with the plate fences, and every bench that holds it simulates its extraction (capacitance only), while the comparator, reset cells, bias and phase generator stay schematic, which signoff's status column calls "on the schematic".
 The PUF rows come from the model, whose block runs are transistor simulations of the same netlists at each corner.
-Every row is met. The model fault that is not caught is listed in signoff/pending with its reason.
+Every row is met. The model fault does not fail intra_hd and is listed in signoff/pending with its reason; the same slip, planted a second time, fails the reset cell's own row (the last but one), as do the other three planted faults their rows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -104,6 +104,7 @@ Every row is met. The model fault that is not caught is listed in signoff/pendin
 | Worst setup slack at the slow and fast corners with a 5 % derate | at least 0 | 7.65 | ns | tt | 7.65 | 7.65 | met |
 | Worst hold slack at the slow and fast corners with a 5 % derate | at least 0 | 0.12 | ns | tt | 0.12 | 0.12 | met |
 | Top-plate steps of a challenge run right after another, against the same challenge run from the parked state, worst evaluation (transistors, arrays with both reset cells) | at most 0.1 | 0.0407 | mV | ff_hot_low sample 2 | 0.0161 | 0.0407 | met on the schematic |
+| Distance of gulcap_tgrst's T-switch middle node from VCM while the plate floats, worst over a 1 us window (transistors, the cell alone on a plate load) | at most 2 | 0.026144 | mV | ff_hot sample 2 | 8.5966e-06 | 0.026144 | met on the schematic |
 | Mean intra-chip Hamming distance over enrolled-stable bits at the hot, low-supply corner (model) | at most 2 | 0.36614 | % | ff_hot_low | 0.36614 | 0.36614 | met on the schematic |
 
 The model gives inter-chip HD 50.01, 50.02, 50.01 and 49.95 %, intra-chip HD 0.039, 0.021, 0.054 and 0.366 %, and a stable share of 76.6, 78.1, 75.0 and 75.0 % at tt, ss_cold, ff_hot and ff_hot_low.
@@ -111,8 +112,8 @@ The offset row's sigma is 0.050 mV at tt, 0.035 mV at ss_cold, 0.074 mV at ff_ho
 The agreement bench gives dv_err_ratio 0.029 and 0.021 in its two samples, with the model's step within about 0.002 mV rms of the extracted array's (agreement notes).
 Every function run at every corner (two samples each) had no wrong or missing decision.
 In the same CI run the drawn array's own configuration, signoff/gulcap_array.toml, ended SIGNOFF PASS: zero DRC errors, an LVS match, sys_dv met on the extracted array alone at tt, ss_cold and ff_hot, and the guard fault caught.
-The runs before it (commits 2a99742, 462fa47 and 85b4932, 24 min 52 s, 25 min 20 s and 23 min 11 s) gave the same figures to the printed digits except agree_dv (0.032 and 0.024 in the first, with the deck's earlier reltol of 1e-4), the power (within 0.01 uW) and the model's intra_hd at ff_hot_low (0.36616 against 0.36614 %, after the model's runs were cut down; model notes, Run time).
-Every one of the run's 161 simulations took under 5 minutes of wall time (run folders' file times); the longest were the array's own sysdv run at ss_cold and 1.32 V (4 min 15 s), the model at each corner (3 min 44 s to 3 min 49 s, 256 to 268 s of CPU time in its ngspice runs and 4 s for the dies) and the agreement bench (3 min 46 s and 3 min 47 s, one a sample). A clean-clone run of commit 24117ae, which changed only the notes and the open list's wording, gave the same table in 17 min 54 s of wall time (127 CPU minutes), with its longest run at 3 min 58 s and the model at 235 to 243 s of CPU time a corner in its ngspice runs. In the runs of commits 462fa47 and 85b4932 the model took 4 min 53 s to 6 min 28 s a corner, and in the first of them the function bench at ff_hot took up to 5 min 11 s (CI time attempts).
+Every one of the run's 177 simulations took under 5 minutes of wall time (run folders' file times); the longest were the array's own sysdv run at ss_cold and 1.32 V (4 min 0 s), the model at each corner (3 min 32 s to 3 min 37 s, 243 to 250 s of CPU time in its ngspice runs and about 4 s for the dies) and the agreement bench (3 min 33 s and 3 min 36 s, one a sample). The faults check took 89 s: on its patched copy the reset cell's row read 554 to 838 mV at the four CI corners, while the model gave intra_hd 0.40 % at ff_hot_low (0.37 % without the fault).
+The clean-clone runs of commits 9e272a8 and 24117ae, before the reset cell's row, gave the same table to the printed digits in 19 min 59 s and 17 min 54 s (141 and 127 CPU minutes), with their longest runs at 4 min 15 s and 3 min 58 s. The runs before them (commits 2a99742, 462fa47 and 85b4932, 24 min 52 s, 25 min 20 s and 23 min 11 s) gave the same figures to the printed digits except agree_dv (0.032 and 0.024 in the first, with the deck's earlier reltol of 1e-4), the power (within 0.01 uW) and the model's intra_hd at ff_hot_low (0.36616 against 0.36614 %, after the model's runs were cut down; model notes, Run time). In the runs of commits 462fa47 and 85b4932 the model took 4 min 53 s to 6 min 28 s a corner, and in the first of them the function bench at ff_hot took up to 5 min 11 s (CI time attempts).
 The whole macro also ran without error at the five crossings of the crossing notes, on the fenced array, after the collapse that the first crossing run found was removed (robustness notes).
 
 ## Budgets
@@ -134,8 +135,8 @@ We hold each block to the plan's budgets at the worst corner. Budgets are the pl
 | Wake-up to the first good decision | about 1.3 us | 1.22 us (ss_cold) | wake |
 | Power at tt | about 90 uW | 88.1 uW | power |
 | Power-down current at ff_hot | under 2 uA | 1.48 uA | pdcur |
-| CI on 8 cores | about 30 min, no run over 5 min | 19 min 59 s of wall time (141 CPU minutes); the longest run took 4 min 15 s (the array's sysdv at ss_cold, 1.32 V) | .ci/run, commit 9e272a8 |
-| Model bench a corner | 3 CPU minutes (at most 5) | 260 to 272 s of CPU time in the CI run (239 to 247 s in that of 24117ae), 226 to 237 s alone, **missed** against the plan's 3 minutes | model in CI; model notes |
+| CI on 8 cores | about 30 min, no run over 5 min | 19 min 9 s of wall time (135 CPU minutes); the longest run took 4 min 0 s (the array's sysdv at ss_cold, 1.32 V) | .ci/run, commit 8630cdb |
+| Model bench a corner | 3 CPU minutes (at most 5) | 247 to 255 s of CPU time in the CI run, dies included, 226 to 237 s alone, **missed** against the plan's 3 minutes after three attempts | model in CI; model notes |
 
 The runs made once outside CI are recorded in doc/: the drift run, the noise estimate, the crossings and the robustness stress runs.
 

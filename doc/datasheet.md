@@ -91,7 +91,7 @@ In the flow run of the table below, D follows SWAP within 2.15 ns at the slow co
 
 Every figure names the run that made it and says whether it comes from the model, the schematic or the extracted array.
 "Extracted array" means that the drawn arrays are simulated from their extraction (capacitance only) while the comparator, reset cells, bias and phase generator stay schematic.
-The CI figures are from `signoff run signoff/gulcap.toml` in the clean-clone CI run of 2026-12-24 (commit 9e272a8), as tabulated in the README's Results.
+The CI figures are from `signoff run signoff/gulcap.toml` in the clean-clone CI run of 2026-12-24 (commit 9e272a8); the run of commit 8630cdb, tabulated in the README's Results, gave the same figures to the printed digits and added the reset cell's row.
 
 | Parameter | Conditions | Value | Limit | Source | Run |
 |---|---|---|---|---|---|

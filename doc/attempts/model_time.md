@@ -43,3 +43,23 @@ Taken. The model stays within the 5 CPU minutes at every corner, also in CI, and
 ## What is left
 
 The 40 offset runs are now about 60 % of the time, at about 1,700 iterations a run pair, and the plan asks for two runs a seed at 20 seeds and both conditions (DR26). The 40 latch searches are about a quarter.
+
+## Attempt 3: fewer latch transients and one parse a seed (measured, not built)
+
+The two cuts left that keep every run that the plan asks for (two offset runs a seed at 20 seeds and both conditions, DR26) were measured on the decks of the tt model run of the clean-clone CI run of commit 8630cdb, each alone on the idle machine (2026-12-24, user CPU time of `ngspice -b`):
+
+| Deck | Whole deck | Reading the kit and netlist only |
+|---|---|---|
+| offset, seed 3, corner | 3.00 s (two transients) | 0.63 s |
+| latch, seed 3, corner | 1.03 s (12 transients) | 0.24 s |
+| drift, seed 3, corner | 5.74 s (two challenges) | 1.26 s |
+| ratio, corner | 3.26 s | |
+
+- The latch search takes 12 transients of about 0.065 s. A search that interpolates the latch's differential output while it still regenerates would need about 7. On seed 3 at tt the output 0.3 ns after the strobe is linear within about 1 mV of the trip point (-0.23 mV at 4.4 mV and +19.4 mV at 4.6 mV of input), but its zero lies at 4.40 mV against 4.44 mV for the decision at 3 ns, and it saturates 10 mV away, so the search would still start with bisection. The saving is at most 5 transients a deck, about 13 s a corner.
+- The enrolment and the corner differ only in supply and temperature, so one deck a seed could run both and read the kit and netlist once. That saves at most 20 x 0.63 s in the offset runs, 20 x 0.24 s in the latch runs, 6 x 1.26 s in the drift runs and about 1.3 s in the ratio runs, about 27 s a corner. It would need the temperature changed inside one ngspice session, and the supply and each phase and drive source (ten PWL sources in a drift deck, from the other condition's phase timing) altered in place, since a parameter change with a reset would read the netlist again and draw new mismatch.
+
+Both together would save at most about 40 s of the 222 to 233 s that a corner takes alone, so about 185 s alone and about 205 s under CI's load (the model took 243 to 250 s a corner in the clean-clone CI run of 8630cdb). Neither was built: the plan's 3 CPU minutes stay out of reach while the offset runs keep two transients a seed at 20 seeds and both conditions, which are about 120 s a corner on their own.
+
+## Outcome after three attempts
+
+The model stays within the 5 CPU minutes a corner at every corner, in CI too, and misses the plan's 3 CPU minutes; model_budget stays on the open list with the figures of the latest CI run.
