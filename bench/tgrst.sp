@@ -34,7 +34,8 @@ Rrstb rstb_s rstb 1k
 
 * CELL AND PLATE
 Xtg top vcm rst rstb pd vdda 0 gulcap_tgrst
-* 16 driven units of 2.17 fF and the extracted plate's 150 fF or so of parasitics (layout notes)
+* 16 driven units of about 2.2 fF and C_P = r 16 C_u, 131 to 135 fF on the extracted array at the CI
+* corners (r 3.6 to 4.3, sysdv in CI), rounded up. Only the droop depends on it.
 Cplate top 0 190f
 
 .control

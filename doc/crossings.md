@@ -50,7 +50,7 @@ C_u and C_b are read by the sysdv bench's spare unit, which stays schematic, so 
 | ss_cold_bcs | 0.00004 | -0.0001 to 0 | 4.61 to 5.42 |
 | ff_hot_wcs | 0.051 | -0.064 to -0.063 | 2.52 to 2.73 |
 
-Every run meets the row with a margin of about 40 at the worst. A negative droop is a plate that rises: at 105 C the off transmission gate's leakage from VCM outweighs the T-switch's. The droop is read to 0.1 uV (vntol), so the figures at 27 C and below are at that resolution.
+Every run meets the row with a margin of about 40 at the worst. A negative droop is a plate that rises: at 105 C the cell's leakage into the plate outweighs the T-switch's pull; which junction or channel gives it was not separated. The droop is read to 0.1 uV (vntol), so the figures at 27 C and below are at that resolution.
 On the patched copy of the model fault (M5's gate on VDDA), the same bench gave 554 to 838 mV at tt, ss_cold, ff_hot and ff_hot_low with two samples each, with the middle node coupled below VSS by PD's fall, and a droop of 0.84 to 0.88 mV/us at ff_hot_low.
 
 ## Comparator
