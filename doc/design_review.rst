@@ -63,7 +63,7 @@ First review
      - medium
      - Without mismatch each array's step is zero whatever the driver or C_P, so the planned faults could not fail sys_dv, and the planned model fault left every row passing.
      - Faults sized to fail: one B unit drawn 1.15 x 1.21 um, one B MIM drawn 0.1 um longer, one preamplifier load cut to a fifth.
-     - faults check: the guard fault of the drawn array fails sys_dv and the bias start-up fault fails bias_start; the model fault is not caught through intra_hd (pending, key gulcap:faults:tgrst_hold_off) and the same slip fails the reset cell's row tgrst_mid_hold (DR29). The drawn array is simulated from its extraction, so a unit drawn too large would only fail LVS, and that fault was dropped
+     - faults check: the guard fault of the drawn array fails sys_dv and the bias start-up fault fails bias_start; the model fault (M3 of gulcap_tgrst with its source on VSS) fails intra_hd_hot, the holder slip is not caught through intra_hd (pending, key gulcap:faults:tgrst_hold_off) and fails the reset cell's row tgrst_mid_hold (DR29). The drawn array is simulated from its extraction, so a unit drawn too large would only fail LVS, and that fault was dropped
    * - DR10
      - medium
      - The agreement bench could not redraw the transistors' mismatch in Python, and C_P from the array alone missed the stage-1 gate and switch junctions.
@@ -187,7 +187,7 @@ Held-out runs of the first cut at other mismatch draws and corners were made bes
      - high
      - A preamplifier load cut to a fifth mostly stores its own offset and moves intra-chip HD by under 0.1 %, so it could not fail intra_hd.
      - The model fault is the gate of gulcap_tgrst's middle-node holder tied to its off level.
-     - faults check with the model on the row intra_hd_hot; the fault is not caught, because the plates float only about 126 ns before the strobe (pending, key gulcap:faults:tgrst_hold_off). The same slip fails the reset cell's own row tgrst_mid_hold (DR29)
+     - faults check with the model on the row intra_hd_hot; the holder slip is not caught, because the plates float only about 126 ns before the strobe (pending, key gulcap:faults:tgrst_hold_off). The same slip fails the reset cell's own row tgrst_mid_hold, and M3's source on VSS fails intra_hd_hot (DR29)
    * - DR25
      - high
      - With A over B in every twin row, the TA and TB fingers faced each other along every row, about 25 fF of coupling against 3 fF.
@@ -226,5 +226,75 @@ This case came from the faults check of the clean-clone CI runs, where the model
    * - DR29
      - medium
      - The model fault (M5 of gulcap_tgrst, which holds the T-switch's middle node at VCM, with its gate on VDDA) moved intra_hd at ff_hot_low only from 0.37 % to 0.40 %, because the plates float for about 126 ns between the release of CL3 and the strobe, where DR2 assumed 0.5 us. No row then looked at the holder itself, so a slip in it would pass every check.
-     - gulcap_tgrst got its own bench (bench/tgrst.sp: the cell alone on a 190 fF plate, woken from power-down, reset and left floating for 1 us) and the project row tgrst_mid_hold, which asks for the middle node within 2 mV of VCM while the plate floats, a tenth of kT/q at -40 C. The same slip is planted a second time for that row. The design is unchanged.
-     - faults check: tgrst_hold_off_cell fails tgrst_mid_hold (554 to 838 mV at the four CI corners in the clean-clone CI run of 8630cdb, and the same on a patched copy run by hand); the healthy cell gives at most 0.051 mV over 20 samples at nine corners (crossing notes, Reset cell). The model route stays not caught (pending, key gulcap:faults:tgrst_hold_off)
+     - gulcap_tgrst got its own bench (bench/tgrst.sp: the cell alone on a 190 fF plate, woken from power-down, reset and left floating for 1 us) and the project row tgrst_mid_hold, which asks for the middle node within 2 mV of VCM while the plate floats, a tenth of kT/q at -40 C. The same slip is planted a second time for that row. The model's route takes another one-net slip in the same cell, M3's source on VSS, which leaves the holder working and the plate leaking with VCM across one off device, and which failed intra_hd on one model run at ff_hot_low on a patched copy before it was planted. The design is unchanged.
+     - faults check: tgrst_series_on_vss fails intra_hd_hot (4.58 % against 0.366 % healthy on patched and healthy copies at ff_hot_low, model notes, Model fault), and tgrst_hold_off_cell fails tgrst_mid_hold (554 to 838 mV at the four CI corners in the clean-clone CI run of 8630cdb, and the same on a patched copy run by hand); the healthy cell gives at most 0.051 mV over 20 samples at nine corners (crossing notes, Reset cell). The holder slip itself stays not caught by the model, a listed miss (pending, key gulcap:faults:tgrst_hold_off)
+
+Review of the drawn array and the model
+---------------------------------------
+
+One independent reader read the landed netlists, layout pictures, drift, model and robustness notes and the open list, ran .ci/run on a clean clone with an empty HOME, ran the function bench on another mismatch draw, and ran three candidate model faults through the model at ff_hot_low on patched copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR30
+     - high
+     - The function bench judges only decisions whose top-plate step exceeds 1 mV, and its challenge was chosen on CI's draws. On seed 1 at tt one sample's step was 0.097 mV, so no decision was judged and a count of zero errors proved nothing.
+     - A known input at SWAP in a fixed sign pattern, large enough to resolve on any draw, with every decision, count, BIT and STABLE judged.
+     - not built (pending, key function_challenge)
+   * - DR31
+     - high
+     - A clean clone on the reader's machine took 45 min 18 s and 325 CPU minutes, against 18 to 21 minutes here, so a CI aim of 30 minutes turns red on a slower machine.
+     - Cut work rather than raise time-outs, and report wall and CPU time of every clean-clone run.
+     - CI time attempts and the README give wall and CPU time of each clean-clone run on this machine; no work has been cut for the slower machine yet (pending, key ci_time)
+   * - DR32
+     - low
+     - The open list called a documented behaviour of signoff a tool fault: a row whose bench holds a cell with no layout keeps a schematic item until that layout exists.
+     - The item is the project's own, worded without 'tool:'. The array's bench takes the drawn reset cells and stage 1 once they are drawn.
+     - pending, key array_bench_cells
+
+Review of the plan for the drawn leaves, the core and the modes
+---------------------------------------------------------------
+
+One reader worked cases through the plan's steps beyond the drawn array. None of these parts is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR33
+     - high
+     - Once a leaf is drawn, its planted schematic faults patch only the schematic while every bench simulates the extraction, so the fault is no longer simulated and cannot be caught.
+     - Plant such faults again as slips in the cell's layout script that LVS cannot see and extraction carries, each shown failing its row on one patched run first.
+     - not built (pending, key leaf_layouts)
+   * - DR34
+     - high
+     - The macro's rows and the model never see the core's TA and TB routes. A shielded route of 60 to 100 um adds about 15 to 30 fF to C_P (an estimate), and a systematic offset shared by every die biases every bit, of which inter_hd allows only about 0.25 mV.
+     - The core's configuration adds ff_hot_low and the enrolment condition, rows for r and the systematic offset, and core runs of at most 8 challenges. The model takes the core's r and mean offset.
+     - not built (pending, key core_layout)
+   * - DR35
+     - high
+     - At 2 MHz the phase generator's fixed delays put STROBE past the falling edge at ss, 1.08 V, 105 C with wcs passives, so the SR latch holds the previous DEC and the sequencer counts stale bits.
+     - Judge the 2 MHz runs at that corner with 45 % duty, and have the sequencer raise ERR on any evaluation without a latch decision.
+     - not built (pending, key modes)
+   * - DR36
+     - medium
+     - Early exit makes DONE's latency reveal each challenge's reliability, which a reliability-based modelling attack can use.
+     - Early exit only on an explicit input, with DONE at a fixed latency of 15 periods and the analog parked through skipped periods.
+     - not built (pending, key modes)
+   * - DR37
+     - medium
+     - An energy of 0.25 nJ a bit is out of reach, since static current is about 84 of the 88 uW, and the sequencer's own power is not in the power bench.
+     - Aim the energy row at about 0.4 nJ analog at tt, with the sequencer's energy added as a labelled estimate.
+     - not built (pending, key modes)

@@ -90,13 +90,6 @@ The area is that of the drawn array, 15,242 um2, and gates nothing.
 
 The offset runs at ff_hot_low give an offset sigma of 0.173 mV at the corner, against 0.135 mV from the offset row's bisection over 30 samples on the same circuit. With 20 seeds the 95 % interval of a sigma spans about 0.76 to 1.46 times the estimate, so the two agree within it. A test that compares them at tt is not written.
 
-## Model fault
-
-The planted fault tests/faults/tgrst_hold_off.patch puts the gate of gulcap_tgrst's M5, which holds the middle node of the T-switch at VCM, on VDDA.
-It cannot be shown to fail intra_hd, because that row already misses at ff_hot_low without it.
-On a patched copy at ff_hot_low the model gave intra_hd_pct = 2.05 % with a corner drift sigma of 0.152 mV, against 2.50 % and 0.170 mV unpatched, a difference within the spread of 6 drift seeds.
-The series device M3 then leaks only through the floating middle node, and the plate moves for about 126 ns between the release of CL3 and the strobe, so the droop stays far below the 1.4 mV that the plan expected from 0.5 us of floating on 65 fF.
-
 ## Run time
 
 Before the offset bench went to the default reltol, a corner took 400 to 550 s of CPU time in ngspice and about 4 s for the dies. With two parallel ngspice runs on a loaded machine that was 3.4 to 4.7 minutes of wall time. Most of it is the 40 offset runs. This is above the plan's 3 CPU minutes a corner.
@@ -136,6 +129,36 @@ The figures above are from the array before the plate fences (layout notes). Wit
 | drift sigma at the corner (mV) | 0.007 | 0.015 |
 | ratio r at enrolment, TA and TB | 4.07, 4.02 | 4.07, 4.02 |
 
-The model fault on a patched copy at ff_hot_low raised the corner drift sigma from 0.015 to 0.036 mV and intra_hd from 0.37 % to 0.40 %, so it is still not caught (pending).
-The reset cell's own bench shows why: on the patched copy the plate droops by 0.84 to 0.88 mV/us at ff_hot_low (crossing notes, Reset cell), so about 0.11 mV a plate in the 126 ns that count, and the two cells' leakage mismatch leaves a small part of that between TA and TB.
-The same slip is therefore planted a second time (fault tgrst_hold_off_cell) for the project row tgrst_mid_hold, which reads the middle node itself and fails by 554 to 838 mV against 2 mV. The model route stays on the open list.
+## Model fault
+
+The model's planted fault is tests/faults/tgrst_series_on_vss.patch.
+It wires the source of M3, the outer device of gulcap_tgrst's T-switch pull-down, to VSS instead of the middle node.
+The T-switch then acts as a single off NMOS with VCM across it, which is the plain pull-down of the first review (DR2), while M5 still holds the middle node at VCM.
+The cell's own row tgrst_mid_hold therefore passes, and only the plates' leakage shows.
+That leakage matters only at 105 C, so enrolment at 27 C is almost untouched, and the leakage mismatch of the two cells appears as a change between enrolment and the corner.
+The model sees it twice, in the offset runs (read at the latch input just before the strobe, about 126 ns after the release of CL3) and in the drift runs, since both hold the two reset cells.
+The fault is judged on intra_hd_hot, which costs one model run at ff_hot_low.
+
+Before it was planted, the model ran once at ff_hot_low on a patched copy and once on the healthy copy (`signoff sim signoff/gulcap.toml model --corner ff_hot_low`, 2026-12-24, extracted array, schematic comparator and reset cells):
+
+| Figure | healthy | patched |
+|---|---|---|
+| intra_hd_pct | 0.366 | 4.58 |
+| inter_hd_pct | 49.95 | 48.51 |
+| stable_pct | 75.0 | 75.0 |
+| offset sigma at the corner (mV) | 0.173 | 0.243 |
+| sigma of the offset shift (mV), 95 % interval | 0.075 (0.057 to 0.109) | 0.180 (0.137 to 0.264) |
+| drift sigma at enrolment and corner (mV) | 0.005, 0.015 | 0.011, 0.129 |
+
+intra_hd and intra_hd_hot fail by more than twice their 2 % limit, while the stable share, which is set at enrolment, does not move.
+The reset cell's bench on the patched copy (`signoff sim signoff/gulcap.toml tgrst --corner ff_hot_low`, two samples) gave a middle node 0.015 to 0.022 mV from VCM, inside tgrst_mid_hold's 2 mV, and a plate droop of 1.57 to 2.89 mV/us, against -0.042 mV/us for the healthy cell (crossing notes, Reset cell).
+
+### The holder slip
+
+The model fault of the plan before this one puts the gate of M5, the middle node's holder, on VDDA (tests/faults/tgrst_hold_off.patch).
+It stays planted against intra_hd_hot and is not caught, a listed miss on the open list.
+With the middle node floating, the reset cell's bench gives only 0.84 to 0.88 mV/us of droop at ff_hot_low with little spread between samples (crossing notes, Reset cell).
+In the 126 ns that count that is about 0.11 mV a plate, and the two cells' mismatch leaves a small part of it between TA and TB.
+On a patched copy at ff_hot_low the model's corner drift sigma rose from 0.015 to 0.036 mV and intra_hd from 0.37 % to 0.40 %.
+Before the plate fences, intra_hd already missed at ff_hot_low without the fault, and the patched copy gave 2.05 % against 2.50 %, within the spread of 6 drift seeds.
+The same slip is planted a second time (fault tgrst_hold_off_cell) for the row tgrst_mid_hold, which reads the middle node itself and fails by 554 to 838 mV against 2 mV.
