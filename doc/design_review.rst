@@ -227,7 +227,7 @@ This case came from the faults check of the clean-clone CI runs, where the model
      - medium
      - The model fault (M5 of gulcap_tgrst, which holds the T-switch's middle node at VCM, with its gate on VDDA) moved intra_hd at ff_hot_low only from 0.37 % to 0.40 %, because the plates float for about 126 ns between the release of CL3 and the strobe, where DR2 assumed 0.5 us. No row then looked at the holder itself, so a slip in it would pass every check.
      - gulcap_tgrst got its own bench (bench/tgrst.sp: the cell alone on a 190 fF plate, woken from power-down, reset and left floating for 1 us) and the project row tgrst_mid_hold, which asks for the middle node within 2 mV of VCM while the plate floats, a tenth of kT/q at -40 C. The same slip is planted a second time for that row. The model's route takes another one-net slip in the same cell, M3's source on VSS, which leaves the holder working and the plate leaking with VCM across one off device, and which failed intra_hd on one model run at ff_hot_low on a patched copy before it was planted. The design is unchanged.
-     - faults check: tgrst_series_on_vss fails intra_hd_hot (4.58 % against 0.366 % healthy on patched and healthy copies at ff_hot_low, model notes, Model fault), and tgrst_hold_off_cell fails tgrst_mid_hold (554 to 838 mV at the four CI corners in the clean-clone CI run of 8630cdb, and the same on a patched copy run by hand); the healthy cell gives at most 0.051 mV over 20 samples at nine corners (crossing notes, Reset cell). The holder slip itself stays not caught by the model, a listed miss (pending, key gulcap:faults:tgrst_hold_off)
+     - faults check: tgrst_series_on_vss fails intra_hd_hot (4.58 % against 0.366 % healthy on patched and healthy copies at ff_hot_low, and 4.58 % in the faults check of the clean-clone CI run of 722fd39; model notes, Model fault), and tgrst_hold_off_cell fails tgrst_mid_hold (554 to 838 mV at the four CI corners in the clean-clone CI run of 8630cdb, and the same on a patched copy run by hand); the healthy cell gives at most 0.051 mV over 20 samples at nine corners (crossing notes, Reset cell). The holder slip itself stays not caught by the model, a listed miss (pending, key gulcap:faults:tgrst_hold_off)
 
 Review of the drawn array and the model
 ---------------------------------------

@@ -76,10 +76,10 @@ VCM is 0.6 V because the first preamplifier's tail must keep its saturation marg
 
 ## Results
 
-The table is signoff's specification table from `signoff run signoff/gulcap.toml` in a clean-clone run of .ci/run on 2026-12-24 (commit 8630cdb, 19 min 9 s of wall time and 135 CPU minutes on 8 cores), which ended SIGNOFF OPEN with only the model fault's route through intra_hd open.
+The table is signoff's specification table from `signoff run signoff/gulcap.toml` in a clean-clone run of .ci/run on 2026-12-24 (commit 722fd39, 19 min 18 s of wall time and 141 CPU minutes on 8 cores), which ended SIGNOFF OPEN with only the holder slip, a planted fault that the model does not catch, open.
 The array is drawn with the plate fences, and every bench that holds it simulates its extraction (capacitance only), while the comparator, reset cells, bias and phase generator stay schematic, which signoff's status column calls "on the schematic".
 The PUF rows come from the model, whose block runs are transistor simulations of the same netlists at each corner.
-Every row is met. The model fault does not fail intra_hd and is listed in signoff/pending with its reason; the same slip, planted a second time, fails the reset cell's own row (the last but one), as do the other three planted faults their rows.
+Every row is met. The model fault, planted on a copy (M3 of gulcap_tgrst with its source on VSS), fails the last row, intra_hd at ff_hot_low. The holder slip, planted before it against the same row, does not fail it and stays in signoff/pending as a listed miss with its reason; planted a second time, it fails the reset cell's own row (the last but one), as do the bias, layout and logic faults their rows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -112,7 +112,8 @@ The offset row's sigma is 0.050 mV at tt, 0.035 mV at ss_cold, 0.074 mV at ff_ho
 The agreement bench gives dv_err_ratio 0.029 and 0.021 in its two samples, with the model's step within about 0.002 mV rms of the extracted array's (agreement notes).
 Every function run at every corner (two samples each) had no wrong or missing decision.
 In the same CI run the drawn array's own configuration, signoff/gulcap_array.toml, ended SIGNOFF PASS: zero DRC errors, an LVS match, sys_dv met on the extracted array alone at tt, ss_cold and ff_hot, and the guard fault caught.
-Every one of the run's 177 simulations took under 5 minutes of wall time (run folders' file times); the longest were the array's own sysdv run at ss_cold and 1.32 V (4 min 0 s), the model at each corner (3 min 32 s to 3 min 37 s, 243 to 250 s of CPU time in its ngspice runs and about 4 s for the dies) and the agreement bench (3 min 33 s and 3 min 36 s, one a sample). The faults check took 89 s: on its patched copy the reset cell's row read 554 to 838 mV at the four CI corners, while the model gave intra_hd 0.40 % at ff_hot_low (0.37 % without the fault).
+Every one of the run's 178 simulations took under 5 minutes of wall time (run folders' file times); the longest were the array's own sysdv run at ss_cold and 1.32 V (4 min 3 s), the agreement bench (3 min 43 s and 3 min 40 s, one a sample) and the model at each corner (3 min 35 s to 3 min 37 s, 245 to 253 s of CPU time in its ngspice runs and about 4 s for the dies). The faults check took 96 s. On the model fault's patched copy the model gave intra_hd 4.58 % at ff_hot_low (0.366 % without the fault), with the offset sigma at the corner at 0.243 mV and the drift sigma at 0.129 mV (0.173 and 0.015 mV without it), because the grounded series device leaks from each plate at 105 C (model notes, Model fault). On the holder slip's copy the model gave 0.40 %, and the reset cell's row read 554 to 838 mV at the four CI corners.
+The clean-clone runs of commits 8630cdb and 024babd, before the model fault, gave the same table to the printed digits in 19 min 9 s and 20 min 36 s (135 and 146 CPU minutes).
 The clean-clone runs of commits 9e272a8 and 24117ae, before the reset cell's row, gave the same table to the printed digits in 19 min 59 s and 17 min 54 s (141 and 127 CPU minutes), with their longest runs at 4 min 15 s and 3 min 58 s. The runs before them (commits 2a99742, 462fa47 and 85b4932, 24 min 52 s, 25 min 20 s and 23 min 11 s) gave the same figures to the printed digits except agree_dv (0.032 and 0.024 in the first, with the deck's earlier reltol of 1e-4), the power (within 0.01 uW) and the model's intra_hd at ff_hot_low (0.36616 against 0.36614 %, after the model's runs were cut down; model notes, Run time). In the runs of commits 462fa47 and 85b4932 the model took 4 min 53 s to 6 min 28 s a corner, and in the first of them the function bench at ff_hot took up to 5 min 11 s (CI time attempts).
 The whole macro also ran without error at the five crossings of the crossing notes, on the fenced array, after the collapse that the first crossing run found was removed (robustness notes).
 
@@ -135,7 +136,7 @@ We hold each block to the plan's budgets at the worst corner. Budgets are the pl
 | Wake-up to the first good decision | about 1.3 us | 1.22 us (ss_cold) | wake |
 | Power at tt | about 90 uW | 88.1 uW | power |
 | Power-down current at ff_hot | under 2 uA | 1.48 uA | pdcur |
-| CI on 8 cores | about 30 min, no run over 5 min | 19 min 9 s of wall time (135 CPU minutes); the longest run took 4 min 0 s (the array's sysdv at ss_cold, 1.32 V) | .ci/run, commit 8630cdb |
+| CI on 8 cores | about 30 min, no run over 5 min | 19 min 18 s of wall time (141 CPU minutes); the longest run took 4 min 3 s (the array's sysdv at ss_cold, 1.32 V) | .ci/run, commit 722fd39 |
 | Model bench a corner | 3 CPU minutes (at most 5) | 247 to 255 s of CPU time in the CI run, dies included, 226 to 237 s alone, **missed** against the plan's 3 minutes after three attempts | model in CI; model notes |
 
 The runs made once outside CI are recorded in doc/: the drift run, the noise estimate, the crossings and the robustness stress runs.

@@ -151,6 +151,7 @@ Before it was planted, the model ran once at ff_hot_low on a patched copy and on
 | drift sigma at enrolment and corner (mV) | 0.005, 0.015 | 0.011, 0.129 |
 
 intra_hd and intra_hd_hot fail by more than twice their 2 % limit, while the stable share, which is set at enrolment, does not move.
+The faults check of the clean-clone CI run of commit 722fd39 gave the same figures to the printed digits, and caught the fault on intra_hd_hot.
 The reset cell's bench on the patched copy (`signoff sim signoff/gulcap.toml tgrst --corner ff_hot_low`, two samples) gave a middle node 0.015 to 0.022 mV from VCM, inside tgrst_mid_hold's 2 mV, and a plate droop of 1.57 to 2.89 mV/us, against -0.042 mV/us for the healthy cell (crossing notes, Reset cell).
 
 ### The holder slip
