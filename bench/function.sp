@@ -35,6 +35,7 @@ let plates = v(ta) - v(tb)
 * are counted from 1.6 us on, because the phase outputs can glitch while the supplies ramp up.
 let errors = 0
 let ones = 0
+let judged = 0
 let step_sum = 0
 let step_least = 1
 let swap_delay_ns = -1
@@ -61,6 +62,9 @@ while n <= 15
     if abs(step) < step_least
       let step_least = abs(step)
     end
+    if abs(step) > 1e-3
+      let judged = judged + 1
+    end
     if (abs(step) > 1e-3) & ((step > 0) <> one)
       let errors = errors + 1
     end
@@ -72,6 +76,12 @@ while n <= 15
     echo "evaluation $&n step_mv $&step_mv decision $&one"
   end
   let n = n + 1
+end
+
+* A draw whose steps all stay under 1 mV shows nothing about the comparator, so it fails rather than
+* passing with no decision judged.
+if judged = 0
+  let errors = errors + 1
 end
 
 * RESULT
@@ -110,6 +120,7 @@ echo "strobe_delay_ns = $&strobe_delay_ns"
 let step_mean_mv = step_sum/15*1e3
 let step_least_mv = step_least*1e3
 echo "ones = $&ones"
+echo "judged = $&judged"
 echo "step_mean_mv = $&step_mean_mv"
 echo "step_least_mv = $&step_least_mv"
 echo "errors = $&errors"

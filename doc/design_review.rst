@@ -247,12 +247,12 @@ One independent reader read the landed netlists, layout pictures, drift, model a
      - high
      - The function bench judges only decisions whose top-plate step exceeds 1 mV, and its challenge was chosen on CI's draws. On seed 1 at tt one sample's step was 0.097 mV, so no decision was judged and a count of zero errors proved nothing.
      - A known input at SWAP in a fixed sign pattern, large enough to resolve on any draw, with every decision, count, BIT and STABLE judged.
-     - not built (pending, key function_challenge)
+     - the function bench now counts a run with no judged step as an error (test of the bench's measurements), so such a draw fails instead of passing; the known input is not built, so the row still cannot pass on every draw (pending, key function_challenge)
    * - DR31
      - high
-     - A clean clone on the reader's machine took 45 min 18 s and 325 CPU minutes, against 18 to 21 minutes here, so a CI aim of 30 minutes turns red on a slower machine.
+     - A clean clone in the reader's run took 45 min 18 s and 325 CPU minutes, with function runs of 7.8 to 9.1 minutes, against 17 min 54 s to 20 min 36 s in this project's clean-clone runs since commit 9e272a8, so a CI aim of 30 minutes turns red on a slower or busier machine.
      - Cut work rather than raise time-outs, and report wall and CPU time of every clean-clone run.
-     - CI time attempts and the README give wall and CPU time of each clean-clone run on this machine; no work has been cut for the slower machine yet (pending, key ci_time)
+     - CI time attempts and the README give wall and CPU time of each clean-clone run here; what made the reader's run slower was not found, and no work has been cut for it yet (pending, key ci_time)
    * - DR32
      - low
      - The open list called a documented behaviour of signoff a tool fault: a row whose bench holds a cell with no layout keeps a schematic item until that layout exists.

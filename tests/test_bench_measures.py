@@ -173,6 +173,7 @@ def test_function_counts_a_clean_enrolment(tmp_path, first_small):
     steps_mv, decisions = enrolment(first_small)
     text = function_run(tmp_path, steps_mv, decisions)
     assert figure(text, "errors") == 0
+    assert figure(text, "judged") == 14
     assert figure(text, "ones") == 10
     assert figure(text, "count") == 10
     assert figure(text, "bit") == 1
@@ -189,6 +190,14 @@ def test_function_judges_only_steps_over_1_mv(tmp_path):
     assert figure(function_run(tmp_path, steps_mv, decisions), "errors") == 0
     decisions[3] = 1 - decisions[3]        # a 2 mV step
     assert figure(function_run(tmp_path, steps_mv, decisions), "errors") == 1
+
+
+def test_function_fails_when_no_step_is_judged(tmp_path):
+    steps_mv = [0.5] * 10 + [-0.5] * 5
+    decisions = [int(step > 0) for step in steps_mv]
+    text = function_run(tmp_path, steps_mv, decisions)
+    assert figure(text, "judged") == 0
+    assert figure(text, "errors") == 1
 
 
 @pytest.mark.parametrize("wrong", ["count", "bit", "stable"])

@@ -127,9 +127,11 @@ We hold each block to the plan's budgets at the worst corner. Budgets are the pl
 | Bottom-plate node C_b | at most 1.5 fF | about 2.05 fF with the plate fences, **missed** | extraction of the array (layout notes) |
 | TA to TB coupling | at most 3 fF | 0.98 fF | extraction of the array |
 | Parasitic ratio r, read 95 ns after SWAP | at most 1.8 | 3.79 (tt), 3.56 (ss_cold), 4.27 (ff_hot) with the plate fences, 3.12 at tt before them, **missed** | sysdv in CI |
-| Signal sigma at 1.08 V | at least 1.2 mV | about 0.6 to 0.7 mV, from r, **missed** | sysdv in CI |
+| Signal sigma at 1.08 V | at least 1.2 mV | about 0.65 to 0.71 mV, from r, **missed** | sysdv in CI |
 | First-stage gain | at least 5 | 3.58 to 5.82 over the CI corners (lowest at ff_hot_low), 4.6 to 6.7 at the other crossings, **missed** at ff and at sf, fs | offset in CI (schematic); crossing notes |
 | Residual offset sigma | 0.12 mV target | 0.137 mV at ff_hot_low, **missed** | offset in CI (schematic) |
+| Latch offset sigma | at most 10 mV | 6.6 to 9.2 mV, and 10.3 mV at the ff_hot_low corner, **missed** (20 seeds a condition) | the model's latch searches in CI (schematic), commit 722fd39, read from their run folders |
+| Stage time constant, last clamp's injection mismatch | at most 2 ns, at most 5 mV at the latch input | not measured | none |
 | Additive drift of TA - TB over a challenge | at most 0.1 mV sigma | 0.015 / 0.030 mV on the extracted array with the plate fences (ff_hot / ff_hot_low, 20 samples), 0.22 / 0.18 mV before them | drift bench (drift notes) |
 | Noise estimate (.noise plus the kT/C left after the release sequence) | at most 0.45 mV | 0.13 to 0.22 mV, an estimate | make noise (schematic) |
 | Bias settling after PD | within 0.8 us | 40 to 113 ns | bias |
@@ -137,7 +139,7 @@ We hold each block to the plan's budgets at the worst corner. Budgets are the pl
 | Power at tt | about 90 uW | 88.1 uW | power |
 | Power-down current at ff_hot | under 2 uA | 1.48 uA | pdcur |
 | CI on 8 cores | about 30 min, no run over 5 min | 19 min 18 s of wall time (141 CPU minutes); the longest run took 4 min 3 s (the array's sysdv at ss_cold, 1.32 V) | .ci/run, commit 722fd39 |
-| Model bench a corner | 3 CPU minutes (at most 5) | 247 to 255 s of CPU time in the CI run, dies included, 226 to 237 s alone, **missed** against the plan's 3 minutes after three attempts | model in CI; model notes |
+| Model bench a corner | 3 CPU minutes (at most 5) | 249 to 257 s of CPU time in the CI run of 722fd39, dies included, 226 to 237 s alone, **missed** against the plan's 3 minutes after three attempts | model in CI; model notes |
 
 The runs made once outside CI are recorded in doc/: the drift run, the noise estimate, the crossings and the robustness stress runs.
 

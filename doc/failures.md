@@ -46,6 +46,7 @@ Figures in this section come from Magic extractions of the drawn array (capacita
 - **The bias settling measure found nothing** when the current did not overshoot, which voided the run. The settling time is computed from the vectors.
 - **sysdv read r too early.** It took the step 35 ns after SWAP, while a floating plate was still relaxing at 105 C, so r at ff_hot read about a fifth lower than at the strobe. The step is now read 95 ns after SWAP, close to the strobe delay at tt.
 - **Rare time-step collapses at the latch decision.** 1 to 6 of the 120 offset runs, and now and then a whole-macro run, stopped with "Timestep too small" at a strobe edge, always reported at vcm, which is only the first node ngspice checks. Tolerances, KLU, a step limit, backward Euler, wire loads and trtol = 1 only moved the failures, and ngspice already forces trtol = 1 in a deck with XSPICE devices. Following the failing step (tt sample 27 of the offset bench at the default trtol) showed the cause: the step sat at its 1 ns maximum while the strobe buffer's input rose slowly, and the next step took in the whole strobe edge and the StrongARM decision. Newton then diverged, because the kit's PSP model has no voltage limiting, and the iterate went to NaN within seven iterations. ngspice retries OSDI devices from that iterate, so every shorter retry failed as well. Fix: a Verilog-A step guard in the benches, which draws no current, bounds the step to 25 ps while the strobe buffer's input crosses its threshold and to 200 ps on the approach. With the clock edge shifted in 100 steps of 10 ps, 1 of 100 runs stopped without it and 0 of 100 with it, and no collapse was seen in the stress runs of the robustness notes. It costs about 5 % more CPU time in a function run. With the plate fences one function run at ss_cold still collapsed at the first strobe, because the latch there decides after the buffer's input has passed 0.75 VDD, where the guard stopped. The fine window was widened to 0.95 VDD; it now ends at 0.75 VDD again, and guards on the StrongARM outputs hold the short step while the latch decides, early or late, which took 14 % off a function run (robustness notes). With the default reltol a function run at ss, 1.32 V and -40 C collapsed 5 ns before the first strobe: the step had grown to 10 ns while G5 was still under the approach window, and G5 rises tenfold in 10 ns. A second guard on X5, the delay node that drives G5's inverter, bounds the step to 1 ns from 0.8 to 0.45 VDD (robustness notes).
+- **A function run could pass with no decision judged.** Decisions are judged only where the step exceeds 1 mV, and on the design review's held-out draw (seed 1 at tt) one sample's step was 0.097 mV, so that run gave zero errors having judged nothing. The bench now counts a run with no judged step as an error, so such a draw fails. A known input at SWAP that resolves on any draw is not built yet (pending, key function_challenge).
 - **Segmentation fault at the start of a run.** It was taken to come from the Icarus thread of d_cosim, but it came back after the sequencer moved to Verilator. Under gdb ngspice-45 reads a freed block in its command-completion word tree while it adds the plot name tran1. It is deterministic for a given deck and length of the run folder's path, so runs of one corner crash together and reruns elsewhere pass (3 of 40 function runs, ff_hot_low samples 10 to 12). The cause was our own card length. ngspice's XSPICE card parser keeps every token of a card in a static table of 512 entries with no bound, twice over, and the sequencer and drive-bridge cards of 344 and 392 tokens wrote past it over the front end's keyword-tree flag and root. Fix: the challenge is a constant of the cosimulated library, the drive bridge is split in three, and the build fails any card over 250 tokens (robustness notes).
 - **Verilator shim port width.** ngspice's Verilator shim sets and reads each bit with a 32-bit shift counted from bit 0, so ports wider than 32 bits lose bits and a port declared [127:96] is shifted by 96. The wrapper keeps ports of at most 32 bits declared from bit 0, and the build checks the shim's port order.
 - **VCM had only a source resistance and junctions on it.** The benches give the SoC's VCM reference 2 pF of decoupling.
