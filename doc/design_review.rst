@@ -250,7 +250,7 @@ One independent reader read the landed netlists, layout pictures, drift, model a
      - the function bench now counts a run with no judged step as an error (test of the bench's measurements), so such a draw fails instead of passing; the known input is not built, so the row still cannot pass on every draw (pending, key function_challenge)
    * - DR31
      - high
-     - A clean clone in the reader's run took 45 min 18 s and 325 CPU minutes, with function runs of 7.8 to 9.1 minutes, against 17 min 54 s to 20 min 36 s in this project's clean-clone runs since commit 9e272a8, so a CI aim of 30 minutes turns red on a slower or busier machine.
+     - A clean clone in the reader's run took 45 min 18 s and 325 CPU minutes, with function runs of 7.8 to 9.1 minutes, against 17 min 54 s to 21 min 38 s in this project's clean-clone runs since commit 9e272a8, so a CI aim of 30 minutes turns red on a slower or busier machine.
      - Cut work rather than raise time-outs, and report wall and CPU time of every clean-clone run.
      - CI time attempts and the README give wall and CPU time of each clean-clone run here; what made the reader's run slower was not found, and no work has been cut for it yet (pending, key ci_time)
    * - DR32

@@ -113,6 +113,7 @@ The agreement bench gives dv_err_ratio 0.029 and 0.021 in its two samples, with 
 Every function run at every corner (two samples each) had no wrong or missing decision.
 In the same CI run the drawn array's own configuration, signoff/gulcap_array.toml, ended SIGNOFF PASS: zero DRC errors, an LVS match, sys_dv met on the extracted array alone at tt, ss_cold and ff_hot, and the guard fault caught.
 Every one of the run's 178 simulations took under 5 minutes of wall time (run folders' file times); the longest were the array's own sysdv run at ss_cold and 1.32 V (4 min 3 s), the agreement bench (3 min 43 s and 3 min 40 s, one a sample) and the model at each corner (3 min 35 s to 3 min 37 s, 245 to 253 s of CPU time in its ngspice runs and about 4 s for the dies). The faults check took 96 s. On the model fault's patched copy the model gave intra_hd 4.58 % at ff_hot_low (0.366 % without the fault), with the offset sigma at the corner at 0.243 mV and the drift sigma at 0.129 mV (0.173 and 0.015 mV without it), because the grounded series device leaks from each plate at 105 C (model notes, Model fault). On the holder slip's copy the model gave 0.40 %, and the reset cell's row read 554 to 838 mV at the four CI corners.
+The clean-clone run of commit d6ce6ab, after the function bench began to fail a run with no judged step, gave the same table in 21 min 38 s (159 CPU minutes), with all 15 evaluations judged in each of its 8 function runs and the model fault caught again at 4.58 %; its longest run was the array's sysdv at ss_cold and 1.32 V (4 min 55 s), and the model took 279 to 288 s of CPU time in its ngspice runs a corner.
 The clean-clone runs of commits 8630cdb and 024babd, before the model fault, gave the same table to the printed digits in 19 min 9 s and 20 min 36 s (135 and 146 CPU minutes).
 The clean-clone runs of commits 9e272a8 and 24117ae, before the reset cell's row, gave the same table to the printed digits in 19 min 59 s and 17 min 54 s (141 and 127 CPU minutes), with their longest runs at 4 min 15 s and 3 min 58 s. The runs before them (commits 2a99742, 462fa47 and 85b4932, 24 min 52 s, 25 min 20 s and 23 min 11 s) gave the same figures to the printed digits except agree_dv (0.032 and 0.024 in the first, with the deck's earlier reltol of 1e-4), the power (within 0.01 uW) and the model's intra_hd at ff_hot_low (0.36616 against 0.36614 %, after the model's runs were cut down; model notes, Run time). In the runs of commits 462fa47 and 85b4932 the model took 4 min 53 s to 6 min 28 s a corner, and in the first of them the function bench at ff_hot took up to 5 min 11 s (CI time attempts).
 The whole macro also ran without error at the five crossings of the crossing notes, on the fenced array, after the collapse that the first crossing run found was removed (robustness notes).
@@ -138,8 +139,8 @@ We hold each block to the plan's budgets at the worst corner. Budgets are the pl
 | Wake-up to the first good decision | about 1.3 us | 1.22 us (ss_cold) | wake |
 | Power at tt | about 90 uW | 88.1 uW | power |
 | Power-down current at ff_hot | under 2 uA | 1.48 uA | pdcur |
-| CI on 8 cores | about 30 min, no run over 5 min | 19 min 18 s of wall time (141 CPU minutes); the longest run took 4 min 3 s (the array's sysdv at ss_cold, 1.32 V) | .ci/run, commit 722fd39 |
-| Model bench a corner | 3 CPU minutes (at most 5) | 249 to 257 s of CPU time in the CI run of 722fd39, dies included, 226 to 237 s alone, **missed** against the plan's 3 minutes after three attempts | model in CI; model notes |
+| CI on 8 cores | about 30 min, no run over 5 min | 19 min 18 s and 21 min 38 s of wall time (141 and 159 CPU minutes); the longest run took 4 min 3 s and 4 min 55 s (the array's sysdv at ss_cold, 1.32 V) | .ci/run, commits 722fd39 and d6ce6ab |
+| Model bench a corner | 3 CPU minutes (at most 5) | 249 to 257 s and 286 to 294 s of CPU time in the CI runs of 722fd39 and d6ce6ab, dies included, 226 to 237 s alone, **missed** against the plan's 3 minutes after three attempts | model in CI; model notes |
 
 The runs made once outside CI are recorded in doc/: the drift run, the noise estimate, the crossings and the robustness stress runs.
 

@@ -14,6 +14,7 @@ Each CI run below is .ci/run on a clean clone of the named commit with an empty 
 | 8630cdb (the reset cell's bench, row and second fault) | 19 min 9 s | 135 | none; the longest took 4 min 0 s (the array's sysdv at ss_cold, 1.32 V) |
 | 024babd (a bench comment and notes after 8630cdb) | 20 min 36 s | 146 | none; the longest took 4 min 12 s (the array's sysdv at ss_cold, 1.32 V); same table as 8630cdb |
 | 722fd39 (the model fault tgrst_series_on_vss, one more model run in the faults check) | 19 min 18 s | 141 | none; the longest took 4 min 3 s (the array's sysdv at ss_cold, 1.32 V); same table as 8630cdb, faults check 96 s |
+| d6ce6ab (the function bench's judged count, open list restated) | 21 min 38 s | 159 | none; the longest took 4 min 55 s (the array's sysdv at ss_cold, 1.32 V), the model 4 min 7 s to 4 min 14 s a corner; same table as 8630cdb, faults check 103 s |
 
 ## Attempt 1: default reltol in the whole-macro and offset benches (commit 00b1f7f)
 
