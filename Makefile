@@ -59,13 +59,23 @@ build/bench/backtoback_drive.spice: bench/drift_drive.py
 # script stops, so the GDS is removed first and must come back.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/gulcap_array.gds build/layout/gulcap_array_lvs.spice
+# Every other layout/gulcap_*.tcl draws one leaf cell into build/layout/CELL.gds
+LEAF_SCRIPTS := $(filter-out layout/gulcap_array.tcl,$(wildcard layout/gulcap_*.tcl))
+LEAF_GDS := $(patsubst layout/%.tcl,build/layout/%.gds,$(LEAF_SCRIPTS))
+
+layout: build/layout/gulcap_array.gds build/layout/gulcap_array_lvs.spice $(LEAF_GDS)
 
 build/layout/gulcap_array.gds: layout/gulcap_array.tcl layout/twin_placement.txt
 	@mkdir -p $(dir $@)
 	@rm -f $@
 	GULCAP_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/gulcap_array.tcl </dev/null >build/layout/magic.log 2>&1
 	@test -s $@ || { echo "Magic wrote no GDS; see build/layout/magic.log"; exit 1; }
+
+build/layout/gulcap_%.gds: layout/gulcap_%.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	GULCAP_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/gulcap_$*.log 2>&1
+	@test -s $@ || { echo "Magic wrote no GDS; see build/layout/gulcap_$*.log"; exit 1; }
 
 build/layout/gulcap_array_lvs.spice: layout/gulcap_array.py layout/twin_placement.txt build/netlist/gulcap_unit.spice
 	python3 layout/gulcap_array.py
