@@ -38,17 +38,21 @@ xarray ta tb
 + d_n48 d_n49 d_n50 d_n51 d_n52 d_n53 d_n54 d_n55 d_n56 d_n57 d_n58 d_n59 d_n60 d_n61 d_n62 d_n63
 + vdda 0 gulcap_array
 
-* TOP-PLATE RESET
-* Kit devices sized as the transmission gate of gulcap_tgrst, which this configuration does not draw
-XMRA ta rst vcm 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMRAB ta rstb vcm vdda sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMRB tb rst vcm 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMRBB tb rstb vcm vdda sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* TOP-PLATE RESET AND FIRST STAGE
+* Both reset cells and the first preamplifier, as the comparator has them. The stage's clamps follow
+* the plate reset, so it amplifies across every swap as in an evaluation.
+Vpd pd 0 0
+Xrsta ta vcm rst rstb pd vdda 0 gulcap_tgrst
+Xrstb tb vcm rst rstb pd vdda 0 gulcap_tgrst
+Xpre1 ta tb o1p o1n rst rstb vcm vbn pd vdda 0 gulcap_pre
+Co1p o1p 0 5f
+Co1n o1n 0 5f
 
-* STAGE-1 GATE LOAD
-* one input device of the first preamplifier on each plate, its channel held at VSS
-XMLA 0 ta 0 0 sg13_lv_nmos w=8u l=0.25u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMLB 0 tb 0 0 sg13_lv_nmos w=8u l=0.25u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* STAGE BIAS
+* gulcap_bias's output diode carrying the current that sets the 20 uA tail
+Ibias vdda vbn 6.25u
+XMB vbn vbn 0 0 sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+CVBN vbn 0 10p
 
 .control
 save v(ta) v(tb)
