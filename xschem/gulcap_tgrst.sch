@@ -55,8 +55,3 @@ C {devices/lab_pin.sym} 820 -90 0 0 {name=l17 lab=VCM}
 C {devices/lab_pin.sym} 780 -60 0 0 {name=l18 lab=PD}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l19 lab=MID}
 C {devices/lab_pin.sym} 820 -60 0 0 {name=l20 lab=VDDA}
-T {WIRE LOAD} 0 180 0 0 0.3 0.3 {}
-T {switch wiring to the TopMetal1 comb} 0 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 40 300 0 0 {name=C1 model=cparasitic C=1.0f spiceprefix=X}
-C {devices/lab_pin.sym} 40 270 0 0 {name=l21 lab=TOP}
-C {devices/lab_pin.sym} 40 330 0 0 {name=l22 lab=VSS}
