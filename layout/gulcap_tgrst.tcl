@@ -148,11 +148,13 @@ set y_pd_low [expr {-$series_w / 2 - 0.315}]
 set y_pd_high [expr {$y_p + 0.40}]
 rect poly [expr {$x_m4 - $length / 2}] [expr {$y_pd_low - 0.165}] [expr {$x_m3 + $length / 2}] [expr {-$series_w / 2 - 0.15}]
 gate_contact $x_pd $y_pd_low
+stack $x_pd $y_pd_low 1
+rect m2 [expr {$x_pd - 0.10}] $y_pd_low [expr {$x_pd + 0.10}] $y_pd_high
+
+# M5's gate, at the top of the PD line
 rect poly [expr {$x_m5 - $length / 2}] [expr {$y_pd_high - 0.15}] [expr {$x_pd + 0.15}] [expr {$y_pd_high + 0.15}]
 gate_contact $x_pd $y_pd_high
-stack $x_pd $y_pd_low 1
 stack $x_pd $y_pd_high 1
-rect m2 [expr {$x_pd - 0.10}] $y_pd_low [expr {$x_pd + 0.10}] $y_pd_high
 
 # RST under M1
 set y_rst $y_pd_low
