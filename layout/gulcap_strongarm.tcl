@@ -4,7 +4,7 @@
 
 # DEVICES
 # Keep these equal to xschem/gulcap_strongarm.sch.
-set input_w 3.0         ;# M1 and M2, 1.2 um2 each for an offset sigma well under 10 mV
+set input_w 3.0         ;# M1 and M2, 1.2 um2 each against the latch offset budget of 10 mV
 set input_l 0.4
 set tail_w 1.0          ;# M3, two fingers of this width, so that the pair sets the decision time
 set cross_w 1.0         ;# M4 to M7, regeneration at minimum length
@@ -143,8 +143,8 @@ foreach side {-1 1} {
 }
 rect m1 -0.13 $y_tail 0.13 $y_input
 
-# STROBE, fed from the axis: M3's fingers share a poly bar under the tail, and a Metal4 line on the
-# axis, above the outputs' crossover, takes STROBE up to a Metal2 line over the PMOS row
+# STROBE, fed from the axis. M3's fingers share a poly bar under the tail, and a Metal4 line on the
+# axis, above the outputs' crossover, takes STROBE up to a Metal2 line over the PMOS row.
 rect poly [expr {-$contact - $length / 2}] [expr {$y_strobe_low - 0.17}] [expr {$contact + $length / 2}] [expr {$y_tail - $tail_w / 2 - 0.10}]
 around pc 0 $y_strobe_low 0.08 0.08
 around m1 0 $y_strobe_low 0.18 0.13

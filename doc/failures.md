@@ -53,3 +53,7 @@ Figures in this section come from Magic extractions of the drawn array (capacita
 - **sysdv read C_u 1.4 to 3 % off** when the charge was integrated through a source. C_u and C_b are taken from a capacitive divider with a bench capacitor.
 - **The agreement bench missed agree_dv (1.03) on charges it read wrongly.** It integrated the saved hold currents with a trapezoidal sum after the run, which does not add gear's currents back to the plates' charges; on a test case of ideal capacitors it read the units 0.3 to 5 % low (at reltol = 1e-4; 3.5 % low at the default). Each hold current now charges an ideal capacitor inside the simulation, which reads that case within 2e-5, and dv_err_ratio is 0.03 (agreement notes).
 - **The model's shortened offset runs first failed their own checks.** With the reading moved to where G5 enters the strobe guard's fine window, the drift runs took the first seed's strobe time, and at 1.08 V the seeds' strobe times spread by several ns, so the median reading came after that strobe and the phase check stopped the run. The drift's strobe is now the median reading plus the first seed's delay from reading to strobe. At ss_cold one seed's first run stopped at the crossing itself, so its reading fell just outside the run ("out of interval"). The first run now stops at 0.4 VDD and reads at 0.35 VDD (model notes, Run time).
+
+## Leaf layouts
+
+- **The first StrongARM drawing tripped at +4.25 mV without mismatch** (extracted, tt), against -0.05 mV on the schematic. Its two cross-coupling lines ran straight across the axis at two heights, so the upper one (OUTN) coupled 0.20 fF to STROBE against 0.10 fF on OUTP, and the lower one (OUTP) 0.11 fF to the two inputs against 0.02 fF on OUTN. Each output now leaves its drains on the upper track and reaches the other side's gates on the lower one, crossing over at the axis, which puts one output on each side of either track in mirror. The trip point without mismatch is now +2.29 mV, from the crossover itself (OUTN bridges on Metal3, OUTP steps on Metal2), which leaves OUTN 0.1 fF more wiring. It is not removed further, because the stages ahead divide it by about 135.

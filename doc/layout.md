@@ -112,3 +112,99 @@ The comb's 580 um of TopMetal1 per net is most of it. Shorter combs need a short
 
 The function runs were made while the machine's load average was 5 to 13, so their CPU time is higher than on a quiet machine.
 Note that `--schematic` now simulates the LVS schematic of the array, which has no wire loads at all.
+
+# Reset cell layout
+
+gulcap_tgrst is drawn by layout/gulcap_tgrst.tcl, which `make layout` runs into build/layout/gulcap_tgrst.gds.
+It is one compact cell of 4.1 x 4.71 um (19.3 um2), which the core will place once for TA and once, mirrored, for TB.
+The five devices come from Magic's sg13g2 generators with the sizes of xschem/gulcap_tgrst.sch, set at the top of the script.
+
+- The NMOS row holds, from the left, M4 (VSS | MID), M3 (MID | TOP) and M1 (TOP | VCM), each with its own diffusion, so that M3's source reaches MID through one short Metal1 bridge.
+- The PMOS row above holds M5 (VCM | MID) over M4 and M2 (TOP | VCM) over M1, so MID, TOP and VCM each run straight up on Metal1.
+- PD drives M4 and M3 through one poly bar under the NMOS row. A Metal2 line takes it up to M5's gate contact above the PMOS row.
+- RST is contacted under M1 and RSTB above M2. VCM joins M1, M2 and M5 on a Metal2 line under the VDDA rail.
+- VSS and VDDA are Metal1 rails at the bottom and top, with the substrate and well taps under them.
+
+| Port | Layer | Place |
+|---|---|---|
+| TOP | Metal1 | strap from M1 and M3 up to M2 |
+| VCM | Metal2 | line under the VDDA rail |
+| RST | Metal1 | gate contact under M1 |
+| RSTB | Metal1 | gate contact above M2 |
+| PD | Metal2 | line from the NMOS gates to M5 |
+| VDDA, VSS | Metal1 | top and bottom rails |
+
+MID is labelled on its Metal1 strap as well, since bench/tgrst.sp probes it (v(xtg.mid)).
+The drawing puts 0.48 fF of wiring on TOP, 0.24 fF of it to VCM, against the 1 fF wire load that the schematic carried before (extracted netlist of `signoff extract signoff/gulcap_tgrst.toml gulcap_tgrst`).
+
+`signoff run signoff/gulcap_tgrst.toml` ended SIGNOFF PASS, with no DRC error, an LVS match and this row on the extracted cell:
+
+| tgrst_mid_hold, mV (limit 2) | tt | ss_cold | ff_hot | ff_hot_low |
+|---|---|---|---|---|
+| sample 1 | 0.00029 | 0.000027 | 0.0200 | 0.0164 |
+| sample 2 | 0.00024 | 0.0000059 | 0.0218 | 0.0185 |
+
+The macro configuration now simulates the extraction as well. `signoff sim signoff/gulcap.toml tgrst --corner ff_hot_low --samples 2` gave these figures before and after the cell's layout key was added:
+
+| Figure | Schematic with 1 fF wire load | Extracted |
+|---|---|---|
+| mid_err_mv | 0.0154, 0.0221 | 0.0164, 0.0185 |
+| droop_mv_us | -0.0414, -0.0413 | -0.0406, -0.0406 |
+| pd_pull_ns | 4.11, 4.15 | 3.85, 3.86 |
+
+Both reset-cell faults make their slip alike in the schematic and in the layout script, so LVS still matches on the patched copy and the extraction carries the slip.
+On a patched copy with the holder slip (M5's gate on the VDDA rail) `signoff extract` matched, DRC was clean, and the same ff_hot_low run read mid_err_mv = 545.9 and 556.2 mV.
+On a copy with M3's source on the VSS rail `signoff extract` matched and DRC was clean. The middle node stays held (0.0164 and 0.0185 mV), and the plate droops by 3.92 and 4.42 mV/us instead of -0.04 mV/us. Its model run at ff_hot_low was not made here.
+
+![Reset cell](layout_tgrst.png)
+
+# StrongARM latch layout
+
+gulcap_strongarm is drawn by layout/gulcap_strongarm.tcl into build/layout/gulcap_strongarm.gds, 6.8 x 11.16 um (75.9 um2).
+The cell is mirrored about its vertical axis. The left half holds M1, M4, M6, M8 and M10 and the right half M2, M5, M7, M9 and M11, with the tail M3 on the axis.
+Rows from the bottom are the tail, the input pair, the cross-coupled NMOS and the PMOS row.
+
+- M3 is drawn as two fingers of 1 um with their shared drain on the axis, so TAIL leaves the tail on the axis.
+- M1 and M2 share their source contact on the axis. Their gates are contacted beside the axis, and INP and INN leave on Metal2 towards the two edges.
+- M4 and M6 (M5 and M7 on the right) share one poly gate through both rows, contacted between the rows on the outer side.
+- The PMOS row holds, from the axis outwards, the output precharge (VDDA on the inner side), the cross-coupled PMOS and the internal precharge on each side.
+- STROBE is fed from the axis. M3's fingers share a poly bar under the tail, and a Metal4 line on the axis takes STROBE up to the Metal2 line that joins the four precharge gates above the PMOS row.
+- Each output leaves its drains on the upper of two Metal2 tracks, crosses the axis and reaches the other side's gates on the lower track. Either track thus holds one output on each side in mirror, and both paths are 3.8 um long. At the crossover OUTN bridges on Metal3 while OUTP steps down on Metal2.
+
+| Port | Layer | Place |
+|---|---|---|
+| INP, INN | Metal2 | left and right edge, level with the input gate contacts |
+| STROBE | Metal4 | line on the axis |
+| OUTP, OUTN | Metal1 | right and left drain strap between the NMOS and PMOS rows |
+| VDDA, VSS | Metal1 | top and bottom rails |
+
+No bench probes an inner node of the latch, so X1, X2 and TAIL carry no label.
+
+## Symmetry of the extracted latch
+
+Every pair of mirrored couplings of INP and INN, X1 and X2 agrees within 0.001 fF in the extraction.
+OUTN carries 2.23 fF of wiring and OUTP 2.13 fF, the difference being mostly at the crossover (0.06 fF more to VSS and 0.03 fF more to STROBE on OUTN).
+Without mismatch the extracted latch trips at +2.29 mV (`signoff sim signoff/gulcap_strongarm.toml latch --corner tt --samples 0`), against -0.05 mV on the schematic.
+This is a systematic offset, which the stages ahead divide by their gain of about 135 before it reaches the comparator's input (about 0.02 mV).
+A first drawing ran both cross-coupling lines straight across at two heights and tripped at +4.25 mV (failure notes).
+
+## Offset
+
+The row latch_offset is the sigma of the trip point over 20 fixed seeds at tt, on the latch alone with 2 fF on each input and 1.5 fF on each output for the SR latch's input gates and wiring (bench/latch_offset.sp).
+The bench finds each trip point by bisection within one ngspice run, as the model's latch runs do. Twelve runs of 3.5 ns halve a +-50 mV interval to about 0.1 mV, and a run in which the outputs end less than half the supply apart fails the draw.
+A sample takes about one second.
+
+| Run | Netlist | Samples | Mean | Sigma |
+|---|---|---|---|---|
+| `signoff run signoff/gulcap_strongarm.toml` (SIGNOFF PASS, no DRC error, LVS match) | extracted | 20 | 5.23 mV | 6.85 mV |
+| `signoff sim signoff/gulcap_strongarm.toml latch --corner tt --samples 20 --schematic` | schematic | 20 | -1.18 mV | 7.12 mV |
+| `signoff sim signoff/gulcap_strongarm.toml latch --corner tt --samples 2` | extracted | 2 | trips 7.08 and 2.29 mV | 3.38 mV |
+| the same with `--schematic` | schematic | 2 | trips 1.42 and 3.86 mV | 1.73 mV |
+
+The limit is the latch offset budget of the architecture, 10 mV.
+The sigma of 20 samples is itself known to about 16 %, so the margin is smaller than it looks.
+
+With the extracted latch and reset cells in the macro configuration, the whole-macro function bench still judged all 15 decisions of both samples at tt with no error, on steps of +2.69 and -2.74 mV (`signoff sim signoff/gulcap.toml function --corner tt --samples 2 -j 2`).
+In the same configuration `signoff sim signoff/gulcap.toml offset --corner tt --samples 2` gave a residual offset of -0.073 and -0.031 mV (sigma 0.029 mV), against 0.044 and 0.085 mV (sigma 0.030 mV) on their schematics. The extracted cells renumber the devices, so each sample draws other mismatch values, and only the sigmas compare.
+
+![StrongARM latch](layout_strongarm.png)
