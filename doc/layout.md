@@ -152,6 +152,8 @@ The macro configuration now simulates the extraction as well. `signoff sim signo
 | droop_mv_us | -0.0414, -0.0413 | -0.0406, -0.0406 |
 | pd_pull_ns | 4.11, 4.15 | 3.85, 3.86 |
 
+With both reset cells extracted, the macro sysdv bench gave sys_dv = 0.072 mV and r = 3.77 at tt (`signoff sim signoff/gulcap.toml sysdv --corner tt`), against r = 3.79 with their 1 fF wire loads (whole array above).
+
 Both reset-cell faults make their slip alike in the schematic and in the layout script, so LVS still matches on the patched copy and the extraction carries the slip.
 On a patched copy with the holder slip (M5's gate on the VDDA rail) `signoff extract` matched, DRC was clean, and the same ff_hot_low run read mid_err_mv = 545.9 and 556.2 mV.
 On a copy with M3's source on the VSS rail `signoff extract` matched and DRC was clean. The middle node stays held (0.0164 and 0.0185 mV), and the plate droops by 3.92 and 4.42 mV/us instead of -0.04 mV/us. Its model run at ff_hot_low was not made here.
