@@ -154,6 +154,20 @@ intra_hd and intra_hd_hot fail by more than twice their 2 % limit, while the sta
 The faults check of the clean-clone CI run of commit 722fd39 gave the same figures to the printed digits, and caught the fault on intra_hd_hot.
 The reset cell's bench on the patched copy (`signoff sim signoff/gulcap.toml tgrst --corner ff_hot_low`, two samples) gave a middle node 0.015 to 0.022 mV from VCM, inside tgrst_mid_hold's 2 mV, and a plate droop of 1.57 to 2.89 mV/us, against -0.042 mV/us for the healthy cell (crossing notes, Reset cell).
 
+With gulcap_tgrst and gulcap_strongarm drawn, the patch makes the same slip in the schematic and in the cell's layout script, so LVS still matches and every bench simulates it through the extraction (design review, DR33).
+The model ran again once on a patched copy and once on the healthy copy at ff_hot_low (`signoff sim signoff/gulcap.toml model --corner ff_hot_low`, 2026-12-24, extracted array, reset cells and StrongARM, schematic preamplifiers, bias and phase generator):
+
+| Figure | healthy | patched |
+|---|---|---|
+| intra_hd_pct | 0.415 | 8.50 |
+| inter_hd_pct | 49.03 | 44.64 |
+| stable_pct | 75.1 | 75.2 |
+| offset sigma at the corner (mV) | 0.150 | 0.154 |
+| sigma of the offset shift (mV), 95 % interval | 0.064 (0.049 to 0.093) | 0.093 (0.071 to 0.136) |
+| drift sigma at enrolment and corner (mV) | 0.005, 0.015 | 0.016, 0.273 |
+
+The drawn cell leaks more through the grounded series device than its schematic did, which shows mainly in the drift runs.
+
 ### The holder slip
 
 The model fault of the plan before this one puts the gate of M5, the middle node's holder, on VDDA (tests/faults/tgrst_hold_off.patch).
