@@ -6,7 +6,9 @@
 # Keep these equal to xschem/gulcap_pre.sch. Every figure is in um.
 set pair_w 4.00        ;# half of M1 or M2, so each is two devices in ABBA
 set pair_l 0.25
-set tail_w 4.00        ;# M3 as two fingers
+# M3 stays one device of the schematic's width: two 4 um fingers carried 21 % less current than the
+# 8 um device at the same gate voltage, which moved the tail off the bias diode's ratio
+set tail_w 8.00
 set tail_l 0.50
 set load_l 23.935      ;# a third of R1 or R2, whose strips are joined in series on Metal1
 set load_w 0.50
@@ -16,7 +18,7 @@ set neutral_side 1.15  ;# C7 and C8
 # PLACES
 # x = 0 is the axis of symmetry: the DP side (M1, R1, C1, C8, OUTN clamps) lies left of it.
 set y_pair 8.00
-set y_tail 1.50
+set y_tail -0.60
 set y_load 24.00
 set y_store 44.20
 set y_clamp 53.50
@@ -96,7 +98,7 @@ proc tap {implant contact x1 x2 y} {
 device_cell pre_pair_a sg13_lv_nmos [list w $pair_w l $pair_l topc 1 botc 0]
 device_cell pre_pair_b sg13_lv_nmos [list w $pair_w l $pair_l topc 0 botc 1]
 device_cell pre_pair_dummy sg13_lv_nmos [list w $pair_w l $pair_l topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
-device_cell pre_tail sg13_lv_nmos [list w $tail_w l $tail_l nf 2 topc 0 botc 1 viagate 0]
+device_cell pre_tail sg13_lv_nmos [list w $tail_w l $tail_l topc 0 botc 1 viagate 0]
 device_cell pre_switch sg13_lv_nmos [list w 0.30 l 0.13 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
 device_cell pre_clamp_n sg13_lv_nmos [list w 0.15 l 0.13 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
 device_cell pre_clamp_p sg13_lv_pmos [list w 0.30 l 0.13 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
@@ -166,19 +168,20 @@ tap psd psc [expr {-$x_strap - 0.30}] [expr {$x_strap + 0.30}] $y_vss
 label_port VSS m1 0 $y_vss
 
 # TAIL AND POWER-DOWN SWITCH
-# The tail's drain is its middle diffusion, which rises on Metal4 to the CS trunk
+# The tail's drain is its right diffusion, which rises on Metal4 to the CS trunk
+set tail_sd [expr {$tail_l / 2 + 0.19}]
+set y_riser [expr {$y_tail + 3.30}]
 place pre_tail 0 $y_tail
-vias 0 [expr {$y_tail + 1.60}] 2 4
-rect m4 -0.15 [expr {$y_tail + 1.40}] 0.15 [expr {$y_pair + 0.20}]
+vias $tail_sd $y_riser 2 4
+rect m4 -0.15 [expr {$y_riser - 0.20}] [expr {$tail_sd + 0.20}] [expr {$y_riser + 0.20}]
+rect m4 -0.15 [expr {$y_riser - 0.20}] 0.15 [expr {$y_pair + 0.20}]
 vias 0 $y_pair 3 4
-foreach side {-1 1} {
-    rect m1 [expr {$side * 0.88 - 0.15}] [expr {$y_tail + 1.80}] [expr {$side * 0.88 + 0.15}] [expr {$y_vss + 0.10}]
-}
+rect m1 [expr {-$tail_sd - 0.15}] [expr {$y_tail + 3.00}] [expr {-$tail_sd + 0.15}] [expr {$y_vss + 0.10}]
 
-# VBN joins both tail gates below the tail and reaches the switch's drain
-set y_vbn [expr {$y_tail - 2.125}]
+# VBN leaves the tail's gate below it and reaches the switch's drain
+set y_vbn [expr {$y_tail - $tail_w / 2 - 0.125}]
 set x_switch 3.20
-rect m1 -0.655 [expr {$y_vbn - 0.105}] [expr {$x_switch - 0.125}] [expr {$y_vbn + 0.105}]
+rect m1 -0.215 [expr {$y_vbn - 0.105}] [expr {$x_switch - 0.125}] [expr {$y_vbn + 0.105}]
 label_port VBN m1 [expr {$x_switch - 1.20}] $y_vbn
 place pre_switch $x_switch $y_tail
 rect m1 [expr {$x_switch - 0.385}] [expr {$y_vbn - 0.105}] [expr {$x_switch - 0.125}] [expr {$y_tail - 0.015}]
