@@ -53,3 +53,8 @@ Figures in this section come from Magic extractions of the drawn array (capacita
 - **sysdv read C_u 1.4 to 3 % off** when the charge was integrated through a source. C_u and C_b are taken from a capacitive divider with a bench capacitor.
 - **The agreement bench missed agree_dv (1.03) on charges it read wrongly.** It integrated the saved hold currents with a trapezoidal sum after the run, which does not add gear's currents back to the plates' charges; on a test case of ideal capacitors it read the units 0.3 to 5 % low (at reltol = 1e-4; 3.5 % low at the default). Each hold current now charges an ideal capacitor inside the simulation, which reads that case within 2e-5, and dv_err_ratio is 0.03 (agreement notes).
 - **The model's shortened offset runs first failed their own checks.** With the reading moved to where G5 enters the strobe guard's fine window, the drift runs took the first seed's strobe time, and at 1.08 V the seeds' strobe times spread by several ns, so the median reading came after that strobe and the phase check stopped the run. The drift's strobe is now the median reading plus the first seed's delay from reading to strobe. At ss_cold one seed's first run stopped at the crossing itself, so its reading fell just outside the run ("out of interval"). The first run now stops at 0.4 VDD and reads at 0.35 VDD (model notes, Run time).
+
+## Preamplifier layout
+
+- **The loads' series joints were shorted to VDDA.** Magic's rppd generator puts a Via1 and Metal2 on each contact by default, so the VDDA rail on Metal2 across the tops of the strips touched every head, which LVS showed as parallel strips. The strips are drawn with `vias 0` and get their vias where a wire needs them.
+- **The extracted tail carried 21 % less current** (19.6 against 24.9 uA at tt). The tail had been drawn as two 4 um fingers, and the kit's model gives two 4 um devices less current than one 8 um device at the same gate voltage, so the tail fell off the bias diode's ratio. The tail is now one 8 um device, and the extracted stage draws 24.6 uA at tt.

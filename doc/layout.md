@@ -112,3 +112,57 @@ The comb's 580 um of TopMetal1 per net is most of it. Shorter combs need a short
 
 The function runs were made while the machine's load average was 5 to 13, so their CPU time is higher than on a quiet machine.
 Note that `--schematic` now simulates the LVS schematic of the array, which has no wire loads at all.
+
+# Preamplifier stage layout
+
+gulcap_pre is drawn by layout/gulcap_pre.tcl, which `make layout` runs into build/layout/gulcap_pre.gds.
+The drawing is 25.2 x 59.7 um (1,508 um2) and is symmetric about a vertical axis, with the DP side (M1, R1, C1, C8 and the OUTN clamps) on the left.
+From the bottom up it holds the tail and the power-down switch, the input pair, the two loads, the storage capacitors and the clamps.
+The estimated wire loads are gone from xschem/gulcap_pre.sch, and every macro bench now simulates the extracted stage.
+
+## Matching
+
+- The pair is drawn as M1a M2a M2b M1b, each a 4 um half of its device, with a dummy of the same size at each end whose gate, source and drain are on VSS. M1's drains are the outer diffusions and M2's the inner ones. INP leaves the pair above it and INN below it, on Metal2 lines of equal length.
+- Each load is three series strips of 23.935 um joined on Metal1, all in one orientation. From the axis outwards the strips are R1c R1b R1a and a dummy, with R2 in mirror image. VDDA enters at the top of the outer strips, and DP and DN leave at the bottom of the inner ones.
+- C1 and C2 (10 x 10 um) and C8 and C7 (1.15 um) sit in mirror image about the axis, and so do the clamps, whose PMOS share one well with its VDDA tap on the axis.
+- DP and DN run on Metal3 trunks over the pair and on Metal3 risers to the storage capacitors. Each trunk is the other's mirror image, and the drops from the loads are of equal length.
+- The tail is one 8 um device. Two 4 um fingers carried 21 % less current than the schematic's single device at the same gate voltage, which moved the tail off the bias diode's ratio (failure notes).
+- Magic writes rppd without EXTBlock, so the script adds it over each strip's pSD after writing the GDS.
+
+| Port | Layer | Place |
+|---|---|---|
+| INP, INN | Metal2 | right and left ends of the gate lines, beside C7 and C8 |
+| OUTP, OUTN | Metal1 | clamp row, on the risers from the storage capacitors' top plates |
+| CL, VCM | Metal2 | lines along the clamp row |
+| CLB | Metal3 | line along the clamp row |
+| VBN | Metal1 | below the tail |
+| PD | Metal2 | above the power-down switch |
+| VDDA | Metal2 | rail over the top of the loads |
+| VSS | Metal1 | tap row between the pair and the tail |
+| DP, DN (inner) | Metal3 | trunks over the pair |
+
+![Preamplifier stage](layout_pre.png)
+
+## Extracted stage
+
+The figures come from the netlist of `signoff run signoff/gulcap_pre.toml` (2026-12-24, capacitance only), against the schematic's former estimates of 3 fF on DP and DN and 1 fF on the outputs.
+
+| Net | Wiring to all nets | Largest parts |
+|---|---|---|
+| DP | 11.09 fF | 5.85 fF to VSS, 2.26 fF to CS, 0.92 fF to OUTN, 0.82 fF to DN |
+| DN | 10.71 fF | 5.30 fF to VSS, 2.38 fF to CS, 0.92 fF to OUTP, 0.82 fF to DP |
+| OUTP, OUTN | 3.57 fF each | 1.86 fF to VSS, 0.92 fF to DN or DP, 0.47 fF to each other |
+| INP, INN | 3.24 fF, 3.21 fF | 0.47 fF from INP to DN and 0.38 fF from INN to DP, beside C7 and C8 |
+
+The outputs match exactly. DP carries 0.37 fF more than DN, because the outer diffusions of the ABBA pair face the dummies, and that difference is static, so auto-zero stores it.
+The stage's own configuration gives a gain of 3.81 at ff_hot_low (3.80 on the schematic without wire loads) and a residual sigma of 0.0046 mV over 10 samples.
+At tt the extracted stage gives 5.26 (5.20 on the schematic).
+
+In the macro configuration the offset bench at tt (the array and gulcap_pre extracted, every other block schematic) gave the figures below. Before the drawing the stage was the schematic with its wire loads.
+
+| Run | Before | Drawn |
+|---|---|---|
+| `signoff sim signoff/gulcap.toml offset --corner tt --samples 0` | 0.0020 mV, gains 4.89, 4.89, 5.68 | 0.0068 mV, gains 4.97, 4.97, 5.57 |
+| `signoff sim signoff/gulcap.toml offset --corner tt --samples 2` | 0.044 and 0.085 mV | 0.104 and -0.068 mV |
+
+The two samples draw other mismatch values once the stage is extracted (the pair is four devices and each load three strips), so they are not the same dies before and after.
