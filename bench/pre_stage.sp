@@ -9,8 +9,8 @@ Gulcap preamplifier stage alone: small-signal gain and the offset left after its
 .option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
 
 .param vcm=0.6 amp=1m tedge=0.5n
-* gulcap_bias's output diode carries 8.1 uA at ff_hot_low, which gives the 25.9 uA tail of the bias
-* bench there
+* gulcap_bias's output diode carries 5.84 uA at ff_hot_low in the bias bench, where the tail takes
+* 25.9 uA. At the other corners the stage runs on this same current.
 .param ibias=5.84u
 .param trel=20n tread=40n tstep=41n tstop=71n
 .csparam tread={tread}

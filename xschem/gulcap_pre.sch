@@ -127,20 +127,3 @@ C {devices/lab_pin.sym} 1300 1680 0 0 {name=l42 lab=CLB}
 C {devices/lab_pin.sym} 1340 1710 0 0 {name=l43 lab=OUTN}
 C {devices/lab_pin.sym} 1340 1680 0 0 {name=l44 lab=VDDA}
 T {same as M6} 1380 1730 0 0 0.15 0.15 {}
-T {WIRE LOADS} 0 2000 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 60 2140 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 60 2110 0 0 {name=l45 lab=DP}
-C {devices/lab_pin.sym} 60 2170 0 0 {name=l46 lab=VSS}
-T {drain wiring and load resistor} 120 2190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 480 2140 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 480 2110 0 0 {name=l47 lab=DN}
-C {devices/lab_pin.sym} 480 2170 0 0 {name=l48 lab=VSS}
-T {same as C3} 540 2190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 900 2140 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 900 2110 0 0 {name=l49 lab=OUTP}
-C {devices/lab_pin.sym} 900 2170 0 0 {name=l50 lab=VSS}
-T {output wiring} 960 2190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1320 2140 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1320 2110 0 0 {name=l51 lab=OUTN}
-C {devices/lab_pin.sym} 1320 2170 0 0 {name=l52 lab=VSS}
-T {same as C5} 1380 2190 0 0 0.15 0.15 {}
