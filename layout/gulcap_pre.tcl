@@ -314,10 +314,11 @@ rect m3 -0.15 $y_top 0.15 $y_clamp
 
 select top cell
 file mkdir [file dirname $gds_file]
-gds write $gds_file
+set magic_file [file rootname $gds_file].magic.gds
+gds write $magic_file
 
-# Magic writes rppd without EXTBlock (111/0), which the kit's rules need over every load strip: it is
-# added here over each strip's pSD
+# Magic writes rppd without EXTBlock (111/0), without which a load strip is no device to LVS: it is
+# added here over each strip's pSD, and only then is the GDS written under its own name
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 exec $python -c {
 import sys
@@ -328,7 +329,8 @@ top = layout.top_cell()
 implant = db.Region(top.begin_shapes_rec(layout.layer(14, 0))).merged()
 body = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
 top.shapes(layout.layer(111, 0)).insert(implant.interacting(body))
-layout.write(sys.argv[1])
-} $gds_file
+layout.write(sys.argv[2])
+} $magic_file $gds_file
+file delete $magic_file
 puts "wrote $gds_file"
 quit -noprompt
