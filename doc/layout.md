@@ -127,7 +127,7 @@ The estimated wire loads are gone from xschem/gulcap_pre.sch, and every macro be
 - C1 and C2 (10 x 10 um) and C8 and C7 (1.15 um) sit in mirror image about the axis, and so do the clamps, whose PMOS share one well with its VDDA tap on the axis.
 - DP and DN run on Metal3 trunks over the pair and on Metal3 risers to the storage capacitors. Each trunk is the other's mirror image, and the drops from the loads are of equal length.
 - The tail is one 8 um device. Two 4 um fingers carried 21 % less current than the schematic's single device at the same gate voltage, which moved the tail off the bias diode's ratio (failure notes).
-- Magic writes rppd without EXTBlock, so the script adds it over each strip's pSD after writing the GDS.
+- Magic writes rppd without EXTBlock, without which LVS sees no resistor, so the script adds it over each strip's pSD before the GDS gets its own name.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -164,5 +164,26 @@ In the macro configuration the offset bench at tt (the array and gulcap_pre extr
 |---|---|---|
 | `signoff sim signoff/gulcap.toml offset --corner tt --samples 0` | 0.0020 mV, gains 4.89, 4.89, 5.68 | 0.0068 mV, gains 4.97, 4.97, 5.57 |
 | `signoff sim signoff/gulcap.toml offset --corner tt --samples 2` | 0.044 and 0.085 mV | 0.104 and -0.068 mV |
+| `signoff sim signoff/gulcap.toml offset --corner ff_hot --samples 0` | -0.0021 mV | 0.0119 mV |
+| `signoff sim signoff/gulcap.toml offset --corner ss_cold --samples 0` | -0.0018 mV | no figure, the run stopped (below) |
 
 The two samples draw other mismatch values once the stage is extracted (the pair is four devices and each load three strips), so they are not the same dies before and after.
+
+Without mismatch the operating point leaves the SR latch of gulcap_srlatch at its metastable point (both internal nodes at 0.53 V at ss_cold).
+Whether it stays there until the first strobe depends on rounding, and with the drawn stage the third search run at ss_cold stopped 17 ns into the transient with "Timestep too small" (reported at STROBE) while the latch flipped on 1 ns steps.
+The run before the drawing starts from the same metastable point and happened to pass.
+A nodeset on the latch's internal nodes let the same run finish once (0.0065 mV), which does not yet show that it removes the cause.
+
+## Layout slips tried as faults
+
+Two slips of the script were drawn on patched copies, and both pass DRC and LVS.
+Neither moves a figure near a limit, so neither is planted.
+
+| Slip | DP, DN wiring | Stage residual at ff_hot_low, no mismatch | Comparator offset, no mismatch (tt, ss_cold, ff_hot) |
+|---|---|---|---|
+| None | 11.09, 10.71 fF | 0.000032 mV | 0.0068, stopped, 0.0119 mV |
+| Dummy gate beside M1b left out | 11.02, 10.66 fF | 0.000038 mV | 0.0067, 0.0065, 0.0119 mV |
+| Dummy strip beside R2a left out | 11.09, 10.70 fF | 0.000034 mV | 0.0067, 0.0063, 0.0119 mV |
+
+Extraction carries only capacitance here, and auto-zero stores every static difference, so a missing dummy changes the systematic offset by less than 0.001 mV against the 0.05 mV that would catch it.
+The stage's residual row takes the sigma over mismatch, which a static slip cannot move (0.0046 mV clean, 0.0046 and 0.0081 mV with the slips, where the second differs only because one resistor fewer reorders the mismatch draws).
