@@ -168,6 +168,7 @@ In the macro configuration the offset bench at tt (the array and gulcap_pre extr
 | `signoff sim signoff/gulcap.toml offset --corner ss_cold --samples 0` | -0.0018 mV | no figure, the run stopped (below) |
 
 The two samples draw other mismatch values once the stage is extracted (the pair is four devices and each load three strips), so they are not the same dies before and after.
+The function bench on the same netlists (`signoff sim signoff/gulcap.toml function --corner tt --samples 2 -j 2`) still sees top-plate steps of -2.82 and +2.76 mV, with counts of 0 and 15 and no error.
 
 Without mismatch the operating point leaves the SR latch of gulcap_srlatch at its metastable point (both internal nodes at 0.53 V at ss_cold).
 Whether it stays there until the first strobe depends on rounding, and with the drawn stage the third search run at ss_cold stopped 17 ns into the transient with "Timestep too small" (reported at STROBE) while the latch flipped on 1 ns steps.
