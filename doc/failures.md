@@ -57,3 +57,7 @@ Figures in this section come from Magic extractions of the drawn array (capacita
 ## Leaf layouts
 
 - **The first StrongARM drawing tripped at +4.25 mV without mismatch** (extracted, tt), against -0.05 mV on the schematic. Its two cross-coupling lines ran straight across the axis at two heights, so the upper one (OUTN) coupled 0.20 fF to STROBE against 0.10 fF on OUTP, and the lower one (OUTP) 0.11 fF to the two inputs against 0.02 fF on OUTN. Each output now leaves its drains on the upper track and reaches the other side's gates on the lower one, crossing over at the axis, which puts one output on each side of either track in mirror. The trip point without mismatch is now +2.29 mV, from the crossover itself (OUTN bridges on Metal3, OUTP steps on Metal2), which leaves OUTN 0.1 fF more wiring. It is not removed further, because the stages ahead divide it by about 135.
+
+- **The loads' series joints were shorted to VDDA.** Magic's rppd generator puts a Via1 and Metal2 on each contact by default, so the VDDA rail on Metal2 across the tops of the strips touched every head, which LVS showed as parallel strips. The strips are drawn with `vias 0` and get their vias where a wire needs them.
+- **The extracted tail carried 21 % less current** (19.6 against 24.9 uA at tt). The tail had been drawn as two 4 um fingers, and the kit's model gives two 4 um devices less current than one 8 um device at the same gate voltage, so the tail fell off the bias diode's ratio. The tail is now one 8 um device, and the extracted stage draws 24.6 uA at tt.
+- **The offset bench stopped at ss_cold without mismatch** on the drawn stage, 17 ns into its third run, with "Timestep too small" at STROBE. Cause: the operating point leaves gulcap_srlatch at its metastable point (both internal nodes at 0.53 V), and the latch flipped on 1 ns steps before the first strobe. The schematic stage starts from the same point and happened to pass. Not fixed: the bench needs a defined start for the latch, such as a nodeset on its internal nodes, which let the run finish once.

@@ -210,3 +210,79 @@ With the extracted latch and reset cells in the macro configuration, the whole-m
 In the same configuration `signoff sim signoff/gulcap.toml offset --corner tt --samples 2` gave a residual offset of -0.073 and -0.031 mV (sigma 0.029 mV), against 0.044 and 0.085 mV (sigma 0.030 mV) on their schematics. The extracted cells renumber the devices, so each sample draws other mismatch values, and only the sigmas compare.
 
 ![StrongARM latch](layout_strongarm.png)
+
+# Preamplifier stage layout
+
+gulcap_pre is drawn by layout/gulcap_pre.tcl, which `make layout` runs into build/layout/gulcap_pre.gds.
+The drawing is 25.2 x 59.7 um (1,508 um2) and is symmetric about a vertical axis, with the DP side (M1, R1, C1, C8 and the OUTN clamps) on the left.
+From the bottom up it holds the tail and the power-down switch, the input pair, the two loads, the storage capacitors and the clamps.
+The estimated wire loads are gone from xschem/gulcap_pre.sch, and every macro bench now simulates the extracted stage.
+
+## Matching
+
+- The pair is drawn as M1a M2a M2b M1b, each a 4 um half of its device, with a dummy of the same size at each end whose gate, source and drain are on VSS. M1's drains are the outer diffusions and M2's the inner ones. INP leaves the pair above it and INN below it, on Metal2 lines of equal length.
+- Each load is three series strips of 23.935 um joined on Metal1, all in one orientation. From the axis outwards the strips are R1c R1b R1a and a dummy, with R2 in mirror image. VDDA enters at the top of the outer strips, and DP and DN leave at the bottom of the inner ones.
+- C1 and C2 (10 x 10 um) and C8 and C7 (1.15 um) sit in mirror image about the axis, and so do the clamps, whose PMOS share one well with its VDDA tap on the axis.
+- DP and DN run on Metal3 trunks over the pair and on Metal3 risers to the storage capacitors. Each trunk is the other's mirror image, and the drops from the loads are of equal length.
+- The tail is one 8 um device. Two 4 um fingers carried 21 % less current than the schematic's single device at the same gate voltage, which moved the tail off the bias diode's ratio (failure notes).
+- Magic writes rppd without EXTBlock, without which LVS sees no resistor, so the script adds it over each strip's pSD before the GDS gets its own name.
+
+| Port | Layer | Place |
+|---|---|---|
+| INP, INN | Metal2 | right and left ends of the gate lines, beside C7 and C8 |
+| OUTP, OUTN | Metal1 | clamp row, on the risers from the storage capacitors' top plates |
+| CL, VCM | Metal2 | lines along the clamp row |
+| CLB | Metal3 | line along the clamp row |
+| VBN | Metal1 | below the tail |
+| PD | Metal2 | above the power-down switch |
+| VDDA | Metal2 | rail over the top of the loads |
+| VSS | Metal1 | tap row between the pair and the tail |
+| DP, DN (inner) | Metal3 | trunks over the pair |
+
+![Preamplifier stage](layout_pre.png)
+
+## Extracted stage
+
+The figures come from the netlist of `signoff run signoff/gulcap_pre.toml` (2026-12-24, capacitance only), against the schematic's former estimates of 3 fF on DP and DN and 1 fF on the outputs.
+
+| Net | Wiring to all nets | Largest parts |
+|---|---|---|
+| DP | 11.09 fF | 5.85 fF to VSS, 2.26 fF to CS, 0.92 fF to OUTN, 0.82 fF to DN |
+| DN | 10.71 fF | 5.30 fF to VSS, 2.38 fF to CS, 0.92 fF to OUTP, 0.82 fF to DP |
+| OUTP, OUTN | 3.57 fF each | 1.86 fF to VSS, 0.92 fF to DN or DP, 0.47 fF to each other |
+| INP, INN | 3.24 fF, 3.21 fF | 0.47 fF from INP to DN and 0.38 fF from INN to DP, beside C7 and C8 |
+
+The outputs match exactly. DP carries 0.37 fF more than DN, because the outer diffusions of the ABBA pair face the dummies, and that difference is static, so auto-zero stores it.
+The stage's own configuration gives a gain of 3.81 at ff_hot_low (3.80 on the schematic without wire loads) and a residual sigma of 0.0046 mV over 10 samples.
+At tt the extracted stage gives 5.26 (5.20 on the schematic).
+
+In the macro configuration the offset bench at tt (the array and gulcap_pre extracted, every other block schematic) gave the figures below. Before the drawing the stage was the schematic with its wire loads.
+
+| Run | Before | Drawn |
+|---|---|---|
+| `signoff sim signoff/gulcap.toml offset --corner tt --samples 0` | 0.0020 mV, gains 4.89, 4.89, 5.68 | 0.0068 mV, gains 4.97, 4.97, 5.57 |
+| `signoff sim signoff/gulcap.toml offset --corner tt --samples 2` | 0.044 and 0.085 mV | 0.104 and -0.068 mV |
+| `signoff sim signoff/gulcap.toml offset --corner ff_hot --samples 0` | -0.0021 mV | 0.0119 mV |
+| `signoff sim signoff/gulcap.toml offset --corner ss_cold --samples 0` | -0.0018 mV | no figure, the run stopped (below) |
+
+The two samples draw other mismatch values once the stage is extracted (the pair is four devices and each load three strips), so they are not the same dies before and after.
+The function bench on the same netlists (`signoff sim signoff/gulcap.toml function --corner tt --samples 2 -j 2`) still sees top-plate steps of -2.82 and +2.76 mV, with counts of 0 and 15 and no error.
+
+Without mismatch the operating point leaves the SR latch of gulcap_srlatch at its metastable point (both internal nodes at 0.53 V at ss_cold).
+Whether it stays there until the first strobe depends on rounding, and with the drawn stage the third search run at ss_cold stopped 17 ns into the transient with "Timestep too small" (reported at STROBE) while the latch flipped on 1 ns steps.
+The run before the drawing starts from the same metastable point and happened to pass.
+A nodeset on the latch's internal nodes let the same run finish once (0.0065 mV), which does not yet show that it removes the cause.
+
+## Layout slips tried as faults
+
+Two slips of the script were drawn on patched copies, and both pass DRC and LVS.
+Neither moves a figure near a limit, so neither is planted.
+
+| Slip | DP, DN wiring | Stage residual at ff_hot_low, no mismatch | Comparator offset, no mismatch (tt, ss_cold, ff_hot) |
+|---|---|---|---|
+| None | 11.09, 10.71 fF | 0.000032 mV | 0.0068, stopped, 0.0119 mV |
+| Dummy gate beside M1b left out | 11.02, 10.66 fF | 0.000038 mV | 0.0067, 0.0065, 0.0119 mV |
+| Dummy strip beside R2a left out | 11.09, 10.70 fF | 0.000034 mV | 0.0067, 0.0063, 0.0119 mV |
+
+Extraction carries only capacitance here, and auto-zero stores every static difference, so a missing dummy changes the systematic offset by less than 0.001 mV against the 0.05 mV that would catch it.
+The stage's residual row takes the sigma over mismatch, which a static slip cannot move (0.0046 mV clean, 0.0046 and 0.0081 mV with the slips, where the second differs only because one resistor fewer reorders the mismatch draws).
