@@ -135,25 +135,31 @@ def test_drift_fails_on_a_window_outside_the_run(tmp_path):
 
 # FUNCTION
 
+PATTERN = [1, 1, 0, 1, 0, 1, 1, 0, 1, 1, 0, 1, 0, 1, 1]      # positive known inputs, as in the deck
+
+
 def count_bits(count):
     return [count >> bit & 1 for bit in range(4)]
 
 
-def function_run(tmp_path, steps_mv, decisions, count=None, bit=None, stable=None, swaps=15, done=17.0e-6):
-    """Evaluation n has its clock edge at 2.5 + n us, SWAP 78 ns and STROBE 180 ns after it."""
+def function_run(tmp_path, steps_mv, decisions, count=None, bit=None, stable=None, swaps=15, done=17.0e-6,
+                 pattern=PATTERN):
+    """Evaluation n has its clock edge at 2.5 + n us, SWAP 78 ns and STROBE 180 ns after it, and the
+    sign of its known input set 250 ns before the edge."""
     ones = sum(decisions)
     count = ones if count is None else count
     bit = int(ones >= 8) if bit is None else bit
     stable = int(ones <= 1 or ones >= 14) if stable is None else stable
-    swap, strobe, plate, dec = [], [], [], []
-    for n, (step, one) in enumerate(zip(steps_mv, decisions)):
+    swap, strobe, plate, dec, sign = [], [], [], [], []
+    for n, (step, one, positive) in enumerate(zip(steps_mv, decisions, pattern)):
         edge = 2.5e-6 + n * 1e-6
         if n < swaps:
             swap += [(edge + 78e-9, 1.2), (edge + 500e-9, 0)]
         strobe += [(edge + 180e-9, 1.2), (edge + 500e-9, 0)]
         plate += [(edge + 100e-9, 0.6 + step * 1e-3), (edge + 600e-9, 0.6)]
         dec += [(edge + 190e-9, 1.2 * one)]
-    voltages = {"ta": steps(0.6, plate), "tb": steps(0.6, []), "swap": steps(0, swap),
+        sign += [(edge - 250e-9, 1 if positive else -1)]
+    voltages = {"ta": steps(0.6, plate), "tb": steps(0.6, []), "swap": steps(0, swap), "sign": steps(1, sign),
                 "xmacro.strobe": steps(0, strobe), "dec": steps(0, dec), "done": steps(0, [(done, 1.2), (done + 0.1e-6, 0)])}
     for index, level in enumerate(count_bits(count)):
         voltages[f"count{index}"] = steps(0, [(done - 50e-9, 1.2 * level)])
@@ -162,41 +168,36 @@ def function_run(tmp_path, steps_mv, decisions, count=None, bit=None, stable=Non
     return run(tmp_path, "function.sp", {"vdd": 1.2}, voltages)
 
 
-def enrolment(first_small=False):
-    steps_mv = [2.0] * 10 + [-2.0] * 5
-    steps_mv[0 if first_small else 14] = 0.5 if first_small else -0.5
+def enrolment(array_mv=2.8, inject_mv=7.0):
+    """Steps of the known input of either sign plus the array's own step, and the decisions they give."""
+    steps_mv = [array_mv + (inject_mv if positive else -inject_mv) for positive in PATTERN]
     return steps_mv, [int(step > 0) for step in steps_mv]
 
 
-@pytest.mark.parametrize("first_small", [False, True])
-def test_function_counts_a_clean_enrolment(tmp_path, first_small):
-    steps_mv, decisions = enrolment(first_small)
+@pytest.mark.parametrize("array_mv", [2.8, -2.9])
+def test_function_counts_a_clean_enrolment(tmp_path, array_mv):
+    steps_mv, decisions = enrolment(array_mv)
     text = function_run(tmp_path, steps_mv, decisions)
     assert figure(text, "errors") == 0
-    assert figure(text, "judged") == 14
+    assert figure(text, "judged") == 15
     assert figure(text, "ones") == 10
     assert figure(text, "count") == 10
     assert figure(text, "bit") == 1
     assert figure(text, "stable") == 0
     assert figure(text, "swap_delay_ns") == pytest.approx(78, abs=0.1)
     assert figure(text, "strobe_delay_ns") == pytest.approx(102, abs=0.1)
-    assert figure(text, "step_least_mv") == pytest.approx(0.5, rel=1e-6)
-    assert figure(text, "step_mean_mv") == pytest.approx(sum(steps_mv) / 15, rel=1e-6)
+    assert figure(text, "array_step_mv") == pytest.approx(array_mv, rel=1e-6)
+    assert figure(text, "inject_step_mv") == pytest.approx(7.0, rel=1e-6)
+    assert figure(text, "step_least_mv") == pytest.approx(7.0 - abs(array_mv), rel=1e-6)
 
 
-def test_function_judges_only_steps_over_1_mv(tmp_path):
+@pytest.mark.parametrize("evaluation", [1, 3])
+def test_function_judges_decisions_of_either_sign(tmp_path, evaluation):
+    # evaluation 1 has a positive known input and evaluation 3 a negative one; COUNT stays right
     steps_mv, decisions = enrolment()
-    decisions[14] = 1 - decisions[14]      # the 0.5 mV step
-    assert figure(function_run(tmp_path, steps_mv, decisions), "errors") == 0
-    decisions[3] = 1 - decisions[3]        # a 2 mV step
-    assert figure(function_run(tmp_path, steps_mv, decisions), "errors") == 1
-
-
-def test_function_fails_when_no_step_is_judged(tmp_path):
-    steps_mv = [0.5] * 10 + [-0.5] * 5
-    decisions = [int(step > 0) for step in steps_mv]
-    text = function_run(tmp_path, steps_mv, decisions)
-    assert figure(text, "judged") == 0
+    decisions[evaluation - 1] = 1 - decisions[evaluation - 1]
+    text = function_run(tmp_path, steps_mv, decisions, count=10, bit=1, stable=0)
+    assert figure(text, "judged") == 15
     assert figure(text, "errors") == 1
 
 
@@ -204,7 +205,41 @@ def test_function_fails_when_no_step_is_judged(tmp_path):
 def test_function_counts_wrong_results(tmp_path, wrong):
     steps_mv, decisions = enrolment()
     given = {"count": {"count": 9}, "bit": {"bit": 0}, "stable": {"stable": 1}}[wrong]
-    assert figure(function_run(tmp_path, steps_mv, decisions, **given), "errors") == 1
+    text = function_run(tmp_path, steps_mv, decisions, **given)
+    assert figure(text, "judged") == 15
+    assert figure(text, "errors") == 1
+
+
+def test_function_counts_against_the_pattern(tmp_path):
+    # an array step that outweighs the known input turns evaluation 3 positive; the decision follows
+    # the plates, so it is right, while the step is not judged and COUNT is one too many
+    steps_mv, decisions = enrolment()
+    steps_mv[2], decisions[2] = 1.5, 1
+    text = function_run(tmp_path, steps_mv, decisions)
+    assert figure(text, "judged") == 14
+    assert figure(text, "errors") == 2
+
+
+def test_function_fails_a_step_under_1_mv(tmp_path):
+    steps_mv, decisions = enrolment()
+    steps_mv[5] = 0.5
+    text = function_run(tmp_path, steps_mv, decisions)
+    assert figure(text, "judged") == 14
+    assert figure(text, "errors") == 1
+
+
+def test_function_fails_a_stuck_comparator(tmp_path):
+    steps_mv, _ = enrolment()
+    text = function_run(tmp_path, steps_mv, [1] * 15)
+    assert figure(text, "errors") >= 5
+
+
+def test_function_needs_the_known_input_pattern(tmp_path):
+    # a sign source stuck positive, with plates and decisions that follow it
+    steps_mv = [9.8] * 15
+    text = function_run(tmp_path, steps_mv, [1] * 15, pattern=[1] * 15)
+    assert figure(text, "judged") == 10
+    assert figure(text, "errors") >= 5
 
 
 @pytest.mark.parametrize("missing", ["swap", "done"])
@@ -394,34 +429,54 @@ def test_bias_core_that_never_starts(tmp_path):
 
 # OFFSET
 
-def offset_run(tmp_path, trip_mv):
-    """A linear chain of gains 5, 4 and 3 behind a plate step of 0.8 amp at SWAP, deciding at trip_mv."""
+def offset_run(tmp_path, chain_mv, latch_mv, stuck=None):
+    """Gains 5, 4 and 3 behind a plate step of 0.8 amp at SWAP, a chain offset of chain_mv at the plates
+    and a latch that trips at latch_mv, in the chain and when driven in place."""
+    trip = f"{latch_mv * 1e-3}"
+    decide = f"(v(xcomp.o3p) - v(xcomp.o3n) > {trip})" if stuck is None else f"{stuck}"
     lines = [".param amp=0 vdd=1.2 tstop=320n", ".csparam tstop={tstop}", ".csparam vdd={vdd}",
              "Vswap swap 0 pwl(0 0 100n 0 100.1n 1.2)", "Vstrobe strobe 0 pwl(0 0 200n 0 200.1n 1.2)",
              "Bta ta 0 V = 0.6 + 0.8 * {amp} * (time > 101n)", "Vtb tb 0 0.6",
-             "Bo1p xcomp.o1p 0 V = 0.6 + 2.5 * (v(ta) - v(tb))", "Bo1n xcomp.o1n 0 V = 0.6 - 2.5 * (v(ta) - v(tb))",
+             f"Bo1p xcomp.o1p 0 V = 0.6 + 2.5 * (v(ta) - v(tb) - {chain_mv * 1e-3})",
+             f"Bo1n xcomp.o1n 0 V = 0.6 - 2.5 * (v(ta) - v(tb) - {chain_mv * 1e-3})",
              "Bo2p xcomp.o2p 0 V = 0.6 + 2 * (v(xcomp.o1p) - v(xcomp.o1n))",
              "Bo2n xcomp.o2n 0 V = 0.6 - 2 * (v(xcomp.o1p) - v(xcomp.o1n))",
              "Bo3p xcomp.o3p 0 V = 0.6 + 1.5 * (v(xcomp.o2p) - v(xcomp.o2n))",
              "Bo3n xcomp.o3n 0 V = 0.6 - 1.5 * (v(xcomp.o2p) - v(xcomp.o2n))",
-             f"Bdec dec 0 V = 1.2 * (time > 205n) * ((v(ta) - v(tb)) > {trip_mv * 1e-3})"]
+             f"Bdec dec 0 V = 1.2 * (time > 205n) * {decide}",
+             "Vforce force 0 0", "Vlatch latch 0 0", "Vlatch_cm latch_cm 0 0.6", "Vlatch_ramp latch_ramp 0 50p",
+             f"Blp xcomp.lp 0 V = 1.2 * v(force) * (time > 1n) * (v(latch) > {trip})",
+             f"Bln xcomp.ln 0 V = 1.2 * v(force) * (time > 1n) * (v(latch) <= {trip})"]
     return run(tmp_path, "offset.sp", lines=lines)
 
 
-@pytest.mark.parametrize("trip_mv", [0.1, -0.13])
-def test_offset_search_finds_the_trip_point(tmp_path, trip_mv):
-    text = offset_run(tmp_path, trip_mv)
-    # nine halvings of a bracket of 96 mV of plate step
-    window = 96 / 2 ** 9
-    assert figure(text, "trip_window_mv") == pytest.approx(window, rel=1e-6)
-    assert figure(text, "offset_mv") == pytest.approx(trip_mv, abs=window / 2)
+@pytest.mark.parametrize("chain_mv, latch_mv", [(0.1, 6.0), (-0.13, -9.0), (0.02, -3.0)])
+def test_offset_adds_the_latch_trip_through_the_chain_gain(tmp_path, chain_mv, latch_mv):
+    text = offset_run(tmp_path, chain_mv, latch_mv)
+    # 11 halvings of the latch's 100 mV bracket, divided by the chain gain of 60
+    assert figure(text, "latch_trip_mv") == pytest.approx(latch_mv, abs=100 / 2 ** 11)
+    assert figure(text, "chain_offset_mv") == pytest.approx(chain_mv, abs=1e-6)
+    assert figure(text, "offset_mv") == pytest.approx(chain_mv + latch_mv / 60, abs=100 / 2 ** 11 / 60)
+    assert figure(text, "chain_gain") == pytest.approx(60, rel=1e-6)
     assert figure(text, "gain1") == pytest.approx(5, rel=1e-6)
     assert figure(text, "gain2") == pytest.approx(4, rel=1e-6)
     assert figure(text, "gain3") == pytest.approx(3, rel=1e-6)
+    # the known input lies 0.5 mV past the trip point, away from zero
+    offset = chain_mv + latch_mv / 60
+    side = -1 if figure(text, "decision_zero") == 1 else 1
+    assert figure(text, "decision_zero") == int(offset < 0)
+    assert figure(text, "known_step_mv") == pytest.approx(offset + 0.5 * side, abs=2e-3)
 
 
-def test_offset_fails_outside_the_bracket(tmp_path):
-    text = offset_run(tmp_path, 60)
+@pytest.mark.parametrize("stuck", [0, 1])
+def test_offset_fails_a_comparator_that_does_not_resolve(tmp_path, stuck):
+    text = offset_run(tmp_path, 0.1, 6.0, stuck=stuck)
+    assert figure(text, "offset_mv") is None
+    assert "did not change the decision" in text
+
+
+def test_offset_fails_outside_the_latch_bracket(tmp_path):
+    text = offset_run(tmp_path, 0.1, 60.0)
     assert figure(text, "offset_mv") is None
     assert "does not bracket" in text
 
