@@ -32,6 +32,29 @@ Guards that bound the step only while the latch decides let the strobe guard's w
 
 The model's measurements were kept and their runs shortened (model time attempts): 222 to 233 s of CPU time a corner alone instead of 398 s at tt. CI of 9e272a8 took 19 min 59 s and 141 CPU minutes, and no run took 5 minutes: the longest were the array's own sysdv at ss_cold and 1.32 V (4 min 15 s), the model (3 min 44 s to 3 min 49 s a corner) and the agreement bench (3 min 46 s and 3 min 47 s).
 
+## Attempt 5: shorter benches after a slower machine's run
+
+A reviewer's clean clone on an 8-core machine took 45 min 18 s and 325 CPU minutes, with every function run at 7.8 to 9.1 min, wake at ss_cold at 7.0 min, sysdv at ss_cold at 4.1 min and offset runs up to 3.1 min. The aim is a clean clone under 30 minutes there with no run over 5 minutes, so here every run should stay near 2.5 minutes of wall time with 8 runs sharing the machine. Work was cut and no time-out was raised.
+
+The CPU times below are of one bench run alone (one ngspice process of ours), while the other helpers kept the machine's load average at 2 to 4 of its 8 cores.
+
+### Offset without a search
+
+The offset bench searched the trip point with 13 whole-comparator runs. It now reads the stage outputs 1 ns before the strobe with no input and with a known input, as the model does, and takes the StrongARM's own trip point on the same latch in 2 ns runs before the clock edge. Those hold the latch inputs at the stage-3 common mode of the first run, leave them floating on their coupling capacitors from 0.3 ns, and strobe with the measured ramp of the phase generator's edge. A first version held the inputs through 1 Ohm and strobed in 50 ps, and read the latch's part 15 to 20 % low at tt (samples 10001 and 10002: -0.0569 and 0.0973 mV against -0.0689 and 0.0814 mV from the search), because the kickback onto the floating inputs and the strobe's slope are part of the trip point. A last run puts the step 0.5 mV past the trip point, on the other side from the first run's, and the comparator must decide the other way.
+
+Both decks were run on the same draws, `signoff sim signoff/gulcap.toml offset --corner tt,ff_hot_low --samples 3 --seed 1` (schematic leaves, offset_mv in mV):
+
+| Sample | Search, tt | Reading, tt | Search, ff_hot_low | Reading, ff_hot_low |
+|---|---|---|---|---|
+| 10001 | -0.06892 | -0.06740 | -0.12779 | -0.12908 |
+| 10002 | 0.08138 | 0.08166 | 0.24507 | 0.24187 |
+| 10003 | -0.02746 | -0.02547 | -0.07431 | -0.07022 |
+| sigma | 0.07763 | 0.07687 | 0.20162 | 0.19936 |
+
+The readings stay within 0.0041 mV of the search, whose own window was 0.0042 to 0.0045 mV. One run of tt sample 10001 took 28.9 s of CPU time with the search and 12.2 s with the reading (load average about 3.5). The same readings without mismatch, the new sys_offset row, gave 0.00019 mV at tt, -0.00018 mV at ss_cold and -0.00026 mV at ff_hot, half a bin of the latch search at the chain's gain.
+
+The model's offset runs take the bench's circuit, which now holds the latch drive with no current in it. The model's offset deck for seed 3 at tt, built from the old and the new circuit and run alone, gave a chain offset of -0.075 and -0.081 uV and a chain gain of 155.10 and 155.06.
+
 ## Outcome
 
 Met: within 30 minutes, with no run over 5 minutes, in the runs of 9e272a8 and 24117ae. The margin of a single run was 45 s and 62 s of wall time on this machine.
