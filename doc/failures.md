@@ -54,3 +54,4 @@ Figures in this section come from Magic extractions of the drawn array (capacita
 - **The agreement bench missed agree_dv (1.03) on charges it read wrongly.** It integrated the saved hold currents with a trapezoidal sum after the run, which does not add gear's currents back to the plates' charges; on a test case of ideal capacitors it read the units 0.3 to 5 % low (at reltol = 1e-4; 3.5 % low at the default). Each hold current now charges an ideal capacitor inside the simulation, which reads that case within 2e-5, and dv_err_ratio is 0.03 (agreement notes).
 - **The model's shortened offset runs first failed their own checks.** With the reading moved to where G5 enters the strobe guard's fine window, the drift runs took the first seed's strobe time, and at 1.08 V the seeds' strobe times spread by several ns, so the median reading came after that strobe and the phase check stopped the run. The drift's strobe is now the median reading plus the first seed's delay from reading to strobe. At ss_cold one seed's first run stopped at the crossing itself, so its reading fell just outside the run ("out of interval"). The first run now stops at 0.4 VDD and reads at 0.35 VDD (model notes, Run time).
 - **The function bench still depended on its challenge's draw.** With decisions judged only above 1 mV, a draw whose own step is small judged nothing, and the challenge was chosen on CI's two samples. The deck now adds a known step of about 5.6 mV at SWAP through 2 fF on TA (an equal capacitor on TB), with its sign in a fixed pattern of 10 positive and 5 negative evaluations. Every decision is judged against the sign of the measured total step, an evaluation whose step is under 1 mV or against the pattern counts as an error, and COUNT, BIT and STABLE are judged against the pattern. On the held-out draw (seed 1 at tt) the array's own steps were 0.096 and -0.580 mV, and both samples judged all 15 evaluations with no error.
+- **The offset read without a search first missed part of the latch's offset.** The StrongARM's trip point was taken in place with its inputs held through 1 Ohm and a strobe edge of 50 ps, and the offsets of tt samples 10001 and 10002 (seed 1) came out at -0.0569 and 0.0973 mV against -0.0689 and 0.0814 mV from the search. At a real decision the inputs float on the stage-3 coupling capacitors, so the StrongARM's kickback moves them, and the strobe rises in about 0.4 ns. The latch drive now releases the inputs 0.2 ns before the strobe and ramps the strobe at the phase generator's own rate, and the readings stay within 0.0041 mV of the search (CI time attempts, attempt 5).
