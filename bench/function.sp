@@ -38,8 +38,7 @@ Cinjectb 0 tb 2f
 
 .control
 save v(ta) v(tb) v(swap) v(xmacro.strobe) v(dec) v(sign) v(done) v(count0) v(count1) v(count2) v(count3) v(bit) v(stable)
-* Between edges the step may grow to 25 ns; the approach guard on X5 holds it to 1 ns before the strobe.
-tran 1n 17.3u 0 25n uic
+tran 1n 17.3u 0 10n uic
 let vh = $&vdd/2
 let plates = v(ta) - v(tb)
 * 1 for a positive known input, evaluations 1 to 15 (compose reads "1 -1" as a difference)

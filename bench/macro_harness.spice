@@ -11,13 +11,11 @@
 * A time step of about 1 ns that takes in the strobe edge makes Newton diverge in the StrongARM, whose
 * MOS model has no voltage limiting, until the iterate is NaN. ngspice retries the shorter step from that
 * iterate, so every retry fails down to "Timestep too small". The first guard bounds the step to 25 ps
-* while the input of the strobe buffer, G5, crosses from 0.45 to 0.65 VDD, which takes in the strobe
-* edge (STROBE switches near 0.53 VDD of G5 at tt), and to 200 ps on the approach. The latch guards hold
-* 25 ps while either StrongARM output is between 0.05 and 0.95 VDD, so a late decision is covered as
-* well; they start after the supply ramp, through which the outputs follow VDDA. No guard carries
-* current. G5 spent about 4.9 ns in the former window from 0.35 to 0.75 VDD, a quarter of a function
-* run's time points.
-.model strobe_guard gulcap_step_guard vdd={vdd} fine_low=0.45 fine_high=0.65
+* while the input of the strobe buffer, G5, crosses from 0.35 to 0.75 VDD, which takes in the strobe
+* edge, and to 200 ps on the approach. The latch guards hold 25 ps while either StrongARM output is
+* between 0.05 and 0.95 VDD, so a late decision is covered as well; they start after the supply ramp,
+* through which the outputs follow VDDA. No guard carries current.
+.model strobe_guard gulcap_step_guard vdd={vdd} fine_high=0.75
 Nstrobe_guard xmacro.xphase.g5 strobe_guard
 .model latch_guard gulcap_step_guard vdd={vdd} near_low=0.05 fine_low=0.05 fine_high=0.95 after=0.2u
 Nlatch_guard_p xmacro.xcomp.lp latch_guard

@@ -34,8 +34,7 @@ Cinject inject ta 1f
 
 .control
 save v(pd) v(xmacro.strobe) v(dec) v(sign) v(ta) v(tb)
-* Between edges the step may grow to 25 ns; the approach guard on X5 holds it to 1 ns before the strobe.
-tran 1n 15u 0 25n uic
+tran 1n 15u 0 10n uic
 
 * WAVEFORM
 * Kept in the run folder for the datasheet's plot (doc/plots.py).

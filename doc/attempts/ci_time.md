@@ -36,7 +36,7 @@ The model's measurements were kept and their runs shortened (model time attempts
 
 A reviewer's clean clone on an 8-core machine took 45 min 18 s and 325 CPU minutes, with every function run at 7.8 to 9.1 min, wake at ss_cold at 7.0 min, sysdv at ss_cold at 4.1 min and offset runs up to 3.1 min. The aim is a clean clone under 30 minutes there with no run over 5 minutes, so here every run should stay near 2.5 minutes of wall time with 8 runs sharing the machine. Work was cut and no time-out was raised.
 
-The CPU times below are of one bench run alone (one ngspice process of ours), while the other helpers kept the machine's load average at 2 to 4 of its 8 cores.
+The CPU times below are of single runs while the other helpers kept the machine's load average at 2.7 to 3.9 of its 8 cores, so one run of a deck alone was not possible. Where two decks are compared, they ran side by side at the same time as our only two ngspice processes. Repeats of one deck under that load spread by up to 20 % (a 4.6 us piece of the function deck took 49.0 and 59.2 s), so only larger changes are taken as real.
 
 ### Offset without a search
 
@@ -55,6 +55,44 @@ The readings stay within 0.0041 mV of the search, whose own window was 0.0042 to
 
 The model's offset runs take the bench's circuit, which now holds the latch drive with no current in it. The model's offset deck for seed 3 at tt, built from the old and the new circuit and run alone, gave a chain offset of -0.075 and -0.081 uV and a chain gain of 155.10 and 155.06.
 
+### Whole-macro decks
+
+A function run at tt (seed 1, sample 10001) took 11,156 time points. A quarter of them were 25 ps steps while the strobe buffer's input G5 crossed the strobe guard's fine window from 0.35 to 0.75 VDD (about 4.9 ns an evaluation, while STROBE switches within 0.3 ns near 0.53 VDD of G5), and about 85 an evaluation were 10 ns steps between edges. With the fine window narrowed to 0.45 to 0.65 VDD and steps of up to 25 ns between edges, the function and wake decks gave the same figures (seed 1, two samples at each of tt, ss_cold, ff_hot and ff_hot_low: errors, judged, COUNT, BIT and STABLE the same, steps within 0.2 uV, SWAP and STROBE delays within 0.06 ns; wake_us at ss_cold 1.21845 against 1.21846 us; power at tt 88.0891 against 88.0925 uW) with 15 to 25 % fewer time points. Newton iterations fell by only 7 to 10 %, because the short steps converge in about one iteration each, and the CPU time did not fall:
+
+| Deck, run side by side | Time points | Iterations | CPU time |
+|---|---|---|---|
+| function, tt sample 10001, as before | 13,062 | 44,079 | 259.5 s |
+| function, narrowed window and 25 ns steps | 10,914 | 40,128 | 258.7 s |
+| wake, ss_cold, as before | 9,903 | 33,171 | 173.7 s |
+| wake, narrowed window and 25 ns steps | 8,468 | 30,972 | 167.5 s |
+
+The change was taken out again, since it narrowed a convergence guard for no gain. KLU in place of SPARSE took 52.4 s against 55.4 s on the first 4.6 us of the function deck and was not taken either: the cost of these decks is the MOS evaluation at the edges (about 930 PSP devices, about 5 ms an iteration), not the matrix. The enrolment's 15 evaluations and the wake bench's two wake-ups of five evaluations each are what the rows judge, so their simulated time was not cut.
+
+### sysdv
+
+sysdv took its 2 ns print step as its largest step. With steps of up to 10 ns between the drive's edges it took 2,979 time points instead of 4,576 and 96.1 s of CPU time instead of 138.8 s at ss_cold and 1.32 V (side by side). The figures moved by less than the simulator's own tolerance on a plate at 0.6 V, but not to the printed digits:
+
+| Corner at 1.32 V | dv_max_mv, 2 ns | dv_max_mv, 10 ns | r, 2 ns | r, 10 ns |
+|---|---|---|---|---|
+| tt | 0.0722 | 0.0740 | 3.79102 | 3.79307 |
+| ss_cold | 0.0703 | 0.0715 | 3.56008 | 3.56186 |
+| ff_hot_low | 0.0663 | 0.0660 | 4.26787 | 4.26955 |
+
+C_u and C_b stayed within 0.05 %.
+
+### CPU time of each bench
+
+| Bench, run | Before | After |
+|---|---|---|
+| offset, tt sample 10001 | 28.9 s | 12.2 s |
+| sysdv, ss_cold at 1.32 V | 138.8 s | 96.1 s |
+| function, tt sample 10001 | 259.5 s | not cut |
+| wake, ss_cold | 173.7 s | not cut |
+
+With 120 offset runs in CI (30 samples at 4 corners), the reading saves about 33 CPU minutes here and the sysdv steps 2 to 3, less the 3 sys_offset runs (about 1 minute). The clean-clone CI was not run. A function run still takes about 4.3 CPU minutes at tt with the machine partly loaded, so it cannot stay near 2.5 minutes of wall time with 8 runs sharing this machine, and on the reviewer's machine it would again be near 8 minutes.
+
 ## Outcome
 
 Met: within 30 minutes, with no run over 5 minutes, in the runs of 9e272a8 and 24117ae. The margin of a single run was 45 s and 62 s of wall time on this machine.
+
+The reviewer's clean clone (45 min 18 s) did not meet it. Attempt 5 cut the offset and sysdv runs, while the function and wake runs are unchanged and remain the longest.
