@@ -247,12 +247,12 @@ One independent reader read the landed netlists, layout pictures, drift, model a
      - high
      - The function bench judges only decisions whose top-plate step exceeds 1 mV, and its challenge was chosen on CI's draws. On seed 1 at tt one sample's step was 0.097 mV, so no decision was judged and a count of zero errors proved nothing.
      - A known input at SWAP in a fixed sign pattern, large enough to resolve on any draw, with every decision, count, BIT and STABLE judged.
-     - the function bench now counts a run with no judged step as an error (test of the bench's measurements), so such a draw fails instead of passing; the known input is not built, so the row still cannot pass on every draw (pending, key function_challenge)
+     - the function bench adds a known step of about 5.6 mV at SWAP through 2 fF on TA (2 fF on TB too), negative on evaluations 3, 5, 8, 11 and 13 and positive on the others, judges every decision against the sign of the measured total step, counts a step under 1 mV or against the pattern as an error, and judges COUNT, BIT and STABLE against the pattern (10, 1 and 0); on seeds 1, 7 and 11 at tt and ff_hot_low, two samples each, all 12 runs judged 15 evaluations with no error while the array's own step ran from -0.646 to 1.053 mV (0.096 and -0.580 mV on the held-out draw); known-waveform tests of the bench's measurements
    * - DR31
      - high
      - A clean clone in the reader's run took 45 min 18 s and 325 CPU minutes, with function runs of 7.8 to 9.1 minutes, against 17 min 54 s to 21 min 38 s in this project's clean-clone runs since commit 9e272a8, so a CI aim of 30 minutes turns red on a slower or busier machine.
      - Cut work rather than raise time-outs, and report wall and CPU time of every clean-clone run.
-     - CI time attempts and the README give wall and CPU time of each clean-clone run here; what made the reader's run slower was not found, and no work has been cut for it yet (pending, key ci_time)
+     - the offset bench reads the chain's outputs at a zero and a known input and the latch's own trip point in place, with no search (one run 12.2 s of CPU time against 28.9 s, every sample within 0.0041 mV of the search on the same draws), and the sysdv deck takes longer steps between drive edges (96 s against 139 s at ss_cold); the function and wake decks were tried with a narrower guard window and longer steps, which kept their figures but not their CPU time, and were left as they were (CI time attempts); the reader's machine was not available, so the function runs, at about 4.3 CPU minutes each, are still expected near 8 minutes there (pending, key ci_time)
    * - DR32
      - low
      - The open list called a documented behaviour of signoff a tool fault: a row whose bench holds a cell with no layout keeps a schematic item until that layout exists.
