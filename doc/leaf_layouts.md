@@ -1,0 +1,179 @@
+# Leaf cell layouts
+
+The reset cell, the StrongARM latch and the preamplifier stage are drawn by one Magic script each in layout/, and every bench of the macro simulates their extraction (capacitance only). The bias, the phase generator and the SR latch are still schematics.
+
+## Reset cell
+
+gulcap_tgrst is drawn by layout/gulcap_tgrst.tcl, which `make layout` runs into build/layout/gulcap_tgrst.gds.
+It is one compact cell of 4.1 x 4.71 um (19.3 um2), which the core will place once for TA and once, mirrored, for TB.
+The five devices come from Magic's sg13g2 generators with the sizes of xschem/gulcap_tgrst.sch, set at the top of the script.
+
+- The NMOS row holds, from the left, M4 (VSS | MID), M3 (MID | TOP) and M1 (TOP | VCM), each with its own diffusion, so that M3's source reaches MID through one short Metal1 bridge.
+- The PMOS row above holds M5 (VCM | MID) over M4 and M2 (TOP | VCM) over M1, so MID, TOP and VCM each run straight up on Metal1.
+- PD drives M4 and M3 through one poly bar under the NMOS row. A Metal2 line takes it up to M5's gate contact above the PMOS row.
+- RST is contacted under M1 and RSTB above M2. VCM joins M1, M2 and M5 on a Metal2 line under the VDDA rail.
+- VSS and VDDA are Metal1 rails at the bottom and top, with the substrate and well taps under them.
+
+| Port | Layer | Place |
+|---|---|---|
+| TOP | Metal1 | strap from M1 and M3 up to M2 |
+| VCM | Metal2 | line under the VDDA rail |
+| RST | Metal1 | gate contact under M1 |
+| RSTB | Metal1 | gate contact above M2 |
+| PD | Metal2 | line from the NMOS gates to M5 |
+| VDDA, VSS | Metal1 | top and bottom rails |
+
+MID is labelled on its Metal1 strap as well, since bench/tgrst.sp probes it (v(xtg.mid)).
+The drawing puts 0.48 fF of wiring on TOP, 0.24 fF of it to VCM, against the 1 fF wire load that the schematic carried before (extracted netlist of `signoff extract signoff/gulcap_tgrst.toml gulcap_tgrst`).
+
+`signoff run signoff/gulcap_tgrst.toml` ended SIGNOFF PASS, with no DRC error, an LVS match and this row on the extracted cell:
+
+| tgrst_mid_hold, mV (limit 2) | tt | ss_cold | ff_hot | ff_hot_low |
+|---|---|---|---|---|
+| sample 1 | 0.00029 | 0.000027 | 0.0200 | 0.0164 |
+| sample 2 | 0.00024 | 0.0000059 | 0.0218 | 0.0185 |
+
+The macro configuration now simulates the extraction as well. `signoff sim signoff/gulcap.toml tgrst --corner ff_hot_low --samples 2` gave these figures before and after the cell's layout key was added:
+
+| Figure | Schematic with 1 fF wire load | Extracted |
+|---|---|---|
+| mid_err_mv | 0.0154, 0.0221 | 0.0164, 0.0185 |
+| droop_mv_us | -0.0414, -0.0413 | -0.0406, -0.0406 |
+| pd_pull_ns | 4.11, 4.15 | 3.85, 3.86 |
+
+With both reset cells extracted, the macro sysdv bench gave sys_dv = 0.072 mV and r = 3.77 at tt (`signoff sim signoff/gulcap.toml sysdv --corner tt`), against r = 3.79 with their 1 fF wire loads (whole array above).
+
+Both reset-cell faults make their slip alike in the schematic and in the layout script, so LVS still matches on the patched copy and the extraction carries the slip.
+On a patched copy with the holder slip (M5's gate on the VDDA rail) `signoff extract` matched, DRC was clean, and the same ff_hot_low run read mid_err_mv = 545.9 and 556.2 mV.
+On a copy with M3's source on the VSS rail `signoff extract` matched and DRC was clean. The middle node stays held (0.0164 and 0.0185 mV), and the plate droops by 3.92 and 4.42 mV/us instead of -0.04 mV/us. Through the model at ff_hot_low this copy gives intra_hd 8.50 % against 0.415 % for the healthy copy (model notes, Model fault).
+
+![Reset cell](layout_tgrst.png)
+
+## StrongARM latch
+
+gulcap_strongarm is drawn by layout/gulcap_strongarm.tcl into build/layout/gulcap_strongarm.gds, 6.8 x 11.16 um (75.9 um2).
+The cell is mirrored about its vertical axis. The left half holds M1, M4, M6, M8 and M10 and the right half M2, M5, M7, M9 and M11, with the tail M3 on the axis.
+Rows from the bottom are the tail, the input pair, the cross-coupled NMOS and the PMOS row.
+
+- M3 is drawn as two fingers of 1 um with their shared drain on the axis, so TAIL leaves the tail on the axis.
+- M1 and M2 share their source contact on the axis. Their gates are contacted beside the axis, and INP and INN leave on Metal2 towards the two edges.
+- M4 and M6 (M5 and M7 on the right) share one poly gate through both rows, contacted between the rows on the outer side.
+- The PMOS row holds, from the axis outwards, the output precharge (VDDA on the inner side), the cross-coupled PMOS and the internal precharge on each side.
+- STROBE is fed from the axis. M3's fingers share a poly bar under the tail, and a Metal4 line on the axis takes STROBE up to the Metal2 line that joins the four precharge gates above the PMOS row.
+- Each output leaves its drains on the upper of two Metal2 tracks, crosses the axis and reaches the other side's gates on the lower track. Either track thus holds one output on each side in mirror, and both paths are 3.8 um long. At the crossover OUTN bridges on Metal3 while OUTP steps down on Metal2.
+
+| Port | Layer | Place |
+|---|---|---|
+| INP, INN | Metal2 | left and right edge, level with the input gate contacts |
+| STROBE | Metal4 | line on the axis |
+| OUTP, OUTN | Metal1 | right and left drain strap between the NMOS and PMOS rows |
+| VDDA, VSS | Metal1 | top and bottom rails |
+
+No bench probes an inner node of the latch, so X1, X2 and TAIL carry no label.
+
+### Symmetry of the extracted latch
+
+Every pair of mirrored couplings of INP and INN, X1 and X2 agrees within 0.001 fF in the extraction.
+OUTN carries 2.23 fF of wiring and OUTP 2.13 fF, the difference being mostly at the crossover (0.06 fF more to VSS and 0.03 fF more to STROBE on OUTN).
+Without mismatch the extracted latch trips at +2.29 mV (`signoff sim signoff/gulcap_strongarm.toml latch --corner tt --samples 0`), against -0.05 mV on the schematic.
+This is a systematic offset, which the stages ahead divide by their gain of about 135 before it reaches the comparator's input (about 0.02 mV).
+A first drawing ran both cross-coupling lines straight across at two heights and tripped at +4.25 mV (failure notes).
+
+### Offset
+
+The row latch_offset is the sigma of the trip point over 20 fixed seeds at tt, on the latch alone with 2 fF on each input and 1.5 fF on each output for the SR latch's input gates and wiring (bench/latch_offset.sp).
+The bench finds each trip point by bisection within one ngspice run, as the model's latch runs do. Twelve runs of 3.5 ns halve a +-50 mV interval to about 0.1 mV, and a run in which the outputs end less than half the supply apart fails the draw.
+A sample takes about one second.
+
+| Run | Netlist | Samples | Mean | Sigma |
+|---|---|---|---|---|
+| `signoff run signoff/gulcap_strongarm.toml` (SIGNOFF PASS, no DRC error, LVS match) | extracted | 20 | 5.23 mV | 6.85 mV |
+| `signoff sim signoff/gulcap_strongarm.toml latch --corner tt --samples 20 --schematic` | schematic | 20 | -1.18 mV | 7.12 mV |
+| `signoff sim signoff/gulcap_strongarm.toml latch --corner tt --samples 2` | extracted | 2 | trips 7.08 and 2.29 mV | 3.38 mV |
+| the same with `--schematic` | schematic | 2 | trips 1.42 and 3.86 mV | 1.73 mV |
+
+The limit is the latch offset budget of the architecture, 10 mV.
+The sigma of 20 samples is itself known to about 16 %, so the margin is smaller than it looks.
+
+With the extracted latch and reset cells in the macro configuration, the whole-macro function bench still judged all 15 decisions of both samples at tt with no error, on steps of +2.69 and -2.74 mV (`signoff sim signoff/gulcap.toml function --corner tt --samples 2 -j 2`).
+In the same configuration `signoff sim signoff/gulcap.toml offset --corner tt --samples 2` gave a residual offset of -0.073 and -0.031 mV (sigma 0.029 mV), against 0.044 and 0.085 mV (sigma 0.030 mV) on their schematics. The extracted cells renumber the devices, so each sample draws other mismatch values, and only the sigmas compare.
+
+![StrongARM latch](layout_strongarm.png)
+
+## Preamplifier stage
+
+gulcap_pre is drawn by layout/gulcap_pre.tcl, which `make layout` runs into build/layout/gulcap_pre.gds.
+The drawing is 25.2 x 59.7 um (1,508 um2) and is symmetric about a vertical axis, with the DP side (M1, R1, C1, C8 and the OUTN clamps) on the left.
+From the bottom up it holds the tail and the power-down switch, the input pair, the two loads, the storage capacitors and the clamps.
+The estimated wire loads are gone from xschem/gulcap_pre.sch, and every macro bench now simulates the extracted stage.
+
+### Matching
+
+- The pair is drawn as M1a M2a M2b M1b, each a 4 um half of its device, with a dummy of the same size at each end whose gate, source and drain are on VSS. M1's drains are the outer diffusions and M2's the inner ones. INP leaves the pair above it and INN below it, on Metal2 lines of equal length.
+- Each load is three series strips of 23.935 um joined on Metal1, all in one orientation. From the axis outwards the strips are R1c R1b R1a and a dummy, with R2 in mirror image. VDDA enters at the top of the outer strips, and DP and DN leave at the bottom of the inner ones.
+- C1 and C2 (10 x 10 um) and C8 and C7 (1.15 um) sit in mirror image about the axis, and so do the clamps, whose PMOS share one well with its VDDA tap on the axis.
+- DP and DN run on Metal3 trunks over the pair and on Metal3 risers to the storage capacitors. Each trunk is the other's mirror image, and the drops from the loads are of equal length.
+- The tail is one 8 um device. Two 4 um fingers carried 21 % less current than the schematic's single device at the same gate voltage, which moved the tail off the bias diode's ratio (failure notes).
+- Magic writes rppd without EXTBlock, without which LVS sees no resistor, so the script adds it over each strip's pSD before the GDS gets its own name.
+
+| Port | Layer | Place |
+|---|---|---|
+| INP, INN | Metal2 | right and left ends of the gate lines, beside C7 and C8 |
+| OUTP, OUTN | Metal1 | clamp row, on the risers from the storage capacitors' top plates |
+| CL, VCM | Metal2 | lines along the clamp row |
+| CLB | Metal3 | line along the clamp row |
+| VBN | Metal1 | below the tail |
+| PD | Metal2 | above the power-down switch |
+| VDDA | Metal2 | rail over the top of the loads |
+| VSS | Metal1 | tap row between the pair and the tail |
+| DP, DN (inner) | Metal3 | trunks over the pair |
+
+![Preamplifier stage](layout_pre.png)
+
+### Extracted stage
+
+The figures come from the netlist of `signoff run signoff/gulcap_pre.toml` (2026-12-24, capacitance only), against the schematic's former estimates of 3 fF on DP and DN and 1 fF on the outputs.
+
+| Net | Wiring to all nets | Largest parts |
+|---|---|---|
+| DP | 11.09 fF | 5.85 fF to VSS, 2.26 fF to CS, 0.92 fF to OUTN, 0.82 fF to DN |
+| DN | 10.71 fF | 5.30 fF to VSS, 2.38 fF to CS, 0.92 fF to OUTP, 0.82 fF to DP |
+| OUTP, OUTN | 3.57 fF each | 1.86 fF to VSS, 0.92 fF to DN or DP, 0.47 fF to each other |
+| INP, INN | 3.24 fF, 3.21 fF | 0.47 fF from INP to DN and 0.38 fF from INN to DP, beside C7 and C8 |
+
+The outputs match exactly. DP carries 0.37 fF more than DN, because the outer diffusions of the ABBA pair face the dummies, and that difference is static, so auto-zero stores it.
+The stage's own configuration gives a gain of 3.81 at ff_hot_low (3.80 on the schematic without wire loads) and a residual sigma of 0.0046 mV over 10 samples.
+At tt the extracted stage gives 5.26 (5.20 on the schematic).
+
+In the macro configuration the offset bench at tt (the array and gulcap_pre extracted, every other block schematic) gave the figures below. Before the drawing the stage was the schematic with its wire loads.
+
+| Run | Before | Drawn |
+|---|---|---|
+| `signoff sim signoff/gulcap.toml offset --corner tt --samples 0` | 0.0020 mV, gains 4.89, 4.89, 5.68 | 0.0068 mV, gains 4.97, 4.97, 5.57 |
+| `signoff sim signoff/gulcap.toml offset --corner tt --samples 2` | 0.044 and 0.085 mV | 0.104 and -0.068 mV |
+| `signoff sim signoff/gulcap.toml offset --corner ff_hot --samples 0` | -0.0021 mV | 0.0119 mV |
+| `signoff sim signoff/gulcap.toml offset --corner ss_cold --samples 0` | -0.0018 mV | no figure, the run stopped (below) |
+
+The two samples draw other mismatch values once the stage is extracted (the pair is four devices and each load three strips), so they are not the same dies before and after.
+The function bench on the same netlists (`signoff sim signoff/gulcap.toml function --corner tt --samples 2 -j 2`) still sees top-plate steps of -2.82 and +2.76 mV, with counts of 0 and 15 and no error.
+
+That stop came from the offset bench as it was, which searched the trip point in 13 runs, and it was not traced further once the bench read the offset without a search; the rewritten bench runs through at ss_cold without mismatch (0.0115 mV).
+With mismatch, seed 30 at ss_cold gave an operating point of NaN, which came from the capacitance-only nodes that Magic extracts for the rppd bodies and which every configuration now holds with rshunt (failure notes).
+
+### Layout slips tried as faults
+
+Two slips of the script were drawn on patched copies, and both pass DRC and LVS.
+Neither moves a figure near a limit, so neither is planted.
+
+| Slip | DP, DN wiring | Stage residual at ff_hot_low, no mismatch | Comparator offset, no mismatch (tt, ss_cold, ff_hot) |
+|---|---|---|---|
+| None | 11.09, 10.71 fF | 0.000032 mV | 0.0068, stopped, 0.0119 mV |
+| Dummy gate beside M1b left out | 11.02, 10.66 fF | 0.000038 mV | 0.0067, 0.0065, 0.0119 mV |
+| Dummy strip beside R2a left out | 11.09, 10.70 fF | 0.000034 mV | 0.0067, 0.0063, 0.0119 mV |
+
+Extraction carries only capacitance here, and auto-zero stores every static difference, so a missing dummy changes the systematic offset by less than 0.001 mV against the 0.05 mV that would catch it.
+The stage's residual row takes the sigma over mismatch, which a static slip cannot move (0.0046 mV clean, 0.0046 and 0.0081 mV with the slips, where the second differs only because one resistor fewer reorders the mismatch draws).
+
+The planted layout fault of the drawn leaves is in the StrongARM instead (tests/faults/strobe_left_edge.patch).
+It feeds STROBE up the cell's left edge on Metal1 instead of up the axis on Metal4, 0.235 um from X1's precharge riser. Every connection stays, so LVS matches on the patched copy, and the extraction gives STROBE 0.58 fF to X1 against 0.03 fF to X2 (0.04 fF each in the healthy cell).
+On a patched copy (`signoff sim signoff/gulcap.toml offset --corner C --samples 0`, extracted stage, latch and reset cells) the latch's trip point moved from 2.76 to 14.53 mV at tt, 2.17 to 10.03 mV at ss_cold and 2.95 to 16.97 mV at ff_hot, and the systematic offset from 0.0201, 0.0115 and 0.0309 mV to 0.1059, 0.0529 and 0.1774 mV, past sys_offset's 0.05 mV at all three corners.
