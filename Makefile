@@ -65,13 +65,13 @@ LEAF_GDS := $(patsubst layout/%.tcl,build/layout/%.gds,$(LEAF_SCRIPTS))
 
 layout: build/layout/gulcap_array.gds build/layout/gulcap_array_lvs.spice $(LEAF_GDS)
 
-build/layout/gulcap_array.gds: layout/gulcap_array.tcl layout/twin_placement.txt
+build/layout/gulcap_array.gds: layout/gulcap_array.tcl layout/draw.tcl layout/twin_placement.txt
 	@mkdir -p $(dir $@)
 	@rm -f $@
 	GULCAP_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/gulcap_array.tcl </dev/null >build/layout/magic.log 2>&1
 	@test -s $@ || { echo "Magic wrote no GDS; see build/layout/magic.log"; exit 1; }
 
-build/layout/gulcap_%.gds: layout/gulcap_%.tcl
+build/layout/gulcap_%.gds: layout/gulcap_%.tcl layout/draw.tcl
 	@mkdir -p $(dir $@)
 	@rm -f $@
 	GULCAP_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/gulcap_$*.log 2>&1

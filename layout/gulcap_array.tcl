@@ -32,59 +32,7 @@ set fence_width 0.30    ;# grounded Metal5 between neighbouring plates of a row
 set placement_file layout/twin_placement.txt
 set gds_file [expr {[info exists env(GULCAP_GDS)] ? $env(GULCAP_GDS) : "build/layout/gulcap_array.gds"}]
 
-drc off
-crashbackups stop
-units microns
-snap internal
-
-# Cells are made in memory, so that no stale .mag file in the working folder is read instead
-proc new_cell {name} {
-    cellname create $name
-    load $name
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc around {layer x y half_x half_y} {
-    rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
-}
-
-# Vias from Metal1 up through the given number of levels. The pads between them are large enough for
-# the area rules, and Metal5 is left to the plate or guard above.
-proc stack {x y levels} {
-    set pads {m2 m3 m4}
-    set vias {via1 via2 via3 via4}
-    around m1 $x $y 0.155 0.125
-    for {set level 0} {$level < $levels} {incr level} {
-        if {$level < 3} {
-            around [lindex $pads $level] $x $y 0.15 0.25
-        }
-        around [lindex $vias $level] $x $y 0.10 0.10
-    }
-}
-
-proc label_port {name layer x y} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    label $name c $layer
-    port make
-}
-
-proc device_cell {name type w l} {
-    new_cell $name
-    box 0um 0um 0um 0um
-    set parameters [dict merge [sg13g2::${type}_defaults] \
-        [list w $w l $l topc 0 botc 0 guard 0 viasrc 0 viadrn 0 viagate 0 doports 0]]
-    sg13g2::${type}_draw $parameters
-
-}
-
-proc place {cell x y {orientation 0}} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    getcell $cell $orientation child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-}
+source layout/draw.tcl
 
 proc draw_cap {} {
     global cap_side
@@ -100,8 +48,8 @@ proc draw_cap {} {
 # UNIT CELL
 # Drawn with its drive wires leaving at the bottom edge, towards the channel of its twin row.
 # M1 and M4 form an inverter on D_N, M2 and M3 a transmission gate to the plate, each pair side by side.
-device_cell gulcap_pfet sg13_lv_pmos $pmos_w $pmos_l
-device_cell gulcap_nfet sg13_lv_nmos $nmos_w $nmos_l
+mos_cell gulcap_pfet sg13_lv_pmos $pmos_w $pmos_l
+mos_cell gulcap_nfet sg13_lv_nmos $nmos_w $nmos_l
 set pfet_half [expr {$pmos_l / 2 + 0.11 + 0.16 + 0.07 + 0.105}]   ;# device centre to the middle of the pair
 set nfet_half [expr {$nmos_l / 2 + 0.14 + 0.16 + 0.07 + 0.105}]
 set p_contact [expr {$pmos_l / 2 + 0.19}]
@@ -185,7 +133,6 @@ rect m3 [expr {$x_enn - 0.10}] [expr {-$rail_y}] [expr {$x_enn + 0.10}] $y_enn
 # capacitor, its plate widened over the driver
 draw_cap
 rect m5 -$plate_x -$plate_y $plate_x $plate_y
-
 
 # where each drive wire leaves the unit: name, layer, x
 set unit_exits [list [list D_N m2 $x_dn] [list EN m2 $x_en] [list EN_N m3 $x_enn]]
@@ -386,7 +333,6 @@ rect m6 [lindex $ta_spine 0] $y_spine [lindex $ta_spine 1] $y_top
 rect m6 [lindex $tb_spine 0] $y_spine [lindex $tb_spine 1] $y_top
 label_port TA m6 [expr {([lindex $ta_spine 0] + [lindex $ta_spine 1]) / 2}] [expr {$y_top - 0.82}]
 label_port TB m6 [expr {([lindex $tb_spine 0] + [lindex $tb_spine 1]) / 2}] [expr {$y_top - 0.82}]
-
 
 select top cell
 file mkdir [file dirname $gds_file]

@@ -32,27 +32,7 @@ set x_store 6.50
 
 set gds_file [expr {[info exists env(GULCAP_GDS)] ? $env(GULCAP_GDS) : "build/layout/gulcap_pre.gds"}]
 
-drc off
-crashbackups stop
-units microns
-snap internal
-
-# Cells are made in memory, so that no stale .mag file in the working folder is read instead
-proc new_cell {name} {
-    cellname create $name
-    load $name
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
-        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc around {layer x y half_x {half_y ""}} {
-    if {$half_y eq ""} {set half_y $half_x}
-    rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
-}
+source layout/draw.tcl
 
 # Vias from metal level `from` up to level `to` (1 to 5), with a pad on each level between
 proc vias {x y from to} {
@@ -62,28 +42,6 @@ proc vias {x y from to} {
             around via$level $x $y 0.10
         }
     }
-}
-
-proc label_port {name layer x y} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    label $name c $layer
-    port make
-}
-
-proc label_net {name layer x y} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    label $name c $layer
-}
-
-proc device_cell {name type parameters} {
-    new_cell $name
-    box 0um 0um 0um 0um
-    sg13g2::${type}_draw [dict merge [sg13g2::${type}_defaults] [list guard 0 doports 0] $parameters]
-}
-
-proc place {cell x y {orientation 0}} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    getcell $cell $orientation child 0 0 parent [format %.3fum $x] [format %.3fum $y]
 }
 
 # Substrate or well tap strip, with its Metal1

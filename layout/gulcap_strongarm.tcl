@@ -14,38 +14,7 @@ set length 0.13
 
 set gds_file [expr {[info exists env(GULCAP_GDS)] ? $env(GULCAP_GDS) : "build/layout/gulcap_strongarm.gds"}]
 
-drc off
-crashbackups stop
-units microns
-snap internal
-
-proc new_cell {name} {
-    cellname create $name
-    load $name
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set left [expr {min($x1, $x2)}]
-    set right [expr {max($x1, $x2)}]
-    box [format %.3fum $left] [format %.3fum $y1] [format %.3fum $right] [format %.3fum $y2]
-    paint $layer
-}
-
-proc around {layer x y half_x half_y} {
-    rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
-}
-
-proc stack {x y levels} {
-    set pads {m2 m3 m4}
-    set vias {via1 via2 via3 via4}
-    around m1 $x $y 0.155 0.125
-    for {set level 0} {$level < $levels} {incr level} {
-        if {$level < 3} {
-            around [lindex $pads $level] $x $y 0.15 0.25
-        }
-        around [lindex $vias $level] $x $y 0.10 0.10
-    }
-}
+source layout/draw.tcl
 
 # Poly contact with a Metal1 pad, tall in y
 proc gate_contact {x y} {
@@ -54,31 +23,12 @@ proc gate_contact {x y} {
     around m1 $x $y 0.13 0.18
 }
 
-proc label_port {name layer x y} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    label $name c $layer
-    port make
-}
-
-proc device_cell {name type w l {fingers 1}} {
-    new_cell $name
-    box 0um 0um 0um 0um
-    set parameters [dict merge [sg13g2::${type}_defaults] \
-        [list w $w l $l nf $fingers topc 0 botc 0 guard 0 viasrc 0 viadrn 0 viagate 0 doports 0]]
-    sg13g2::${type}_draw $parameters
-}
-
-proc place {cell x y {orientation 0}} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    getcell $cell $orientation child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-}
-
-device_cell latch_tail sg13_lv_nmos $tail_w $length 2
-device_cell latch_input sg13_lv_nmos $input_w $input_l
-device_cell latch_cross_n sg13_lv_nmos $cross_w $length
-device_cell latch_cross_p sg13_lv_pmos $cross_w $length
-device_cell latch_precharge_out sg13_lv_pmos $precharge_out_w $length
-device_cell latch_precharge_int sg13_lv_pmos $precharge_int_w $length
+mos_cell latch_tail sg13_lv_nmos $tail_w $length 2
+mos_cell latch_input sg13_lv_nmos $input_w $input_l
+mos_cell latch_cross_n sg13_lv_nmos $cross_w $length
+mos_cell latch_cross_p sg13_lv_pmos $cross_w $length
+mos_cell latch_precharge_out sg13_lv_pmos $precharge_out_w $length
+mos_cell latch_precharge_int sg13_lv_pmos $precharge_int_w $length
 
 # PLACEMENT
 # The cell is mirrored about x = 0: the left half holds M1, M4, M6, M8 and M10, the right half M2, M5,

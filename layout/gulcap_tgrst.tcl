@@ -12,36 +12,7 @@ set length 0.13
 
 set gds_file [expr {[info exists env(GULCAP_GDS)] ? $env(GULCAP_GDS) : "build/layout/gulcap_tgrst.gds"}]
 
-drc off
-crashbackups stop
-units microns
-snap internal
-
-proc new_cell {name} {
-    cellname create $name
-    load $name
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc around {layer x y half_x half_y} {
-    rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
-}
-
-proc stack {x y levels} {
-    set pads {m2 m3 m4}
-    set vias {via1 via2 via3 via4}
-    around m1 $x $y 0.155 0.125
-    for {set level 0} {$level < $levels} {incr level} {
-        if {$level < 3} {
-            around [lindex $pads $level] $x $y 0.15 0.25
-        }
-        around [lindex $vias $level] $x $y 0.10 0.10
-    }
-}
+source layout/draw.tcl
 
 # Poly contact with its Metal1 pad, wide in x
 proc gate_contact {x y} {
@@ -50,35 +21,10 @@ proc gate_contact {x y} {
     around m1 $x $y 0.18 0.13
 }
 
-proc label_port {name layer x y} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    label $name c $layer
-    port make
-}
-
-# A net that a bench probes, labelled so that it keeps its name through extraction
-proc label_net {name layer x y} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    label $name c $layer
-}
-
-proc device_cell {name type w l} {
-    new_cell $name
-    box 0um 0um 0um 0um
-    set parameters [dict merge [sg13g2::${type}_defaults] \
-        [list w $w l $l topc 0 botc 0 guard 0 viasrc 0 viadrn 0 viagate 0 doports 0]]
-    sg13g2::${type}_draw $parameters
-}
-
-proc place {cell x y {orientation 0}} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    getcell $cell $orientation child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-}
-
-device_cell tgrst_reset_n sg13_lv_nmos $reset_n_w $length
-device_cell tgrst_reset_p sg13_lv_pmos $reset_p_w $length
-device_cell tgrst_series sg13_lv_nmos $series_w $length
-device_cell tgrst_holder sg13_lv_pmos $holder_w $length
+mos_cell tgrst_reset_n sg13_lv_nmos $reset_n_w $length
+mos_cell tgrst_reset_p sg13_lv_pmos $reset_p_w $length
+mos_cell tgrst_series sg13_lv_nmos $series_w $length
+mos_cell tgrst_holder sg13_lv_pmos $holder_w $length
 
 # PLACEMENT
 # NMOS row at y = 0, left to right M4 (VSS | MID), M3 (MID | TOP), M1 (TOP | VCM). The PMOS row above

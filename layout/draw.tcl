@@ -1,0 +1,66 @@
+# Drawing helpers that every layout script sources. Every figure is in um.
+
+drc off
+crashbackups stop
+units microns
+snap internal
+
+# Cells are made in memory, so that no stale .mag file in the working folder is read instead
+proc new_cell {name} {
+    cellname create $name
+    load $name
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
+        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc around {layer x y half_x {half_y ""}} {
+    if {$half_y eq ""} {set half_y $half_x}
+    rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+}
+
+# Vias from Metal1 up through the given number of levels. The pads between them are large enough for
+# the area rules, and Metal5 is left to the plate or guard above.
+proc stack {x y levels} {
+    set pads {m2 m3 m4}
+    set vias {via1 via2 via3 via4}
+    around m1 $x $y 0.155 0.125
+    for {set level 0} {$level < $levels} {incr level} {
+        if {$level < 3} {
+            around [lindex $pads $level] $x $y 0.15 0.25
+        }
+        around [lindex $vias $level] $x $y 0.10 0.10
+    }
+}
+
+proc label_port {name layer x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    label $name c $layer
+    port make
+}
+
+# A net that a bench probes, labelled so that it keeps its name through extraction
+proc label_net {name layer x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    label $name c $layer
+}
+
+# A kit device from its generator, with the given parameters over the generator's defaults
+proc device_cell {name type parameters} {
+    new_cell $name
+    box 0um 0um 0um 0um
+    sg13g2::${type}_draw [dict merge [sg13g2::${type}_defaults] [list guard 0 doports 0] $parameters]
+}
+
+# A bare MOS, with no contacts above or below and no vias, which the script wires itself
+proc mos_cell {name type w l {fingers 1}} {
+    device_cell $name $type [list w $w l $l nf $fingers topc 0 botc 0 viasrc 0 viadrn 0 viagate 0]
+}
+
+proc place {cell x y {orientation 0}} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    getcell $cell $orientation child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+}
