@@ -48,6 +48,13 @@ proc label_net {name layer x y} {
     label $name c $layer
 }
 
+# Poly contact with its Metal1 pad, wide in x unless the pad's half sizes are given
+proc gate_contact {x y {pad_x 0.18} {pad_y 0.13}} {
+    around poly $x $y 0.15 0.15
+    around pc $x $y 0.08 0.08
+    around m1 $x $y $pad_x $pad_y
+}
+
 # A kit device from its generator, with the given parameters over the generator's defaults
 proc device_cell {name type parameters} {
     new_cell $name

@@ -16,13 +16,6 @@ set gds_file [expr {[info exists env(GULCAP_GDS)] ? $env(GULCAP_GDS) : "build/la
 
 source layout/draw.tcl
 
-# Poly contact with a Metal1 pad, tall in y
-proc gate_contact {x y} {
-    around poly $x $y 0.15 0.15
-    around pc $x $y 0.08 0.08
-    around m1 $x $y 0.13 0.18
-}
-
 mos_cell latch_tail sg13_lv_nmos $tail_w $length 2
 mos_cell latch_input sg13_lv_nmos $input_w $input_l
 mos_cell latch_cross_n sg13_lv_nmos $cross_w $length
@@ -112,7 +105,7 @@ foreach side {-1 1} {
         set x_poly [expr {$side * $x_gate}]
         rect poly [expr {$x_poly - $length / 2}] [expr {$y_p + $w / 2 + 0.10}] [expr {$x_poly + $length / 2}] [expr {$y_strobe + 0.15}]
         rect poly $x_poly [expr {$y_strobe - 0.15}] $x_pad [expr {$y_strobe + 0.15}]
-        gate_contact $x_pad $y_strobe
+        gate_contact $x_pad $y_strobe 0.13 0.18
         stack $x_pad $y_strobe 1
     }
 }
@@ -122,7 +115,7 @@ foreach side {-1 1} {
     set x_gate [expr {$side * $x_input}]
     set x_pad [expr {$side * 0.30}]
     rect poly [expr {$x_gate - $input_l / 2}] [expr {$y_input + $input_w / 2 + 0.10}] [expr {$x_gate + $input_l / 2}] [expr {$y_int + 0.15}]
-    gate_contact $x_pad $y_int
+    gate_contact $x_pad $y_int 0.13 0.18
     stack $x_pad $y_int 1
     rect m2 $x_pad [expr {$y_int - 0.15}] [expr {$side * $x_edge}] [expr {$y_int + 0.15}]
 

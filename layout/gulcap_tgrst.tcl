@@ -14,13 +14,6 @@ set gds_file [expr {[info exists env(GULCAP_GDS)] ? $env(GULCAP_GDS) : "build/la
 
 source layout/draw.tcl
 
-# Poly contact with its Metal1 pad, wide in x
-proc gate_contact {x y} {
-    around poly $x $y 0.15 0.15
-    around pc $x $y 0.08 0.08
-    around m1 $x $y 0.18 0.13
-}
-
 mos_cell tgrst_reset_n sg13_lv_nmos $reset_n_w $length
 mos_cell tgrst_reset_p sg13_lv_pmos $reset_p_w $length
 mos_cell tgrst_series sg13_lv_nmos $series_w $length
