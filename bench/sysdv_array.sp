@@ -56,7 +56,8 @@ CVBN vbn 0 10p
 
 .control
 save v(ta) v(tb)
-tran 2n $&stop
+* Between the drive's edges the step may grow to 10 ns, as in the macro's sysdv deck
+tran 2n $&stop 0 10n
 
 * STEPS ACROSS THE SWAP
 let worst = 0
