@@ -129,6 +129,24 @@ The figures above are from the array before the plate fences (layout notes). Wit
 | drift sigma at the corner (mV) | 0.007 | 0.015 |
 | ratio r at enrolment, TA and TB | 4.07, 4.02 | 4.07, 4.02 |
 
+## With the drawn leaves
+
+With gulcap_tgrst, gulcap_pre and gulcap_strongarm drawn, the block runs simulate their extraction, and the offset runs take the rewritten offset bench's circuit. The clean-clone CI run of commit 7985d1f gave:
+
+| Figure | tt | ss_cold | ff_hot | ff_hot_low |
+|---|---|---|---|---|
+| chain gain at the corner | 133 | 182 | 94 | 60 |
+| offset sigma at the corner (mV) | 0.054 | 0.042 | 0.079 | 0.157 |
+| drift sigma at the corner (mV) | 0.001 | 0.003 | 0.007 | 0.016 |
+| inter_hd_pct | 49.96 | 49.99 | 49.83 | 48.98 |
+| intra_hd_pct | 0.039 | 0.016 | 0.054 | 0.453 |
+| stable_pct | 77.8 | 79.2 | 76.4 | 76.4 |
+| ngspice CPU time (s) | 335 | 352 | 330 | 332 |
+| wall time (s) | 290 | 296 | 288 | 287 |
+
+inter_hd falls to 48.98 % at ff_hot_low, because the drawn StrongARM trips at about +3 mV without mismatch and the chain's gain of 60 leaves about 0.05 mV of it at the input, shared by every die (leaf layout notes).
+The runs took about a quarter more CPU time than before the preamplifier was drawn. At tt the 40 offset runs took about 490 s of the roughly 840 s of run time (sums of each run's wall time from the run folders' file times, three at once on the loaded machine), the 24 drift runs 178 s and the 40 latch searches 147 s.
+
 ## Model fault
 
 The model's planted fault is tests/faults/tgrst_series_on_vss.patch.
@@ -167,6 +185,7 @@ The model ran again once on a patched copy and once on the healthy copy at ff_ho
 | drift sigma at enrolment and corner (mV) | 0.005, 0.015 | 0.016, 0.273 |
 
 The drawn cell leaks more through the grounded series device than its schematic did, which shows mainly in the drift runs.
+The faults check of the clean-clone CI run of commit 7985d1f, after the offset runs took the rewritten offset bench's circuit and the preamplifier was drawn as well, gave 9.08 % on the patched copy against 0.453 % healthy, with corner drift sigmas of 0.277 and 0.016 mV. The holder slip's copy gave 0.77 % there (corner drift sigma 0.045 mV), still not caught.
 
 ### The holder slip
 
