@@ -144,7 +144,7 @@ With gulcap_tgrst, gulcap_pre and gulcap_strongarm drawn, the block runs simulat
 | ngspice CPU time (s) | 335 | 352 | 330 | 332 |
 | wall time (s) | 290 | 296 | 288 | 287 |
 
-inter_hd falls to 48.98 % at ff_hot_low, because the drawn StrongARM trips at about +3 mV without mismatch and the chain's gain of 60 leaves about 0.05 mV of it at the input, shared by every die (leaf layout notes).
+inter_hd falls to 48.98 % at ff_hot_low (49.95 % before). The drawn StrongARM trips at about +3 mV without mismatch, and the chain's gain of 60 leaves about 0.05 mV of it at the input, shared by every die, which biases the bits towards one value (leaf layout notes). Whether it accounts for the whole fall was not checked.
 The runs took about a quarter more CPU time than before the preamplifier was drawn. At tt the 40 offset runs took about 490 s of the roughly 840 s of run time (sums of each run's wall time from the run folders' file times, three at once on the loaded machine), the 24 drift runs 178 s and the 40 latch searches 147 s.
 
 ## Model fault
