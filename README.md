@@ -76,47 +76,57 @@ VCM is 0.6 V because the first preamplifier's tail must keep its saturation marg
 
 ## Results
 
-The table is signoff's specification table from `signoff run signoff/gulcap.toml` in a clean-clone run of .ci/run on 2026-12-24 (commit 722fd39, 19 min 18 s of wall time and 141 CPU minutes on 8 cores), which ended SIGNOFF OPEN with only the holder slip, a planted fault that the model does not catch, open.
-The array is drawn with the plate fences, and every bench that holds it simulates its extraction (capacitance only), while the comparator, reset cells, bias and phase generator stay schematic, which signoff's status column calls "on the schematic".
+The table is signoff's specification table from `signoff run signoff/gulcap.toml` in a clean-clone run of .ci/run with an empty HOME on 2026-12-24 (commit 2e03f3e, 18 min 53 s of wall time and 136 CPU minutes on 8 cores), which ended SIGNOFF OPEN with only the holder slip, a planted fault that the model does not catch, open.
+The array, both reset cells, the three preamplifier stages and the StrongARM are drawn, and every bench that holds them simulates their extraction (capacitance only). The bias, the phase generator and the SR latch are still schematics, so signoff's status column says "on the schematic" for every row whose bench holds them.
 The PUF rows come from the model, whose block runs are transistor simulations of the same netlists at each corner.
-Every row is met. The model fault, planted on a copy (M3 of gulcap_tgrst with its source on VSS), fails the last row, intra_hd at ff_hot_low. The holder slip, planted before it against the same row, does not fail it and stays in signoff/pending as a listed miss with its reason; planted a second time, it fails the reset cell's own row (the last but one), as do the bias, layout and logic faults their rows.
+Every row is met. The model fault (M3 of gulcap_tgrst with its source on VSS, made alike in the schematic and the layout script) fails intra_hd at ff_hot_low with 9.08 %. The holder slip, planted against the same row, gives 0.77 % there and stays in signoff/pending as a listed miss; planted a second time, it fails the reset cell's own row with 546 to 773 mV. The layout fault (STROBE fed up the StrongARM's edge) fails the systematic offset with 0.053 to 0.178 mV, and the bias and logic faults fail their rows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Inter-chip Hamming distance of unmasked 128-bit responses (model) | at least 45, at most 55 | 49.947 | % | ff_hot_low | 49.947 | 50.018 | met on the schematic |
-| Mean intra-chip Hamming distance over enrolled-stable bits (model) | at most 2 | 0.36614 | % | ff_hot_low | 0.021197 | 0.36614 | met on the schematic |
-| Mean intra-chip Hamming distance, stretch (model) | at most 1 | 0.36614 | % | ff_hot_low | 0.021197 | 0.36614 | met on the schematic (stretch) |
-| Challenges stable at enrolment (model) | at least 35 | 74.986 | % | ff_hot | 74.986 | 78.141 | met on the schematic |
-| Model dV error over 32 challenges, as a share of max(10 % of dV, 0.2 mV) (model vs transistors) | at most 1 | 0.028786 |  | tt sample 1 | 0.021093 | 0.028786 | met on the schematic |
+| Inter-chip Hamming distance of unmasked 128-bit responses (model) | at least 45, at most 55 | 48.984 | % | ff_hot_low | 48.984 | 49.992 | met on the schematic |
+| Mean intra-chip Hamming distance over enrolled-stable bits (model) | at most 2 | 0.4531 | % | ff_hot_low | 0.016438 | 0.4531 | met on the schematic |
+| Mean intra-chip Hamming distance, stretch (model) | at most 1 | 0.4531 | % | ff_hot_low | 0.016438 | 0.4531 | met on the schematic (stretch) |
+| Challenges stable at enrolment (model) | at least 35 | 76.371 | % | ff_hot_low | 76.371 | 79.209 | met on the schematic |
+| Model dV error over 32 challenges, as a share of max(10 % of dV, 0.2 mV) (model vs transistors) | at most 1 | 0.02849 |  | tt sample 1 | 0.019566 | 0.02849 | met on the schematic |
 | Challenges whose model sign differs from the transistors' decision where the model margin exceeds 3 noise sigma | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| Residual comparator offset sigma after auto-zero (transistors, fixed-seed mismatch) | at most 0.25 | 0.13672 | mV | ff_hot_low, sigma of 30 samples | 0.034662 | 0.13672 | met on the schematic |
-| Systematic differential dV of the arrays without mismatch, worst of 32 challenges at 1.32 V (transistors, extracted arrays) | at most 0.2 | 0.0722 | mV | tt vdd=1.32 | 0.0663 | 0.0722 | met on the schematic |
-| Wake-up from power-down to the first valid decision, 1 MHz clock (transistors) | at most 2 | 1.2185 | us | ss_cold | 1.2185 | 1.2185 | met on the schematic |
-| Power at 1.2 V, 27 C and a 1 MHz clock (transistors) | at most 200 | 88.093 | uW | tt | 88.093 | 88.093 | met on the schematic |
-| Analog power-down current (transistors) | at most 2 | 1.4777 | uA | ff_hot | 1.4777 | 1.4777 | met on the schematic |
+| Residual comparator offset sigma after auto-zero (transistors, fixed-seed mismatch) | at most 0.25 | 0.10626 | mV | ff_hot_low, sigma of 30 samples | 0.028679 | 0.10626 | met on the schematic |
+| Systematic differential dV of the arrays without mismatch, worst of 32 challenges at 1.32 V (transistors, extracted arrays) | at most 0.2 | 0.0765 | mV | tt vdd=1.32 | 0.0685 | 0.0765 | met on the schematic |
+| Wake-up from power-down to the first valid decision, 1 MHz clock (transistors) | at most 2 | 1.2184 | us | ss_cold | 1.2184 | 1.2184 | met on the schematic |
+| Power at 1.2 V, 27 C and a 1 MHz clock (transistors) | at most 200 | 87.257 | uW | tt | 87.257 | 87.257 | met on the schematic |
+| Analog power-down current (transistors) | at most 2 | 1.465 | uA | ff_hot | 1.465 | 1.465 | met on the schematic |
 | Whole macro at the typical corner: wrong or missing decisions and counts (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | Whole macro at every corner: wrong or missing decisions and counts (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| Bias settles within 2 % of its final current after power-down is released (transistors) | at most 800 | 112.92 | ns | ss_cold | 39.783 | 112.92 | met on the schematic |
-| Bias current after a slow supply ramp, error against its settled value (transistors) | at most 2 | 0.00020532 | % | ss_cold | 3.4927e-05 | 0.00020532 | met on the schematic |
+| Bias settles within 2 % of its final current after power-down is released (transistors) | at most 800 | 113.34 | ns | ss_cold | 39.536 | 113.34 | met on the schematic |
+| Bias current after a slow supply ramp, error against its settled value (transistors) | at most 2 | 0.0001167 | % | ff_hot_low | 0 | 0.0001167 | met on the schematic |
 | Sequencer self-checking bench failures (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations of the sequencer's OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack at the slow and fast corners with a 5 % derate | at least 0 | 7.65 | ns | tt | 7.65 | 7.65 | met |
 | Worst hold slack at the slow and fast corners with a 5 % derate | at least 0 | 0.12 | ns | tt | 0.12 | 0.12 | met |
-| Top-plate steps of a challenge run right after another, against the same challenge run from the parked state, worst evaluation (transistors, arrays with both reset cells) | at most 0.1 | 0.0407 | mV | ff_hot_low sample 2 | 0.0161 | 0.0407 | met on the schematic |
-| Distance of gulcap_tgrst's T-switch middle node from VCM while the plate floats, worst over a 1 us window (transistors, the cell alone on a plate load) | at most 2 | 0.026144 | mV | ff_hot sample 2 | 8.5966e-06 | 0.026144 | met on the schematic |
-| Mean intra-chip Hamming distance over enrolled-stable bits at the hot, low-supply corner (model) | at most 2 | 0.36614 | % | ff_hot_low | 0.36614 | 0.36614 | met on the schematic |
+| Top-plate steps of a challenge run right after another, against the same challenge run from the parked state, worst evaluation (transistors, extracted arrays and reset cells) | at most 0.1 | 0.0208 | mV | ff_hot_low sample 2 | 0.0159 | 0.0208 | met on the schematic |
+| Systematic residual comparator offset after auto-zero, without mismatch (transistors, extracted preamplifiers and latch) | at least -0.05, at most 0.05 | 0.031005 | mV | ff_hot | 0.011475 | 0.031005 | met on the schematic |
+| Distance of gulcap_tgrst's T-switch middle node from VCM while the plate floats, worst over a 1 us window (extracted cell alone on a plate load) | at most 2 | 0.021831 | mV | ff_hot sample 2 | 9.0932e-06 | 0.021831 | met |
+| Mean intra-chip Hamming distance over enrolled-stable bits at the hot, low-supply corner (model) | at most 2 | 0.4531 | % | ff_hot_low | 0.4531 | 0.4531 | met on the schematic |
 
-The model gives inter-chip HD 50.01, 50.02, 50.01 and 49.95 %, intra-chip HD 0.039, 0.021, 0.054 and 0.366 %, and a stable share of 76.6, 78.1, 75.0 and 75.0 % at tt, ss_cold, ff_hot and ff_hot_low.
-The offset row's sigma is 0.050 mV at tt, 0.035 mV at ss_cold, 0.074 mV at ff_hot and 0.137 mV at ff_hot_low, each over 30 fixed-seed samples (schematic comparator).
-The agreement bench gives dv_err_ratio 0.029 and 0.021 in its two samples, with the model's step within about 0.002 mV rms of the extracted array's (agreement notes).
-Every function run at every corner (two samples each) had no wrong or missing decision.
-In the same CI run the drawn array's own configuration, signoff/gulcap_array.toml, ended SIGNOFF PASS: zero DRC errors, an LVS match, sys_dv met on the extracted array alone at tt, ss_cold and ff_hot, and the guard fault caught.
-Every one of the run's 178 simulations took under 5 minutes of wall time (run folders' file times); the longest were the array's own sysdv run at ss_cold and 1.32 V (4 min 3 s), the agreement bench (3 min 43 s and 3 min 40 s, one a sample) and the model at each corner (3 min 35 s to 3 min 37 s, 245 to 253 s of CPU time in its ngspice runs and about 4 s for the dies). The faults check took 96 s. On the model fault's patched copy the model gave intra_hd 4.58 % at ff_hot_low (0.366 % without the fault), with the offset sigma at the corner at 0.243 mV and the drift sigma at 0.129 mV (0.173 and 0.015 mV without it), because the grounded series device leaks from each plate at 105 C (model notes, Model fault). On the holder slip's copy the model gave 0.40 %, and the reset cell's row read 554 to 838 mV at the four CI corners.
-The clean-clone run of commit d6ce6ab, after the function bench began to fail a run with no judged step, gave the same table in 21 min 38 s (159 CPU minutes), with all 15 evaluations judged in each of its 8 function runs and the model fault caught again at 4.58 %; its longest run was the array's sysdv at ss_cold and 1.32 V (4 min 55 s), and the model took 279 to 288 s of CPU time in its ngspice runs a corner.
-The clean-clone runs of commits 8630cdb and 024babd, before the model fault, gave the same table to the printed digits in 19 min 9 s and 20 min 36 s (135 and 146 CPU minutes).
-The clean-clone runs of commits 9e272a8 and 24117ae, before the reset cell's row, gave the same table to the printed digits in 19 min 59 s and 17 min 54 s (141 and 127 CPU minutes), with their longest runs at 4 min 15 s and 3 min 58 s. The runs before them (commits 2a99742, 462fa47 and 85b4932, 24 min 52 s, 25 min 20 s and 23 min 11 s) gave the same figures to the printed digits except agree_dv (0.032 and 0.024 in the first, with the deck's earlier reltol of 1e-4), the power (within 0.01 uW) and the model's intra_hd at ff_hot_low (0.36616 against 0.36614 %, after the model's runs were cut down; model notes, Run time). In the runs of commits 462fa47 and 85b4932 the model took 4 min 53 s to 6 min 28 s a corner, and in the first of them the function bench at ff_hot took up to 5 min 11 s (CI time attempts).
-The whole macro also ran without error at the five crossings of the crossing notes, on the fenced array, after the collapse that the first crossing run found was removed (robustness notes).
+The model gives inter-chip HD 49.96, 49.99, 49.83 and 48.98 %, intra-chip HD 0.039, 0.016, 0.054 and 0.453 %, and a stable share of 77.8, 79.2, 76.4 and 76.4 % at tt, ss_cold, ff_hot and ff_hot_low (model notes, With the drawn leaves).
+The offset row's sigma is 0.040 mV at tt, 0.029 mV at ss_cold, 0.055 mV at ff_hot and 0.106 mV at ff_hot_low, each over 30 fixed-seed samples, and is read from the stage outputs at a zero and a known input with the latch's own trip point taken in place, with no search.
+Without mismatch the comparator's systematic offset is 0.020, 0.011 and 0.031 mV at tt, ss_cold and ff_hot (sys_offset), mostly the drawn StrongARM's own trip point of about +3 mV over the chain's gain.
+Every function run adds a known step of about 5.6 mV at SWAP in a fixed sign pattern, and all 8 runs judged all 15 evaluations with no error, on array steps of 2.08 to 2.79 mV in size.
+The agreement bench gives dv_err_ratio 0.028 and 0.020 in its two samples.
+In the same CI run the four analog configurations ended SIGNOFF PASS, each with zero DRC errors and an LVS match:
+
+| Configuration | Row on the extracted cell | Figure | Limit |
+|---|---|---|---|
+| gulcap_array | sys_dv at 1.32 V, with both reset cells and the first stage, tt, ss_cold, ff_hot | 0.069 to 0.076 mV | at most 0.2 mV |
+| gulcap_tgrst | tgrst_mid_hold, four corners, two samples | at most 0.022 mV | at most 2 mV |
+| gulcap_pre | pre_gain at ff_hot_low | 3.81 | at least 3.42 |
+| gulcap_pre | pre_residual at ff_hot_low, sigma of 10 samples | 0.0046 mV | at most 1 mV |
+| gulcap_strongarm | latch_offset at tt, sigma of 20 samples | 6.85 mV | at most 10 mV |
+
+The array's configuration also caught its guard fault.
+Every one of the run's 223 simulations took under 5 minutes of wall time (run folders' file times); the longest were the function runs at ss_cold (4 min 56 s and 4 min 53 s) and tt (4 min 48 s and 4 min 43 s), the model at ss_cold (4 min 46 s, 336 s of CPU time in its ngspice runs) and the array's own sysdv at ss_cold and 1.32 V (4 min 21 s). The faults check took 121 s.
+The clean-clone run of commit 7985d1f, one commit before the array bench's longer steps and the shared layout helpers (whose GDS are the same shape for shape), gave the same table in 18 min 50 s (136 CPU minutes), but its array sysdv run at ss_cold took 5 min 19 s (CI time attempts).
+Earlier clean-clone runs, with the reset cells, preamplifiers and latch as schematics, are recorded in the CI time attempts.
 
 ## Budgets
 
@@ -127,20 +137,21 @@ We hold each block to the plan's budgets at the worst corner. Budgets are the pl
 | Unit capacitance C_u | 2.17 fF | 2.17 fF (tt), 2.37 fF (cap wcs), 1.97 fF (cap bcs) | sysdv's spare unit (schematic) |
 | Bottom-plate node C_b | at most 1.5 fF | about 2.05 fF with the plate fences, **missed** | extraction of the array (layout notes) |
 | TA to TB coupling | at most 3 fF | 0.98 fF | extraction of the array |
-| Parasitic ratio r, read 95 ns after SWAP | at most 1.8 | 3.79 (tt), 3.56 (ss_cold), 4.27 (ff_hot) with the plate fences, 3.12 at tt before them, **missed** | sysdv in CI |
+| Parasitic ratio r, read 95 ns after SWAP | at most 1.8 | 3.82 (tt), 3.59 (ss_cold), 4.30 (ff_hot) with the plate fences and the drawn reset cells and first stage, 3.12 at tt before the fences, **missed** | sysdv in CI, commit 2e03f3e |
 | Signal sigma at 1.08 V | at least 1.2 mV | about 0.65 to 0.71 mV, from r, **missed** | sysdv in CI |
-| First-stage gain | at least 5 | 3.58 to 5.82 over the CI corners (lowest at ff_hot_low), 4.6 to 6.7 at the other crossings, **missed** at ff and at sf, fs | offset in CI (schematic); crossing notes |
-| Residual offset sigma | 0.12 mV target | 0.137 mV at ff_hot_low, **missed** | offset in CI (schematic) |
-| Latch offset sigma | at most 10 mV | 6.6 to 9.2 mV, and 10.3 mV at the ff_hot_low corner, **missed** (20 seeds a condition) | the model's latch searches in CI (schematic), commit 722fd39, read from their run folders |
-| Stage time constant, last clamp's injection mismatch | at most 2 ns, at most 5 mV at the latch input | not measured | none |
+| First-stage gain | at least 5 | 3.59 to 5.82 over the CI corners on the drawn stage (3.59 to 3.84 at ff_hot_low), 4.6 to 6.7 at the other crossings on the schematic stage, **missed** at ff and at sf, fs | offset in CI (extracted stage); crossing notes |
+| Residual offset sigma | 0.12 mV target | 0.106 mV at ff_hot_low | offset in CI (extracted preamplifiers and latch) |
+| Latch offset sigma | at most 10 mV | 6.85 mV at tt over 20 seeds on the latch alone, 5.0 to 6.2 mV from the in-place trip points of 30 samples a corner | latch_offset and offset in CI (extracted latch) |
+| Stage time constant | at most 2 ns | not measured | none |
+| Clamp release error of a stage | at most 5 mV at the latch input | 0.0046 mV input-referred, sigma of 10 samples at ff_hot_low | pre_residual in CI (extracted stage) |
 | Additive drift of TA - TB over a challenge | at most 0.1 mV sigma | 0.015 / 0.030 mV on the extracted array with the plate fences (ff_hot / ff_hot_low, 20 samples), 0.22 / 0.18 mV before them | drift bench (drift notes) |
 | Noise estimate (.noise plus the kT/C left after the release sequence) | at most 0.45 mV | 0.13 to 0.22 mV, an estimate | make noise (schematic) |
 | Bias settling after PD | within 0.8 us | 40 to 113 ns | bias |
 | Wake-up to the first good decision | about 1.3 us | 1.22 us (ss_cold) | wake |
 | Power at tt | about 90 uW | 88.1 uW | power |
 | Power-down current at ff_hot | under 2 uA | 1.48 uA | pdcur |
-| CI on 8 cores | about 30 min, no run over 5 min | 19 min 18 s and 21 min 38 s of wall time (141 and 159 CPU minutes); the longest run took 4 min 3 s and 4 min 55 s (the array's sysdv at ss_cold, 1.32 V) | .ci/run, commits 722fd39 and d6ce6ab |
-| Model bench a corner | 3 CPU minutes (at most 5) | 249 to 257 s and 286 to 294 s of CPU time in the CI runs of 722fd39 and d6ce6ab, dies included, 226 to 237 s alone, **missed** against the plan's 3 minutes after three attempts | model in CI; model notes |
+| CI on 8 cores | about 30 min, no run over 5 min | 18 min 53 s of wall time and 136 CPU minutes; the longest run took 4 min 56 s (function at ss_cold) | .ci/run, commit 2e03f3e |
+| Model bench a corner | 3 CPU minutes (at most 5) | 312 to 336 s of CPU time in its ngspice runs in the CI run of 2e03f3e and 330 to 352 s in that of 7985d1f, **missed** after three attempts | model in CI; model notes |
 
 The runs made once outside CI are recorded in doc/: the drift run, the noise estimate, the crossings and the robustness stress runs.
 
