@@ -91,8 +91,43 @@ C_u and C_b stayed within 0.05 %.
 
 With 120 offset runs in CI (30 samples at 4 corners), the reading saves about 33 CPU minutes here and the sysdv steps 2 to 3, less the 3 sys_offset runs (about 1 minute). The clean-clone CI was not run. A function run still takes about 4.3 CPU minutes at tt with the machine partly loaded, so it cannot stay near 2.5 minutes of wall time with 8 runs sharing this machine, and on the reviewer's machine it would again be near 8 minutes.
 
+### Clean-clone runs with the drawn leaves
+
+Two clean-clone runs of .ci/run with an empty HOME were made on this machine after the reset cells, the preamplifier stage and the StrongARM were drawn and the offset and sysdv runs were cut. Wall and CPU time come from /usr/bin/time around .ci/run.
+
+| Commit | Wall time | CPU time (user and system) | Runs | Longest run |
+|---|---|---|---|---|
+| 7985d1f | 18 min 50 s | 136 min | 223 | the array's own sysdv at ss_cold, 1.32 V, 5 min 19 s |
+| 2e03f3e | 18 min 53 s | 136 min | 223 | function at ss_cold, 4 min 56 s |
+
+Between them the array's own sysdv deck took steps of up to 10 ns between drive edges, as the macro's sysdv deck already did. With the drawn first stage and reset cells in it, its ss_cold run had grown to 5 min 19 s. It then took 4 min 21 s, with sys_dv within 0.0016 mV of the 2 ns steps (0.0744, 0.0721 and 0.0689 mV against 0.0760, 0.0734 and 0.0687 mV at tt, ss_cold and ff_hot).
+
+Wall time of each run in the full run of 2e03f3e, with every configuration running at once on the 8 cores (run folders' file times). The CPU time of single runs inside the full run was not recorded, except the model's own count of 312 to 336 s of CPU time in its ngspice runs a corner.
+
+| Configuration | Bench | Runs | Each run | Sum |
+|---|---|---|---|---|
+| gulcap | agree | 2 | 253 to 256 s | 8.5 min |
+| gulcap | backtoback | 2 | 85 to 86 s | 2.9 min |
+| gulcap | bias | 4 | 3 to 4 s | 0.2 min |
+| gulcap | flow | 1 | 133 to 133 s | 2.2 min |
+| gulcap | function | 8 | 236 to 296 s | 36.4 min |
+| gulcap | logic | 1 | 0 to 0 s | 0.0 min |
+| gulcap | model | 4 | 271 to 286 s | 18.4 min |
+| gulcap | offset | 123 | 13 to 54 s | 41.7 min |
+| gulcap | pdcur | 1 | 10 to 10 s | 0.2 min |
+| gulcap | power | 1 | 129 to 129 s | 2.1 min |
+| gulcap | sysdv | 4 | 37 to 134 s | 4.3 min |
+| gulcap | tgrst | 8 | 0 to 0 s | 0.0 min |
+| gulcap | wake | 1 | 222 to 222 s | 3.7 min |
+| gulcap_array | sysdv | 3 | 113 to 261 s | 8.2 min |
+| gulcap_pre | pre_stage | 11 | 2 to 5 s | 0.5 min |
+| gulcap_strongarm | latch | 20 | 1 to 5 s | 1.0 min |
+| gulcap_tgrst | tgrst | 8 | 1 to 3 s | 0.2 min |
+
+The function runs are now the longest items, at 3 min 56 s to 4 min 56 s each, with the model at 4 min 31 s to 4 min 46 s and the agreement bench at about 4 min 15 s. On a machine as slow as the reviewer's they would again pass 5 minutes.
+
 ## Outcome
 
 Met: within 30 minutes, with no run over 5 minutes, in the runs of 9e272a8 and 24117ae. The margin of a single run was 45 s and 62 s of wall time on this machine.
 
-The reviewer's clean clone (45 min 18 s) did not meet it. Attempt 5 cut the offset and sysdv runs, while the function and wake runs are unchanged and remain the longest.
+Met again in the clean-clone run of 2e03f3e (18 min 53 s, longest run 4 min 56 s), with a margin of 4 s on the longest run. The reviewer's clean clone (45 min 18 s) did not meet it. Attempt 5 cut the offset and sysdv runs, while the function and wake runs are unchanged and remain the longest, so the item stays open.
