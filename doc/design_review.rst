@@ -227,7 +227,7 @@ This case came from the faults check of the clean-clone CI runs, where the model
      - medium
      - The model fault (M5 of gulcap_tgrst, which holds the T-switch's middle node at VCM, with its gate on VDDA) moved intra_hd at ff_hot_low only from 0.37 % to 0.40 %, because the plates float for about 126 ns between the release of CL3 and the strobe, where DR2 assumed 0.5 us. No row then looked at the holder itself, so a slip in it would pass every check.
      - gulcap_tgrst got its own bench (bench/tgrst.sp: the cell alone on a 190 fF plate, woken from power-down, reset and left floating for 1 us) and the project row tgrst_mid_hold, which asks for the middle node within 2 mV of VCM while the plate floats, a tenth of kT/q at -40 C. The same slip is planted a second time for that row. The model's route takes another one-net slip in the same cell, M3's source on VSS, which leaves the holder working and the plate leaking with VCM across one off device, and which failed intra_hd on one model run at ff_hot_low on a patched copy before it was planted. The design is unchanged.
-     - faults check: tgrst_series_on_vss fails intra_hd_hot (4.58 % against 0.366 % healthy on patched and healthy copies at ff_hot_low, and 4.58 % in the faults check of the clean-clone CI run of 722fd39; model notes, Model fault), and tgrst_hold_off_cell fails tgrst_mid_hold (554 to 838 mV at the four CI corners in the clean-clone CI run of 8630cdb, and the same on a patched copy run by hand); the healthy cell gives at most 0.051 mV over 20 samples at nine corners (crossing notes, Reset cell). The holder slip itself stays not caught by the model, a listed miss (pending, key gulcap:faults:tgrst_hold_off)
+     - faults check: tgrst_series_on_vss fails intra_hd_hot (9.08 % in the clean-clone CI run of 2e03f3e with the cell drawn and the patch made alike in its layout script; 4.58 % against 0.366 % healthy on patched and healthy copies at ff_hot_low, and 4.58 % in the faults check of the clean-clone CI run of 722fd39; model notes, Model fault), and tgrst_hold_off_cell fails tgrst_mid_hold (554 to 838 mV at the four CI corners in the clean-clone CI run of 8630cdb, and the same on a patched copy run by hand); the healthy cell gives at most 0.051 mV over 20 samples at nine corners (crossing notes, Reset cell). The holder slip itself stays not caught by the model, a listed miss (pending, key gulcap:faults:tgrst_hold_off)
 
 Review of the drawn array and the model
 ---------------------------------------
@@ -277,7 +277,7 @@ One reader worked cases through the plan's steps beyond the drawn array. None of
      - high
      - Once a leaf is drawn, its planted schematic faults patch only the schematic while every bench simulates the extraction, so the fault is no longer simulated and cannot be caught.
      - Plant such faults again as slips in the cell's layout script that LVS cannot see and extraction carries, each shown failing its row on one patched run first. With gulcap_tgrst drawn, its two slips (M3's source on VSS, M5's gate on VDDA) are each one patch that makes the same slip in the schematic and in the layout script, so LVS matches on the patched copy and every bench simulates the slip through the extraction. The layout fault of the drawn leaves is strobe_left_edge: gulcap_strongarm's STROBE fed up the cell's left edge on Metal1 instead of up the axis, which leaves every connection alone and couples 0.58 fF from STROBE to X1 against 0.03 fF to X2. Slips that were tried on patched copies and do not fail a row (systematic offset at tt, ss_cold and ff_hot without mismatch, on the offset bench as it was before its rewrite, which gave 0.0068 mV at tt and 0.0119 mV at ff_hot for the healthy stage and stopped on it at ss_cold): gulcap_pre's pair dummy at one end left out, 0.0067, 0.0065 and 0.0119 mV, and one load dummy strip left out, 0.0067, 0.0063 and 0.0119 mV, since the capacitance-only extraction carries no stress effect of a dummy; a Metal2 spur of CL across OUTP's strap (0.126 against 0.025 fF), 0.025, 0.060 and 0.037 mV on the present bench (healthy 0.020, 0.011 and 0.031 mV), caught only at ss_cold, because the clamp that is still on absorbs most of its own clock's feedthrough; STROBE along INP's Metal2 line (0.12 against 0.05 fF), 0.0062, 0.0025 and 0.0120 mV. The load strips drawn short fail LVS, since the match compares the merged resistor's length. gulcap_bias, gulcap_phase and gulcap_srlatch stay schematic, so the bias start-up fault is still a schematic patch.
-     - faults check: tgrst_series_on_vss fails intra_hd_hot through the drawn cell (8.50 % against 0.415 % healthy on patched and healthy copies at ff_hot_low, model notes, Model fault), tgrst_hold_off_cell fails tgrst_mid_hold (546 and 556 mV at ff_hot_low on a patched copy), strobe_left_edge fails sys_offset (0.106, 0.053 and 0.177 mV at tt, ss_cold and ff_hot on a patched copy, against 0.05 mV); the three undrawn leaves stay listed (pending, key leaf_layouts)
+     - faults check of the clean-clone CI runs of 7985d1f and 2e03f3e: tgrst_series_on_vss fails intra_hd_hot through the drawn cell (9.08 % against 0.453 % healthy; 8.50 % against 0.415 % on patched and healthy copies before the offset bench's rewrite, model notes, Model fault), tgrst_hold_off_cell fails tgrst_mid_hold (546 to 773 mV at the four CI corners), strobe_left_edge fails sys_offset (0.053 to 0.178 mV at tt, ss_cold and ff_hot, against 0.05 mV); the three undrawn leaves stay listed (pending, key leaf_layouts)
    * - DR34
      - high
      - The macro's rows and the model never see the core's TA and TB routes. A shielded route of 60 to 100 um adds about 15 to 30 fF to C_P (an estimate), and a systematic offset shared by every die biases every bit, of which inter_hd allows only about 0.25 mV.
