@@ -138,7 +138,7 @@ We hold each block to the plan's budgets at the worst corner. Budgets are the pl
 | Bottom-plate node C_b | at most 1.5 fF | about 2.05 fF with the plate fences, **missed** | extraction of the array (layout notes) |
 | TA to TB coupling | at most 3 fF | 0.98 fF | extraction of the array |
 | Parasitic ratio r, read 95 ns after SWAP | at most 1.8 | 3.82 (tt), 3.59 (ss_cold), 4.30 (ff_hot) with the plate fences and the drawn reset cells and first stage, 3.12 at tt before the fences, **missed** | sysdv in CI, commit 2e03f3e |
-| Signal sigma at 1.08 V | at least 1.2 mV | about 0.65 to 0.71 mV, from r, **missed** | sysdv in CI |
+| Signal sigma at 1.08 V | at least 1.2 mV | about 0.64 to 0.74 mV, from r, **missed** | sysdv in CI, commit 2e03f3e |
 | First-stage gain | at least 5 | 3.59 to 5.82 over the CI corners on the drawn stage (3.59 to 3.84 at ff_hot_low), 4.6 to 6.7 at the other crossings on the schematic stage, **missed** at ff and at sf, fs | offset in CI (extracted stage); crossing notes |
 | Residual offset sigma | 0.12 mV target | 0.106 mV at ff_hot_low | offset in CI (extracted preamplifiers and latch) |
 | Latch offset sigma | at most 10 mV | 6.85 mV at tt over 20 seeds on the latch alone, 5.0 to 6.2 mV from the in-place trip points of 30 samples a corner | latch_offset and offset in CI (extracted latch) |

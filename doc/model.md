@@ -191,7 +191,7 @@ The faults check of the clean-clone CI run of commit 7985d1f, after the offset r
 
 The model fault of the plan before this one puts the gate of M5, the middle node's holder, on VDDA (tests/faults/tgrst_hold_off.patch).
 It stays planted against intra_hd_hot and is not caught, a listed miss on the open list.
-With the middle node floating, the reset cell's bench gives only 0.84 to 0.88 mV/us of droop at ff_hot_low with little spread between samples (crossing notes, Reset cell).
+With the middle node floating, the reset cell's bench gives only 0.84 to 0.88 mV/us of droop at ff_hot_low with little spread between samples (crossing notes, Reset cell). With the cell drawn and the slip made in its layout script as well, the same bench on a patched copy gave 1.00 and 1.20 mV/us (`signoff sim signoff/gulcap.toml tgrst --corner ff_hot_low --samples 2`, 2026-12-24).
 In the 126 ns that count that is about 0.11 mV a plate, and the two cells' mismatch leaves a small part of it between TA and TB.
 On a patched copy at ff_hot_low the model's corner drift sigma rose from 0.015 to 0.036 mV and intra_hd from 0.37 % to 0.40 %.
 Before the plate fences, intra_hd already missed at ff_hot_low without the fault, and the patched copy gave 2.05 % against 2.50 %, within the spread of 6 drift seeds.
