@@ -76,10 +76,21 @@ while n <= 15
     let before_swap = swap_at - 2n
     let before_strobe = strobe_at - 1n
     let after_strobe = strobe_at + 100n
+    * A failed meas keeps the last evaluation's value, so each reading starts from a value it cannot take
+    let plate_start = 1e9
+    let plate_end = 1e9
+    let decision = -1
+    let input_sign = 0
     meas tran plate_start find plates at=$&before_swap
     meas tran plate_end find plates at=$&before_strobe
     meas tran decision find v(dec) at=$&after_strobe
     meas tran input_sign find v(sign) at=$&strobe_at
+    if abs(plate_start) > 1e8 | abs(plate_end) > 1e8 | decision < 0 | input_sign = 0
+      let errors = errors + 1
+      let plate_start = 0
+      let plate_end = 0
+      let input_sign = 1 - 2*expected
+    end
     let step = plate_end - plate_start
     let one = decision gt vh
     let ones = ones + one
@@ -117,12 +128,21 @@ if done_at < strobe_at
   let errors = errors + 1
 else
   let result_at = done_at + 100n
+  let count_bit0 = -1
+  let count_bit1 = -1
+  let count_bit2 = -1
+  let count_bit3 = -1
+  let bit_level = -1
+  let stable_level = -1
   meas tran count_bit0 find v(count0) at=$&result_at
   meas tran count_bit1 find v(count1) at=$&result_at
   meas tran count_bit2 find v(count2) at=$&result_at
   meas tran count_bit3 find v(count3) at=$&result_at
   meas tran bit_level find v(bit) at=$&result_at
   meas tran stable_level find v(stable) at=$&result_at
+  if count_bit0 < 0 | count_bit1 < 0 | count_bit2 < 0 | count_bit3 < 0 | bit_level < 0 | stable_level < 0
+    let errors = errors + 1
+  end
   let count = (count_bit0 gt vh) + 2*(count_bit1 gt vh) + 4*(count_bit2 gt vh) + 8*(count_bit3 gt vh)
   let bit = bit_level gt vh
   let stable = stable_level gt vh

@@ -330,7 +330,7 @@ end
 
 * LATCH
 * The latch input is clamped to VCM while the stages auto-zero, so the chain's readings leave out the
-* StrongARM's own offset (about 10 mV sigma). It is found on the same latch by the latch drive, in
+* StrongARM's own offset (5 to 7 mV sigma on the drawn latch, 10 mV in the budget). It is found on the same latch by the latch drive, in
 * 2 ns runs before the clock edge: 11 halvings of a 100 mV bracket, under 1 uV at the plates.
 alter vforce dc = 1
 alter vlatch_cm dc = $cm0

@@ -58,19 +58,23 @@ Xnext outp outn nextp nextn vdda 0 vcm vbn pd vdda 0 gulcap_pre
 save v(outp) v(outn) i(Vtail)
 tran 0.1n $&tstop
 let dout = v(outp) - v(outn)
-let before = 0
-let after = 0
-let tail = 0
+let before = 1e9
+let after = 1e9
+let tail = 1e9
 meas tran before find dout at=$&tread
 meas tran after find dout at=$&tstop
 meas tran tail find i(Vtail) at=$&tread
-let gain = (after - before) / $&amp
-let out = 1e3 * before
-let residual = out / gain
-let tail_ua = 1e6 * tail
-echo "gain = $&gain"
-echo "out_mv = $&out"
-echo "residual_mv = $&residual"
-echo "tail_ua = $&tail_ua"
+if abs(before) > 1e8 | abs(after) > 1e8 | abs(tail) > 1e8
+  echo "pre_stage: a measurement failed"
+else
+  let gain = (after - before) / $&amp
+  let out = 1e3 * before
+  let residual = out / gain
+  let tail_ua = 1e6 * tail
+  echo "gain = $&gain"
+  echo "out_mv = $&out"
+  echo "residual_mv = $&residual"
+  echo "tail_ua = $&tail_ua"
+end
 .endc
 .end
