@@ -99,6 +99,7 @@ Two clean-clone runs of .ci/run with an empty HOME were made on this machine aft
 |---|---|---|---|---|
 | 7985d1f | 18 min 50 s | 136 min | 223 | the array's own sysdv at ss_cold, 1.32 V, 5 min 19 s |
 | 2e03f3e | 18 min 53 s | 136 min | 223 | function at ss_cold, 4 min 56 s |
+| 689140c | 21 min 5 s | 155 min | 223 | the model at ss_cold, 5 min 38 s, and the function runs at tt, 5 min 23 s and 5 min 22 s |
 
 Between them the array's own sysdv deck took steps of up to 10 ns between drive edges, as the macro's sysdv deck already did. With the drawn first stage and reset cells in it, its ss_cold run had grown to 5 min 19 s. It then took 4 min 21 s, with sys_dv within 0.0016 mV of the 2 ns steps (0.0744, 0.0721 and 0.0689 mV against 0.0760, 0.0734 and 0.0687 mV at tt, ss_cold and ff_hot).
 
@@ -130,4 +131,4 @@ The function runs are now the longest items, at 3 min 56 s to 4 min 56 s each, w
 
 Met: within 30 minutes, with no run over 5 minutes, in the runs of 9e272a8 and 24117ae. The margin of a single run was 45 s and 62 s of wall time on this machine.
 
-Met again in the clean-clone run of 2e03f3e (18 min 53 s, longest run 4 min 56 s), with a margin of 4 s on the longest run. The reviewer's clean clone (45 min 18 s) did not meet it. Attempt 5 cut the offset and sysdv runs, while the function and wake runs are unchanged and remain the longest, so the item stays open.
+Met again in the clean-clone run of 2e03f3e (18 min 53 s, longest run 4 min 56 s), with a margin of 4 s on the longest run, and missed in that of 689140c, which changed only how two benches check their readings: it took 21 min 5 s and 155 CPU minutes, and three runs passed 5 minutes (the model at ss_cold 5 min 38 s, the function runs at tt 5 min 23 s and 5 min 22 s), with the same table. The reviewer's clean clone (45 min 18 s) did not meet it. Attempt 5 cut the offset and sysdv runs, while the function and wake runs are unchanged and remain the longest, so the item stays open.
