@@ -126,6 +126,7 @@ In the same CI run the four analog configurations ended SIGNOFF PASS, each with 
 The array's configuration also caught its guard fault.
 Every one of the run's 223 simulations took under 5 minutes of wall time (run folders' file times); the longest were the function runs at ss_cold (4 min 56 s and 4 min 53 s) and tt (4 min 48 s and 4 min 43 s), the model at ss_cold (4 min 46 s, 336 s of CPU time in its ngspice runs) and the array's own sysdv at ss_cold and 1.32 V (4 min 21 s). The faults check took 121 s.
 The clean-clone run of commit 7985d1f, one commit before the array bench's longer steps and the shared layout helpers (whose GDS are the same shape for shape), gave the same table in 18 min 50 s (136 CPU minutes), but its array sysdv run at ss_cold took 5 min 19 s (CI time attempts).
+The clean-clone run of commit 689140c, whose function and stage benches only start each reading from a value it cannot take, gave the same table in 21 min 5 s (155 CPU minutes), but the model at ss_cold took 5 min 38 s and the function runs at tt 5 min 23 s and 5 min 22 s, over the 5 minutes a run (open list, ci_time).
 Earlier clean-clone runs, with the reset cells, preamplifiers and latch as schematics, are recorded in the CI time attempts.
 
 ## Budgets
