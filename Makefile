@@ -36,11 +36,16 @@ $(GUARD): bench/gulcap_step_guard.va
 	openvaf $< -o $@ >$(dir $@)openvaf.log 2>&1 || { cat $(dir $@)openvaf.log; exit 1; }
 	@test -s $@ || { echo "openvaf built no $@"; exit 1; }
 
-drives: build/bench/sysdv_drive.spice build/bench/drift_drive.spice build/bench/backtoback_drive.spice
+drives: build/bench/sysdv_drive.spice build/bench/core_drive.spice build/bench/drift_drive.spice build/bench/backtoback_drive.spice
 
 build/bench/sysdv_drive.spice: bench/sysdv_drive.py tests/cases/sysdv_challenges.txt layout/twin_placement.txt
 	@mkdir -p $(dir $@)
 	python3 bench/sysdv_drive.py tests/cases/sysdv_challenges.txt $@
+
+# The same challenges on the drawn core, eight a run, timed by the core's own phase generator
+build/bench/core_drive.spice: bench/core_drive.py bench/sysdv_drive.py tests/cases/sysdv_challenges.txt
+	@mkdir -p $(dir $@)
+	python3 bench/core_drive.py tests/cases/sysdv_challenges.txt $@
 
 # The first cut's function challenge, then the same with G and V exchanged
 DRIFT_X := 3004000000022c04:01080000e100000a
