@@ -24,5 +24,12 @@ XC7 LP VSS cparasitic C=1f
 XC8 LN VSS cparasitic C=1f
 XC9 VBN VSS cparasitic C=5f
 XC10 DEC VSS cparasitic C=3f
+* clamp lines from the phase generator to each stage, about 10 um of Metal2
+XC11 CL1 VSS cparasitic C=2f
+XC12 CL1B VSS cparasitic C=2f
+XC13 CL2 VSS cparasitic C=2f
+XC14 CL2B VSS cparasitic C=2f
+XC15 CL3 VSS cparasitic C=2f
+XC16 CL3B VSS cparasitic C=2f
 
 .ends gulcap_comp

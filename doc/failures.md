@@ -65,3 +65,4 @@ Figures in this section come from Magic extractions of the drawn array (capacita
 - **The operating point came out NaN** at ss_cold on mismatch seed 30 of the offset bench, after gulcap_pre was drawn, in every run of the deck, with gmin and source stepping failing too. The schematic stage passed on the same deck. Cause: Magic extracts the capacitance of each rppd strip's body onto a node of its own that no device touches, so each drawn stage carries eight nodes held only by capacitors and the DC matrix is singular. A nodeset or an initial condition on the SR latch did not help. Fix: `rshunt=1e14` in the spice options of every configuration that simulates the drawn stage, 10 fS from every node to ground, which holds those nodes and draws a few fA from the others. 1e15 was not enough on that draw.
 - **A load length off the layout grid left DP and DN open.** With gulcap_pre's load strips at 20.000 um, the middle of each strip's contact (half the length plus 0.2425 um from its centre) fell between grid points, and Magic wrote the via stack that takes each inner strip down to its trunk with its metal pads but without Via1, Via2 or Via3 cuts. LVS reported DP, DN and a strip end unmatched. A length whose contact middle lands on the grid, such as the drawn 23.935 um or 19.935 um, keeps its cuts. A new load length must keep its contact middle on the grid.
 - **Two benches could take a stale or default reading.** The function bench read each evaluation's plate steps, decision and input sign, and the result's COUNT, BIT and STABLE, without a value the reading could not take, so a failed meas would have kept the last evaluation's value. The stage bench started its readings at 0, so a failed meas would have printed a gain and a residual. Both now start from impossible values and count or report a failed reading. The function bench at tt without mismatch (2026-12-24) still judged 15 evaluations with no error, and the stage bench at ff_hot_low gave the same gain of 3.81.
+- **The first phase generator drawing failed LVS and DRC.** G4's track ended where a 5 um stage's gate would be, short of the 15 um strobe stage's gate, so the strobe stage's long NMOS and its PMOS formed a net of their own. The track now ends at the next stage's own gate. DRC then found 36 Metal1 notches of 0.035 um, where a drain strap left a contact taller than its 0.2 um jog, and four lone Metal2 pads under the 0.144 um2 area rule where outputs step up to Metal3. Each jog is now as tall as its contact, and the lone pads are 0.6 um long.

@@ -1,6 +1,6 @@
 # Leaf cell layouts
 
-The reset cell, the StrongARM latch and the preamplifier stage are drawn by one Magic script each in layout/, and every bench of the macro simulates their extraction (capacitance only). The bias, the phase generator and the SR latch are still schematics.
+The reset cell, the StrongARM latch, the preamplifier stage and the phase generator are drawn by one Magic script each in layout/, and every bench of the macro simulates their extraction (capacitance only). The bias and the SR latch are still schematics.
 
 ## Reset cell
 
@@ -177,3 +177,57 @@ The stage's residual row takes the sigma over mismatch, which a static slip cann
 The planted layout fault of the drawn leaves is in the StrongARM instead (tests/faults/strobe_left_edge.patch).
 It feeds STROBE up the cell's left edge on Metal1 instead of up the axis on Metal4, 0.235 um from X1's precharge riser. Every connection stays, so LVS matches on the patched copy, and the extraction gives STROBE 0.58 fF to X1 against 0.03 fF to X2 (0.04 fF each in the healthy cell).
 On a patched copy (`signoff sim signoff/gulcap.toml offset --corner C --samples 0`, extracted stage, latch and reset cells) the latch's trip point moved from 2.76 to 14.53 mV at tt, 2.17 to 10.03 mV at ss_cold and 2.95 to 16.97 mV at ff_hot, and the systematic offset from 0.0201, 0.0115 and 0.0309 mV to 0.1059, 0.0529 and 0.1774 mV, past sys_offset's 0.05 mV at all three corners.
+
+## Phase generator
+
+gulcap_phase is drawn by layout/gulcap_phase.tcl into build/layout/gulcap_phase.gds, 59.75 x 26.6 um (1,589 um2).
+Its 76 devices and five MIM capacitors have the sizes of xschem/gulcap_phase.sch, which no longer carries the 2 fF clamp-line loads. Those loads stand for the route to the preamplifiers, so they moved to spice/gulcap_core.spice beside the other phase lines.
+
+The cell has two rows of columns, each column one NMOS and one PMOS on a shared poly gate.
+
+- The delay row holds the five stages from left to right, each as its long NMOS (under the PMOS on the previous stage's output), the GO column and the output inverter. The four 8 x 8 um capacitors and the 12 x 12 um one of the strobe stage sit in one row below, each under its own stage, with its top plate rising on TopMetal1 to its X node and its Metal5 bottom plate joined to the VSS rail.
+- The logic row is the delay row's mirror image about the shared VDDA rail. From the left it holds the PD inverter, the evaluate NAND and the GO driver, then each clamp NOR with its inverter under the stage output that drives it, the SWAP buffer under G4, and at the right end the STROBE buffer, the reset NOR and the RSTB and RST inverters.
+- Between the NMOS and the PMOS of each row runs a band of horizontal Metal2 tracks (two in the delay row, five in the logic row). Gate pads sit on their net's track, and the drain straps leave their contacts outwards so that they pass the pads. G1 to G5 rise to the logic row on Metal3, and GO comes down twice.
+- The two VSS rails join on Metal4 at both ends of the cell.
+
+| Port | Layer | Place |
+|---|---|---|
+| CLK, EVAL, PD, SWAP | Metal2 | left edge, on the logic row's tracks |
+| RST, RSTB, CL1 to CL3B, STROBE | Metal3 | top edge, above their drivers |
+| VDDA | Metal1 | shared rail between the rows, left end |
+| VSS | Metal1 | delay row's rail, left end |
+
+X5 and G5 are labelled on their Metal2 track as well, since the step guards of the benches probe them.
+
+![Phase generator](layout_phase.png)
+
+### Extracted cell
+
+The extraction (`signoff extract signoff/gulcap_phase.toml gulcap_phase`, capacitance only) puts 4.9 to 6.2 fF of wiring on each X node, about 5 % of its MIM capacitor, 16.2 fF on GO, whose track spans the delay row, and 5.5 fF on SWAP, which runs to the left edge. The clamp lines carry 2.55 fF (CL1 to CL3) and 1.2 fF (CL1B to CL3B) inside the cell, RST 1.1 fF, RSTB 2.2 fF and STROBE 2.6 fF.
+
+The bench bench/phase_order.sp drives the cell alone with three evaluations and one period with EVAL low, and loads every output with the gates it drives in the core (both reset switches, one preamplifier's clamps on each clamp pair, the StrongARM's tail and precharge devices, 5 fF for the sequencer's SWAP input) and 2 to 3.8 fF of wire.
+It counts an order error for every switch pair that begins to open before the one ahead of it is open, a SWAP or STROBE out of turn, a float of 260 ns or more from the reset pair to STROBE, a STROBE that falls after RST begins to close, an output short of its level at the end of a phase, any output that moves while EVAL is low, and every missing edge.
+
+`signoff run signoff/gulcap_phase.toml` ended SIGNOFF PASS (no DRC error, LVS match) with both rows at ss_cold on two fixed mismatch samples: no order error, and SWAP to STROBE at 125.17 and 127.40 ns against the limits of 50 and 220 ns. The plates floated 232.4 ns in both samples, and the clamp step was 25.3 and 25.6 ns.
+Without mismatch (`signoff sim signoff/gulcap_phase.toml phase_order --corner C --samples 0`) the extracted cell and its schematic gave:
+
+| Corner | SWAP to STROBE, ns | Float, ns | Clamp step, ns | Netlist |
+|---|---|---|---|---|
+| ss_cold | 127.2 | 231.6 | 25.8 | extracted |
+| ss_cold | 121.7 | 219.9 | 24.4 | schematic |
+| tt | 99.9 | 174.4 | 18.5 | extracted |
+| ff_hot | 94.0 | 160.9 | 16.7 | extracted |
+| ff_hot_low | 112.9 | 194.8 | 20.4 | extracted |
+
+Ten samples at ss_cold (`--samples 10`, seeds of signoff sim) spread SWAP to STROBE from 119.5 to 131.3 ns (sigma 3.9 ns) and the float from 224.8 to 237.8 ns, with no order error.
+The wiring on the X nodes makes every step about 6 % longer than on the schematic, which leaves the float at ss_cold 28 ns under the plan's 260 ns.
+
+In the macro configuration the phase generator's layout key makes every macro bench simulate this extraction. The runs below (2026-12-24) had the clamp-line loads in spice/gulcap_core.spice for wake and function, which puts the same loads on the same nets of the macro as their place in spice/gulcap_comp.spice, and the offset bench, which holds gulcap_comp but not the core, ran without and with them (0.020185 mV both times).
+
+| Run | Figure | Wall time |
+|---|---|---|
+| `signoff sim signoff/gulcap.toml offset --corner tt --samples 0` | offset_mv 0.0202 (sys_offset limit 0.05), chain gain 137.2 | 29 to 33 s |
+| `signoff sim signoff/gulcap.toml wake --corner ss_cold` | wake_us 1.2303 (limit 2) | 186 s |
+| `signoff sim signoff/gulcap.toml function --corner tt -j 2` | errors 0 in both samples, 15 decisions judged in each, array steps -2.79 and +2.75 mV, STROBE 97.9 to 102.6 ns after SWAP | 255 s for both samples at once |
+
+With the schematic phase generator the offset was 0.0201 mV at tt (StrongARM fault runs above) and the wake-up 1.2186 us (robustness notes). The wake-up is 12 ns longer, as the strobe at ss_cold is.
