@@ -180,7 +180,7 @@ On a patched copy (`signoff sim signoff/gulcap.toml offset --corner C --samples 
 
 ## Phase generator
 
-gulcap_phase is drawn by layout/gulcap_phase.tcl into build/layout/gulcap_phase.gds, 59.75 x 26.6 um (1,589 um2).
+gulcap_phase is drawn by layout/gulcap_phase.tcl into build/layout/gulcap_phase.gds, 59.6 x 26.6 um (1,585 um2).
 Its 76 devices and five MIM capacitors have the sizes of xschem/gulcap_phase.sch, which no longer carries the 2 fF clamp-line loads. Those loads stand for the route to the preamplifiers, so they moved to spice/gulcap_core.spice beside the other phase lines.
 
 The cell has two rows of columns, each column one NMOS and one PMOS on a shared poly gate.
@@ -207,6 +207,7 @@ The extraction (`signoff extract signoff/gulcap_phase.toml gulcap_phase`, capaci
 
 The bench bench/phase_order.sp drives the cell alone with three evaluations and one period with EVAL low, and loads every output with the gates it drives in the core (both reset switches, one preamplifier's clamps on each clamp pair, the StrongARM's tail and precharge devices, 5 fF for the sequencer's SWAP input) and 2 to 3.8 fF of wire.
 It counts an order error for every switch pair that begins to open before the one ahead of it is open, a SWAP or STROBE out of turn, a float of 260 ns or more from the reset pair to STROBE, a STROBE that falls after RST begins to close, an output short of its level at the end of a phase, any output that moves while EVAL is low, and every missing edge.
+Two edits of the bench, each run once at ss_cold without mismatch, show that it counts: with CL2 and CL3 exchanged at the cell's ports it gave 3 order errors (one an evaluation), and with EVAL kept high through the fourth period 10 (every output left auto-zero).
 
 `signoff run signoff/gulcap_phase.toml` ended SIGNOFF PASS (no DRC error, LVS match) with both rows at ss_cold on two fixed mismatch samples: no order error, and SWAP to STROBE at 125.17 and 127.40 ns against the limits of 50 and 220 ns. The plates floated 232.4 ns in both samples, and the clamp step was 25.3 and 25.6 ns.
 Without mismatch (`signoff sim signoff/gulcap_phase.toml phase_order --corner C --samples 0`) the extracted cell and its schematic gave:
@@ -220,7 +221,7 @@ Without mismatch (`signoff sim signoff/gulcap_phase.toml phase_order --corner C 
 | ff_hot_low | 112.9 | 194.8 | 20.4 | extracted |
 
 Ten samples at ss_cold (`--samples 10`, seeds of signoff sim) spread SWAP to STROBE from 119.5 to 131.3 ns (sigma 3.9 ns) and the float from 224.8 to 237.8 ns, with no order error.
-The wiring on the X nodes makes every step about 6 % longer than on the schematic, which leaves the float at ss_cold 28 ns under the plan's 260 ns.
+The wiring on the X nodes makes every step about 6 % longer than on the schematic, which leaves the float at ss_cold 28 ns under the 260 ns of the architecture (Gulcap architecture, Operation).
 
 In the macro configuration the phase generator's layout key makes every macro bench simulate this extraction. The runs below (2026-12-24) had the clamp-line loads in spice/gulcap_core.spice for wake and function, which puts the same loads on the same nets of the macro as their place in spice/gulcap_comp.spice, and the offset bench, which holds gulcap_comp but not the core, ran without and with them (0.020185 mV both times).
 
