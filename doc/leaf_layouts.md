@@ -181,7 +181,7 @@ On a patched copy (`signoff sim signoff/gulcap.toml offset --corner C --samples 
 ## Phase generator
 
 gulcap_phase is drawn by layout/gulcap_phase.tcl into build/layout/gulcap_phase.gds, 59.6 x 26.6 um (1,585 um2).
-Its 76 devices and five MIM capacitors have the sizes of xschem/gulcap_phase.sch, which no longer carries the 2 fF clamp-line loads. Those loads stand for the route to the preamplifiers, so they moved to spice/gulcap_core.spice beside the other phase lines.
+Its 76 devices and five MIM capacitors have the sizes of xschem/gulcap_phase.sch, which no longer carries the 2 fF clamp-line loads. Those loads stand for the route to the preamplifiers, which lies outside the cell, so they moved to the wire loads of spice/gulcap_comp.spice.
 
 The cell has two rows of columns, each column one NMOS and one PMOS on a shared poly gate.
 
@@ -207,7 +207,7 @@ The extraction (`signoff extract signoff/gulcap_phase.toml gulcap_phase`, capaci
 
 The bench bench/phase_order.sp drives the cell alone with three evaluations and one period with EVAL low, and loads every output with the gates it drives in the core (both reset switches, one preamplifier's clamps on each clamp pair, the StrongARM's tail and precharge devices, 5 fF for the sequencer's SWAP input) and 2 to 3.8 fF of wire.
 It counts an order error for every switch pair that begins to open before the one ahead of it is open, a SWAP or STROBE out of turn, a float of 260 ns or more from the reset pair to STROBE, a STROBE that falls after RST begins to close, an output short of its level at the end of a phase, any output that moves while EVAL is low, and every missing edge.
-Two edits of the bench, each run once at ss_cold without mismatch, show that it counts: with CL2 and CL3 exchanged at the cell's ports it gave 3 order errors (one an evaluation), and with EVAL kept high through the fourth period 10 (every output left auto-zero).
+Two edits of the bench, each run once at ss_cold without mismatch, show that it counts: with CL2 and CL3 exchanged at the cell's ports it gave 3 order errors (one in each evaluation), and with EVAL kept high through the fourth period 10 (every output left auto-zero).
 
 `signoff run signoff/gulcap_phase.toml` ended SIGNOFF PASS (no DRC error, LVS match) with both rows at ss_cold on two fixed mismatch samples: no order error, and SWAP to STROBE at 125.17 and 127.40 ns against the limits of 50 and 220 ns. The plates floated 232.4 ns in both samples, and the clamp step was 25.3 and 25.6 ns.
 Without mismatch (`signoff sim signoff/gulcap_phase.toml phase_order --corner C --samples 0`) the extracted cell and its schematic gave:
@@ -215,13 +215,14 @@ Without mismatch (`signoff sim signoff/gulcap_phase.toml phase_order --corner C 
 | Corner | SWAP to STROBE, ns | Float, ns | Clamp step, ns | Netlist |
 |---|---|---|---|---|
 | ss_cold | 127.2 | 231.6 | 25.8 | extracted |
-| ss_cold | 121.7 | 219.9 | 24.4 | schematic |
+| ss_cold | 121.7 | 219.9 | 24.4 | schematic, no wire loads |
 | tt | 99.9 | 174.4 | 18.5 | extracted |
 | ff_hot | 94.0 | 160.9 | 16.7 | extracted |
 | ff_hot_low | 112.9 | 194.8 | 20.4 | extracted |
 
 Ten samples at ss_cold (`--samples 10`, seeds of signoff sim) spread SWAP to STROBE from 119.5 to 131.3 ns (sigma 3.9 ns) and the float from 224.8 to 237.8 ns, with no order error.
-The wiring on the X nodes makes every step about 6 % longer than on the schematic, which leaves the float at ss_cold 28 ns under the 260 ns of the architecture (Gulcap architecture, Operation).
+STROBE falls through half the supply only 0.4 ns before RSTB at ss_cold and 0.11 to 0.12 ns before it at ff_hot (ten samples, `--corner ff_hot --samples 10`, no order error). The order holds by construction, because STROBE is an input of the NOR that releases RSTB and RST. The margin is thin because the heavily loaded STROBE line falls more slowly than the NOR and the two inverters behind it switch.
+The wiring on the X nodes makes every step about 6 % longer than on the schematic, which leaves the float at ss_cold 28 ns under the 260 ns allowed (Gulcap architecture, Operation).
 
 In the macro configuration the phase generator's layout key makes every macro bench simulate this extraction. The runs below (2026-12-24) had the clamp-line loads in spice/gulcap_core.spice for wake and function, which puts the same loads on the same nets of the macro as their place in spice/gulcap_comp.spice, and the offset bench, which holds gulcap_comp but not the core, ran without and with them (0.020185 mV both times).
 
@@ -230,5 +231,6 @@ In the macro configuration the phase generator's layout key makes every macro be
 | `signoff sim signoff/gulcap.toml offset --corner tt --samples 0` | offset_mv 0.0202 (sys_offset limit 0.05), chain gain 137.2 | 29 to 33 s |
 | `signoff sim signoff/gulcap.toml wake --corner ss_cold` | wake_us 1.2303 (limit 2) | 186 s |
 | `signoff sim signoff/gulcap.toml function --corner tt -j 2` | errors 0 in both samples, 15 decisions judged in each, array steps -2.79 and +2.75 mV, STROBE 97.9 to 102.6 ns after SWAP | 255 s for both samples at once |
+| `GULCAP_MODEL_JOBS=2 signoff sim signoff/gulcap.toml model --corner tt` | inter_hd 49.96 %, intra_hd 0.0375 %, stable 77.8 % | 193 s |
 
 With the schematic phase generator the offset was 0.0201 mV at tt (StrongARM fault runs above) and the wake-up 1.2186 us (robustness notes). The wake-up is 12 ns longer, as the strobe at ss_cold is.
