@@ -572,3 +572,66 @@ def test_tgrst_fails_on_a_short_run_or_a_missing_node(tmp_path, damage):
         text = tgrst_run(tmp_path, [], with_mid=False)
     assert figure(text, "mid_err_mv") is None
     assert figure(text, "pd_pull_ns") is None
+
+
+# PHASE ORDER
+
+def phase_waves(moves=None, strobe_late=False, held_strobe=False, no_strobe=False):
+    """The cell's outputs over three evaluations and a held period: RST opens 1 ns after each rising
+    edge, CL1 to CL3 20 ns apart, SWAP 80 ns and STROBE 180 ns after it. STROBE falls 1 ns after each
+    falling edge, RST closes 3 ns after it and the rest 2 ns after it. moves shifts named release edges."""
+    moves = moves or {}
+    release = {"rst": 1e-9, "cl1": 21e-9, "cl2": 41e-9, "cl3": 61e-9, "swap": 81e-9, "strobe": 181e-9}
+    back = {"rst": 3e-9, "cl1": 2e-9, "cl2": 2e-9, "cl3": 2e-9, "swap": 2e-9, "strobe": 4e-9 if strobe_late else 1e-9}
+    voltages = {}
+    for name in release:
+        edges = []
+        for evaluation in range(3):
+            rise_at = 0.1e-6 + evaluation * 1e-6
+            if not (name == "strobe" and no_strobe):
+                edges += [(rise_at + release[name] + moves.get(name, 0), 1), (rise_at + 0.5e-6 + back[name], 0)]
+        if name == "strobe" and held_strobe:
+            edges += [(3.2e-6, 1), (3.3e-6, 0)]
+        active_high = name in ("swap", "strobe")
+        level = (lambda on: 1.2 * on) if active_high else (lambda on: 1.2 * (1 - on))
+        points = steps(level(0), [(time, level(on)) for time, on in edges])
+        voltages[name] = points
+        if not active_high:
+            voltages[name + "b"] = [(time, 1.2 - value) for time, value in points]
+    return voltages
+
+
+def phase_run(tmp_path, **kwargs):
+    return run(tmp_path, "phase_order.sp", {"vdd": 1.2}, phase_waves(**kwargs))
+
+
+def test_phase_order_times_a_clean_release(tmp_path):
+    text = phase_run(tmp_path)
+    assert figure(text, "order_errors") == 0
+    assert figure(text, "swap_strobe_ns") == pytest.approx(100, abs=0.01)
+    assert figure(text, "float_ns") == pytest.approx(180, abs=0.01)
+    assert figure(text, "clamp_step_ns") == pytest.approx(20, abs=0.01)
+
+
+@pytest.mark.parametrize("moves", [{"cl2": 30e-9}, {"rst": 25e-9}, {"strobe": -110e-9}])
+def test_phase_order_counts_each_evaluation_out_of_order(tmp_path, moves):
+    # CL2 after CL3, RST after CL1, or STROBE before SWAP, in all three evaluations
+    assert figure(phase_run(tmp_path, moves=moves), "order_errors") == 3
+
+
+def test_phase_order_counts_a_long_float(tmp_path):
+    text = phase_run(tmp_path, moves={"strobe": 85e-9})
+    assert figure(text, "float_ns") == pytest.approx(265, abs=0.01)
+    assert figure(text, "order_errors") == 3
+
+
+def test_phase_order_counts_a_late_strobe_fall_and_a_held_period(tmp_path):
+    assert figure(phase_run(tmp_path, strobe_late=True), "order_errors") == 3
+    assert figure(phase_run(tmp_path, held_strobe=True), "order_errors") == 1
+
+
+def test_phase_order_counts_a_missing_strobe(tmp_path):
+    # each evaluation misses its rise and its fall, and counts against SWAP and at the high level
+    text = phase_run(tmp_path, no_strobe=True)
+    assert figure(text, "order_errors") == 12
+    assert figure(text, "swap_strobe_ns") is None
