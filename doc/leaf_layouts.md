@@ -207,7 +207,7 @@ The extraction (`signoff extract signoff/gulcap_phase.toml gulcap_phase`, capaci
 
 The bench bench/phase_order.sp drives the cell alone with three evaluations and one period with EVAL low, and loads every output with the gates it drives in the core (both reset switches, one preamplifier's clamps on each clamp pair, the StrongARM's tail and precharge devices, 5 fF for the sequencer's SWAP input) and 2 to 3.8 fF of wire.
 It counts an order error for every switch pair that begins to open before the one ahead of it is open, a SWAP or STROBE out of turn, a float of 260 ns or more from the reset pair to STROBE, a STROBE that falls after RST begins to close, an output short of its level at the end of a phase, any output that moves while EVAL is low, and every missing edge.
-Two edits of the bench, each run once at ss_cold without mismatch, show that it counts: with CL2 and CL3 exchanged at the cell's ports it gave 3 order errors (one in each evaluation), and with EVAL kept high through the fourth period 10 (every output left auto-zero).
+Two edits of the bench, each run once at ss_cold without mismatch, show that it counts: with CL2 and CL3 exchanged at the cell's ports it gave 3 order errors (one in each evaluation), and with EVAL kept high through the fourth period 10 (every output left auto-zero). Its control section is also tested on known waveforms in tests/test_bench_measures.py.
 
 `signoff run signoff/gulcap_phase.toml` ended SIGNOFF PASS (no DRC error, LVS match) with both rows at ss_cold on two fixed mismatch samples: no order error, and SWAP to STROBE at 125.17 and 127.40 ns against the limits of 50 and 220 ns. The plates floated 232.4 ns in both samples, and the clamp step was 25.3 and 25.6 ns.
 Without mismatch (`signoff sim signoff/gulcap_phase.toml phase_order --corner C --samples 0`) the extracted cell and its schematic gave:
