@@ -127,6 +127,20 @@ Wall time of each run in the full run of 2e03f3e, with every configuration runni
 
 The function runs are now the longest items, at 3 min 56 s to 4 min 56 s each, with the model at 4 min 31 s to 4 min 46 s and the agreement bench at about 4 min 15 s. On a machine as slow as the reviewer's they would again pass 5 minutes.
 
+## Attempt 6: the sparse solver's pivot tolerance at -40 C
+
+The decks that start from an operating point ran about three times slower at ss_cold than at tt, with the same number of iterations: a 850 ns piece of the core's sysdv deck (two challenges) took 5,593 iterations and 123 s at ss_cold against 5,831 iterations and 44 s at tt, and 40 s at ss, 1.32 V and 27 C. At -40 C the off devices' conductances and the 10 fS shunts fall under the sparse solver's default pivot tolerance of 1e-13, so the solver kept reordering the matrix. With `pivtol=1e-20` the same piece took 36 s at ss_cold, while `pivrel=1e-6` alone changed nothing (127 s) and KLU (30 s) failed the operating point at tt, so KLU was not taken. The figures did not move beyond the solver's own tolerance (runs of 2026-12-24, schematic bias, phase generator and SR latch):
+
+| Run at ss_cold | Default | pivtol=1e-20 |
+|---|---|---|
+| macro sysdv at 1.32 V: dv_max_mv, r_ratio | 0.0745, 3.58558 (CI of 689140c, 129 s) | 0.0745, 3.5856 (41 s) |
+| core sysdv at 1.32 V, challenges 8 to 15: dv_max_mv | 0.049569 (7 min 30 s) | 0.049562 (2 min 9 s) |
+| offset, samples 1 and 2: offset_mv | 0.00931474, -0.0337149 (CI of 689140c) | 0.0093162, -0.03372 |
+| sys offset: offset_mv | 0.0114753 | 0.011483 |
+| wake: wake_us | 1.21843 (223 s in CI) | 1.21843 (208 s) |
+
+The wake deck starts from zero with uic and gained nothing. The option is now in the macro's, the array's and the core's configurations.
+
 ## Outcome
 
 Met: within 30 minutes, with no run over 5 minutes, in the runs of 9e272a8 and 24117ae. The margin of a single run was 45 s and 62 s of wall time on this machine.
