@@ -60,10 +60,11 @@ build/bench/backtoback_drive.spice: bench/drift_drive.py
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Every other layout/gulcap_*.tcl draws one leaf cell into build/layout/CELL.gds
-LEAF_SCRIPTS := $(filter-out layout/gulcap_array.tcl,$(wildcard layout/gulcap_*.tcl))
+LEAF_SCRIPTS := $(filter-out layout/gulcap_array.tcl layout/gulcap_core.tcl,$(wildcard layout/gulcap_*.tcl))
 LEAF_GDS := $(patsubst layout/%.tcl,build/layout/%.gds,$(LEAF_SCRIPTS))
 
-layout: build/layout/gulcap_array.gds build/layout/gulcap_array_lvs.spice $(LEAF_GDS)
+layout: build/layout/gulcap_array.gds build/layout/gulcap_array_lvs.spice $(LEAF_GDS) \
+	build/layout/gulcap_core.gds build/layout/gulcap_core_lvs.spice build/layout/gulcap_core.lef
 
 build/layout/gulcap_array.gds: layout/gulcap_array.tcl layout/draw.tcl layout/twin_placement.txt
 	@mkdir -p $(dir $@)
@@ -76,6 +77,23 @@ build/layout/gulcap_%.gds: layout/gulcap_%.tcl layout/draw.tcl
 	@rm -f $@
 	GULCAP_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/gulcap_$*.log 2>&1
 	@test -s $@ || { echo "Magic wrote no GDS; see build/layout/gulcap_$*.log"; exit 1; }
+
+# CORE LAYOUT
+# The core places every leaf's GDS and draws the routes between them. Its LVS netlist is written from
+# the SPICE levels and the leaves' netlists, and its LEF abstract from its GDS.
+CORE_LEAVES := $(addprefix build/layout/,gulcap_array.gds gulcap_tgrst.gds gulcap_pre.gds gulcap_strongarm.gds \
+	gulcap_srlatch.gds gulcap_bias.gds gulcap_phase.gds)
+CORE_NETLISTS := $(addprefix build/netlist/,gulcap_tgrst.spice gulcap_pre.spice gulcap_strongarm.spice \
+	gulcap_srlatch.spice gulcap_bias.spice gulcap_phase.spice)
+
+build/layout/gulcap_core.gds: layout/gulcap_core.tcl layout/draw.tcl layout/twin_placement.txt $(CORE_LEAVES)
+	@rm -f $@
+	GULCAP_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/gulcap_core.tcl </dev/null >build/layout/gulcap_core.log 2>&1
+	@test -s $@ || { echo "Magic wrote no GDS; see build/layout/gulcap_core.log"; exit 1; }
+
+build/layout/gulcap_core_lvs.spice: layout/gulcap_core_lvs.py spice/gulcap_core.spice spice/gulcap_comp.spice \
+		build/layout/gulcap_array_lvs.spice $(CORE_NETLISTS)
+	python3 layout/gulcap_core_lvs.py
 
 build/layout/gulcap_array_lvs.spice: layout/gulcap_array.py layout/twin_placement.txt build/netlist/gulcap_unit.spice
 	python3 layout/gulcap_array.py
