@@ -87,9 +87,13 @@ CORE_NETLISTS := $(addprefix build/netlist/,gulcap_tgrst.spice gulcap_pre.spice 
 	gulcap_srlatch.spice gulcap_bias.spice gulcap_phase.spice)
 
 build/layout/gulcap_core.gds: layout/gulcap_core.tcl layout/draw.tcl layout/twin_placement.txt $(CORE_LEAVES)
-	@rm -f $@
+	@rm -f $@ build/layout/gulcap_core.lef
 	GULCAP_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/gulcap_core.tcl </dev/null >build/layout/gulcap_core.log 2>&1
 	@test -s $@ || { echo "Magic wrote no GDS; see build/layout/gulcap_core.log"; exit 1; }
+
+# written by the same Magic run
+build/layout/gulcap_core.lef: build/layout/gulcap_core.gds
+	@test -s $@ || { echo "Magic wrote no LEF; see build/layout/gulcap_core.log"; exit 1; }
 
 build/layout/gulcap_core_lvs.spice: layout/gulcap_core_lvs.py spice/gulcap_core.spice spice/gulcap_comp.spice \
 		build/layout/gulcap_array_lvs.spice $(CORE_NETLISTS)

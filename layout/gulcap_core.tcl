@@ -8,7 +8,7 @@ set gds_file [expr {[info exists env(GULCAP_GDS)] ? $env(GULCAP_GDS) : "build/la
 source layout/draw.tcl
 
 gds readonly true
-foreach leaf {gulcap_array gulcap_tgrst gulcap_pre gulcap_strongarm} {
+foreach leaf {gulcap_array gulcap_tgrst gulcap_pre gulcap_strongarm gulcap_srlatch gulcap_bias gulcap_phase} {
     gds read build/layout/$leaf.gds
 }
 
@@ -71,10 +71,10 @@ set y_hold [expr {$y_latch + 14.00}]
 # ring loops, innermost first, and the edge
 set ring_width 2.00
 set ring_pitch 3.00
-set x_ring_left -72.50
+set x_ring_left -82.00
 set x_ring_right 99.00
 set y_ring_bottom -229.00
-set y_ring_top [expr {$y_hold + 18.00}]
+set y_ring_top [expr {$y_hold + 8.00}]
 set edge_margin 0.50
 
 new_cell gulcap_core
@@ -85,6 +85,17 @@ foreach y $y_pre {
     place gulcap_pre $axis $y h
 }
 place gulcap_strongarm $axis $y_latch
+set x_hold [expr {$axis - 6.20}]
+place gulcap_srlatch $x_hold $y_hold
+
+# The phase generator is flipped so that its outputs face the channel below it, and the bias sits
+# beside the right-hand risers
+set x_phase -76.00
+set y_phase 35.30
+place gulcap_phase $x_phase $y_phase v
+set x_bias 60.80
+set y_bias 25.00
+place gulcap_bias $x_bias $y_bias
 
 set x_reset_a -5.75
 set x_reset_b [expr {2 * $axis - $x_reset_a}]
@@ -176,6 +187,17 @@ set riser_pitch 0.60
 set risers {CL1 CL1B CL2 CL2B CL3 CL3B STROBE PD VBN}
 set x_line_end [expr {$tb_x + $shield_offset + 1.50}]
 
+# the phase generator's outputs, at its lower edge once flipped
+set phase_outputs {CL1 13.00 CL1B 14.15 CL2 22.60 CL2B 23.75 CL3 32.20 CL3B 33.35 STROBE 50.80 RSTB 57.00 RST 58.15}
+proc phase_x {name} {
+    global phase_outputs x_phase
+    return [expr {$x_phase + [dict get $phase_outputs $name]}]
+}
+
+# digital ports come up the left edge: name, x, and the phase generator's input height when flipped
+set digital {CLK -78.00 8.30 EVAL -78.70 8.90 PD -79.40 7.70 SWAP -80.10 10.10 DEC -80.80 {}}
+set x_digital_pd [lindex $digital 7]
+
 proc riser_x {name} {
     global risers x_riser riser_pitch
     return [expr {$x_riser + [lsearch -exact $risers $name] * $riser_pitch}]
@@ -186,8 +208,9 @@ foreach name $channel_lines {
     switch $name {
         VCM {set x1 $x_channel_left; set x2 $x_channel_right}
         VBN {set x1 [expr {$axis - 1.40}]; set x2 [riser_x VBN]}
-        RST - RSTB {set x1 $x_channel_left; set x2 $x_line_end}
-        default {set x1 $x_channel_left; set x2 [riser_x $name]}
+        PD {set x1 $x_digital_pd; set x2 [riser_x PD]}
+        RST - RSTB {set x1 [phase_x $name]; set x2 $x_line_end}
+        default {set x1 [phase_x $name]; set x2 [riser_x $name]}
     }
     hwire m2 $x1 $x2 $y 0.30
     foreach x_spine [list $ta_x $tb_x] {
@@ -390,6 +413,68 @@ foreach side {-1 1} {
     }
 }
 
+# PHASE GENERATOR
+# Outputs drop on Metal3 to their lines. CLK, EVAL, PD and SWAP reach its left edge on Metal2 from
+# their Metal4 lines, and PD also takes the channel's PD line.
+set y_phase_bottom [expr {$y_phase - 12.80}]
+dict for {name x} $phase_outputs {
+    set x [phase_x $name]
+    vwire m3 $x [line_y $name] [expr {$y_phase_bottom + 0.30}] 0.26
+    vias $x [line_y $name] 2 3
+}
+foreach {name x y_pin} $digital {
+    if {$y_pin eq ""} continue
+    set y [expr {$y_phase - $y_pin}]
+    vwire m4 $x $y_edge [expr {$y + 0.15}] 0.26
+    vias $x $y 2 4
+    hwire m2 $x [expr {$x_phase - 0.50}] $y 0.26
+    label_port $name m4 $x [expr {$y_edge + 0.20}]
+}
+vias $x_digital_pd [line_y PD] 2 4
+
+# BIAS
+# PD and VBN from their risers to the bias's left edge
+set x_bias_edge [expr {$x_bias - 3.50}]
+foreach name {PD VBN} y_pin {1.30 13.40} {
+    set y [expr {$y_bias + $y_pin}]
+    vias [riser_x $name] $y 2 3
+    hwire m2 [riser_x $name] $x_bias_edge $y 0.24
+}
+
+# SR LATCH
+# The StrongARM's outputs leave their drain straps on Metal2 and Metal3 between its cross-coupling
+# and STROBE lines, climb past its VDDA rail and reach the SR latch's inputs at its two edges. The
+# SR latch's inputs are 1 um apart in height, so the lower one's jog runs 0.5 um further out and
+# both paths are equally long.
+set y_leave [expr {$y_latch + 7.475}]
+set y_jog [expr {$y_hold - 1.00}]
+foreach pin {SB RB} side {-1 1} y_pin {1.50 2.50} x_jog {7.50 7.00} {
+    set x_drain [expr {$axis + $side * 1.345}]
+    around via1 $x_drain $y_leave 0.10
+    around via2 $x_drain $y_leave 0.10
+    foreach layer {m2 m3} {
+        rect $layer [expr {$x_drain - 0.15}] [expr {$y_leave - 0.275}] [expr {$x_drain + 0.15}] [expr {$y_leave + 0.275}]
+    }
+    set x_out [expr {$axis + $side * $x_jog}]
+    set y [expr {$y_hold + $y_pin}]
+    vwire m3 $x_drain $y_leave [expr {$y_jog + 0.15}] 0.30
+    hwire m3 $x_drain $x_out $y_jog 0.30
+    vwire m3 $x_out [expr {$y_jog - 0.15}] $y 0.30
+    vias $x_out $y 2 3
+    hwire m2 $x_out [expr {$axis + $side * 5.90}] $y 0.24
+}
+
+# DEC from Q down the left edge
+set x_dec [lindex $digital 13]
+set x_q [expr {$x_hold + 7.055}]
+set y_dec [expr {$y_hold + 5.50}]
+vwire m3 $x_q [expr {$y_hold + 4.20}] $y_dec 0.26
+vias $x_q $y_dec 2 3
+hwire m2 $x_dec $x_q $y_dec 0.30
+vias $x_dec $y_dec 2 4
+vwire m4 $x_dec $y_edge $y_dec 0.26
+label_port DEC m4 $x_dec [expr {$y_edge + 0.20}]
+
 # RING
 # VCM inside, then VDDA, then VSS. The sides are Metal4 and the top and bottom Metal3, so the straps
 # from ring to ring cross the inner loops on Metal1, Metal2 or Metal5 and the ports leave across the
@@ -452,6 +537,23 @@ foreach y $y_pre {
 }
 strap_ends m5 $y_latch_vdd 0.60 VDDA
 
+# supply rails of the phase generator, the bias and the SR latch out to the ring
+proc ring_tap {layer y width net x_from side} {
+    set loop [lsearch -exact {VCM VDDA VSS} $net]
+    lassign [loop_box $loop] x1 y1 x2 y2
+    set x [expr {$side < 0 ? $x1 + 1.00 : $x2 - 1.00}]
+    hwire $layer $x_from $x $y $width
+    vias $x $y [string index $layer 1] 4
+}
+ring_tap m1 [expr {$y_phase - 5.05}] 0.30 VDDA [expr {$x_phase - 0.30}] -1
+ring_tap m1 $y_phase 0.30 VSS [expr {$x_phase - 0.30}] -1
+ring_tap m1 $y_bias 0.40 VSS [expr {$x_bias + 25.00}] 1
+ring_tap m1 [expr {$y_bias + 22.20}] 0.40 VDDA [expr {$x_bias + 25.00}] 1
+foreach side {-1 1} {
+    ring_tap m1 $y_hold 0.40 VSS [expr {$axis + $side * 6.00}] $side
+    ring_tap m1 [expr {$y_hold + 3.90}] 0.40 VDDA [expr {$axis + $side * 6.00}] $side
+}
+
 # array's supply straps down to the ring's bottom
 foreach net {VDDA VSS} x [list -16.45 46.55] {
     set loop [lsearch -exact {VCM VDDA VSS} $net]
@@ -463,8 +565,29 @@ foreach net {VDDA VSS} x [list -16.45 46.55] {
     }
 }
 
+# PORT ORDER
+# As spice/gulcap_core.spice lists them, for the LEF and the extracted netlist
+set order {CLK EVAL PD VCM}
+foreach prefix {EN EN_N D_N} {
+    for {set twin 0} {$twin < 64} {incr twin} {
+        lappend order $prefix$twin
+    }
+}
+lappend order SWAP DEC TA TB VDDA VSS
+set index 1
+foreach name $order {
+    findlabel $name
+    port index $index
+    incr index
+}
+
 select top cell
 file mkdir [file dirname $gds_file]
 gds write $gds_file
 puts "wrote $gds_file"
+
+# LEF abstract beside the GDS: pins where the ports are labelled, the rest hidden under obstructions
+set lef_file [file rootname $gds_file].lef
+lef write $lef_file -hide
+puts "wrote $lef_file"
 quit -noprompt

@@ -23,7 +23,7 @@ def joined(text):
 
 def wrapped(line, per_line=16):
     fields = line.split()
-    if len(fields) <= per_line:
+    if line.startswith("+") or len(fields) <= per_line:
         return [line]
     return [" ".join(fields[:per_line])] + ["+ " + " ".join(fields[i:i + per_line])
                                             for i in range(per_line, len(fields), per_line)]
@@ -62,7 +62,7 @@ def main():
     out = [f"* Written by layout/gulcap_core_lvs.py from {', '.join(LEVELS)}, "
            f"build/layout/gulcap_array_lvs.spice and the leaves' netlists in build/netlist/.",
            "* The estimated wire loads of gulcap_comp and gulcap_core are left out."]
-    out += [line for line in ARRAY.read_text().splitlines() if not line.startswith("* Written")] + [""]
+    out += [line for line in joined(ARRAY.read_text()) if line and not line.startswith("*")] + [""]
     for name in LEAVES:
         out += leaf(name) + [""]
     for path in LEVELS:

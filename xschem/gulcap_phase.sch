@@ -657,29 +657,3 @@ C {devices/lab_pin.sym} 1920 2170 0 0 {name=l312 lab=VSS}
 C {devices/lab_pin.sym} 1880 2140 0 0 {name=l313 lab=STROBEB}
 C {devices/lab_pin.sym} 1920 2140 0 0 {name=l314 lab=VSS}
 T {sharp edge into the latch clock} 1950 2130 0 0 0.15 0.15 {}
-T {WIRE LOADS} 0 2700 0 0 0.3 0.3 {}
-T {clamp lines to the three preamplifiers, the core loads the other outputs} 0 2740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2850 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 0 2820 0 0 {name=l315 lab=CL1}
-C {devices/lab_pin.sym} 0 2880 0 0 {name=l316 lab=VSS}
-T {route} 30 2840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 150 2850 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 150 2820 0 0 {name=l317 lab=CL1B}
-C {devices/lab_pin.sym} 150 2880 0 0 {name=l318 lab=VSS}
-T {route} 180 2840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 300 2850 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 300 2820 0 0 {name=l319 lab=CL2}
-C {devices/lab_pin.sym} 300 2880 0 0 {name=l320 lab=VSS}
-T {route} 330 2840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 450 2850 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 450 2820 0 0 {name=l321 lab=CL2B}
-C {devices/lab_pin.sym} 450 2880 0 0 {name=l322 lab=VSS}
-T {route} 480 2840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 600 2850 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 600 2820 0 0 {name=l323 lab=CL3}
-C {devices/lab_pin.sym} 600 2880 0 0 {name=l324 lab=VSS}
-T {route} 630 2840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 750 2850 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 750 2820 0 0 {name=l325 lab=CL3B}
-C {devices/lab_pin.sym} 750 2880 0 0 {name=l326 lab=VSS}
-T {route} 780 2840 0 0 0.15 0.15 {}
