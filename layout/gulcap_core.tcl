@@ -578,6 +578,13 @@ set index 1
 foreach name $order {
     findlabel $name
     port index $index
+    switch -regexp $name {
+        {^(SWAP|DEC)$} {port class output; port use signal}
+        {^(TA|TB|VCM)$} {port class inout; port use analog}
+        {^VDDA$} {port class inout; port use power}
+        {^VSS$} {port class inout; port use ground}
+        default {port class input; port use signal}
+    }
     incr index
 }
 
