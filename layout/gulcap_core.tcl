@@ -60,7 +60,7 @@ set gap 10.00               ;# between stages: supplies, clamp lines, the output
 
 set channel_bottom [expr {$array_top + 6.87}]
 set line_pitch 0.84
-set channel_lines {VCM RST RSTB CL1 CL1B CL2 CL2B CL3 CL3B STROBE PD VBN}
+set channel_lines {VCM VBN RST RSTB CL1 CL1B CL2 CL2B PD CL3 CL3B STROBE}   ;# static lines between the edges that matter
 set channel_top [expr {$channel_bottom + [llength $channel_lines] * $line_pitch + 0.40}]
 
 set y_pre1 [expr {$channel_top - $pre_bottom}]
@@ -71,7 +71,7 @@ set y_hold [expr {$y_latch + 14.00}]
 # ring loops, innermost first, and the edge
 set ring_width 2.00
 set ring_pitch 3.00
-set x_ring_left -82.00
+set x_ring_left -84.00
 set x_ring_right 99.00
 set y_ring_bottom -229.00
 set y_ring_top [expr {$y_hold + 8.00}]
@@ -93,7 +93,7 @@ place gulcap_srlatch $x_hold $y_hold
 set x_phase -76.00
 set y_phase 35.30
 place gulcap_phase $x_phase $y_phase v
-set x_bias 60.80
+set x_bias 71.40
 set y_bias 25.00
 place gulcap_bias $x_bias $y_bias
 
@@ -176,16 +176,16 @@ foreach x0 [list $x_reset_a $x_reset_b] side {1 -1} x_spine [list $ta_x $tb_x] {
 }
 
 # CHANNEL
-# The phase lines, VCM, PD and VBN run on Metal2 across the channel under the first stage. Every line
-# crosses both spines at right angles, so whatever reaches TA through its shield reaches TB alike.
+# The phase lines, VCM, PD and VBN run on Metal2 across the channel under the first stage. Every
+# phase line crosses both spines at right angles and ends as far beyond TB as it starts before TA,
+# so whatever reaches TA through its shield reaches TB alike.
 # Where a line passes under a spine it has a grounded Metal3 strip of its own above it, tied at both
 # ends to Metal4 bars under the route's TopMetal1 shields.
 set x_channel_left [expr {$x_ring_left - 0.50}]
 set x_channel_right [expr {$x_ring_right + 0.50}]
 set x_riser 50.00           ;# first of the right-hand risers, clear of TB's outer shield
-set riser_pitch 0.60
+set riser_pitch 2.00        ;# a grounded Metal3 line between each two
 set risers {CL1 CL1B CL2 CL2B CL3 CL3B STROBE PD VBN}
-set x_line_end [expr {$tb_x + $shield_offset + 1.50}]
 
 # the phase generator's outputs, at its lower edge once flipped
 set phase_outputs {CL1 13.00 CL1B 14.15 CL2 22.60 CL2B 23.75 CL3 32.20 CL3B 33.35 STROBE 50.80 RSTB 57.00 RST 58.15}
@@ -194,8 +194,10 @@ proc phase_x {name} {
     return [expr {$x_phase + [dict get $phase_outputs $name]}]
 }
 
-# digital ports come up the left edge: name, x, and the phase generator's input height when flipped
-set digital {CLK -78.00 8.30 EVAL -78.70 8.90 PD -79.40 7.70 SWAP -80.10 10.10 DEC -80.80 {}}
+# digital ports come up the left edge: name, x, and the phase generator's input height when flipped.
+# DEC runs innermost, with a grounded line between it and CLK.
+set digital {CLK -79.35 8.30 EVAL -80.35 8.90 PD -81.35 7.70 SWAP -82.35 10.10 DEC -77.35 {}}
+set x_dec_shield -78.35
 set x_digital_pd [lindex $digital 7]
 
 proc riser_x {name} {
@@ -207,14 +209,15 @@ foreach name $channel_lines {
     set y [line_y $name]
     switch $name {
         VCM {set x1 $x_channel_left; set x2 $x_channel_right}
-        VBN {set x1 [expr {$axis - 1.40}]; set x2 [riser_x VBN]}
+        VBN {set x1 [expr {2 * $axis - [riser_x VBN]}]; set x2 [riser_x VBN]}
         PD {set x1 $x_digital_pd; set x2 [riser_x PD]}
-        RST - RSTB {set x1 [phase_x $name]; set x2 $x_line_end}
+        RST - RSTB {set x1 [phase_x $name]; set x2 [expr {2 * $axis - $x1}]}
         default {set x1 [phase_x $name]; set x2 [riser_x $name]}
     }
     hwire m2 $x1 $x2 $y 0.30
+
+    # Every place gets its strip under both spines, line or not, so both spines see the same
     foreach x_spine [list $ta_x $tb_x] {
-        if {$x_spine < $x1 || $x_spine > $x2} continue
         hwire m3 [expr {$x_spine - $shield_offset - 0.30}] [expr {$x_spine + $shield_offset + 0.30}] $y 0.60
         foreach x_bar [list [expr {$x_spine - $shield_offset}] [expr {$x_spine + $shield_offset}]] {
             around via3 $x_bar $y 0.10
@@ -222,9 +225,21 @@ foreach name $channel_lines {
     }
 }
 
+# A grounded guard line above the last one at each crossing, so that the top line is not the only
+# one that the spine sees from above. Without it the top line had about 0.01 fF more to its spine.
+set y_guard [expr {$channel_bottom + [llength $channel_lines] * $line_pitch}]
+foreach x_spine [list $ta_x $tb_x] {
+    hwire m2 [expr {$x_spine - $shield_offset - 0.30}] [expr {$x_spine + $shield_offset + 0.30}] $y_guard 0.30
+    hwire m3 [expr {$x_spine - $shield_offset - 0.30}] [expr {$x_spine + $shield_offset + 0.30}] $y_guard 0.60
+    foreach x_bar [list [expr {$x_spine - $shield_offset}] [expr {$x_spine + $shield_offset}]] {
+        around via2 $x_bar $y_guard 0.10
+        around via3 $x_bar $y_guard 0.10
+    }
+}
+
 # bars under the shields, up to them at both ends and in the middle
 set y_bar_low [expr {[line_y VCM] - 0.40}]
-set y_bar_high [expr {[line_y VBN] + 0.40}]
+set y_bar_high [expr {$y_guard + 0.40}]
 foreach x_spine [list $ta_x $tb_x] {
     foreach x_bar [list [expr {$x_spine - $shield_offset}] [expr {$x_spine + $shield_offset}]] {
         vwire m4 $x_bar $y_bar_low $y_bar_high 0.40
@@ -325,6 +340,14 @@ foreach name $risers {
     }
     vwire m3 [riser_x $name] [line_y $name] $y_end 0.30
     vias [riser_x $name] [line_y $name] 2 3
+}
+
+# The risers run side by side for up to 200 um. Grounded Metal3 lines between them, tied to the
+# reset cells' VSS line at their feet, keep one clamp line's edge off its neighbours.
+for {set index 0} {$index < [llength $risers] - 1} {incr index} {
+    set x [expr {$x_riser + ($index + 0.5) * $riser_pitch}]
+    vwire m3 $x $y_vss_line [expr {$y_top_stage + 4.70}] 0.30
+    vias $x $y_vss_line 1 3
 }
 
 # LATCH
@@ -509,6 +532,11 @@ foreach net {VCM VDDA VSS} loop {0 1 2} {
     rect m4 $x1 $y_edge [expr {$x1 + $w}] $y1
     label_port $net m4 [expr {$x1 + $w / 2}] [expr {$y_edge + 0.20}]
 }
+
+# DEC's shield from the VSS loop up past the phase generator's inputs
+set loop_vss [loop_box 2]
+vwire m4 $x_dec_shield [expr {[lindex $loop_vss 1] + 0.20}] [expr {$y_phase - 7.00}] 0.26
+via_field via3 [expr {$x_dec_shield - 0.40}] [lindex $loop_vss 1] [expr {$x_dec_shield + 0.40}] [expr {[lindex $loop_vss 1] + $ring_width}]
 
 # Straps end on their own loop, through vias from their layer to the loop's side
 proc strap_ends {layer y width net} {
