@@ -593,6 +593,25 @@ foreach net {VDDA VSS} x [list -16.45 46.55] {
     }
 }
 
+# PROBED NETS
+# The core's own phase lines and the comparator's inner nodes keep their names through extraction
+foreach name $channel_lines {
+    if {$name in {VCM PD}} continue
+    set x [expr {$name eq "VBN" ? $axis : [phase_x $name]}]
+    label_net [expr {$name eq "VBN" ? "xcomp/VBN" : $name}] m2 $x [line_y $name]
+}
+foreach y $y_pre stage {1 2} {
+    foreach side {-1 1} suffix {P N} {
+        label_net xcomp/O$stage$suffix m6 [expr {$axis + $side * ($pre_edge + $tm / 2)}] [expr {$y + $pre_top + 5.82}]
+    }
+}
+foreach side {-1 1} suffix {P N} {
+    label_net xcomp/O3$suffix m6 [expr {$axis + $side * $pre_out}] $y_latch_in
+}
+foreach side {-1 1} name {LN LP} x_jog {7.50 7.00} {
+    label_net xcomp/$name m3 [expr {$axis + $side * $x_jog}] $y_jog
+}
+
 # PORT ORDER
 # As spice/gulcap_core.spice lists them, for the LEF and the extracted netlist
 set order {CLK EVAL PD VCM}
