@@ -2,20 +2,20 @@
 
 # gulcap_core pins
 
-The abstract of gulcap_core is 197.000 x 495.855 um (0.0977 mm2). Places are in um from its lower left corner.
+The abstract of gulcap_core is 199.000 x 495.855 um (0.0987 mm2). Places are in um from its lower left corner.
 
 | Pin | Direction | Use | Layer | Edge | Place |
 |---|---|---|---|---|---|
-| CLK | input | signal | Metal4 | bottom | x 11.87 to 12.13 |
-| EVAL | input | signal | Metal4 | bottom | x 11.17 to 11.43 |
-| PD | input | signal | Metal4 | bottom | x 10.47 to 10.73 |
+| CLK | input | signal | Metal4 | bottom | x 12.52 to 12.78 |
+| EVAL | input | signal | Metal4 | bottom | x 11.52 to 11.78 |
+| PD | input | signal | Metal4 | bottom | x 10.52 to 10.78 |
 | VCM | inout | analog | Metal4 | bottom | x 6.00 to 8.00 |
-| EN[0:63] | input | signal | Metal4 | bottom | x 23.37 to 186.23 |
-| EN_N[0:63] | input | signal | Metal4 | bottom | x 27.37 to 182.73 |
-| D_N[0:63] | input | signal | Metal4 | bottom | x 23.87 to 186.73 |
-| SWAP | output | signal | Metal4 | bottom | x 9.77 to 10.03 |
-| DEC | output | signal | Metal4 | bottom | x 9.07 to 9.33 |
-| TA | inout | analog | TopMetal1 | inside | x 78.71 to 92.94, y 272.03 to 273.68 |
-| TB | inout | analog | TopMetal1 | inside | x 117.16 to 131.39, y 272.03 to 273.68 |
+| EN[0:63] | input | signal | Metal4 | bottom | x 25.37 to 188.23 |
+| EN_N[0:63] | input | signal | Metal4 | bottom | x 29.37 to 184.73 |
+| D_N[0:63] | input | signal | Metal4 | bottom | x 25.87 to 188.73 |
+| SWAP | output | signal | Metal4 | bottom | x 9.52 to 9.78 |
+| DEC | output | signal | Metal4 | bottom | x 14.52 to 14.78 |
+| TA | inout | analog | TopMetal1 | inside | x 80.71 to 94.94, y 272.03 to 273.68 |
+| TB | inout | analog | TopMetal1 | inside | x 119.16 to 133.39, y 272.03 to 273.68 |
 | VDDA | inout | power | Metal4 | bottom | x 3.00 to 5.00 |
 | VSS | inout | ground | Metal4 | bottom | x 0.00 to 2.00 |

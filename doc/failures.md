@@ -65,3 +65,12 @@ Figures in this section come from Magic extractions of the drawn array (capacita
 - **The operating point came out NaN** at ss_cold on mismatch seed 30 of the offset bench, after gulcap_pre was drawn, in every run of the deck, with gmin and source stepping failing too. The schematic stage passed on the same deck. Cause: Magic extracts the capacitance of each rppd strip's body onto a node of its own that no device touches, so each drawn stage carries eight nodes held only by capacitors and the DC matrix is singular. A nodeset or an initial condition on the SR latch did not help. Fix: `rshunt=1e14` in the spice options of every configuration that simulates the drawn stage, 10 fS from every node to ground, which holds those nodes and draws a few fA from the others. 1e15 was not enough on that draw.
 - **A load length off the layout grid left DP and DN open.** With gulcap_pre's load strips at 20.000 um, the middle of each strip's contact (half the length plus 0.2425 um from its centre) fell between grid points, and Magic wrote the via stack that takes each inner strip down to its trunk with its metal pads but without Via1, Via2 or Via3 cuts. LVS reported DP, DN and a strip end unmatched. A length whose contact middle lands on the grid, such as the drawn 23.935 um or 19.935 um, keeps its cuts. A new load length must keep its contact middle on the grid.
 - **Two benches could take a stale or default reading.** The function bench read each evaluation's plate steps, decision and input sign, and the result's COUNT, BIT and STABLE, without a value the reading could not take, so a failed meas would have kept the last evaluation's value. The stage bench started its readings at 0, so a failed meas would have printed a gain and a residual. Both now start from impossible values and count or report a failed reading. The function bench at tt without mismatch (2026-12-24) still judged 15 evaluations with no error, and the stage bench at ff_hot_low gave the same gain of 3.81.
+
+## Core layout
+
+- **Every control wire of the array came out at one point.** Magic's `findlabel` leaves the box where it was when the label is not found, and the array's labels are found only once the cell is loaded and selected. The script now selects the array before it looks, and stops on any label that is not at the array's edge.
+- **Fan-out pads too close to a passing wire (Metal2 spacing).** The columns are ordered by channel, then layer, then distance from the channel's centre, so a via's pad only has a wire beside it on the centre's side. The centre of each twin's two wires was computed in floating point, and centres that differed in the last digit split a channel into groups, which put an inner pair before an outer one. The centre is rounded to 0.01 um.
+- **Via stacks failed the minimum metal area** on Metal2 to Metal4, where a 0.3 um pad in the middle of a stack joins no wire. Pads between the two ends of a stack are 0.4 um.
+- **signoff read 391 ports for gulcap_array** ("xarray has 388 nodes") from the LVS netlist while it held the array's subcircuit as build/layout/gulcap_array_lvs.spice writes it, with its comments and a blank line after the port list. Written with its lines joined and without comments, it reads 388 ports and LVS matches.
+- **Clamp lines coupled tens of fF into each other.** The first drawing ran the right-hand risers 0.3 um apart for up to 200 um, and the extraction gave 27 fF from CL3 to CL2B and 36 fF from STROBE to CL3B, so CL3's release would have pulled stage 2's PMOS clamp gates down. The risers are now 2 um apart with a grounded Metal3 line between each two, the channel puts PD between CL2B and CL3 and VBN next to VCM, and the largest coupling between two phase lines is 12.4 fF (CL3 to its own complement), with 8.5 fF from PD to CL3 and 6.9 fF from CL3B to STROBE. DEC, which first ran next to SWAP and the VCM loop (30 fF and 23 fF), runs innermost with a grounded line between it and CLK.
+- **The top channel line saw one spine more than the other.** Without mismatch the extraction gave STROBE, then on the top but one place, 0.0117 fF to TA against 0.0012 fF to TB, because VBN, the top line, did not cross TA, which left STROBE the top line there. Every place now has its strip under both spines whether or not a line runs there, VBN runs as far before TA as after TB, a grounded guard line runs above the top place, and each phase line has the same coupling to TA and TB within 0.0001 fF except RST (0.048 against 0.040 fF, released while every clamp is still closed).
