@@ -73,4 +73,4 @@ Figures in this section come from Magic extractions of the drawn array (capacita
 - **Via stacks failed the minimum metal area** on Metal2 to Metal4, where a 0.3 um pad in the middle of a stack joins no wire. Pads between the two ends of a stack are 0.4 um.
 - **signoff read 391 ports for gulcap_array** ("xarray has 388 nodes") from the LVS netlist while it held the array's subcircuit as build/layout/gulcap_array_lvs.spice writes it, with its comments and a blank line after the port list. Written with its lines joined and without comments, it reads 388 ports and LVS matches.
 - **Clamp lines coupled tens of fF into each other.** The first drawing ran the right-hand risers 0.3 um apart for up to 200 um, and the extraction gave 27 fF from CL3 to CL2B and 36 fF from STROBE to CL3B, so CL3's release would have pulled stage 2's PMOS clamp gates down. The risers are now 2 um apart with a grounded Metal3 line between each two, the channel puts PD between CL2B and CL3 and VBN next to VCM, and the largest coupling between two phase lines is 12.4 fF (CL3 to its own complement), with 8.5 fF from PD to CL3 and 6.9 fF from CL3B to STROBE. DEC, which first ran next to SWAP and the VCM loop (30 fF and 23 fF), runs innermost with a grounded line between it and CLK.
-- **The top channel line saw one spine more than the other.** Without mismatch the extraction gave STROBE, then on the top but one place, 0.0117 fF to TA against 0.0012 fF to TB, because VBN, the top line, did not cross TA, which left STROBE the top line there. Every place now has its strip under both spines whether or not a line runs there, VBN runs as far before TA as after TB, a grounded guard line runs above the top place, and each phase line has the same coupling to TA and TB within 0.0001 fF except RST (0.048 against 0.040 fF, released while every clamp is still closed).
+- **The top channel line saw one spine more than the other.** Without mismatch the extraction gave STROBE, then on the top but one place, 0.0117 fF to TA against 0.0012 fF to TB, because VBN, the top line, did not cross TA, which left STROBE the top line there. Every place now has its strip under both spines whether or not a line runs there, VBN runs as far before TA as after TB, a grounded guard line runs above the top place, and each phase line has the same coupling to TA and TB within 0.0001 fF except RST and RSTB (0.048 against 0.040 fF and 0.088 against 0.087 fF), which are released while every clamp is still closed.

@@ -1,0 +1,98 @@
+# Core layout
+
+gulcap_core is drawn by layout/gulcap_core.tcl, which `make layout` runs into build/layout/gulcap_core.gds and build/layout/gulcap_core.lef.
+The script reads the GDS of the seven drawn leaves from build/layout/, writes them back unchanged, and draws every wire between them itself.
+The core is 199.0 x 495.9 um (98,675 um2, the core_area figure of `signoff run signoff/gulcap_core.toml`).
+
+![Core layout](layout_core.png)
+
+## Floorplan
+
+The array keeps its own coordinates at the bottom, and the comparator stands above it as one column on the array's axis.
+
+- The first stage sits lowest, mirrored so that its INP faces TA's spine, with the second and third stages above it, each mirrored the same way. The StrongARM and the SR latch sit on top.
+- Between the array's top edge and the first stage is the channel: both reset cells, one mirrored, and the horizontal phase lines.
+- The phase generator, flipped so that its outputs face the channel, sits to the left of the column above the channel. The bias sits to the right, beside the risers that take the clamp lines, STROBE, PD and VBN up to the stages.
+- The array's control wires fan out on both sides and run down to the bottom edge, where the sequencer will sit.
+- VCM, VDDA and VSS run as three loops around everything, VCM innermost.
+
+| Block | Place |
+|---|---|
+| gulcap_array | x -18.1 to 48.2, y -224.8 to 5.1 (the array's own origin) |
+| gulcap_tgrst | in the channel 3 um from each spine, partly under its inner shield, B mirrored |
+| gulcap_pre | stacked on the axis (x = 15.05), 10 um apart, all mirrored |
+| gulcap_strongarm, gulcap_srlatch | on the axis above the third stage |
+| gulcap_phase | left of the column, flipped, above the channel |
+| gulcap_bias | right of the risers, above the channel |
+
+## Top-plate routes
+
+Each spine runs on up from the array's top edge on TopMetal1 to the first stage's input height and turns in to that stage's TopMetal1 input stub.
+TA and TB are mirror images of each other and have the same length, about 30 um up and 13 um across.
+A grounded TopMetal1 shield runs 2 um from each route on both sides, tied to the reset cells' VSS line at its foot.
+Each reset cell's TOP goes up to Metal5 and across to its spine under the inner shield.
+
+No phase line runs beside TA or TB. The phase lines cross the two spines in the channel at right angles, on Metal2, 13 um below the routes' horizontal runs, with the lower shield between.
+Under each spine every line's place has a grounded Metal3 strip of its own above it, tied at both ends to Metal4 bars under the shields, and a grounded guard line runs above the top place.
+Every phase line crosses both spines and ends as far beyond TB as it starts before TA, so that whatever reaches one spine through its strip reaches the other alike.
+The nearest vertical phase wires are the phase generator's RST output, 6.4 um from TA's spine, and the reset cells' RSTB risers, 4.65 um from their spines, each with a shield between.
+
+## Comparator routes
+
+Each stage's outputs climb on TopMetal1 from their storage capacitors, jog out past the next stage's edge and rise into its input stubs, in mirror.
+The third stage's outputs climb beside the StrongARM and step down to its inputs on Metal2.
+The StrongARM's outputs leave their drain straps on Metal2 and Metal3 between its cross-coupling and STROBE lines and reach the SR latch's inputs at its two edges. Those inputs are 1 um apart in height, so the lower one's jog runs 0.5 um further out and both paths have the same length.
+STROBE comes down the StrongARM's axis from its line above the third stage.
+
+Above each stage are, from the bottom, its VSS strap (Metal1), CL and CLB on Metal2 out to the risers, VCM (Metal2) and VDDA (Metal5) from ring to ring, and the output jogs. Below the next stage are its PD and VBN lines from the risers.
+The risers are 2 um apart with a grounded Metal3 line between each two. In the channel PD sits between CL2B and CL3, and VBN next to VCM, so that no clamp release reaches a held clamp line or the bias directly.
+
+## Control wires and ports
+
+Each twin's A and B wires leave the array at its left or right edge as mirror images about their channel's centre. Both are carried out to a column of their own and joined there by one Metal4 line, which runs down to the bottom edge as the twin's port, so the same wire drives both units.
+Columns are 0.5 um apart, 96 on each side.
+CLK, EVAL, PD and SWAP come up the left edge on Metal4 to the phase generator's inputs, and DEC runs innermost from the SR latch, with a grounded line between it and CLK.
+The ring's three loops each run on down their left side to the bottom edge as their ports.
+TA and TB are labelled on their TopMetal1 routes, inside the core.
+The pins, as the LEF gives them, are listed in the core pin table (core_pins.md), which layout/lef_table.py writes from build/layout/gulcap_core.lef.
+
+The phase lines, VBN, the stage outputs and the StrongARM's outputs are labelled in the top cell, so that a bench can still probe them on a patched copy.
+
+## Sign-off
+
+`signoff run signoff/gulcap_core.toml` (2026-12-24) passed DRC with no error, LVS (1019 devices, 532 nets, a unique match), extraction and the lef check.
+The spec group fails, because the configuration holds no binding row yet: the core's rows on sys_dv, r and the systematic offset are not written, and the only row, core_area, is a stretch row.
+
+## Extracted couplings
+
+The figures come from build/extracted/gulcap_core.spice after `signoff extract signoff/gulcap_core.toml gulcap_core` (capacitance only, 2026-12-24), and the patched figures from the same command on a copy with tests/faults/core_shield_left_out.patch applied.
+
+| Net | To TA | To TB |
+|---|---|---|
+| CL3 | 0.00117 fF | 0.00117 fF |
+| CL3B, CL2, CL2B, STROBE | 0.00117 fF | 0.00117 fF |
+| CL1, CL1B | 0.00236, 0.00215 fF | 0.00236, 0.00215 fF |
+| RST | 0.0483 fF | 0.0396 fF |
+| RSTB | 0.0881 fF | 0.0871 fF |
+| PD | 0.0642 fF | 0.0642 fF |
+| VCM | 0.282 fF | 0.282 fF |
+| CL3, patched copy | 0.0121 fF | 0.00117 fF |
+
+RST's difference of 0.009 fF is released while every clamp is still closed, so auto-zero stores it.
+TA carries 119.73 fF of wiring capacitance in the extracted core and TB 117.68 fF, against 108.01 and 106.03 fF on the array alone (`signoff extract signoff/gulcap_array.toml gulcap_array`), so the routes, the reset cells' TOP and the first stage's input add 11.72 fF to TA and 11.65 fF to TB. The 2 fF between TA and TB is the array's own.
+
+On the patched copy LVS still matches and DRC is clean. CL3 then has 0.011 fF more to TA than to TB, which at a 1.2 V release on about 270 fF at TA (the 64 units, the wiring above and the first stage's gates, an estimate) kicks TA by about 0.05 mV after the last clamp opens. Whether that fails the core's systematic offset row has not been run.
+
+The inner nodes carry more wiring than the schematic's estimates:
+
+| Net | Extracted wiring | Schematic's former estimate |
+|---|---|---|
+| O1P, O1N (and O2P, O2N) | 10.18, 10.31 fF | 1.5 fF |
+| O3P, O3N | 6.37, 6.44 fF | 2 fF |
+| LP, LN | 4.46, 4.05 fF | 1 fF |
+| VBN | 71.7 fF | 5 fF |
+| DEC | 49.3 fF | 3 fF |
+
+Of O1P's 10.18 fF, 3.57 fF is the stage's own output wiring, so the TopMetal1 route to the next stage adds about 6.6 fF, most of it to VSS, against a storage capacitor of about 150 fF behind it.
+LP has 0.44 fF to the SR latch's inner node RL, where RB enters it, which LN has not, so LP carries 0.41 fF more than LN.
+The phase lines carry 35 to 56 fF each. The largest coupling between two phase lines is 12.4 fF (CL3 to CL3B, which switch together), then 8.5 fF from PD to CL3 and 6.9 fF from CL3B to STROBE.
