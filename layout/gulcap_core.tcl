@@ -457,7 +457,7 @@ vias $x_digital_pd [line_y PD] 2 4
 
 # BIAS
 # PD and VBN from their risers to the bias's left edge
-set x_bias_edge [expr {$x_bias - 3.50}]
+set x_bias_edge [expr {$x_bias - 2.90}]
 foreach name {PD VBN} y_pin {1.30 13.40} {
     set y [expr {$y_bias + $y_pin}]
     vias [riser_x $name] $y 2 3
@@ -466,12 +466,12 @@ foreach name {PD VBN} y_pin {1.30 13.40} {
 
 # SR LATCH
 # The StrongARM's outputs leave their drain straps on Metal2 and Metal3 between its cross-coupling
-# and STROBE lines, climb past its VDDA rail and reach the SR latch's inputs at its two edges. The
-# SR latch's inputs are 1 um apart in height, so the lower one's jog runs 0.5 um further out and
-# both paths are equally long.
+# and STROBE lines, climb past its VDDA rail and reach the SR latch's inputs at its two edges, in
+# mirror.
 set y_leave [expr {$y_latch + 7.475}]
 set y_jog [expr {$y_hold - 1.00}]
-foreach pin {SB RB} side {-1 1} y_pin {1.50 2.50} x_jog {7.50 7.00} {
+set x_jog 7.00
+foreach side {-1 1} {
     set x_drain [expr {$axis + $side * 1.345}]
     around via1 $x_drain $y_leave 0.10
     around via2 $x_drain $y_leave 0.10
@@ -479,7 +479,7 @@ foreach pin {SB RB} side {-1 1} y_pin {1.50 2.50} x_jog {7.50 7.00} {
         rect $layer [expr {$x_drain - 0.15}] [expr {$y_leave - 0.275}] [expr {$x_drain + 0.15}] [expr {$y_leave + 0.275}]
     }
     set x_out [expr {$axis + $side * $x_jog}]
-    set y [expr {$y_hold + $y_pin}]
+    set y [expr {$y_hold + 1.50}]
     vwire m3 $x_drain $y_leave [expr {$y_jog + 0.15}] 0.30
     hwire m3 $x_drain $x_out $y_jog 0.30
     vwire m3 $x_out [expr {$y_jog - 0.15}] $y 0.30
@@ -489,7 +489,7 @@ foreach pin {SB RB} side {-1 1} y_pin {1.50 2.50} x_jog {7.50 7.00} {
 
 # DEC from Q down the left edge
 set x_dec [lindex $digital 13]
-set x_q [expr {$x_hold + 7.055}]
+set x_q [expr {$x_hold + 6.545}]
 set y_dec [expr {$y_hold + 5.50}]
 vwire m3 $x_q [expr {$y_hold + 4.20}] $y_dec 0.26
 vias $x_q $y_dec 2 3
@@ -608,7 +608,7 @@ foreach y $y_pre stage {1 2} {
 foreach side {-1 1} suffix {P N} {
     label_net xcomp/O3$suffix m6 [expr {$axis + $side * $pre_out}] $y_latch_in
 }
-foreach side {-1 1} name {LN LP} x_jog {7.50 7.00} {
+foreach side {-1 1} name {LN LP} {
     label_net xcomp/$name m3 [expr {$axis + $side * $x_jog}] $y_jog
 }
 

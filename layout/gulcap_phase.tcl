@@ -14,11 +14,11 @@ set gds_file [expr {[info exists env(GULCAP_GDS)] ? $env(GULCAP_GDS) : "build/la
 
 source layout/draw.tcl
 
-mos_cell phase_n030 sg13_lv_nmos 0.30 $length
-mos_cell phase_n045 sg13_lv_nmos 0.45 $length     ;# the NAND's series stack
-mos_cell phase_n060 sg13_lv_nmos 0.60 $length     ;# GO and STROBE drivers
-mos_cell phase_p060 sg13_lv_pmos 0.60 $length
-mos_cell phase_p120 sg13_lv_pmos 1.20 $length     ;# series PMOS of the NORs, GO and STROBE drivers
+mos_cell phase_n030 sg13_lv_nmos 0.30 $length     ;# minimum logic
+mos_cell phase_n045 sg13_lv_nmos 0.45 $length     ;# the NAND's three in series
+mos_cell phase_n060 sg13_lv_nmos 0.60 $length     ;# GO and STROBE drivers, six gates or the latch clock
+mos_cell phase_p060 sg13_lv_pmos 0.60 $length     ;# minimum logic, and the stages' fast return
+mos_cell phase_p120 sg13_lv_pmos 1.20 $length     ;# the NORs' series PMOS, GO and STROBE drivers
 mos_cell phase_step sg13_lv_nmos 0.15 $step_l
 mos_cell phase_strobe_step sg13_lv_nmos 0.15 $strobe_step_l
 set width [dict create phase_n030 0.30 phase_n045 0.45 phase_n060 0.60 phase_p060 0.60 phase_p120 1.20]
@@ -118,7 +118,6 @@ proc column {x n_cell p_cell y_n y_p y_vss y_vdd y_gate {n_left rail} {p_left ra
 set stage_x {0.0 9.6 19.2 28.8 38.4}
 set x_go_feed {8.40 53.30}       ;# GO's risers from the logic row
 set g_riser {}
-set x_stage_end 0
 for {set k 1} {$k <= 5} {incr k} {
     set x0 [lindex $stage_x [expr {$k - 1}]]
     set step [expr {$k == 5 ? $strobe_step_l : $step_l}]
@@ -127,7 +126,7 @@ for {set k 1} {$k <= 5} {incr k} {
     set x_a [expr {$x_b + $step / 2 + 1.10}]
     set x_i [expr {$x_a + 1.60}]
 
-    # long column: M(24) under M(22), its source on VSS and its drain on S(k)
+    # long column: the step NMOS under the PMOS on the same input, source on VSS and drain on S(k)
     place [expr {$k == 5 ? "phase_strobe_step" : "phase_step"}] $x_b $y_n_delay
     place phase_p060 $x_b $y_p_delay
     rect poly [expr {$x_b - 0.065}] $y_n_delay [expr {$x_b + 0.065}] $y_p_delay
@@ -179,7 +178,6 @@ for {set k 1} {$k <= 5} {incr k} {
     set x_ground [expr {$x_cap - 2.40}]
     rect m5 [expr {$x_ground - 0.40}] [expr {$y_cap + $side / 2}] [expr {$x_ground + 0.40}] [expr {$y_vss_delay + 0.20}]
     vias $x_ground $y_vss_delay 1 5
-    set x_stage_end $x_i
 }
 set x_go_last [expr {[lindex $stage_x 4] + $strobe_step_l / 2 + 0.60 + $strobe_step_l / 2 + 1.10}]
 track $y_go [expr {$step_l / 2 + 0.60}] $x_go_last
@@ -215,6 +213,9 @@ set columns {
     {56.0 phase_n030 phase_p060 T3 cross cross T1}
     {57.6 phase_n030 phase_p060 T1 cross cross T4}
 }
+# From the left: the PD inverter, the NAND (PDB, EVAL, CLK) and the GO driver, the NOR and inverter
+# of CL1, CL2 and CL3, the SWAP buffer, the STROBE buffer, the reset NOR (PD, GO, STROBE) and the
+# RSTB and RST inverters
 # Columns whose left contact is reached by a hop, NMOS or PMOS
 set n_hopped {4.0 5.6}
 set p_hopped {12.0 21.6 31.2 52.8 54.4}
@@ -244,13 +245,13 @@ foreach column $columns {
 
 # Logic tracks: net, track, from, to
 set tracks {
-    {PD T1 -0.60 51.2}     {RSTB T1 56.55 57.6}
-    {CLK T2 -0.60 5.6}     {GO T2 7.75 8.4}       {G1 T2 9.9 12.0}      {G2 T2 19.5 21.6}
+    {PD T1 -0.45 51.2}     {RSTB T1 56.55 57.6}
+    {CLK T2 -0.45 5.6}     {GO T2 7.75 8.4}       {G1 T2 9.9 12.0}      {G2 T2 19.5 21.6}
     {G3 T2 29.1 31.2}      {G4 T2 37.8 38.4}      {G5 T2 48.0 57.6}
-    {EVAL T3 -0.60 4.0}    {CL1 T3 10.95 13.6}    {CL2 T3 20.55 23.2}   {CL3 T3 30.15 32.8}
+    {EVAL T3 -0.45 4.0}    {CL1 T3 10.95 13.6}    {CL2 T3 20.55 23.2}   {CL3 T3 30.15 32.8}
     {SWAPB T3 38.95 40.0}  {STROBEB T3 48.55 49.6} {RSTI T3 51.75 56.0}
     {PDB T4 1.35 2.4}      {GOB T4 2.95 7.2}      {STROBE T4 50.15 54.4}
-    {SWAP T5 -0.60 40.55}  {GO T5 52.8 53.3}
+    {SWAP T5 -0.45 40.55}  {GO T5 52.8 53.3}
 }
 foreach entry $tracks {
     lassign $entry net name x1 x2
@@ -259,8 +260,8 @@ foreach entry $tracks {
 
 # RISERS
 # G1 to G5 rise on Metal3 from the delay row to the logic row, and GO comes down twice
-foreach x $g_riser name {T2 T2 T2 T2 T2} {
-    set y [dict get $track_y $name]
+foreach x $g_riser {
+    set y [dict get $track_y T2]
     rect m3 [expr {$x - 0.13}] $y_x [expr {$x + 0.13}] $y
     via23 $x $y
 }

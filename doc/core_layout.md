@@ -41,7 +41,7 @@ The nearest vertical phase wires are the phase generator's RST output, 6.4 um fr
 
 Each stage's outputs climb on TopMetal1 from their storage capacitors, jog out past the next stage's edge and rise into its input stubs, in mirror.
 The third stage's outputs climb beside the StrongARM and step down to its inputs on Metal2.
-The StrongARM's outputs leave their drain straps on Metal2 and Metal3 between its cross-coupling and STROBE lines and reach the SR latch's inputs at its two edges. Those inputs are 1 um apart in height, so the lower one's jog runs 0.5 um further out and both paths have the same length.
+The StrongARM's outputs leave their drain straps on Metal2 and Metal3 between its cross-coupling and STROBE lines and reach the SR latch's inputs at its two edges, in mirror.
 STROBE comes down the StrongARM's axis from its line above the third stage.
 
 Above each stage are, from the bottom, its VSS strap (Metal1), CL and CLB on Metal2 out to the risers, VCM (Metal2) and VDDA (Metal5) from ring to ring, and the output jogs. Below the next stage are its PD and VBN lines from the risers.
@@ -89,10 +89,10 @@ The inner nodes carry more wiring than the schematic's estimates:
 |---|---|---|
 | O1P, O1N (and O2P, O2N) | 10.18, 10.31 fF | 1.5 fF |
 | O3P, O3N | 6.37, 6.44 fF | 2 fF |
-| LP, LN | 4.46, 4.05 fF | 1 fF |
-| VBN | 71.7 fF | 5 fF |
-| DEC | 49.3 fF | 3 fF |
+| LP, LN | 3.88, 3.98 fF | 1 fF |
+| VBN | 67.5 fF | 5 fF |
+| DEC | 49.5 fF | 3 fF |
 
 Of O1P's 10.18 fF, 3.57 fF is the stage's own output wiring, so the TopMetal1 route to the next stage adds about 6.6 fF, most of it to VSS, against a storage capacitor of about 150 fF behind it.
-LP has 0.44 fF to the SR latch's inner node RL, where RB enters it, which LN has not, so LP carries 0.41 fF more than LN.
+LN has 0.256 fF to STROBE and LP 0.230 fF, the rest of the 0.10 fF between them coming from the StrongARM's own crossover.
 The phase lines carry 35 to 56 fF each. The largest coupling between two phase lines is 12.4 fF (CL3 to CL3B, which switch together), then 8.5 fF from PD to CL3 and 6.9 fF from CL3B to STROBE.
