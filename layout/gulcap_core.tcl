@@ -54,8 +54,11 @@ set pre_pair 8.00           ;# input stubs' height in gulcap_pre
 set pre_bottom -4.875
 set pre_top 54.85
 set pre_edge 12.62
-set pre_out 4.50            ;# output stubs
-set pre_out_top 51.62
+set pre_out 4.50            ;# output via stacks, Metal1 to Metal5
+set pre_out_via 50.80
+set pre_input_via 11.80     ;# input via stacks under the input stubs
+set pre_rise 12.45          ;# outputs rise to the next stage just inside its edge
+set y_out_jog 5.82
 set gap 10.00               ;# between stages: supplies, clamp lines, the output jogs
 
 set channel_bottom [expr {$array_top + 6.87}]
@@ -271,7 +274,7 @@ vias $x_vbn [line_y VBN] 1 2
 
 # STAGES
 # Above each stage: VSS on Metal1, its clamp lines out to the right-hand risers on Metal2, VCM on
-# Metal2 and VDDA on Metal5 from ring to ring, then the output jogs on TopMetal1. Below the next
+# Metal2 and VDDA on Metal5 from ring to ring, then the output jogs on Metal4. Below the next
 # stage: its PD and VBN on Metal2 from the risers.
 foreach y $y_pre stage {1 2 3} {
     set top [expr {$y + $pre_top}]
@@ -316,15 +319,16 @@ foreach y $y_pre stage {1 2 3} {
     vias [riser_x VBN] [expr {$top + 9.00}] 2 3
 
     # OUTPUTS
-    # Each output climbs from its storage capacitor, jogs out past the next stage's edge and rises
-    # into that stage's input stub, in mirror.
+    # Each output leaves its storage capacitor's via stack on Metal4, jogs out to the next stage's
+    # edge and rises to that stage's input via stack, in mirror. The route adds 2.3 fF to the
+    # output, where a TopMetal1 route added 3.4 fF.
     foreach side {-1 1} {
         set x_out [expr {$axis + $side * $pre_out}]
-        set x_up [expr {$axis + $side * ($pre_edge + $tm / 2)}]
-        set y_jog [expr {$top + 5.82}]
-        vwire m6 $x_out [expr {$y + $pre_out_top - 0.50}] [expr {$y_jog + $tm / 2}] $tm
-        hwire m6 [expr {$x_out - $side * $tm / 2}] [expr {$x_up + $side * $tm / 2}] $y_jog $tm
-        vwire m6 $x_up [expr {$y_jog - $tm / 2}] [expr {$next + $pre_pair + $tm / 2}] $tm
+        set x_up [expr {$axis + $side * $pre_rise}]
+        vwire m4 $x_out [expr {$y + $pre_out_via}] [expr {$top + $y_out_jog + 0.15}] 0.30
+        hwire m4 $x_out $x_up [expr {$top + $y_out_jog}] 0.30
+        vwire m4 $x_up [expr {$top + $y_out_jog - 0.15}] [expr {$next + $pre_pair + 0.15}] 0.30
+        hwire m4 $x_up [expr {$axis + $side * $pre_input_via}] [expr {$next + $pre_pair}] 0.30
     }
 }
 
@@ -352,7 +356,7 @@ for {set index 0} {$index < [llength $risers] - 1} {incr index} {
 
 # LATCH
 # STROBE comes down the latch's axis to its line above the last stage. The last stage's outputs
-# climb on TopMetal1 beside the latch and step down to its inputs on Metal2.
+# climb on Metal4 beside the latch and step down to its inputs on Metal2.
 set top $y_top_stage
 vwire m4 $axis [expr {$top + 4.20}] [expr {$y_latch - 1.00}] 0.30
 vias $axis [expr {$top + 4.20}] 2 4
@@ -362,9 +366,8 @@ vias [riser_x STROBE] [expr {$top + 4.20}] 2 3
 set y_latch_in [expr {$y_latch + 4.43}]
 foreach side {-1 1} {
     set x_out [expr {$axis + $side * $pre_out}]
-    vwire m6 $x_out [expr {[lindex $y_pre 2] + $pre_out_top - 0.50}] [expr {$y_latch_in + $tm / 2}] $tm
-    top_via $x_out $y_latch_in
-    vias $x_out $y_latch_in 2 5
+    vwire m4 $x_out [expr {[lindex $y_pre 2] + $pre_out_via}] [expr {$y_latch_in + 0.15}] 0.30
+    vias $x_out $y_latch_in 2 4
     hwire m2 $x_out [expr {$axis + $side * 3.40}] $y_latch_in 0.30
 }
 
@@ -602,11 +605,11 @@ foreach name $channel_lines {
 }
 foreach y $y_pre stage {1 2} {
     foreach side {-1 1} suffix {P N} {
-        label_net xcomp/O$stage$suffix m6 [expr {$axis + $side * ($pre_edge + $tm / 2)}] [expr {$y + $pre_top + 5.82}]
+        label_net xcomp/O$stage$suffix m4 [expr {$axis + $side * $pre_rise}] [expr {$y + $pre_top + $y_out_jog}]
     }
 }
 foreach side {-1 1} suffix {P N} {
-    label_net xcomp/O3$suffix m6 [expr {$axis + $side * $pre_out}] $y_latch_in
+    label_net xcomp/O3$suffix m4 [expr {$axis + $side * $pre_out}] $y_latch_in
 }
 foreach side {-1 1} name {LN LP} {
     label_net xcomp/$name m3 [expr {$axis + $side * $x_jog}] $y_jog

@@ -39,12 +39,12 @@ The nearest vertical phase wires are the phase generator's RST output, 6.4 um fr
 
 ## Comparator routes
 
-Each stage's outputs climb on TopMetal1 from their storage capacitors, jog out past the next stage's edge and rise into its input stubs, in mirror.
-The third stage's outputs climb beside the StrongARM and step down to its inputs on Metal2.
+Each stage's outputs leave their storage capacitors' via stacks on Metal4, jog out to the next stage's edge and rise to its input via stacks, in mirror.
+The third stage's outputs climb on Metal4 beside the StrongARM and step down to its inputs on Metal2.
 The StrongARM's outputs leave their drain straps on Metal2 and Metal3 between its cross-coupling and STROBE lines and reach the SR latch's inputs at its two edges, in mirror.
 STROBE comes down the StrongARM's axis from its line above the third stage.
 
-Above each stage are, from the bottom, its VSS strap (Metal1), CL and CLB on Metal2 out to the risers, VCM (Metal2) and VDDA (Metal5) from ring to ring, and the output jogs. Below the next stage are its PD and VBN lines from the risers.
+Above each stage are, from the bottom, its VSS strap (Metal1), CL and CLB on Metal2 out to the risers, VCM (Metal2) and VDDA (Metal5) from ring to ring, and the output jogs (Metal4). Below the next stage are its PD and VBN lines from the risers.
 The risers are 2 um apart with a grounded Metal3 line between each two. In the channel PD sits between CL2B and CL3, and VBN next to VCM, so that no clamp release reaches a held clamp line or the bias directly.
 
 ## Control wires and ports
@@ -83,16 +83,16 @@ TA carries 119.73 fF of wiring capacitance in the extracted core and TB 117.68 f
 
 On the patched copy LVS still matches and DRC is clean. CL3 then has 0.011 fF more to TA than to TB, which at a 1.2 V release on about 270 fF at TA (the 64 units, the wiring above and the first stage's gates, an estimate) kicks TA by about 0.05 mV after the last clamp opens. Whether that fails the core's systematic offset row has not been run.
 
-The inner nodes carry more wiring than the schematic's estimates:
+The routes between the comparator's cells add about as much as the schematic's estimates, except on VBN and DEC, which run the length of the column or the core. The route is what the extracted core carries beyond the leaves' own wiring (each leaf's extraction by `signoff extract` on its own configuration).
 
-| Net | Extracted wiring | Schematic's former estimate |
-|---|---|---|
-| O1P, O1N (and O2P, O2N) | 10.18, 10.31 fF | 1.5 fF |
-| O3P, O3N | 6.37, 6.44 fF | 2 fF |
-| LP, LN | 3.88, 3.98 fF | 1 fF |
-| VBN | 67.5 fF | 5 fF |
-| DEC | 49.5 fF | 3 fF |
+| Net | In the core | Leaves' own | Route | Former estimate |
+|---|---|---|---|---|
+| O1P, O1N (and O2P, O2N) | 9.06, 9.15 fF | 6.80, 6.78 fF | 2.26, 2.37 fF | 1.5 fF |
+| O3P, O3N | 5.60, 5.67 fF | 4.46, 4.46 fF | 1.14, 1.21 fF | 2 fF |
+| LP, LN | 3.88, 3.98 fF | 2.64, 2.74 fF | 1.24, 1.24 fF | 1 fF |
+| VBN | 67.5 fF | | | 5 fF |
+| DEC | 49.5 fF | | | 3 fF |
 
-Of O1P's 10.18 fF, 3.57 fF is the stage's own output wiring, so the TopMetal1 route to the next stage adds about 6.6 fF, most of it to VSS, against a storage capacitor of about 150 fF behind it.
-LN has 0.256 fF to STROBE and LP 0.230 fF, the rest of the 0.10 fF between them coming from the StrongARM's own crossover.
+The stage outputs run on Metal4, where TopMetal1 added 3.4 fF to each.
+LN has 0.256 fF to STROBE and LP 0.230 fF, and the StrongARM alone already puts 0.10 fF more wiring on its OUTN than on its OUTP.
 The phase lines carry 35 to 56 fF each. The largest coupling between two phase lines is 12.4 fF (CL3 to CL3B, which switch together), then 8.5 fF from PD to CL3 and 6.9 fF from CL3B to STROBE.
