@@ -99,6 +99,10 @@ build/layout/gulcap_core_lvs.spice: layout/gulcap_core_lvs.py spice/gulcap_core.
 		build/layout/gulcap_array_lvs.spice $(CORE_NETLISTS)
 	python3 layout/gulcap_core_lvs.py
 
+# The datasheet's pin and size table of the core, committed in doc/
+doc/core_pins.md: build/layout/gulcap_core.lef layout/lef_table.py
+	python3 layout/lef_table.py $< $@
+
 build/layout/gulcap_array_lvs.spice: layout/gulcap_array.py layout/twin_placement.txt build/netlist/gulcap_unit.spice
 	python3 layout/gulcap_array.py
 

@@ -54,7 +54,7 @@ Columns are 0.5 um apart, 96 on each side.
 CLK, EVAL, PD and SWAP come up the left edge on Metal4 to the phase generator's inputs, and DEC runs innermost from the SR latch, with a grounded line between it and CLK.
 The ring's three loops each run on down their left side to the bottom edge as their ports.
 TA and TB are labelled on their TopMetal1 routes, inside the core.
-The pins, as the LEF gives them, are listed in the core pin table (core_pins.md), which layout/lef_table.py writes from build/layout/gulcap_core.lef.
+The pins, as the LEF gives them, are listed in the gulcap_core pins table, which layout/lef_table.py writes from build/layout/gulcap_core.lef (`make doc/core_pins.md`).
 
 The phase lines, VBN, the stage outputs and the StrongARM's outputs are labelled in the top cell, so that a bench can still probe them on a patched copy.
 
