@@ -180,8 +180,8 @@ foreach x0 [list $x_reset_a $x_reset_b] side {1 -1} x_spine [list $ta_x $tb_x] {
 
 # CHANNEL
 # The phase lines, VCM, PD and VBN run on Metal2 across the channel under the first stage. Every
-# phase line crosses both spines at right angles and ends as far beyond TB as it starts before TA,
-# so whatever reaches TA through its shield reaches TB alike.
+# phase line crosses both spines at right angles, and RST and RSTB end as far beyond TB as they
+# start before TA, so whatever reaches TA through its shield reaches TB alike.
 # Where a line passes under a spine it has a grounded Metal3 strip of its own above it, tied at both
 # ends to Metal4 bars under the route's TopMetal1 shields.
 set x_channel_left [expr {$x_ring_left - 0.50}]

@@ -34,7 +34,7 @@ Each reset cell's TOP goes up to Metal5 and across to its spine under the inner 
 
 No phase line runs beside TA or TB. The phase lines cross the two spines in the channel at right angles, on Metal2, 13 um below the routes' horizontal runs, with the lower shield between.
 Under each spine every line's place has a grounded Metal3 strip of its own above it, tied at both ends to Metal4 bars under the shields, and a grounded guard line runs above the top place.
-Every phase line crosses both spines and ends as far beyond TB as it starts before TA, so that whatever reaches one spine through its strip reaches the other alike.
+Every phase line crosses both spines, and RST and RSTB, which end in the channel, end as far beyond TB as they start before TA, so that whatever reaches one spine through its strip reaches the other alike.
 The nearest vertical phase wires are the phase generator's RST output, 6.4 um from TA's spine, and the reset cells' RSTB risers, 4.65 um from their spines, each with a shield between.
 
 ## Comparator routes
@@ -79,7 +79,7 @@ The figures come from build/extracted/gulcap_core.spice after `signoff extract s
 | CL3, patched copy | 0.0121 fF | 0.00117 fF |
 
 RST's difference of 0.009 fF is released while every clamp is still closed, so auto-zero stores it.
-TA carries 119.73 fF of wiring capacitance in the extracted core and TB 117.68 fF, against 108.01 and 106.03 fF on the array alone (`signoff extract signoff/gulcap_array.toml gulcap_array`), so the routes, the reset cells' TOP and the first stage's input add 11.72 fF to TA and 11.65 fF to TB. The 2 fF between TA and TB is the array's own.
+TA carries 119.73 fF of wiring capacitance in the extracted core and TB 117.68 fF, against 108.01 and 106.03 fF on the array alone (`signoff extract signoff/gulcap_array.toml gulcap_array`), so the routes, the reset cells' TOP and the first stage's input add 11.72 fF to TA and 11.65 fF to TB. The first stage's own INP and INN wiring is 3.24 and 3.21 fF and each reset cell's TOP 0.48 fF (leaf layout notes), which leaves about 8.0 fF for each route with its shields, against the 15 to 30 fF that the design review estimated (DR34). The 2 fF between TA and TB is the array's own.
 
 On the patched copy LVS still matches and DRC is clean. CL3 then has 0.011 fF more to TA than to TB, which at a 1.2 V release on about 270 fF at TA (the 64 units, the wiring above and the first stage's gates, an estimate) kicks TA by about 0.05 mV after the last clamp opens. Whether that fails the core's systematic offset row has not been run.
 
