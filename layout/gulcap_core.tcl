@@ -58,7 +58,7 @@ set pre_out 4.50            ;# output via stacks, Metal1 to Metal5
 set pre_out_via 50.80
 set pre_input_via 11.80     ;# input via stacks under the input stubs
 set pre_rise 12.45          ;# outputs rise to the next stage just inside its edge
-set y_out_jog 5.82
+set y_out_jog 5.82          ;# output jogs above a stage's top
 set gap 10.00               ;# between stages: supplies, clamp lines, the output jogs
 
 set channel_bottom [expr {$array_top + 6.87}]
@@ -117,7 +117,6 @@ foreach net {TA TB} x_spine [list $ta_x $tb_x] side {1 -1} {
     set x_outer [expr {$x_spine - $side * $shield_offset}]
     set x_inner [expr {$x_spine + $side * $shield_offset}]
     vwire m6 $x_spine [expr {$array_top - 0.20}] [expr {$y_input + $tm / 2}] $tm
-    hwire m6 [expr {$x_spine - $tm / 2}] [expr {$x_spine + $tm / 2}] $y_input $tm
     hwire m6 $x_spine $x_stub $y_input $tm
 
     vwire m6 $x_outer $y_shield_foot [expr {$y_input + $shield_offset + $tm / 2}] $tm
@@ -228,8 +227,8 @@ foreach name $channel_lines {
     }
 }
 
-# A grounded guard line above the last one at each crossing, so that the top line is not the only
-# one that the spine sees from above. Without it the top line had about 0.01 fF more to its spine.
+# A grounded guard line above the last place at each crossing. The top line otherwise sees the
+# spine from above and takes about 0.01 fF more from it.
 set y_guard [expr {$channel_bottom + [llength $channel_lines] * $line_pitch}]
 foreach x_spine [list $ta_x $tb_x] {
     hwire m2 [expr {$x_spine - $shield_offset - 0.30}] [expr {$x_spine + $shield_offset + 0.30}] $y_guard 0.30
