@@ -61,7 +61,7 @@ The phase lines, VBN, the stage outputs and the StrongARM's outputs are labelled
 ## Sign-off
 
 `signoff run signoff/gulcap_core.toml` (2026-12-24) passed DRC with no error, LVS (1019 devices, 532 nets, a unique match), extraction and the lef check.
-The spec group fails, because the configuration holds no binding row yet: the core's rows on sys_dv, r and the systematic offset are not written, and the only row, core_area, is a stretch row.
+The spec group stays open on the open list, because the configuration holds no binding row yet. The core's rows on sys_dv, r and the systematic offset are not written, and its only row, core_area, is a stretch row.
 
 ## Extracted couplings
 
