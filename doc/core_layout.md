@@ -81,7 +81,17 @@ The figures come from build/extracted/gulcap_core.spice after `signoff extract s
 RST's difference of 0.009 fF is released while every clamp is still closed, so auto-zero stores it.
 TA carries 119.73 fF of wiring capacitance in the extracted core and TB 117.68 fF, against 108.01 and 106.03 fF on the array alone (`signoff extract signoff/gulcap_array.toml gulcap_array`), so the routes, the reset cells' TOP and the first stage's input add 11.72 fF to TA and 11.65 fF to TB. The first stage's own INP and INN wiring is 3.24 and 3.21 fF and each reset cell's TOP 0.48 fF (leaf layout notes), which leaves about 8.0 fF for each route with its shields, against the 15 to 30 fF that the design review estimated (DR34). The 2 fF between TA and TB is the array's own.
 
-On the patched copy LVS still matches and DRC is clean. CL3 then has 0.011 fF more to TA than to TB, which at a 1.2 V release on about 270 fF at TA (the 64 units, the wiring above and the first stage's gates, an estimate) kicks TA by about 0.05 mV after the last clamp opens. Whether that fails the core's systematic offset row has not been run.
+On the patched copy LVS still matches and DRC is clean, and CL3 has 0.011 fF more to TA than to TB.
+A throwaway deck that is not in the project ran the extracted core without mismatch from a zero start through one rising clock edge, with every unit floating, and read TA - TB 3 ns before and 10 ns after CL3 falls (`signoff sim` at each corner, 2026-12-24).
+The release of the last clamp, which no clamp behind it stores, moved TA - TB by these amounts:
+
+| Corner | Healthy core | Patched copy |
+|---|---|---|
+| tt | -0.001 uV | -66.2 uV |
+| ss_cold | -0.006 uV | -59.1 uV |
+| ff_hot | +0.90 uV | -71.6 uV |
+
+With 16 units driven, as in a challenge, TA carries more capacitance and the kick is somewhat smaller. Whether it fails the core's systematic offset row, and with which sign it adds to the comparator's own systematic offset, has not been run.
 
 The routes between the comparator's cells add about as much as the schematic's estimates, except on VBN and DEC, which run the length of the column or the core. The route is what the extracted core carries beyond the leaves' own wiring (each leaf's extraction by `signoff extract` on its own configuration).
 
