@@ -105,4 +105,15 @@ The routes between the comparator's cells add about as much as the schematic's e
 
 The stage outputs run on Metal4, where TopMetal1 added 3.4 fF to each.
 LN has 0.256 fF to STROBE and LP 0.230 fF, and the StrongARM alone already puts 0.10 fF more wiring on its OUTN than on its OUTP.
-The phase lines carry 35 to 56 fF each. The largest coupling between two phase lines is 12.4 fF (CL3 to CL3B, which switch together), then 8.5 fF from PD to CL3 and 6.9 fF from CL3B to STROBE.
+The phase lines carry 35 to 56 fF each, against 2 fF of estimated load on RST, RSTB, STROBE and SWAP in the SPICE level of the core. The largest coupling between two phase lines is 12.4 fF (CL3 to CL3B, which switch together), then 8.5 fF from PD to CL3 and 6.9 fF from CL3B to STROBE.
+
+## Phase timing on the extracted core
+
+The same throwaway deck, run on to 450 ns after the clock edge on the healthy core without mismatch, found the phases in their order with the core's own line loads. Times are from the clock's rising edge to each line's midpoint.
+
+| Corner | RST falls | CL1 falls | CL2 falls | CL3 falls | SWAP rises | STROBE rises |
+|---|---|---|---|---|---|---|
+| tt | 1.1 ns | 19.6 ns | 38.1 ns | 56.7 ns | 75.2 ns | 175.3 ns |
+| ss_cold | 1.6 ns | 27.4 ns | 53.4 ns | 79.2 ns | 105.5 ns | 233.0 ns |
+
+The decision itself and DEC were not read.
