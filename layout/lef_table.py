@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Write the datasheet's pin and size table of a macro from its LEF abstract."""
 import re
 import sys
 from pathlib import Path
