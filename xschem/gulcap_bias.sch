@@ -147,12 +147,8 @@ C {devices/lab_pin.sym} 40 1480 0 0 {name=l60 lab=PD}
 C {devices/lab_pin.sym} 80 1510 0 0 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 80 1480 0 0 {name=l62 lab=VSS}
 T {keeps the start-up switch off} 120 1530 0 0 0.15 0.15 {}
-T {DECOUPLING AND WIRE LOAD} 0 1800 0 0 0.3 0.3 {}
+T {DECOUPLING} 0 1800 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 60 1940 0 0 {name=C1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 60 1910 0 0 {name=l63 lab=VBN}
 C {devices/lab_pin.sym} 60 1970 0 0 {name=l64 lab=VSS}
 T {filters tail kickback shared by the three stages} 120 1990 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 480 1940 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 480 1910 0 0 {name=l65 lab=VBN}
-C {devices/lab_pin.sym} 480 1970 0 0 {name=l66 lab=VSS}
-T {VBN route to the three tails} 540 1990 0 0 0.15 0.15 {}
