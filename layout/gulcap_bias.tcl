@@ -17,8 +17,8 @@ source layout/draw.tcl
 
 # TRACKS
 # Horizontal Metal2 tracks: B under the NMOS row for its gates and sources, A_n and A_p between the
-# rows for the NMOS and the PMOS drains, C over the PMOS row for its gates. Metal3 links at the left
-# join a net's tracks.
+# rows for the NMOS and the PMOS drains, C over the PMOS row for its gates. Vertical Metal3 links at
+# the left join a net's tracks.
 set y_vss 0.0
 set y_nmos 7.80
 set y_pmos 18.40
@@ -43,11 +43,10 @@ set track(C,PD) 20.90
 set track(C,PDB) 21.40
 set link(NB) 0.0
 set link(VBN) -0.60
-set link(ST) -1.20
-set link(PB) -1.80
-set link(PDB) -2.40
-set link(PD) -3.00
-set x_left -3.60
+set link(PB) -1.20
+set link(PDB) -1.80
+set link(PD) -2.40
+set x_left -3.00
 set x_first 0.80
 set gap 0.40
 
@@ -80,7 +79,7 @@ proc reach {net channel} {
 # of the other end, each terminal on a Metal1 strap to its rail or track. The ends of every track
 # are kept in track_end.
 proc device {cell type w l x y side drain gate source} {
-    global track_end
+    global track_start track_end
     place $cell $x $y
     set nmos [string match *nmos $type]
     set out [expr {$nmos ? -1 : 1}]
@@ -102,9 +101,12 @@ proc device {cell type w l x y side drain gate source} {
         if {$on_track} {
             track_via $x_strap $y_end
             set key $channel,$net
-            if {![info exists track_end($key)] || $x_strap > $track_end($key)} {
+            if {![info exists track_end($key)]} {
+                set track_start($key) $x_strap
                 set track_end($key) $x_strap
             }
+            set track_start($key) [expr {min($track_start($key), $x_strap)}]
+            set track_end($key) [expr {max($track_end($key), $x_strap)}]
         }
     }
 }
@@ -172,17 +174,21 @@ foreach {cell type w l side drain gate source} {
 set x_pmos_end [expr {$x + $last_l / 2 + 0.37}]
 
 # TRACKS AND LINKS
-# The VBN and PD tracks run on to the cell's left edge for their ports
+# ST, the start-up node, is pulled up by M7 alone, so its link lies right of the NMOS row beside the
+# start-up devices, which keeps its tracks short. The VBN and PD tracks run on to the cell's left
+# edge for their ports.
+set link(ST) [expr {$x_nmos_end + 0.55}]
 foreach key [array names track_end] {
     lassign [split $key ,] channel net
-    if {$net eq "RS"} {
-        set x_start [expr {$x_first - 0.15}]
-    } elseif {$key eq "An,VBN" || $key eq "B,PD"} {
+    set x_start [expr {$track_start($key) - 0.15}]
+    set x_end [expr {$track_end($key) + 0.15}]
+    if {$key eq "An,VBN" || $key eq "B,PD"} {
         set x_start $x_left
-    } else {
-        set x_start [expr {$link($net) - 0.15}]
+    } elseif {$net ne "RS"} {
+        set x_start [expr {min($x_start, $link($net) - 0.15)}]
+        set x_end [expr {max($x_end, $link($net) + 0.15)}]
     }
-    rect m2 $x_start [expr {$track($key) - 0.12}] [expr {$track_end($key) + 0.15}] [expr {$track($key) + 0.12}]
+    rect m2 $x_start [expr {$track($key) - 0.12}] $x_end [expr {$track($key) + 0.12}]
 }
 foreach net [array names link] {
     set ys {}
