@@ -65,3 +65,5 @@ Figures in this section come from Magic extractions of the drawn array (capacita
 - **The operating point came out NaN** at ss_cold on mismatch seed 30 of the offset bench, after gulcap_pre was drawn, in every run of the deck, with gmin and source stepping failing too. The schematic stage passed on the same deck. Cause: Magic extracts the capacitance of each rppd strip's body onto a node of its own that no device touches, so each drawn stage carries eight nodes held only by capacitors and the DC matrix is singular. A nodeset or an initial condition on the SR latch did not help. Fix: `rshunt=1e14` in the spice options of every configuration that simulates the drawn stage, 10 fS from every node to ground, which holds those nodes and draws a few fA from the others. 1e15 was not enough on that draw.
 - **A load length off the layout grid left DP and DN open.** With gulcap_pre's load strips at 20.000 um, the middle of each strip's contact (half the length plus 0.2425 um from its centre) fell between grid points, and Magic wrote the via stack that takes each inner strip down to its trunk with its metal pads but without Via1, Via2 or Via3 cuts. LVS reported DP, DN and a strip end unmatched. A length whose contact middle lands on the grid, such as the drawn 23.935 um or 19.935 um, keeps its cuts. A new load length must keep its contact middle on the grid.
 - **Two benches could take a stale or default reading.** The function bench read each evaluation's plate steps, decision and input sign, and the result's COUNT, BIT and STABLE, without a value the reading could not take, so a failed meas would have kept the last evaluation's value. The stage bench started its readings at 0, so a failed meas would have printed a gain and a residual. Both now start from impossible values and count or report a failed reading. The function bench at tt without mismatch (2026-12-24) still judged 15 evaluations with no error, and the stage bench at ff_hot_low gave the same gain of 3.81.
+- **The first SR latch drawing loaded the StrongARM's outputs unequally.** SB entered at the left edge on the lowest track, while RB ran from column 9 to the right edge on the top track over the last inverter, so RB carried 1.02 fF of wiring (0.42 fF of it to RL) against 0.51 fF on SB. The StrongARM's trip point in the offset bench at tt moved from 2.76 to -3.49 mV, and the systematic offset from 0.0201 to -0.0258 mV. The right half of the cell is now the left half's mirror image, SB and RB carry 0.51 fF each, and the trip point is 2.71 mV.
+- **The bias's start-up node was drawn long.** With every Metal3 link at the cell's left edge, ST ran on three tracks across the whole cell to M7 at the right end of the PMOS row and carried 21.1 fF, 6.5 fF of it to VBN, which M7 alone pulls up. The bias bench at tt started in 87.3 ns against 59.1 ns on the schematic. ST's link now lies beside the start-up devices, ST carries 6.7 fF, and the start takes 75.2 ns.

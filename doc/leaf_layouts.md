@@ -1,6 +1,6 @@
 # Leaf cell layouts
 
-The reset cell, the StrongARM latch and the preamplifier stage are drawn by one Magic script each in layout/, and every bench of the macro simulates their extraction (capacitance only). The bias, the phase generator and the SR latch are still schematics.
+The reset cell, the StrongARM latch, the preamplifier stage, the bias and the SR latch are drawn by one Magic script each in layout/, and every bench of the macro simulates their extraction (capacitance only). The phase generator is still a schematic.
 
 ## Reset cell
 
@@ -177,3 +177,99 @@ The stage's residual row takes the sigma over mismatch, which a static slip cann
 The planted layout fault of the drawn leaves is in the StrongARM instead (tests/faults/strobe_left_edge.patch).
 It feeds STROBE up the cell's left edge on Metal1 instead of up the axis on Metal4, 0.235 um from X1's precharge riser. Every connection stays, so LVS matches on the patched copy, and the extraction gives STROBE 0.58 fF to X1 against 0.03 fF to X2 (0.04 fF each in the healthy cell).
 On a patched copy (`signoff sim signoff/gulcap.toml offset --corner C --samples 0`, extracted stage, latch and reset cells) the latch's trip point moved from 2.76 to 14.53 mV at tt, 2.17 to 10.03 mV at ss_cold and 2.95 to 16.97 mV at ff_hot, and the systematic offset from 0.0201, 0.0115 and 0.0309 mV to 0.1059, 0.0529 and 0.1774 mV, past sys_offset's 0.05 mV at all three corners.
+
+## Bias
+
+gulcap_bias is drawn by layout/gulcap_bias.tcl into build/layout/gulcap_bias.gds, 28.5 x 22.9 um (652.7 um2).
+The NMOS row lies at the bottom and the PMOS row at the top in one well, with the resistor right of the NMOS row and C1 over it.
+Every device is one finger of its schematic width, drawn by the kit's generator.
+
+- Horizontal Metal2 tracks carry the wiring: under the NMOS row for its gates and sources, between the rows for the drains (the NMOS and the PMOS drains on tracks of their own), and over the PMOS row for the PMOS gates. Vertical Metal3 links at the cell's left edge join each net's tracks.
+- ST, which only M7 pulls up, has its link right of the NMOS row beside the start-up devices, so its tracks stay short.
+- C1 (8 x 8 um) sits over the NMOS row. Its Metal5 bottom plate drops to the VSS rail, and its top plate reaches VBN's link through a TopVia1 left of the plate.
+- Magic writes rppd without EXTBlock, so the script adds it over each strip's pSD before the GDS gets its own name, as for the preamplifier.
+
+### Matching
+
+- M3 and M4 lie in mirror image about M5 in the PMOS row, with a dummy of their size at each end. M1 lies beside M2 in the NMOS row, each with a dummy of its own size on its outer side. Every dummy has gate, source and drain on its rail.
+- The mirror devices are not split into interdigitated units, because the kit's model gives a narrow finger a different current per um than a wide one. In a plain ngspice run at tt on the schematic bias with three 8 um tails (outside signoff), M2 drawn as four 2 um units cut the tail current by 21 %, and M5 drawn as two 1 um units raised it by 4.6 %. The preamplifier's tail met the same effect (failure notes).
+- R1 is six series strips of 11 um (66 um in all), joined alternately at the top and the bottom on Metal1, between two dummy strips whose heads are both on VSS. 11 um puts each contact's middle on the grid (failure notes, the load length). Each strip brings its own two contacts, about 70 Ohm each by the kit's model, so R1 is about 2 % above the schematic's single device.
+
+| Port | Layer | Place |
+|---|---|---|
+| VBN | Metal2 | left edge, on the VBN drain track between the rows |
+| PD | Metal2 | left edge, on the PD track under the NMOS row |
+| VDDA, VSS | Metal1 | top and bottom rails |
+
+No bench probes an inner node of the bias, so NB, PB, ST and RS carry no label.
+
+### Extracted bias
+
+The extraction of `signoff extract signoff/gulcap_bias.toml gulcap_bias` holds 73.4 fF of wiring. VBN carries 14.4 fF (4.9 fF of it to NB) against the 10 fF wire load that the schematic carried, and ST 6.7 fF. With ST's link at the left edge, as first drawn, ST carried 21.1 fF, 6.5 fF of it to VBN.
+
+`signoff run signoff/gulcap_bias.toml` ended SIGNOFF PASS, with no DRC error, an LVS match, the start-up fault caught and this row on the extracted bias alone (bench/bias_cell.sp, the three tails and power-down switches of the preamplifiers as kit devices in the deck):
+
+| Corner | tt | ss_cold | ff_hot | ff_hot_low |
+|---|---|---|---|---|
+| bias_cell_start, ns (limit 800) | 49.2 | 81.1 | 34.1 | 41.9 |
+| tail current, uA | 20.83 | 16.18 | 27.29 | 24.82 |
+
+In the macro configuration the bias bench (`signoff sim signoff/gulcap.toml bias --corner C`, with the drawn preamplifiers) gave these figures before and after the bias's layout key was added:
+
+| Figure | tt, schematic with 10 fF on VBN | tt, extracted | ss_cold, schematic | ss_cold, extracted |
+|---|---|---|---|---|
+| start_ns (bias_start, limit 800) | 59.1 | 75.2 | 112.2 | 139.8 |
+| tail_ua | 20.33 | 19.99 | 14.39 | 14.14 |
+| ramp_err_pct (bias_ramp, limit 2) | 0.000098 | 0.00015 | 0 | 0.00014 |
+
+The start is slower on the extracted bias because M7 alone pulls up ST and its wiring, and the tail current is 1.7 % lower because of R1's extra contacts.
+With both the bias and the SR latch drawn, `signoff sim signoff/gulcap.toml offset --corner tt --samples 0` gave a systematic offset of 0.0201 mV, with the latch's trip point at 2.71 mV.
+
+### Start-up fault
+
+tests/faults/bias_startup_open.patch puts M9's drain on NB instead of PB, alike in the schematic and in the layout script, so LVS matches on the patched copy and every bench simulates the slip through the extraction.
+On a patched copy `signoff extract` matched and DRC was clean. The macro's bias bench at tt gave start_ns = 1400 (no start within the window, 0.004 uA of tail current) and ramp_err_pct = 4.8e5, and the cell's own bench gave 1400, 1400, 71.1 and 86.9 ns at tt, ss_cold, ff_hot and ff_hot_low, where leakage starts the core at 105 C.
+The fault stands in the macro configuration against bias_start and in the bias's own configuration against bias_cell_start.
+
+![Bias](layout_bias.png)
+
+## SR latch
+
+gulcap_srlatch is drawn by layout/gulcap_srlatch.tcl into build/layout/gulcap_srlatch.gds, 12.4 x 4.61 um (57.2 um2).
+It is one row of ten gate columns at a pitch of 1.2 um, each a poly line through an NMOS below and a PMOS above, in signal order from SB on the left to RB on the right. The right half is the left half's mirror image.
+
+| Column | 1 | 2 | 3, 4 | 5 | 6 | 7, 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|
+| Devices | M13, M14 | M15, M16 | M2, M4 and M1, M3 | M11, M12 | M9, M10 | M5, M7 and M6, M8 | M19, M20 | M17, M18 |
+| Gate | SB | SI | QBI, SL | QI | QBI | RL, QI | RI | RB |
+
+- Each gate is contacted on the cell's outer side of its poly, on one of three Metal2 tracks between the rows.
+- In each NAND the two NMOS join on Metal1 in the row (SN, RN), and so do the two PMOS drains, which drop from the outer column onto the output's track.
+- Every net but the cross-coupled pair lies on the same track as its mirror image. QI runs on the middle track and QBI on the top one.
+- Q and QB rise on Metal3 from the output straps in the middle to the top edge.
+
+| Port | Layer | Place |
+|---|---|---|
+| SB | Metal2 | left edge, lower track |
+| RB | Metal2 | right edge, lower track |
+| QB, Q | Metal3 | top edge, left and right of the axis |
+| VDDA, VSS | Metal1 | top and bottom rails |
+
+The cell holds all 20 devices of the schematic in one row, so it equals no kit cell. Kind analog does not run signoff's original check, so this was not checked by signoff.
+
+### Extracted latch
+
+SB and RB each carry 0.51 fF of wiring, with the same parts (0.31 fF to VSS, 0.11 fF to SI or RI), so the StrongARM's two outputs see the same load. QI carries 3.36 fF and QBI 2.92 fF, 1.21 fF of it between them, and Q and QB 1.20 fF each (`signoff extract signoff/gulcap_srlatch.toml gulcap_srlatch`).
+
+The row srlatch_hold takes bench/srlatch_hold.sp: an RB pulse clears the latch, an SB pulse sets it, Q is held high for 1.1 us with SB and RB idle, then an RB pulse resets it and Q is held low for 1.1 us. Q drives a kit inverter of drive 1 over 5 fF. The figure is the worst distance of Q from the rail it must hold, and a hold in which Q crosses half the supply counts as a lost state.
+The sequencer's input switches near VDD/2, 0.66 V at ff_hot, and the limit of 66 mV is a tenth of that.
+
+| Run | Corner | drop_mv (limit 66) | lost_states (limit 0) |
+|---|---|---|---|
+| `signoff run signoff/gulcap_srlatch.toml` (SIGNOFF PASS, no DRC error, LVS match) | ff_hot | 0.0137 | 0 |
+| `signoff sim signoff/gulcap_srlatch.toml srlatch_hold --corner C` | tt, ss_cold, ff_hot_low | 0.000125, 0.000009, 0.0144 | 0, 0, 0 |
+| the same with `--schematic` | ff_hot | 0.0137 | 0 |
+
+A first drawing put RB at the right end of the top track, and the latch's trip point in the offset bench moved from 2.76 to -3.49 mV at tt (failure notes). The mirrored drawing gives 2.71 mV, and a systematic offset of 0.0201 mV at tt, the same as with the schematic latch.
+
+![SR latch](layout_srlatch.png)
