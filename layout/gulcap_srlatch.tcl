@@ -138,7 +138,7 @@ foreach column {5 6} {
 # RAILS, TAPS AND WELL
 rect m1 $x_left [expr {$y_vss - 0.20}] $x_right [expr {$y_vss + 0.20}]
 rect m1 $x_left [expr {$y_vdd - 0.20}] $x_right [expr {$y_vdd + 0.20}]
-foreach column {1 4 7 9} {
+foreach column {1 4 6 9} {
     set x_tap [expr {$x($column) + $pitch / 2}]
     around psd $x_tap $y_vss 0.31 0.18
     around psc $x_tap $y_vss 0.08 0.08
