@@ -273,3 +273,17 @@ The sequencer's input switches near VDD/2, 0.66 V at ff_hot, and the limit of 66
 A first drawing put RB at the right end of the top track, and the latch's trip point in the offset bench moved from 2.76 to -3.49 mV at tt (failure notes). The mirrored drawing gives 2.71 mV, and a systematic offset of 0.0201 mV at tt, the same as with the schematic latch.
 
 ![SR latch](layout_srlatch.png)
+
+## Macro rows with the bias and the SR latch drawn
+
+With both cells' layout keys in signoff/gulcap.toml (the phase generator still a schematic), we ran these benches of the macro configuration on 2026-12-24, outside CI, against the clean-clone CI run of 2e03f3e where both cells were schematics:
+
+| Run | Figure | CI run of 2e03f3e | Drawn bias and SR latch |
+|---|---|---|---|
+| `signoff sim signoff/gulcap.toml pdcur --corner ff_hot` | ipd_ua (limit 2) | 1.465 | 1.464 |
+| `signoff sim signoff/gulcap.toml wake --corner ss_cold` | wake_us (limit 2) | 1.2184 | 1.2184 |
+| `signoff sim signoff/gulcap.toml power --corner tt` | power_uw (limit 200) | 87.257 | 85.778 |
+| `signoff sim signoff/gulcap.toml function --corner tt --samples 2 -j 2` | errors (limit 0) | 0 | 0, 0, with 15 judged evaluations each |
+| `signoff sim signoff/gulcap.toml offset --corner ff_hot_low --samples 0` | offset_mv | 0.0505 (open list, outside CI) | 0.0497, latch trip point 3.00 mV |
+
+Power falls with the tail current, which R1's extra contacts lower by 1.7 %.
