@@ -13,10 +13,10 @@ set gds_file [expr {[info exists env(GULCAP_GDS)] ? $env(GULCAP_GDS) : "build/la
 
 source layout/draw.tcl
 
-mos_cell latch_n sg13_lv_nmos $logic_w $length
-mos_cell latch_p sg13_lv_pmos $logic_w $length
-mos_cell latch_input_n sg13_lv_nmos $input_n_w $length
-mos_cell latch_output_p sg13_lv_pmos $output_p_w $length
+mos_cell srlatch_n sg13_lv_nmos $logic_w $length
+mos_cell srlatch_p sg13_lv_pmos $logic_w $length
+mos_cell srlatch_input_n sg13_lv_nmos $input_n_w $length
+mos_cell srlatch_output_p sg13_lv_pmos $output_p_w $length
 
 # PLACEMENT
 # Ten gate columns, each one poly line through an NMOS below and a PMOS above. The right half is the
@@ -81,8 +81,8 @@ new_cell gulcap_srlatch
 foreach column {1 2 9 10 5 6} gate {1 2 2 1 2 3} out {2 1 1 2 0 0} {
     set narrow [expr {$column in {1 2 9 10}}]
     set output [expr {$column in {5 6}}]
-    column $column [expr {$narrow ? "latch_input_n" : "latch_n"}] [expr {$narrow ? $input_n_w : $logic_w}] \
-        [expr {$output ? "latch_output_p" : "latch_p"}] [expr {$output ? $output_p_w : $logic_w}] \
+    column $column [expr {$narrow ? "srlatch_input_n" : "srlatch_n"}] [expr {$narrow ? $input_n_w : $logic_w}] \
+        [expr {$output ? "srlatch_output_p" : "srlatch_p"}] [expr {$output ? $output_p_w : $logic_w}] \
         $track($gate) VSS VDDA
     set x_n [expr {$x($column) + $side($column) * ($narrow ? $input_contact : $contact)}]
     rect m1 [expr {min($x_n, $x_out($column)) - 0.13}] $y_n [expr {max($x_n, $x_out($column)) + 0.13}] $y_p
@@ -96,8 +96,8 @@ foreach column {1 2 9 10 5 6} gate {1 2 2 1 2 3} out {2 1 1 2 0 0} {
 # output. The NMOS of each pair join on Metal1 in the row (SN, RN), and so do the PMOS drains, which
 # drop from the outer column onto the output's track.
 foreach outer {3 8} inner {4 7} gate_outer {3 2} gate_inner {1 1} out {2 3} {
-    column $outer latch_n $logic_w latch_p $logic_w $track($gate_outer) VSS VDDA
-    column $inner latch_n $logic_w latch_p $logic_w $track($gate_inner) - -
+    column $outer srlatch_n $logic_w srlatch_p $logic_w $track($gate_outer) VSS VDDA
+    column $inner srlatch_n $logic_w srlatch_p $logic_w $track($gate_inner) - -
     set x_drop $x_out($outer)
     set x_join $x_pad($inner)
     foreach y [list $y_n $y_p] {
