@@ -13,9 +13,9 @@ Rpd pd_s pd 1k
 
 * BIAS AND ITS LOADS
 * Each gulcap_pre holds an 8 um tail and a power-down switch on VBN. The tails' drains sit on the
-* pairs' common source, about 0.3 V up at tt.
+* pairs' common source, 0.26 V at tt (0.19 V at ss_cold, 0.35 V at ff_hot on the macro's bias bench).
 Xbias vbn pd vdda 0 gulcap_bias
-Vcs cs 0 0.3
+Vcs cs 0 0.26
 Vtail1 cs d1 0
 Xtail1 d1 vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 Xtail2 cs vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u

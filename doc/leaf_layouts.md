@@ -207,12 +207,12 @@ No bench probes an inner node of the bias, so NB, PB, ST and RS carry no label.
 
 The extraction of `signoff extract signoff/gulcap_bias.toml gulcap_bias` holds 73.4 fF of wiring. VBN carries 14.4 fF (4.9 fF of it to NB) against the 10 fF wire load that the schematic carried, and ST 6.7 fF. With ST's link at the left edge, as first drawn, ST carried 21.1 fF, 6.5 fF of it to VBN.
 
-`signoff run signoff/gulcap_bias.toml` ended SIGNOFF PASS, with no DRC error, an LVS match, the start-up fault caught and this row on the extracted bias alone (bench/bias_cell.sp, the three tails and power-down switches of the preamplifiers as kit devices in the deck):
+`signoff run signoff/gulcap_bias.toml` ended SIGNOFF PASS, with no DRC error, an LVS match, the start-up fault caught and this row on the extracted bias alone (bench/bias_cell.sp, the three tails and power-down switches of the preamplifiers as kit devices in the deck, their drains held at 0.26 V as on the pairs' common source at tt):
 
 | Corner | tt | ss_cold | ff_hot | ff_hot_low |
 |---|---|---|---|---|
 | bias_cell_start, ns (limit 800) | 49.2 | 81.1 | 34.1 | 41.9 |
-| tail current, uA | 20.83 | 16.18 | 27.29 | 24.82 |
+| tail current, uA | 20.13 | 15.55 | 26.52 | 24.10 |
 
 In the macro configuration the bias bench (`signoff sim signoff/gulcap.toml bias --corner C`, with the drawn preamplifiers) gave these figures before and after the bias's layout key was added:
 
