@@ -284,6 +284,7 @@ With both cells' layout keys in signoff/gulcap.toml (the phase generator still a
 | `signoff sim signoff/gulcap.toml wake --corner ss_cold` | wake_us (limit 2) | 1.2184 | 1.2184 |
 | `signoff sim signoff/gulcap.toml power --corner tt` | power_uw (limit 200) | 87.257 | 85.778 |
 | `signoff sim signoff/gulcap.toml function --corner tt --samples 2 -j 2` | errors (limit 0) | 0 | 0, 0, with 15 judged evaluations each |
+| `signoff sim signoff/gulcap.toml agree --corner tt --samples 2 -j 1` | dv_err_ratio (limit 1), sign_errors (limit 0) | 0.0196 and 0.0285, 0 | 0.0201 and 0.0282, 0 |
 | `signoff sim signoff/gulcap.toml offset --corner ff_hot_low --samples 0` | offset_mv | 0.0505 (open list, outside CI) | 0.0497, latch trip point 3.00 mV |
 
 Power falls with the tail current, which R1's extra contacts lower by 1.7 %.
