@@ -9,7 +9,7 @@
 set strip_l 11.0       ;# R1 as six series strips of 11 um, 66 um in all
 set strip_w 0.5
 set strip_pitch 1.10
-set cap_side 8.0       ;# C1
+set cap_side 8.0       ;# C1, filters the tails' kickback shared by the three stages
 
 set gds_file [expr {[info exists env(GULCAP_GDS)] ? $env(GULCAP_GDS) : "build/layout/gulcap_bias.gds"}]
 
@@ -111,16 +111,16 @@ proc device {cell type w l x y side drain gate source} {
     }
 }
 
-mos_cell bias_unit sg13_lv_nmos 2.0 0.25        ;# M1 and its dummy
-mos_cell bias_quad sg13_lv_nmos 8.0 0.25        ;# M2 (four units) and its dummy
-mos_cell bias_diode sg13_lv_nmos 2.5 0.5        ;# M6
-mos_cell bias_hold sg13_lv_nmos 1.0 0.5         ;# M8
-mos_cell bias_switch_n sg13_lv_nmos 0.3 0.13    ;# M9, M13, M14
-mos_cell bias_small_n sg13_lv_nmos 0.15 0.13    ;# M11, M15
-mos_cell bias_mirror sg13_lv_pmos 1.0 1.0       ;# M3, M4 and their dummies
-mos_cell bias_output sg13_lv_pmos 2.0 1.0       ;# M5
-mos_cell bias_switch_p sg13_lv_pmos 0.3 0.13    ;# M10, M12
-mos_cell bias_pullup sg13_lv_pmos 0.15 10.0     ;# M7
+mos_cell bias_unit sg13_lv_nmos 2.0 0.25        ;# M1, the unit at the pair's current density, and its dummy
+mos_cell bias_quad sg13_lv_nmos 8.0 0.25        ;# M2, four units in one device, and its dummy
+mos_cell bias_diode sg13_lv_nmos 2.5 0.5        ;# M6, sets 20 uA in each 8 um tail at tt
+mos_cell bias_hold sg13_lv_nmos 1.0 0.5         ;# M8, holds ST near VSS once the core runs
+mos_cell bias_switch_n sg13_lv_nmos 0.3 0.13    ;# M9, M13 and M14, minimum switches
+mos_cell bias_small_n sg13_lv_nmos 0.15 0.13    ;# M11 and M15, minimum logic
+mos_cell bias_mirror sg13_lv_pmos 1.0 1.0       ;# M3, M4 and their dummies, long for equal branch currents
+mos_cell bias_output sg13_lv_pmos 2.0 1.0       ;# M5, twice M3
+mos_cell bias_switch_p sg13_lv_pmos 0.3 0.13    ;# M10 and M12, minimum switches
+mos_cell bias_pullup sg13_lv_pmos 0.15 10.0     ;# M7, weak long pull-up, well under 1 uA
 device_cell bias_strip rppd [list w $strip_w l $strip_l bar 0 vias 0]
 device_cell bias_cap cap_cmim [list w $cap_side l $cap_side]
 
