@@ -222,6 +222,7 @@ In the macro configuration the bias bench (`signoff sim signoff/gulcap.toml bias
 | tail_ua | 20.33 | 19.99 | 14.39 | 14.14 |
 | ramp_err_pct (bias_ramp, limit 2) | 0.000098 | 0.00015 | 0 | 0.00014 |
 
+At ff_hot and ff_hot_low the same bench on the extracted bias gave start_ns = 49.1 and 57.9, tail_ua = 27.91 and 25.28, and ramp_err_pct under 0.0002.
 The start is slower on the extracted bias because M7 alone pulls up ST and its wiring, and the tail current is 1.7 % lower because of R1's extra contacts.
 With both the bias and the SR latch drawn, `signoff sim signoff/gulcap.toml offset --corner tt --samples 0` gave a systematic offset of 0.0201 mV, with the latch's trip point at 2.71 mV.
 
