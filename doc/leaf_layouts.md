@@ -192,7 +192,7 @@ Every device is one finger of its schematic width, drawn by the kit's generator.
 ### Matching
 
 - M3 and M4 lie in mirror image about M5 in the PMOS row, with a dummy of their size at each end. M1 lies beside M2 in the NMOS row, each with a dummy of its own size on its outer side. Every dummy has gate, source and drain on its rail.
-- The mirror devices are not split into interdigitated units, because the kit's model gives a narrow finger a different current per um than a wide one. In a plain ngspice run at tt on the schematic bias with three 8 um tails (outside signoff), M2 drawn as four 2 um units cut the tail current by 21 %, and M5 drawn as two 1 um units raised it by 4.6 %. The preamplifier's tail met the same effect (failure notes).
+- The mirror devices are not split into interdigitated units, because the kit's model gives a narrow finger a different current per um than a wide one. In a plain ngspice run at tt on the schematic bias with one 8 um tail (outside signoff), M2 drawn as four 2 um units cut the tail current by 21 %, and M5 drawn as two 1 um units raised it by 4.6 %. The preamplifier's tail met the same effect (failure notes).
 - R1 is six series strips of 11 um (66 um in all), joined alternately at the top and the bottom on Metal1, between two dummy strips whose heads are both on VSS. 11 um puts each contact's middle on the grid (failure notes, the load length). Each strip brings its own two contacts, about 70 Ohm each by the kit's model, so R1 is about 2 % above the schematic's single device.
 
 | Port | Layer | Place |
@@ -223,7 +223,7 @@ In the macro configuration the bias bench (`signoff sim signoff/gulcap.toml bias
 | ramp_err_pct (bias_ramp, limit 2) | 0.000098 | 0.00015 | 0 | 0.00014 |
 
 At ff_hot and ff_hot_low the same bench on the extracted bias gave start_ns = 49.1 and 57.9, tail_ua = 27.91 and 25.28, and ramp_err_pct under 0.0002.
-The start is slower on the extracted bias because M7 alone pulls up ST and its wiring, and the tail current is 1.7 % lower because of R1's extra contacts.
+The start is slower on the extracted bias mostly because M7 alone pulls up ST and its wiring (moving ST's link took the start at tt from 87.3 to 75.2 ns). The tail current is 1.7 % lower, close to the 2 % that R1's extra contacts add.
 With both the bias and the SR latch drawn, `signoff sim signoff/gulcap.toml offset --corner tt --samples 0` gave a systematic offset of 0.0201 mV, with the latch's trip point at 2.71 mV.
 
 ### Start-up fault
@@ -288,4 +288,4 @@ With both cells' layout keys in signoff/gulcap.toml (the phase generator still a
 | `signoff sim signoff/gulcap.toml agree --corner tt --samples 2 -j 1` | dv_err_ratio (limit 1), sign_errors (limit 0) | 0.0196 and 0.0285, 0 | 0.0201 and 0.0282, 0 |
 | `signoff sim signoff/gulcap.toml offset --corner ff_hot_low --samples 0` | offset_mv | 0.0505 (open list, outside CI) | 0.0497, latch trip point 3.00 mV |
 
-Power falls with the tail current, which R1's extra contacts lower by 1.7 %.
+Power falls with the tail current, which is 1.7 % lower on the extracted bias.
