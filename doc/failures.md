@@ -75,3 +75,5 @@ Figures in this section come from Magic extractions of the drawn array (capacita
 - **signoff read 391 ports for gulcap_array** ("xarray has 388 nodes") from the LVS netlist while it held the array's subcircuit as build/layout/gulcap_array_lvs.spice writes it, with its comments and a blank line after the port list. Written with its lines joined and without comments, it reads 388 ports and LVS matches.
 - **Clamp lines coupled tens of fF into each other.** The first drawing ran the right-hand risers 0.3 um apart for up to 200 um, and the extraction gave 27 fF from CL3 to CL2B and 36 fF from STROBE to CL3B, so CL3's release would have pulled stage 2's PMOS clamp gates down. The risers are now 2 um apart with a grounded Metal3 line between each two, the channel puts PD between CL2B and CL3 and VBN next to VCM, and the largest coupling between two phase lines is 12.4 fF (CL3 to its own complement), with 8.5 fF from PD to CL3 and 6.9 fF from CL3B to STROBE. DEC, which first ran next to SWAP and the VCM loop (30 fF and 23 fF), runs innermost with a grounded line between it and CLK.
 - **The top channel line saw one spine more than the other.** Without mismatch the extraction gave STROBE, then on the top but one place, 0.0117 fF to TA against 0.0012 fF to TB, because VBN, the top line, did not cross TA, which left STROBE the top line there. Every place now has its strip under both spines whether or not a line runs there, VBN runs as far before TA as after TB, a grounded guard line runs above the top place, and each phase line has the same coupling to TA and TB within 0.0001 fF except RST and RSTB (0.048 against 0.040 fF and 0.088 against 0.087 fF), which are released while every clamp is still closed.
+- **The first SR latch drawing loaded the StrongARM's outputs unequally.** SB entered at the left edge on the lowest track, while RB ran from column 9 to the right edge on the top track over the last inverter, so RB carried 1.02 fF of wiring (0.42 fF of it to RL) against 0.51 fF on SB. The StrongARM's trip point in the offset bench at tt moved from 2.76 to -3.49 mV, and the systematic offset from 0.0201 to -0.0258 mV. The right half of the cell is now the left half's mirror image, SB and RB carry 0.51 fF each, and the trip point is 2.71 mV.
+- **The bias's start-up node was drawn long.** With every Metal3 link at the cell's left edge, ST ran on three tracks across the whole cell to M7 at the right end of the PMOS row and carried 21.1 fF, 6.5 fF of it to VBN, which M7 alone pulls up. The bias bench at tt started in 87.3 ns against 59.1 ns on the schematic. ST's link now lies beside the start-up devices, ST carries 6.7 fF, and the start takes 75.2 ns.
