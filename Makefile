@@ -71,7 +71,10 @@ LEAF_GDS := $(patsubst layout/%.tcl,build/layout/%.gds,$(LEAF_SCRIPTS))
 layout: build/layout/gulcap_array.gds build/layout/gulcap_array_lvs.spice $(LEAF_GDS) \
 	build/layout/gulcap_core.gds build/layout/gulcap_core_lvs.spice build/layout/gulcap_core.lef
 
-build/layout/gulcap_array.gds: layout/gulcap_array.tcl layout/draw.tcl layout/twin_placement.txt
+# The unit is drawn by layout/unit.tcl for the array and for its own GDS, which the leaf rule writes
+build/layout/gulcap_unit.gds: layout/unit.tcl
+
+build/layout/gulcap_array.gds: layout/gulcap_array.tcl layout/draw.tcl layout/unit.tcl layout/twin_placement.txt
 	@mkdir -p $(dir $@)
 	@rm -f $@
 	GULCAP_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/gulcap_array.tcl </dev/null >build/layout/magic.log 2>&1
