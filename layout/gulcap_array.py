@@ -70,7 +70,7 @@ def array_lines(places):
 
 
 def unit_lines(path):
-    """The unit's subcircuit from xschem's netlist, without its estimated wire load."""
+    """The unit's subcircuit from xschem's netlist."""
     if not path.exists():
         sys.exit(f"{path} is missing: build the netlists first")
     text = path.read_text()
@@ -80,8 +80,6 @@ def unit_lines(path):
     out = [f".subckt {body[1].strip()}"]
     for line in body[2].splitlines():
         if not line.strip() or line.startswith("*"):
-            continue
-        if "cparasitic" in line:
             continue
         out.append(line)
     out.append(".ends gulcap_unit")
@@ -94,7 +92,7 @@ def main():
     header = f"* Written by layout/gulcap_array.py from {source}. Edit those, not this file."
     OUTPUT.write_text("\n".join([header] + array_lines(places)) + "\n")
 
-    # The schematic for LVS carries its own unit, without the unit's estimated wire load
+    # The schematic for LVS carries its own unit
     LVS_OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     header = f"* Written by layout/gulcap_array.py from {source} and {UNIT_NETLIST.relative_to(ROOT)}."
     LVS_OUTPUT.write_text("\n".join([header] + unit_lines(UNIT_NETLIST) + [""] + array_lines(places)) + "\n")

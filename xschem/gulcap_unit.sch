@@ -13,8 +13,6 @@ T {0.3/0.13: pulls DRV up within a few ns} 460 -170 0 0 0.15 0.15 {}
 T {0.3/0.13: passes the high level, off while floating} 460 -60 0 0 0.15 0.15 {}
 T {0.15/0.13: passes the low level, off while floating} 460 110 0 0 0.15 0.15 {}
 T {0.15/0.13: pulls DRV down, and holds it at VSS while the plate floats} 460 220 0 0 0.15 0.15 {}
-T {WIRE LOAD} 0 180 0 0 0.3 0.3 {}
-T {bottom plate: Metal5 enclosure, via stack and neighbours} 0 220 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -100 0 0 {name=p1 lab=TOP}
 C {devices/ipin.sym} -200 -60 0 0 {name=p2 lab=EN}
 C {devices/ipin.sym} -200 -20 0 0 {name=p3 lab=EN_N}
@@ -34,7 +32,6 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 210 0 0 {name=M4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cpara.sym} 40 280 0 0 {name=C2 model=cparasitic C=1.0f spiceprefix=X}
 C {devices/lab_pin.sym} 40 -30 0 0 {name=l1 lab=TOP}
 C {devices/lab_pin.sym} 40 30 0 0 {name=l2 lab=BOT}
 C {devices/lab_pin.sym} 420 -210 0 0 {name=l3 lab=VDDA}
@@ -53,5 +50,3 @@ C {devices/lab_pin.sym} 420 180 0 0 {name=l15 lab=DRV}
 C {devices/lab_pin.sym} 380 210 0 0 {name=l16 lab=D_N}
 C {devices/lab_pin.sym} 420 240 0 0 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 420 210 0 0 {name=l18 lab=VSS}
-C {devices/lab_pin.sym} 40 250 0 0 {name=l19 lab=BOT}
-C {devices/lab_pin.sym} 40 310 0 0 {name=l20 lab=VSS}
