@@ -50,14 +50,15 @@ xbias vbn pd vdda 0 gulcap_bias
 
 * UNIT CALIBRATION
 * A spare unit loads a 2 fF bench capacitor. The top-plate step gives C_u when the bottom plate swings
-* by VDD, and C_u in series with C_b when the floating bottom plate follows a 0.2 V step on the capacitor.
+* by VDD, the whole top-plate load when the capacitor steps by 0.2 V with the bottom plate held, and C_u
+* in series with C_b when the floating bottom plate follows a second 0.2 V step.
 xcal calt calen calen_n cald_n vdda 0 gulcap_unit
 Ccal calt cals 2f
-Vcals cals 0 pwl(0 0 100n 0 100.5n 0.2)
+Vcals cals 0 pwl(0 0 100n 0 100.5n 0.2 180n 0.2 180.5n 0.4)
 Rcal calt vcm 100G
-Vcalen calen_src 0 pwl(0 {vdd} 80n {vdd} 80.5n 0)
+Vcalen calen_src 0 pwl(0 {vdd} 140n {vdd} 140.5n 0)
 Rcalen calen_src calen 1k
-Vcalen_n calen_n_src 0 pwl(0 0 80n 0 80.5n {vdd})
+Vcalen_n calen_n_src 0 pwl(0 0 140n 0 140.5n {vdd})
 Rcalen_n calen_n_src calen_n 1k
 Vcald_n cald_n_src 0 pwl(0 {vdd} 20n {vdd} 20.5n 0 60n 0 60.5n {vdd})
 Rcald_n cald_n_src cald_n 1k
@@ -69,19 +70,28 @@ save v(ta) v(tb) v(calt)
 tran 2n $&stop 0 10n
 
 * UNIT AND BOTTOM PLATE
+* The drawn unit's top plate has its own capacitance to ground (C_top), which the held-plate step takes
+* out: without it C_u read about a fifth low and C_b more than twice too high.
 let cref = 2e-15
 let t15 = 1e9
 let t55 = 1e9
 let t95 = 1e9
 let t135 = 1e9
+let t175 = 1e9
+let t215 = 1e9
 meas tran t15 find v(calt) at=15n
 meas tran t55 find v(calt) at=55n
 meas tran t95 find v(calt) at=95n
 meas tran t135 find v(calt) at=135n
+meas tran t175 find v(calt) at=175n
+meas tran t215 find v(calt) at=215n
 let unitstep = t55 - t15
-let seriesstep = t135 - t95
-let cunit = cref * unitstep / (vdd - unitstep)
-let cseries = cref * (0.2 - seriesstep) / seriesstep
+let heldstep = t135 - t95
+let seriesstep = t215 - t175
+let cload = cref * 0.2 / heldstep
+let cunit = cload * unitstep / vdd
+let ctop = cload - cref - cunit
+let cseries = cref * 0.2 / seriesstep - cref - ctop
 let cbottom = cunit * cseries / (cunit - cseries)
 
 * STEPS ACROSS THE SWAP
@@ -123,12 +133,14 @@ let ratio = (ctotal - 16 * cunit) / (16 * cunit)
 let dv_max_mv = worst * 1e3
 let cu_ff = cunit * 1e15
 let cb_ff = cbottom * 1e15
+let ctop_ff = ctop * 1e15
 let g_step_mv = gstep * 1e3
-if failed = 0 & abs(t15) < 1e8 & abs(t55) < 1e8 & abs(t95) < 1e8 & abs(t135) < 1e8
+if failed = 0 & abs(t15) < 1e8 & abs(t55) < 1e8 & abs(t95) < 1e8 & abs(t135) < 1e8 & abs(t175) < 1e8 & abs(t215) < 1e8
   echo "dv_max_mv = $&dv_max_mv"
   echo "r_ratio = $&ratio"
   echo "cu_ff = $&cu_ff"
   echo "cb_ff = $&cb_ff"
+  echo "ctop_ff = $&ctop_ff"
   echo "g_step_mv = $&g_step_mv"
 else
   echo "sysdv: $&failed measurements failed"

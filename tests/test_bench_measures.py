@@ -23,8 +23,10 @@ def plate_steps(period, at, back, moves, rest=0.6):
 
 def sysdv_run(tmp_path, bench, steps_a, steps_b, stop=480e-9):
     csparams = {"vdd": 1.2, "challenges": 2, "period": 160e-9, "before": 48e-9, "after": 145e-9, "stop": stop}
-    # C_u = C_b = 2 fF against the 2 fF bench capacitor: unit step VDD/2, series step 0.2 * 2/3 V
-    calt = steps(0.6, [(30e-9, 1.2), (80e-9, 0.6), (110e-9, 0.6 + 0.2 * 2 / 3)])
+    # C_u = C_b = 2 fF and 1 fF from the top plate to ground against the 2 fF bench capacitor: unit step
+    # 2/5 VDD, held-plate step 0.2 * 2/5 V, series step 0.2 * 2/4 V
+    calt = steps(0.6, [(30e-9, 0.6 + 1.2 * 2 / 5), (80e-9, 0.6), (110e-9, 0.6 + 0.2 * 2 / 5),
+                       (190e-9, 0.6 + 0.2 * 2 / 5 + 0.2 * 2 / 4)])
     voltages = {"ta": plate_steps(160e-9, 100e-9, 155e-9, steps_a), "tb": plate_steps(160e-9, 100e-9, 155e-9, steps_b), "calt": calt}
     return run(tmp_path, bench, csparams, voltages)
 
@@ -45,6 +47,7 @@ def test_sysdv_worst_step_and_ratio(tmp_path, bench, larger):
         assert figure(text, "r_ratio") == pytest.approx(3, rel=1e-6)
         assert figure(text, "cu_ff") == pytest.approx(2, rel=1e-6)
         assert figure(text, "cb_ff") == pytest.approx(2, rel=1e-5)
+        assert figure(text, "ctop_ff") == pytest.approx(1, rel=1e-5)
     else:
         assert figure(text, "g_step_b_mv") == pytest.approx(120, rel=1e-6)
 
