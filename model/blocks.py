@@ -43,7 +43,8 @@ def corner_header(text, seed=None, vdd=None, temp=None, mismatch=False):
         if mismatch and len(words) == 3 and words[0].lower() == ".lib" and not words[2].startswith("dio"):
             line = f"{words[0]} {words[1]} {words[2]}_mismatch"
         elif seed is not None and line.lower().startswith(".option seed"):
-            line = f".option seed={seed}"
+            # The configuration's options share this line, so only the seed is replaced
+            line = re.sub(r"(?i)seed=\S+", f"seed={seed}", line, count=1)
         elif temp is not None and line.lower().startswith(".temp"):
             line = f".temp {temp:g}"
         elif vdd is not None and line.lower().startswith(".param vdd"):

@@ -30,6 +30,11 @@ def test_header_takes_mismatch_seed_and_conditions():
     assert plain == HEADER
 
 
+def test_header_keeps_the_options_beside_the_seed():
+    header = blocks.corner_header(HEADER.replace(".option seed=1", ".option seed=1 rshunt=1e14 pivtol=1e-20"), seed=15)
+    assert ".option seed=15 rshunt=1e14 pivtol=1e-20\n" in header
+
+
 def test_header_without_a_seed_fails():
     with pytest.raises(blocks.SimulationError):
         blocks.corner_header(HEADER.replace(".option seed=1\n", ""), seed=3, mismatch=True)
