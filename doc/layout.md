@@ -2,17 +2,40 @@
 
 The two 64-unit arrays are drawn by one Magic script, layout/gulcap_array.tcl, which `make layout` runs into build/layout/gulcap_array.gds.
 The twin order comes from layout/twin_placement.txt, which layout/gulcap_array.py also reads to write spice/gulcap_array.spice and the LVS schematic build/layout/gulcap_array_lvs.spice.
-The LVS schematic carries the unit's subcircuit from xschem's netlist without its estimated bottom-plate wire load, since the drawing replaces it.
+The LVS schematic carries the unit's subcircuit from xschem's netlist.
 
 ## Unit
 
 Each unit is a cap_cmim of 1.15 x 1.15 um with its four-device driver under its own Metal5 bottom plate (3.3 x 2.72 um).
-The devices come from Magic's sg13g2 generators with the sizes set at the top of the script, so a change of the unit's devices is made there.
+The devices come from Magic's sg13g2 generators with the sizes set at the top of layout/unit.tcl, which draws the unit for the array's script and for the unit's own, so a change of the unit's devices is made there.
 M1 and M4 form the inverter on D_N that drives DRV, and M2 and M3 the transmission gate from DRV to the plate, as in xschem/gulcap_unit.sch.
 The plate is reached by a via stack at its side, at least 0.81 um from the capacitor, because Magic's rules keep Via4 away from a MIM.
 The TopVia1 contact is drawn over the whole capacitor, since the generator's contact leaves no room for a via in so small a MIM.
 The VDDA and VSS rails (Metal1) and the taps lie under the plate's edges and run along the row.
 D_N and EN leave the unit on Metal2 and EN_N on Metal3, all at the edge that faces the channel of the twin row.
+
+The unit is also written alone, by layout/gulcap_unit.tcl into build/layout/gulcap_unit.gds, because the spare unit of the macro's sysdv bench instantiates gulcap_unit by itself and would otherwise simulate its schematic.
+Both scripts draw it with the same code (layout/unit.tcl), and the array's GDS stayed the same shape for shape (XOR of every layer, flattened) with the same LVS netlist.
+The cell alone carries its six ports: TOP on TopMetal1 over the capacitor, EN, EN_N and D_N where the drive wires leave its bottom edge, and VDDA and VSS on the rails.
+It also carries the 1.64 um piece of the comb finger that crosses it in the array, which adds 0.13 fF from the top plate to the bottom plate (0.33 fF with it, 0.20 fF without, `signoff extract signoff/gulcap.toml gulcap_unit`), as a unit in the array sees.
+The unit has no DRC error in the kit's deck and matches its schematic (5 devices, 6 ports), from signoff's drc and lvs checks on a scratch analog configuration that lists the unit alone, because the macro configuration is of kind models and runs no drawn checks.
+Its schematic lost its 1 fF bottom-plate wire load, since the drawing replaces it.
+It has none of the array's fences, guards and shields, so its C_b is about 0.7 fF below that of a unit in the array (C_b about 2.05 fF, Whole array below).
+
+The sysdv figures on the drawn unit come from `signoff sim signoff/gulcap.toml sysdv --corner tt,ss_cold --samples 0 -j 2` (2026-12-24, extracted array, reset cells, first stage and unit, schematic bias). C_u includes the finger's part, and C_top is the top plate's own load to ground, which the calibration now reads and leaves out.
+
+| Figure | tt, drawn unit | ss_cold, drawn unit | ss_cold, schematic unit (last CI run) |
+|---|---|---|---|
+| C_u (cu_ff) | 2.488 fF | 2.687 fF | 2.365 fF |
+| C_b (cb_ff) | 1.344 fF | 1.349 fF | 1.483 fF, of which 1.1 fF estimated wire load |
+| C_top (ctop_ff) | 0.449 fF | 0.450 fF | |
+| r (r_ratio) | 3.820 | 3.586 | 3.586 |
+| sys_dv (dv_max_mv) | 0.0765 mV | 0.0745 mV | 0.0745 mV |
+
+r and sys_dv do not depend on the spare unit, since C_u cancels in r, and they are the CI figures.
+C_u at tt agrees with the mean unit charge of 2.49 fF on the extracted array (agreement notes).
+With `--schematic` at ss_cold the new calibration gives C_u = 2.362 fF, C_b = 0.387 fF (junctions only) and C_top = -0.003 fF.
+The model does not instantiate gulcap_unit, and its run at tt (`GULCAP_MODEL_JOBS=2 signoff sim signoff/gulcap.toml model --corner tt`, same day) gave inter_hd 49.96 %, intra_hd 0.036 %, stable 77.8 % and a unit sigma of 0.890 % on its 512 cap_cmim units (model notes).
 
 ## Array
 
