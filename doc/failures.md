@@ -78,4 +78,4 @@ Figures in this section come from Magic extractions of the drawn array (capacita
 - **The first SR latch drawing loaded the StrongARM's outputs unequally.** SB entered at the left edge on the lowest track, while RB ran from column 9 to the right edge on the top track over the last inverter, so RB carried 1.02 fF of wiring (0.42 fF of it to RL) against 0.51 fF on SB. The StrongARM's trip point in the offset bench at tt moved from 2.76 to -3.49 mV, and the systematic offset from 0.0201 to -0.0258 mV. The right half of the cell is now the left half's mirror image, SB and RB carry 0.51 fF each, and the trip point is 2.71 mV.
 - **The bias's start-up node was drawn long.** With every Metal3 link at the cell's left edge, ST ran on three tracks across the whole cell to M7 at the right end of the PMOS row and carried 21.1 fF, 6.5 fF of it to VBN, which M7 alone pulls up. The bias bench at tt started in 87.3 ns against 59.1 ns on the schematic. ST's link now lies beside the start-up devices, ST carries 6.7 fF, and the start takes 75.2 ns.
 - **sysdv read the drawn spare unit's C_u a fifth low and its C_b 2.6 times too high.** The calibration took the top-plate node as the bench capacitor and C_u alone, which held for the schematic unit. The drawn unit carries the piece of the comb finger over it, and with it 0.45 fF from its top plate to ground, so at ss_cold C_u read 2.19 fF and C_b 3.50 fF against 2.69 and 1.35 fF. A third step, on the bench capacitor with the bottom plate held, now reads the whole top-plate load and takes it out. The schematic unit still reads 2.362 fF against 2.365 fF before (layout notes, Unit).
-- **A model run at tt stopped on offset seed 15** with "Timestep too small" at 91 ns (trouble reported at vcm), the same deck every time. The model put its own `.option seed=N` line in place of the corner header's, which also carries the configuration's options, so every run with a seed had lost rshunt=1e14 and pivtol=1e-20. The deck ran through with either of them back. Only the seed is replaced now.
+- **A model run at tt stopped on offset seed 15** with "Timestep too small" at 91 ns (trouble reported at vcm), the same deck every time, while the bias and SR latch were still schematics. The model put its own `.option seed=N` line in place of the corner header's, which also carries the configuration's options, so every run with a seed had lost rshunt=1e14 and pivtol=1e-20. The deck ran through with either of them back, and with the drawn bias and SR latch it also runs without them. Only the seed is replaced now.

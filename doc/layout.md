@@ -22,20 +22,20 @@ The unit has no DRC error in the kit's deck and matches its schematic (5 devices
 Its schematic lost its 1 fF bottom-plate wire load, since the drawing replaces it.
 It has none of the array's fences, guards and shields, so its C_b is about 0.7 fF below that of a unit in the array (C_b about 2.05 fF, Whole array below).
 
-The sysdv figures on the drawn unit come from `signoff sim signoff/gulcap.toml sysdv --corner tt,ss_cold --samples 0 -j 2` (2026-12-24, extracted array, reset cells, first stage and unit, schematic bias). C_u includes the finger's part, and C_top is the top plate's own load to ground, which the calibration now reads and leaves out.
+The sysdv figures on the drawn unit come from `signoff sim signoff/gulcap.toml sysdv --corner tt,ss_cold --samples 0 -j 2` (2026-12-24, every cell of the bench extracted). C_u includes the finger's part, and C_top is the top plate's own load to ground, which the calibration now reads and leaves out.
 
 | Figure | tt, drawn unit | ss_cold, drawn unit | ss_cold, schematic unit (last CI run) |
 |---|---|---|---|
 | C_u (cu_ff) | 2.488 fF | 2.687 fF | 2.365 fF |
 | C_b (cb_ff) | 1.344 fF | 1.349 fF | 1.483 fF, of which 1.1 fF estimated wire load |
 | C_top (ctop_ff) | 0.449 fF | 0.450 fF | |
-| r (r_ratio) | 3.820 | 3.586 | 3.586 |
-| sys_dv (dv_max_mv) | 0.0765 mV | 0.0745 mV | 0.0745 mV |
+| r (r_ratio) | 3.819 | 3.585 | 3.586 |
+| sys_dv (dv_max_mv) | 0.0764 mV | 0.0745 mV | 0.0745 mV |
 
-r and sys_dv do not depend on the spare unit, since C_u cancels in r, and they are the CI figures.
+r and sys_dv do not depend on the spare unit, since C_u cancels in r. The last CI run was made before the bias and SR latch were drawn.
 C_u at tt agrees with the mean unit charge of 2.49 fF on the extracted array (agreement notes).
 With `--schematic` at ss_cold the new calibration gives C_u = 2.362 fF, C_b = 0.387 fF (junctions only) and C_top = -0.003 fF.
-The model does not instantiate gulcap_unit, and its run at tt (`GULCAP_MODEL_JOBS=2 signoff sim signoff/gulcap.toml model --corner tt`, same day) gave inter_hd 49.96 %, intra_hd 0.036 %, stable 77.8 % and a unit sigma of 0.890 % on its 512 cap_cmim units (model notes).
+The model does not instantiate gulcap_unit, and its run at tt (`GULCAP_MODEL_JOBS=2 signoff sim signoff/gulcap.toml model --corner tt`, same day) gave inter_hd 49.96 %, intra_hd 0.035 %, stable 77.7 % and a unit sigma of 0.890 % on its 512 cap_cmim units (model notes).
 
 ## Array
 

@@ -147,8 +147,8 @@ With gulcap_tgrst, gulcap_pre and gulcap_strongarm drawn, the block runs simulat
 inter_hd falls to 48.98 % at ff_hot_low (49.95 % before). The drawn StrongARM trips at about +3 mV without mismatch, and the chain's gain of 60 leaves about 0.05 mV of it at the input, shared by every die, which biases the bits towards one value (leaf layout notes). Whether it accounts for the whole fall was not checked.
 The runs took about a quarter more CPU time than before the preamplifier was drawn. At tt the 40 offset runs took about 490 s of the roughly 840 s of run time (sums of each run's wall time from the run folders' file times, three at once on the loaded machine), the 24 drift runs 178 s and the 40 latch searches 147 s.
 
-With the phase generator and the unit drawn as well, and with the seeded runs keeping the configuration's spice options, `GULCAP_MODEL_JOBS=2 signoff sim signoff/gulcap.toml model --corner tt` (2026-12-24) gave inter_hd 49.96 %, intra_hd 0.036 % and stable 77.8 %, with C_u = 2.168 fF and sigma_u = 0.890 % from the 512 units, a chain gain of 133 and an offset sigma of 0.054 mV at the corner. It took 184 s of wall time and 349 s of CPU time in its ngspice runs.
-Without the options the same run stopped on offset seed 15 (failure notes), so the change from the phase generator's run at tt (intra_hd 0.0375 %, leaf layout notes) was not split between the drawing and the options.
+With the phase generator, bias, SR latch and unit drawn as well, and with the seeded runs keeping the configuration's spice options, `GULCAP_MODEL_JOBS=2 signoff sim signoff/gulcap.toml model --corner tt` (2026-12-24) gave inter_hd 49.96 %, intra_hd 0.035 % and stable 77.7 %, with C_u = 2.168 fF and sigma_u = 0.890 % from the 512 units, a chain gain of 128 and an offset sigma of 0.055 mV at the corner. It took 182 s of wall time and 351 s of CPU time in its ngspice runs.
+Before the bias and SR latch were drawn, the same run without the options stopped on offset seed 15 (failure notes), and with them it gave inter_hd 49.96 %, intra_hd 0.036 % and stable 77.8 %. How much of the change from the phase generator's run at tt (intra_hd 0.0375 %, leaf layout notes) comes from the options was not separated.
 No model run instantiates gulcap_unit, so its layout key changes none of these figures.
 
 The model's units are bare cap_cmim of 2.168 fF at tt, while a drawn unit gives 2.488 fF with the comb finger over its plate (layout notes, Unit), and the finger's part carries no mismatch. Because r is read by charge sharing on the drawn units, the model's signal is then about 15 % too high (2.488 / 2.168), which is not corrected yet.
