@@ -5,7 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from sysdv_drive import TWINS, fail, read_challenges  # noqa: E402
 
-PER_RUN = 8
+PER_RUN = 4
 SOURCE_OHMS = "1k"
 
 # CHALLENGE TIMING

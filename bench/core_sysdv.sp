@@ -1,4 +1,4 @@
-Gulcap systematic differential step of the drawn core, 8 of the 32 sysdv challenges a run
+Gulcap systematic differential step of the drawn core, 4 of the 32 sysdv challenges a run
 .include ../spice/gulcap_comp.spice
 .include ../spice/gulcap_core.spice
 .include ../build/bench/core_drive.spice

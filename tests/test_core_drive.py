@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "bench" / "core_drive.py"
 CASES = ROOT / "tests" / "cases" / "sysdv_challenges.txt"
 PERIOD = 400e-9
-PER_RUN = 8
+PER_RUN = 4
 
 
 def run(cases, output):
@@ -49,7 +49,7 @@ def deck(tmp_path_factory):
 
 
 def test_every_challenge_runs_once_in_its_part(deck):
-    assert "challenges=8" in deck
+    assert "challenges=4" in deck
     for k, (g_set, v_set) in enumerate(challenges()):
         part, slot = divmod(k, PER_RUN)
         for twin in range(64):
