@@ -12,7 +12,7 @@ COSIM := $(foreach c,$(CHALLENGES),build/cosim/$(c)/gulcap_seq_cosim.so)
 GUARD := build/osdi/gulcap_step_guard.osdi
 WRAPPER := bench/cosim/gulcap_seq_cosim.v
 
-.PHONY: all cards netlists cosim guard drives layout logic-bench flow run drift test crossings noise clean
+.PHONY: all cards netlists cosim guard drives layout pins logic-bench flow run drift test crossings noise clean
 
 all: cards netlists cosim guard drives layout
 
@@ -107,9 +107,9 @@ build/layout/gulcap_core_lvs.spice: layout/gulcap_core_lvs.py spice/gulcap_core.
 		build/layout/gulcap_array_lvs.spice $(CORE_NETLISTS)
 	python3 layout/gulcap_core_lvs.py
 
-# The datasheet's pin and size table of the core, committed in doc/
-doc/core_pins.md: build/layout/gulcap_core.lef layout/lef_table.py
-	python3 layout/lef_table.py $< $@
+# The datasheet's core pin table, written from the LEF into its marked block
+pins: build/layout/gulcap_core.lef layout/lef_table.py
+	python3 layout/lef_table.py $< doc/datasheet.md
 
 build/layout/gulcap_array_lvs.spice: layout/gulcap_array.py layout/twin_placement.txt build/netlist/gulcap_unit.spice
 	python3 layout/gulcap_array.py

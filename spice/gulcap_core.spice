@@ -53,9 +53,8 @@ xcomp TA TB VCM CL1 CL1B CL2 CL2B CL3 CL3B STROBE PD DEC VDDA VSS gulcap_comp
 xphase CLK EVAL PD RST RSTB CL1 CL1B CL2 CL2B CL3 CL3B SWAP STROBE VDDA VSS gulcap_phase
 
 * WIRE LOADS
-* phase lines run across the comparator, about 10 um of Metal2 each
-xwireRST RST VSS cparasitic c=2f
-xwireRSTB RSTB VSS cparasitic c=2f
-xwireSTROBE STROBE VSS cparasitic c=2f
-xwireSWAP SWAP VSS cparasitic c=2f
+* as extracted in the drawn core, less the cells' own wiring (STROBE's route is in gulcap_comp)
+xwireRST RST VSS cparasitic c=15f
+xwireRSTB RSTB VSS cparasitic c=17f
+xwireSWAP SWAP VSS cparasitic c=30f
 .ends gulcap_core

@@ -54,7 +54,7 @@ Columns are 0.5 um apart, 96 on each side.
 CLK, EVAL, PD and SWAP come up the left edge on Metal4 to the phase generator's inputs, and DEC runs innermost from the SR latch, with a grounded line between it and CLK.
 The ring's three loops each run on down their left side to the bottom edge as their ports.
 TA and TB are labelled on their TopMetal1 routes, inside the core.
-The pins, as the LEF gives them, are listed in the gulcap_core pins table, which layout/lef_table.py writes from build/layout/gulcap_core.lef (`make doc/core_pins.md`).
+The pins, as the LEF gives them, are listed in the datasheet (Analog core outline), whose table layout/lef_table.py writes from build/layout/gulcap_core.lef (`make pins`).
 
 The phase lines, VBN, the stage outputs and the StrongARM's outputs are labelled in the top cell, so that a bench can still probe them on a patched copy.
 
@@ -117,3 +117,22 @@ The same throwaway deck, run on to 450 ns after the clock edge on the healthy co
 | ss_cold | 1.6 ns | 27.4 ns | 53.4 ns | 79.2 ns | 105.5 ns | 233.0 ns |
 
 The decision itself and DEC were not read.
+
+## Route loads in the macro's benches
+
+The macro's benches still join the extracted leaves through spice/gulcap_comp.spice and spice/gulcap_core.spice, and the wire loads there now hold the routes as this extraction gives them, less each leaf's own wiring on the same net (`signoff extract` of the core and of each leaf's own configuration, 2026-12-24).
+
+| Net | Route | Former estimate |
+|---|---|---|
+| O1P, O1N, O2P, O2N | 2.3 fF | 1.5 fF |
+| O3P, O3N, LP, LN | 1.2 fF | 2 fF and 1 fF |
+| VBN | 48 fF | 5 fF |
+| DEC | 48 fF | 3 fF |
+| CL1, CL1B | 31, 37 fF | 2 fF |
+| CL2, CL2B | 43, 46 fF | 2 fF |
+| CL3, CL3B | 51, 53 fF | 2 fF |
+| STROBE | 43 fF | 2 fF |
+| RST, RSTB | 15, 17 fF | 2 fF |
+| SWAP | 30 fF | 2 fF |
+
+With these loads the macro's offset bench without mismatch gave 0.0188, 0.0112, 0.0268 and 0.0426 mV at tt, ss_cold, ff_hot and ff_hot_low (`signoff sim signoff/gulcap.toml offset --samples 0`, 2026-12-24), against 0.0201, 0.0115, 0.0309 and 0.0497 mV with the former estimates. A STROBE load of 43 fF alone slows the strobe's edge from 0.41 to 0.63 ns at tt, as in the core, and moves the StrongARM's trip point from 2.71 to 2.51 mV, so the core's larger trip point (4.1 mV) does not come from the strobe's edge. Nor does DEC's load (2.71 mV with 48 fF on DEC).
