@@ -141,6 +141,12 @@ The decks that start from an operating point ran about three times slower at ss_
 
 The wake deck starts from zero with uic and gained nothing. The option is now in the macro's, the array's and the core's configurations.
 
+## Attempt 7: the drawn core's runs
+
+The core's own configuration simulates the whole extracted core: 3,662 equations and about 54,000 matrix entries, with 13,321 capacitors. With the sparse solver a factorization took about 16 ms, which was two thirds of the run time, and a sysdv run of eight challenges took 9 min 13 s at tt (553 s) and the offset run 7 min 12 s, against 2 min 21 s and 1 min 46 s for the same decks on the schematic core. KLU factors the same matrix in about a quarter of the time, and found the operating point only with shunts of 1 pS on every node (with 10 fS it reported a singular matrix and failed every stepping). The core's configuration uses KLU with 1 pS shunts: the offset at tt moved from 0.037119 to 0.037003 mV, and sys_dv of the first eight challenges at tt from 0.070845 to 0.071061 mV, while the runs took 2 min 47 s and 3 min 38 s. sysdv is split into eight runs of four challenges (about 107 s each at ss_cold and ff_hot, 2026-12-24).
+
+Running each challenge alone from the parked state and stopping it as STROBE starts to rise, so that no decision is simulated, took about 40 s a challenge at tt against 27 s in one continuous run, because each challenge needs its own operating point of the whole core. It was not taken.
+
 ## Outcome
 
 Met: within 30 minutes, with no run over 5 minutes, in the runs of 9e272a8 and 24117ae. The margin of a single run was 45 s and 62 s of wall time on this machine.
