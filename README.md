@@ -177,12 +177,12 @@ CI runs .ci/run, which installs the Python packages, builds everything from sour
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells (gulcap_unit, gulcap_tgrst, gulcap_pre, gulcap_strongarm, gulcap_srlatch, gulcap_bias, gulcap_phase) |
-| layout/ | the array's placement file and Magic script (gulcap_array.tcl), the Magic scripts of the drawn leaves (gulcap_tgrst.tcl, gulcap_pre.tcl, gulcap_strongarm.tcl), the drawing helpers they share (draw.tcl), the writer of the array's netlist and LVS schematic (gulcap_array.py) and the plot script of the layout pictures |
+| layout/ | the array's placement file and Magic script (gulcap_array.tcl), the unit cell they share with gulcap_unit.tcl (unit.tcl), the Magic scripts of the other leaves (gulcap_tgrst, gulcap_pre, gulcap_strongarm, gulcap_srlatch, gulcap_bias, gulcap_phase), the core's assembly script (gulcap_core.tcl), the drawing helpers they share (draw.tcl), the writers of the array's and the core's LVS schematics (gulcap_array.py, gulcap_core_lvs.py), the writer of the datasheet's core pin table from the LEF (lef_table.py) and the plot script of the layout pictures |
 | spice/ | gulcap_array (written by layout/gulcap_array.py from layout/twin_placement.txt), gulcap_comp, gulcap_core |
 | rtl/ | gulcap_seq.sv |
 | bench/ | ngspice testbenches, the macro harness with the verilated sequencer in d_cosim and the challenge of each cosimulated bench, the strobe step guard (Verilog-A), the agreement bench, the drive generators, the card-length check and the configurations of the runs made outside CI |
 | model/ | the PUF model: the top-plate step equation, the block runs at each corner, the virtual dies and the Hamming-distance code |
 | flow/ | the sequencer's OpenROAD flow: configuration, constraints and the reader of its reports |
 | tests/ | the sequencer's self-checking testbench, the tests of the benches' measurements, the model and the flow reader, the planted faults and the project's own cases |
-| signoff/ | the macro's configuration, the configurations of the drawn array, reset cell, preamplifier stage and StrongARM latch, the locked limits and the list of open items |
-| doc/ | datasheet, design review, design failures, attempt records, the notes of the model, agreement, array layout, leaf layouts, drift, noise, crossing and robustness runs, the layout pictures and the plot script of the datasheet's pictures |
+| signoff/ | the macro's configuration, the configurations of the drawn core, array, reset cell, preamplifier stage, StrongARM latch, SR latch, bias and phase generator, the locked limits and the list of open items |
+| doc/ | datasheet, design review, design failures, attempt records, the notes of the model, agreement, array layout, leaf layouts, core layout, drift, noise, crossing and robustness runs, the layout pictures and the plot script of the datasheet's pictures |
