@@ -283,21 +283,23 @@ foreach y $y_pre stage {1 2 3} {
     }
     hwire m1 $x_channel_left $x_channel_right [expr {$top + 0.50}] 0.60
 
-    set x_cl [expr {$axis + 4.20}]
-    vwire m2 $x_cl [expr {$y + 54.55}] [expr {$top + 1.15}] 0.30
-    hwire m2 $x_cl [riser_x CL$stage] [expr {$top + 1.00}] 0.30
+    # CL, CLB and VCM leave the stage's lines on both sides of the axis, so that the two outputs
+    # climbing between them see the same neighbours
+    foreach side {-1 1} {
+        set x_cl [expr {$axis + $side * 4.20}]
+        vwire m2 $x_cl [expr {$y + 54.55}] [expr {$top + 1.15}] 0.30
+        set x_clb [expr {$axis + $side * 1.20}]
+        vwire m3 $x_clb [expr {$y + 54.55}] [expr {$top + 1.80}] 0.30
+        vias $x_clb [expr {$top + 1.80}] 2 3
+        set x_vcm [expr {$axis + $side * 6.20}]
+        vias $x_vcm [expr {$y + 52.50}] 2 4
+        vwire m4 $x_vcm [expr {$y + 52.50}] [expr {$top + 2.60}] 0.30
+        vias $x_vcm [expr {$top + 2.60}] 2 4
+    }
+    hwire m2 [expr {$axis - 7.00}] [riser_x CL$stage] [expr {$top + 1.00}] 0.30
     vias [riser_x CL$stage] [expr {$top + 1.00}] 2 3
-
-    set x_clb [expr {$axis + 1.20}]
-    vwire m3 $x_clb [expr {$y + 54.55}] [expr {$top + 1.80}] 0.30
-    vias $x_clb [expr {$top + 1.80}] 2 3
-    hwire m2 $x_clb [riser_x CL${stage}B] [expr {$top + 1.80}] 0.30
+    hwire m2 [expr {$axis - 7.00}] [riser_x CL${stage}B] [expr {$top + 1.80}] 0.30
     vias [riser_x CL${stage}B] [expr {$top + 1.80}] 2 3
-
-    set x_vcm [expr {$axis + 6.20}]
-    vias $x_vcm [expr {$y + 52.50}] 2 4
-    vwire m4 $x_vcm [expr {$y + 52.50}] [expr {$top + 2.60}] 0.30
-    vias $x_vcm [expr {$top + 2.60}] 2 4
     hwire m2 $x_channel_left $x_channel_right [expr {$top + 2.60}] 0.40
 
     vias $axis [expr {$y + 50.00}] 3 4
@@ -307,14 +309,15 @@ foreach y $y_pre stage {1 2 3} {
 
     if {$stage == 3} continue
     set next [lindex $y_pre $stage]
+    set x_line_start [expr {$axis - $pre_rise - 2.00}]   ;# past the left output's riser
     vias $x_pd [expr {$next - 0.05}] 2 3
     vwire m3 $x_pd [expr {$top + 8.20}] [expr {$next - 0.05}] 0.30
     vias $x_pd [expr {$top + 8.20}] 2 3
-    hwire m2 $x_pd [riser_x PD] [expr {$top + 8.20}] 0.30
+    hwire m2 $x_line_start [riser_x PD] [expr {$top + 8.20}] 0.30
     vias [riser_x PD] [expr {$top + 8.20}] 2 3
     vwire m1 $x_vbn [expr {$top + 9.00}] [expr {$next - 4.70}] 0.26
     vias $x_vbn [expr {$top + 9.00}] 1 2
-    hwire m2 $x_vbn [riser_x VBN] [expr {$top + 9.00}] 0.30
+    hwire m2 $x_line_start [riser_x VBN] [expr {$top + 9.00}] 0.30
     vias [riser_x VBN] [expr {$top + 9.00}] 2 3
 
     # OUTPUTS
@@ -359,7 +362,7 @@ for {set index 0} {$index < [llength $risers] - 1} {incr index} {
 set top $y_top_stage
 vwire m4 $axis [expr {$top + 4.20}] [expr {$y_latch - 1.00}] 0.30
 vias $axis [expr {$top + 4.20}] 2 4
-hwire m2 $axis [riser_x STROBE] [expr {$top + 4.20}] 0.30
+hwire m2 [expr {$axis - 8.00}] [riser_x STROBE] [expr {$top + 4.20}] 0.30
 vias [riser_x STROBE] [expr {$top + 4.20}] 2 3
 
 set y_latch_in [expr {$y_latch + 4.43}]
@@ -370,11 +373,13 @@ foreach side {-1 1} {
     hwire m2 $x_out [expr {$axis + $side * 3.40}] $y_latch_in 0.30
 }
 
-set x_latch_supply [expr {$axis - 2.80}]
-vwire m1 $x_latch_supply [expr {$top + 0.50}] [expr {$y_latch - 1.45}] 0.26
 set y_latch_vdd [expr {$y_latch + 11.00}]
-vwire m1 $x_latch_supply [expr {$y_latch + 9.10}] $y_latch_vdd 0.26
-vias $x_latch_supply $y_latch_vdd 1 5
+foreach side {-1 1} {
+    set x_latch_supply [expr {$axis + $side * 2.80}]
+    vwire m1 $x_latch_supply [expr {$top + 0.50}] [expr {$y_latch - 1.45}] 0.26
+    vwire m1 $x_latch_supply [expr {$y_latch + 9.10}] $y_latch_vdd 0.26
+    vias $x_latch_supply $y_latch_vdd 1 5
+}
 hwire m5 $x_channel_left $x_channel_right $y_latch_vdd 0.60
 
 # CONTROL FAN-OUT
@@ -489,13 +494,14 @@ foreach side {-1 1} {
     hwire m2 $x_out [expr {$axis + $side * 5.90}] $y 0.24
 }
 
-# DEC from Q down the left edge
+# DEC from Q down the left edge. Its line runs on over the latch's right half as far as over the
+# left, so that the set and reset sides see it alike.
 set x_dec [lindex $digital 13]
 set x_q [expr {$x_hold + 6.545}]
 set y_dec [expr {$y_hold + 5.50}]
 vwire m3 $x_q [expr {$y_hold + 4.20}] $y_dec 0.26
 vias $x_q $y_dec 2 3
-hwire m2 $x_dec $x_q $y_dec 0.30
+hwire m2 $x_dec [expr {$axis + 9.00}] $y_dec 0.30
 vias $x_dec $y_dec 2 4
 vwire m4 $x_dec $y_edge $y_dec 0.26
 label_port DEC m4 $x_dec [expr {$y_edge + 0.20}]
