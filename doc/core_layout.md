@@ -42,9 +42,16 @@ The nearest vertical phase wires are the phase generator's RST output, 6.4 um fr
 Each stage's outputs leave their storage capacitors' via stacks on Metal4, jog out to the next stage's edge and rise to its input via stacks, in mirror.
 The third stage's outputs climb on Metal4 beside the StrongARM and step down to its inputs on Metal2.
 The StrongARM's outputs leave their drain straps on Metal2 and Metal3 between its cross-coupling and STROBE lines and reach the SR latch's inputs at its two edges, in mirror.
-STROBE comes down the StrongARM's axis from its line above the third stage.
+STROBE comes down the StrongARM's axis from its line above the third stage, and that line starts 8 um left of the axis, so it crosses both of the third stage's outputs.
 
-Above each stage are, from the bottom, its VSS strap (Metal1), CL and CLB on Metal2 out to the risers, VCM (Metal2) and VDDA (Metal5) from ring to ring, and the output jogs (Metal4). Below the next stage are its PD and VBN lines from the risers.
+The wiring that the outputs pass is drawn as a mirror image about the axis wherever the circuit is symmetric:
+
+- Each stage's CL, CLB and VCM lines are tapped on both sides of the axis, and the CL and CLB lines start 7 um left of it.
+- The PD and VBN lines below each stage start 2 um beyond the left output's riser, so they cross both risers.
+- The StrongARM's VSS and VDDA come from the straps by a Metal1 line on each side.
+- DEC leaves Q on a Metal2 line that runs on over the SR latch's right half as far as over its left half.
+
+Above each stage are, from the bottom, its VSS strap (Metal1), CL and CLB on Metal2 across the axis and out to the risers, VCM (Metal2) and VDDA (Metal5) from ring to ring, and the output jogs (Metal4). Below the next stage are its PD and VBN lines from the risers.
 The risers are 2 um apart with a grounded Metal3 line between each two. In the channel PD sits between CL2B and CL3, and VBN next to VCM, so that no clamp release reaches a held clamp line or the bias directly.
 
 ## Control wires and ports
@@ -62,6 +69,49 @@ The phase lines, VBN, the stage outputs and the StrongARM's outputs are labelled
 
 `signoff run signoff/gulcap_core.toml` (2026-12-24) passed DRC with no error, LVS (1019 devices, 532 nets, a unique match), extraction and the lef check.
 The spec group stays open on the open list, because the configuration holds no binding row yet. The core's rows on sys_dv, r and the systematic offset are not written, and its only row, core_area, is a stretch row.
+
+After the comparator's wiring was mirrored (next section), `signoff run signoff/gulcap_core.toml --only drc,lvs,pex,lef` (2026-12-24) passed DRC with no error, LVS (873 devices and 202 ports match), extraction and the lef check.
+
+## Systematic offset
+
+The comparator's systematic offset without mismatch is read on the extracted core by bench/core_offset.sp, as the top-plate step at which the latch trips.
+It is the chain's own residual after auto-zero plus the StrongARM's trip point, found in place by bisection, over the chain's gain.
+Every figure below comes from `signoff sim signoff/gulcap_core.toml core_offset` on the extracted core (capacitance only, 2026-12-24), at the corners named, with -j 2 where three corners ran together.
+
+The first drawing met the row at tt and ss_cold but missed it at ff_hot by 0.1 uV.
+Its StrongARM tripped at about 4.1 mV, where the same leaves joined by the SPICE level of the comparator trip at about 2.7 mV (offset bench, tt), so the core's own wiring added about 1.4 mV.
+The extraction showed where: the STROBE line above the third stage started on the axis and ran right, so it crossed O3N and not O3P, and each stage's CL, CLB and VCM were tapped right of the axis only, beside the right-hand output.
+The StrongARM's supply came up on the left only, PD and VBN below each stage crossed the right-hand output's riser only, and DEC left Q over the SR latch's set half only.
+
+| Coupling (fF) | First drawing, P and N | Mirrored, P and N |
+|---|---|---|
+| O3P, O3N to STROBE | 0.121, 0.179 | 0.176, 0.179 |
+| O3P, O3N to VCM | 0.227, 0.407 | 0.407, 0.407 |
+| O3P, O3N to VSS | 2.969, 2.770 | 2.774, 2.768 |
+| O3P, O3N to CL3, CL3B | 0.046 and 0.015, 0.061 and 0.036 | 0.066 and 0.035, 0.069 and 0.037 |
+| O1P, O1N to VCM (O2 alike) | 0.243, 0.432 | 0.432, 0.432 |
+| O1P, O1N to PD, VBN (O2 alike) | 0, 0.046 and 0.043 | 0.042 and 0.031, 0.046 and 0.043 |
+| LP, LN to VDDA | 0.672, 0.704 | 0.697, 0.705 |
+| LP, LN to DEC | 0.003, 0.021 | 0.024, 0.021 |
+
+The differences that remain on LP and LN (0.064 fF to VSS, 0.026 fF to STROBE) are the StrongARM's own.
+The wiring is now a mirror image about the axis as described under comparator routes. Two intermediate drawings, each run at tt only, show that the STROBE crossing carried most of the added trip point.
+
+| Drawing | Corner | offset_mv | latch_trip_mv | chain_gain | chain_offset_mv |
+|---|---|---|---|---|---|
+| First drawing | tt | 0.0370 | 4.126 | 134.93 | 0.0064 |
+| First drawing | ss_cold | 0.0483 | 3.589 | 185.79 | 0.0290 |
+| First drawing | ff_hot | 0.0501 | 4.077 | 94.42 | 0.0069 |
+| First drawing, latch supply on both sides | tt | 0.0363 | 4.028 | 134.92 | 0.0064 |
+| First drawing, STROBE line across both outputs | tt | 0.0276 | 2.856 | 134.95 | 0.0064 |
+| Mirrored | tt | 0.0249 | 2.564 | 134.81 | 0.0059 |
+| Mirrored | ss_cold | 0.0351 | 2.124 | 185.70 | 0.0236 |
+| Mirrored | ff_hot | 0.0326 | 2.515 | 94.38 | 0.0060 |
+
+The worst corner is now ss_cold, at 0.035 mV against the limit of 0.05 mV, and most of it is the chain's own residual there.
+The trip point left is the StrongARM's own, which its leaf notes put at about 2.3 mV.
+
+The core's layout fault (tests/faults/core_shield_left_out.patch) still applies to the mirrored script without offset, and on a patched copy the same command gave 0.0835 mV at tt, 0.0872 mV at ss_cold and 0.0975 mV at ff_hot, with chain offsets of 0.064 to 0.076 mV and the latch's trip point unchanged, so the row catches it at every corner.
 
 ## Extracted couplings
 
@@ -97,15 +147,15 @@ The routes between the comparator's cells add about as much as the schematic's e
 
 | Net | In the core | Leaves' own | Route | Former estimate |
 |---|---|---|---|---|
-| O1P, O1N (and O2P, O2N) | 9.06, 9.15 fF | 6.80, 6.78 fF | 2.26, 2.37 fF | 1.5 fF |
-| O3P, O3N | 5.60, 5.67 fF | 4.46, 4.46 fF | 1.14, 1.21 fF | 2 fF |
+| O1P, O1N (and O2P, O2N) | 9.18, 9.16 fF | 6.80, 6.78 fF | 2.38, 2.38 fF | 1.5 fF |
+| O3P, O3N | 5.68, 5.68 fF | 4.46, 4.46 fF | 1.22, 1.22 fF | 2 fF |
 | LP, LN | 3.88, 3.98 fF | 2.64, 2.74 fF | 1.24, 1.24 fF | 1 fF |
-| VBN | 67.5 fF | | | 5 fF |
-| DEC | 49.5 fF | | | 3 fF |
+| VBN | 71.0 fF | | | 5 fF |
+| DEC | 50.2 fF | | | 3 fF |
 
 The stage outputs run on Metal4, where TopMetal1 added 3.4 fF to each.
-LN has 0.256 fF to STROBE and LP 0.230 fF, and the StrongARM alone already puts 0.10 fF more wiring on its OUTN than on its OUTP.
-The phase lines carry 35 to 56 fF each, against 2 fF of estimated load on RST, RSTB, STROBE and SWAP in the SPICE level of the core. The largest coupling between two phase lines is 12.4 fF (CL3 to CL3B, which switch together), then 8.5 fF from PD to CL3 and 6.9 fF from CL3B to STROBE.
+LN has 0.256 fF to STROBE and LP 0.230 fF, which is the StrongARM's own difference, and the StrongARM alone already puts 0.10 fF more wiring on its OUTN than on its OUTP.
+The phase lines carry 35 to 58 fF each, against 2 fF of estimated load on RST, RSTB, STROBE and SWAP in the SPICE level of the core. The largest coupling between two phase lines is 13.4 fF (CL3 to CL3B, which switch together), then 8.5 fF from PD to CL3 and 6.9 fF from CL3B to STROBE.
 
 ## Phase timing on the extracted core
 
