@@ -358,7 +358,9 @@ for {set index 0} {$index < [llength $risers] - 1} {incr index} {
 
 # LATCH
 # STROBE comes down the latch's axis to its line above the last stage. The last stage's outputs
-# climb on Metal4 beside the latch and step down to its inputs on Metal2.
+# climb on Metal4 beside the latch and step down to its inputs on Metal2. The STROBE line starts left
+# of O3P, because one that started on the axis crossed O3N alone and moved the latch's trip point by
+# about 1.3 mV.
 set top $y_top_stage
 vwire m4 $axis [expr {$top + 4.20}] [expr {$y_latch - 1.00}] 0.30
 vias $axis [expr {$top + 4.20}] 2 4
