@@ -67,8 +67,15 @@ The phase lines, VBN, the stage outputs and the StrongARM's outputs are labelled
 
 ## Sign-off
 
-`signoff run signoff/gulcap_core.toml` (2026-12-24) passed DRC with no error, LVS (1019 devices, 532 nets, a unique match), extraction and the lef check.
-The spec group stays open on the open list, because the configuration holds no binding row yet. The core's rows on sys_dv, r and the systematic offset are not written, and its only row, core_area, is a stretch row.
+signoff/gulcap_core.toml lists the core alone and judges its extraction (capacitance only) with two project rows at tt, ss_cold and ff_hot, without mismatch:
+
+| Row | Bench | Limit |
+|---|---|---|
+| sys_dv | bench/core_sysdv.sp: the 32 sysdv challenges at 1.32 V, in eight runs of four (the run's part), each challenge one CLK period of 400 ns from the parked state, its step read from 1 ns before SWAP to 1 ns before STROBE | at most 0.2 mV |
+| sys_offset | bench/core_offset.sp: the offset bench's reading on the whole core, with the arrays driven by the first sysdv challenge | within 0.05 mV either way |
+
+The core's planted fault core_shield_left_out must fail sys_offset. The whole core is simulated on KLU with 1 pS from every node to ground (CI time attempts, attempt 7), and core_area is printed as a stretch row.
+The rows at ff_hot_low and at the enrolment condition, a row for r and the model's use of the core's figures are not built (open list, core_layout).
 
 After the comparator's wiring was mirrored (next section), `signoff run signoff/gulcap_core.toml --only drc,lvs,pex,lef` (2026-12-24) passed DRC with no error, LVS (873 devices and 202 ports match), extraction and the lef check.
 
