@@ -258,25 +258,5 @@ label_port VDDA m1 $x_left $y_vdd
 label_port PD m2 $x_left $track(B,PD)
 label_port VBN m2 $x_left $track(An,VBN)
 
-select top cell
-file mkdir [file dirname $gds_file]
-set magic_file [file rootname $gds_file].magic.gds
-gds write $magic_file
-
-# Magic writes rppd without EXTBlock (111/0), without which a strip is no device to LVS: it is added
-# here over each strip's pSD, and only then is the GDS written under its own name
-set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-exec $python -c {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-top = layout.top_cell()
-implant = db.Region(top.begin_shapes_rec(layout.layer(14, 0))).merged()
-body = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
-top.shapes(layout.layer(111, 0)).insert(implant.interacting(body))
-layout.write(sys.argv[2])
-} $magic_file $gds_file
-file delete $magic_file
-puts "wrote $gds_file"
+write_gds_with_extblock $gds_file
 quit -noprompt

@@ -270,25 +270,5 @@ vias 0 $y_clamp 1 3
 vias 0 $y_top 2 3
 rect m3 -0.15 $y_top 0.15 $y_clamp
 
-select top cell
-file mkdir [file dirname $gds_file]
-set magic_file [file rootname $gds_file].magic.gds
-gds write $magic_file
-
-# Magic writes rppd without EXTBlock (111/0), without which a load strip is no device to LVS: it is
-# added here over each strip's pSD, and only then is the GDS written under its own name
-set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-exec $python -c {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-top = layout.top_cell()
-implant = db.Region(top.begin_shapes_rec(layout.layer(14, 0))).merged()
-body = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
-top.shapes(layout.layer(111, 0)).insert(implant.interacting(body))
-layout.write(sys.argv[2])
-} $magic_file $gds_file
-file delete $magic_file
-puts "wrote $gds_file"
+write_gds_with_extblock $gds_file
 quit -noprompt
