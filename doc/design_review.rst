@@ -276,13 +276,13 @@ One reader worked cases through the plan's steps beyond the drawn array. None of
    * - DR33
      - high
      - Once a leaf is drawn, its planted schematic faults patch only the schematic while every bench simulates the extraction, so the fault is no longer simulated and cannot be caught.
-     - Plant such faults again as slips in the cell's layout script that LVS cannot see and extraction carries, each shown failing its row on one patched run first. With gulcap_tgrst drawn, its two slips (M3's source on VSS, M5's gate on VDDA) are each one patch that makes the same slip in the schematic and in the layout script, so LVS matches on the patched copy and every bench simulates the slip through the extraction. The layout fault of the drawn leaves is strobe_left_edge: gulcap_strongarm's STROBE fed up the cell's left edge on Metal1 instead of up the axis, which leaves every connection alone and couples 0.58 fF from STROBE to X1 against 0.03 fF to X2. Slips that were tried on patched copies and do not fail a row (systematic offset at tt, ss_cold and ff_hot without mismatch, on the offset bench as it was before its rewrite, which gave 0.0068 mV at tt and 0.0119 mV at ff_hot for the healthy stage and stopped on it at ss_cold): gulcap_pre's pair dummy at one end left out, 0.0067, 0.0065 and 0.0119 mV, and one load dummy strip left out, 0.0067, 0.0063 and 0.0119 mV, since the capacitance-only extraction carries no stress effect of a dummy; a Metal2 spur of CL across OUTP's strap (0.126 against 0.025 fF), 0.025, 0.060 and 0.037 mV on the present bench (healthy 0.020, 0.011 and 0.031 mV), caught only at ss_cold, because the clamp that is still on absorbs most of its own clock's feedthrough; STROBE along INP's Metal2 line (0.12 against 0.05 fF), 0.0062, 0.0025 and 0.0120 mV. The load strips drawn short fail LVS, since the match compares the merged resistor's length. With gulcap_bias drawn, its start-up slip (M9's drain on NB) is made alike in the schematic and in the layout script, and on a patched copy the macro's bias bench at tt saw no start within 1.4 us. gulcap_phase stays schematic.
-     - faults check of the clean-clone CI runs of 7985d1f and 2e03f3e: tgrst_series_on_vss fails intra_hd_hot through the drawn cell (9.08 % against 0.453 % healthy; 8.50 % against 0.415 % on patched and healthy copies before the offset bench's rewrite, model notes, Model fault), tgrst_hold_off_cell fails tgrst_mid_hold (546 to 773 mV at the four CI corners), strobe_left_edge fails sys_offset (0.053 to 0.178 mV at tt, ss_cold and ff_hot, against 0.05 mV); the three undrawn leaves stay listed (pending, key leaf_layouts)
+     - Plant such faults again as slips in the cell's layout script that LVS cannot see and extraction carries, each shown failing its row on one patched run first. With gulcap_tgrst drawn, its two slips (M3's source on VSS, M5's gate on VDDA) are each one patch that makes the same slip in the schematic and in the layout script, so LVS matches on the patched copy and every bench simulates the slip through the extraction. The layout fault of the drawn leaves is strobe_left_edge: gulcap_strongarm's STROBE fed up the cell's left edge on Metal1 instead of up the axis, which leaves every connection alone and couples 0.58 fF from STROBE to X1 against 0.03 fF to X2. Slips that were tried on patched copies and do not fail a row (systematic offset at tt, ss_cold and ff_hot without mismatch, on the offset bench as it was before its rewrite, which gave 0.0068 mV at tt and 0.0119 mV at ff_hot for the healthy stage and stopped on it at ss_cold): gulcap_pre's pair dummy at one end left out, 0.0067, 0.0065 and 0.0119 mV, and one load dummy strip left out, 0.0067, 0.0063 and 0.0119 mV, since the capacitance-only extraction carries no stress effect of a dummy; a Metal2 spur of CL across OUTP's strap (0.126 against 0.025 fF), 0.025, 0.060 and 0.037 mV on the present bench (healthy 0.020, 0.011 and 0.031 mV), caught only at ss_cold, because the clamp that is still on absorbs most of its own clock's feedthrough; STROBE along INP's Metal2 line (0.12 against 0.05 fF), 0.0062, 0.0025 and 0.0120 mV. The load strips drawn short fail LVS, since the match compares the merged resistor's length. With gulcap_bias drawn, its start-up slip (M9's drain on NB) is made alike in the schematic and in the layout script, and on a patched copy the macro's bias bench at tt saw no start within 1.4 us. gulcap_phase and gulcap_srlatch are drawn with no planted fault of their own. The drawn core carries the layout fault core_shield_left_out (CL3's shield strip under TA left out).
+     - faults check of the clean-clone CI runs of 7985d1f and 2e03f3e: tgrst_series_on_vss fails intra_hd_hot through the drawn cell (9.08 % against 0.453 % healthy; 8.50 % against 0.415 % on patched and healthy copies before the offset bench's rewrite, model notes, Model fault), tgrst_hold_off_cell fails tgrst_mid_hold (546 to 773 mV at the four CI corners), strobe_left_edge fails sys_offset (0.053 to 0.178 mV at tt, ss_cold and ff_hot, against 0.05 mV); faults check of the clean-clone CI run of 7ff29c8: bias_startup_open fails bias_start through the drawn bias, core_shield_left_out fails the core's sys_offset (figures in the README)
    * - DR34
      - high
      - The macro's rows and the model never see the core's TA and TB routes. A shielded route of 60 to 100 um adds about 15 to 30 fF to C_P (an estimate), and a systematic offset shared by every die biases every bit, of which inter_hd allows only about 0.25 mV.
      - The core's configuration adds ff_hot_low and the enrolment condition, rows for r and the systematic offset, and core runs of at most 8 challenges. The model takes the core's r and mean offset.
-     - not built (pending, key core_layout)
+     - in part: signoff/gulcap_core.toml judges the extracted core with sys_dv (the 32 challenges at 1.32 V in eight runs of four) and the systematic offset at tt, ss_cold and ff_hot, and its layout fault, in the clean-clone CI run of 7ff29c8; the routes add 11.7 fF to TA and 11.65 fF to TB (core layout notes). The rows at ff_hot_low and the enrolment condition, a row for r and the model's use of the core's figures are not built (pending, key core_layout)
    * - DR35
      - high
      - At 2 MHz the phase generator's fixed delays put STROBE past the falling edge at ss, 1.08 V, 105 C with wcs passives, so the SR latch holds the previous DEC and the sequencer counts stale bits.
@@ -298,3 +298,43 @@ One reader worked cases through the plan's steps beyond the drawn array. None of
      - An energy of 0.25 nJ a bit is out of reach, since static current is about 84 of the 88 uW, and the sequencer's own power is not in the power bench.
      - Aim the energy row at about 0.4 nJ analog at tt, with the sequencer's energy added as a labelled estimate.
      - not built (pending, key modes)
+
+Found while the core was drawn
+------------------------------
+
+These cases came from the runs of the drawn leaves and the assembled core. Each was seen to fail on a run before it was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR38
+     - high
+     - In the first assembled core, the STROBE line above the third stage ran from the axis to the right, so it crossed O3N and not O3P (0.179 against 0.121 fF), and the stage taps, PD, VBN, the latch supply and DEC were drawn on one side only. The StrongARM's trip point rose from 2.7 to 4.1 mV, and the core's systematic offset without mismatch was 0.0501 mV at ff_hot, over its 0.05 mV limit.
+     - The core's wiring about the comparator's axis is drawn in mirror: STROBE crosses both outputs, every stage is tapped on both sides, the latch supply runs on both sides and DEC passes both halves of the SR latch. The offset fell to 0.025, 0.035 and 0.033 mV at tt, ss_cold and ff_hot (core layout notes, Systematic offset).
+     - sys_offset of signoff/gulcap_core.toml in the clean-clone CI run of 7ff29c8
+   * - DR39
+     - medium
+     - The macro's benches joined the drawn leaves through wire loads estimated at 1 to 5 fF, while the drawn core's routes carry 31 to 53 fF on each clamp line, 43 fF on STROBE, 30 fF on SWAP and 48 fF each on VBN and DEC, so the macro's timing, clamp feedthrough and power were judged on loads ten to twenty-five times too small.
+     - The wire loads in the comparator's and the core's SPICE levels now hold the extracted routes less the leaves' own wiring (core layout notes, Route loads in the macro's benches).
+     - offset, wake, function, power and the model in the clean-clone CI run of 7ff29c8
+   * - DR40
+     - medium
+     - The model's seeded block runs replaced the whole option line of the corner header with the seed, so they ran without the configuration's shunts and pivot tolerance, and one offset run stopped with "Timestep too small" (seed 15).
+     - Only the seed is replaced on that line.
+     - tests/test_model_blocks.py, the model in CI
+   * - DR41
+     - medium
+     - With the spare unit of the sysdv bench drawn, its top plate's own 0.45 fF to ground entered the calibration as unit capacitance, which gave C_u 2.19 fF and C_b 3.50 fF at ss_cold.
+     - A third calibration step on the bench capacitor with the bottom plate held reads the top plate's own load, which is taken out.
+     - tests/test_bench_measures.py, sysdv in CI
+   * - DR42
+     - medium
+     - The model draws bare MIM units (2.168 fF at tt, sigma 0.890 %), while a drawn unit is 2.488 fF, of which the comb finger's piece over the plate carries no mismatch, so the model's signal against the extracted C_P is about 15 % high.
+     - Scale the model's unit mismatch by the MIM share of the drawn unit.
+     - not built (pending, key model_unit)
