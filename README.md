@@ -76,58 +76,65 @@ VCM is 0.6 V because the first preamplifier's tail must keep its saturation marg
 
 ## Results
 
-The table is signoff's specification table from `signoff run signoff/gulcap.toml` in a clean-clone run of .ci/run with an empty HOME on 2026-12-24 (commit 2e03f3e, 18 min 53 s of wall time and 136 CPU minutes on 8 cores), which ended SIGNOFF OPEN with only the holder slip, a planted fault that the model does not catch, open.
-The array, both reset cells, the three preamplifier stages and the StrongARM are drawn, and every bench that holds them simulates their extraction (capacitance only). The bias, the phase generator and the SR latch are still schematics, so signoff's status column says "on the schematic" for every row whose bench holds them.
+The table is signoff's specification table from `signoff run signoff/gulcap.toml` in a clean-clone run of .ci/run with an empty HOME on 2026-12-24 (commit 7ff29c8, 26 min 44 s of wall time and 196 CPU minutes on 8 cores), which ended SIGNOFF OPEN with only the holder slip, a planted fault that the model does not catch, open.
+Every leaf is drawn: the array and its unit, both reset cells, the three preamplifier stages, the StrongARM, the SR latch, the bias and the phase generator. Every bench simulates their extraction (capacitance only), and the SPICE levels that join them carry the route loads of the drawn core (core layout notes), so signoff's status column says "met" with no schematic left in any bench.
 The PUF rows come from the model, whose block runs are transistor simulations of the same netlists at each corner.
-Every row is met. The model fault (M3 of gulcap_tgrst with its source on VSS, made alike in the schematic and the layout script) fails intra_hd at ff_hot_low with 9.08 %. The holder slip, planted against the same row, gives 0.77 % there and stays in signoff/pending as a listed miss; planted a second time, it fails the reset cell's own row with 546 to 773 mV. The layout fault (STROBE fed up the StrongARM's edge) fails the systematic offset with 0.053 to 0.178 mV, and the bias and logic faults fail their rows.
+Every row is met. The model fault (M3 of gulcap_tgrst with its source on VSS, made alike in the schematic and the layout script) fails intra_hd at ff_hot_low with 9.35 %. The holder slip, planted against the same row, gives 0.78 % there and stays in signoff/pending as a listed miss; planted a second time, it fails the reset cell's own row with 546 to 773 mV. The layout fault of the StrongARM (STROBE fed up its edge) fails the systematic offset with 0.051 to 0.142 mV, the bias start-up slip (made alike in the bias's schematic and layout script) fails bias_start with no start in 1.4 us at tt, and the logic fault fails its row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Inter-chip Hamming distance of unmasked 128-bit responses (model) | at least 45, at most 55 | 48.984 | % | ff_hot_low | 48.984 | 49.992 | met on the schematic |
-| Mean intra-chip Hamming distance over enrolled-stable bits (model) | at most 2 | 0.4531 | % | ff_hot_low | 0.016438 | 0.4531 | met on the schematic |
-| Mean intra-chip Hamming distance, stretch (model) | at most 1 | 0.4531 | % | ff_hot_low | 0.016438 | 0.4531 | met on the schematic (stretch) |
-| Challenges stable at enrolment (model) | at least 35 | 76.371 | % | ff_hot_low | 76.371 | 79.209 | met on the schematic |
-| Model dV error over 32 challenges, as a share of max(10 % of dV, 0.2 mV) (model vs transistors) | at most 1 | 0.02849 |  | tt sample 1 | 0.019566 | 0.02849 | met on the schematic |
-| Challenges whose model sign differs from the transistors' decision where the model margin exceeds 3 noise sigma | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| Residual comparator offset sigma after auto-zero (transistors, fixed-seed mismatch) | at most 0.25 | 0.10626 | mV | ff_hot_low, sigma of 30 samples | 0.028679 | 0.10626 | met on the schematic |
-| Systematic differential dV of the arrays without mismatch, worst of 32 challenges at 1.32 V (transistors, extracted arrays) | at most 0.2 | 0.0765 | mV | tt vdd=1.32 | 0.0685 | 0.0765 | met on the schematic |
-| Wake-up from power-down to the first valid decision, 1 MHz clock (transistors) | at most 2 | 1.2184 | us | ss_cold | 1.2184 | 1.2184 | met on the schematic |
-| Power at 1.2 V, 27 C and a 1 MHz clock (transistors) | at most 200 | 87.257 | uW | tt | 87.257 | 87.257 | met on the schematic |
-| Analog power-down current (transistors) | at most 2 | 1.465 | uA | ff_hot | 1.465 | 1.465 | met on the schematic |
-| Whole macro at the typical corner: wrong or missing decisions and counts (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| Whole macro at every corner: wrong or missing decisions and counts (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| Bias settles within 2 % of its final current after power-down is released (transistors) | at most 800 | 113.34 | ns | ss_cold | 39.536 | 113.34 | met on the schematic |
-| Bias current after a slow supply ramp, error against its settled value (transistors) | at most 2 | 0.0001167 | % | ff_hot_low | 0 | 0.0001167 | met on the schematic |
+| Inter-chip Hamming distance of unmasked 128-bit responses (model) | at least 45, at most 55 | 48.971 | % | ff_hot_low | 48.971 | 49.995 | met |
+| Mean intra-chip Hamming distance over enrolled-stable bits (model) | at most 2 | 0.46017 | % | ff_hot_low | 0.017476 | 0.46017 | met |
+| Mean intra-chip Hamming distance, stretch (model) | at most 1 | 0.46017 | % | ff_hot_low | 0.017476 | 0.46017 | met (stretch) |
+| Challenges stable at enrolment (model) | at least 35 | 76.27 | % | ff_hot | 76.27 | 79.137 | met |
+| Model dV error over 32 challenges, as a share of max(10 % of dV, 0.2 mV) (model vs transistors) | at most 1 | 0.028999 |  | tt sample 1 | 0.019637 | 0.028999 | met |
+| Challenges whose model sign differs from the transistors' decision where the model margin exceeds 3 noise sigma | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met |
+| Residual comparator offset sigma after auto-zero (transistors, fixed-seed mismatch) | at most 0.25 | 0.10124 | mV | ff_hot_low, sigma of 30 samples | 0.027207 | 0.10124 | met |
+| Systematic differential dV of the arrays without mismatch, worst of 32 challenges at 1.32 V (transistors, extracted arrays) | at most 0.2 | 0.0764 | mV | tt vdd=1.32 | 0.0686 | 0.0764 | met |
+| Wake-up from power-down to the first valid decision, 1 MHz clock (transistors) | at most 2 | 1.2303 | us | ss_cold | 1.2303 | 1.2303 | met |
+| Power at 1.2 V, 27 C and a 1 MHz clock (transistors) | at most 200 | 86.43 | uW | tt | 86.43 | 86.43 | met |
+| Analog power-down current (transistors) | at most 2 | 1.4641 | uA | ff_hot | 1.4641 | 1.4641 | met |
+| Whole macro at the typical corner: wrong or missing decisions and counts (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met |
+| Whole macro at every corner: wrong or missing decisions and counts (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met |
+| Bias settles within 2 % of its final current after power-down is released (transistors) | at most 800 | 139.82 | ns | ss_cold | 49.094 | 139.82 | met |
+| Bias current after a slow supply ramp, error against its settled value (transistors) | at most 2 | 0.00015823 | % | ff_hot_low | 1.2138e-14 | 0.00015823 | met |
 | Sequencer self-checking bench failures (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations of the sequencer's OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack at the slow and fast corners with a 5 % derate | at least 0 | 7.65 | ns | tt | 7.65 | 7.65 | met |
 | Worst hold slack at the slow and fast corners with a 5 % derate | at least 0 | 0.12 | ns | tt | 0.12 | 0.12 | met |
-| Top-plate steps of a challenge run right after another, against the same challenge run from the parked state, worst evaluation (transistors, extracted arrays and reset cells) | at most 0.1 | 0.0208 | mV | ff_hot_low sample 2 | 0.0159 | 0.0208 | met on the schematic |
-| Systematic residual comparator offset after auto-zero, without mismatch (transistors, extracted preamplifiers and latch) | at least -0.05, at most 0.05 | 0.031005 | mV | ff_hot | 0.011475 | 0.031005 | met on the schematic |
+| Top-plate steps of a challenge run right after another, against the same challenge run from the parked state, worst evaluation (transistors, extracted arrays and reset cells) | at most 0.1 | 0.021 | mV | ff_hot_low sample 2 | 0.0159 | 0.021 | met |
+| Systematic residual comparator offset after auto-zero, without mismatch (transistors, extracted preamplifiers and latch) | at least -0.05, at most 0.05 | 0.02679 | mV | ff_hot | 0.011208 | 0.02679 | met |
 | Distance of gulcap_tgrst's T-switch middle node from VCM while the plate floats, worst over a 1 us window (extracted cell alone on a plate load) | at most 2 | 0.021831 | mV | ff_hot sample 2 | 9.0932e-06 | 0.021831 | met |
-| Mean intra-chip Hamming distance over enrolled-stable bits at the hot, low-supply corner (model) | at most 2 | 0.4531 | % | ff_hot_low | 0.4531 | 0.4531 | met on the schematic |
+| Mean intra-chip Hamming distance over enrolled-stable bits at the hot, low-supply corner (model) | at most 2 | 0.46017 | % | ff_hot_low | 0.46017 | 0.46017 | met |
 
-The model gives inter-chip HD 49.96, 49.99, 49.83 and 48.98 %, intra-chip HD 0.039, 0.016, 0.054 and 0.453 %, and a stable share of 77.8, 79.2, 76.4 and 76.4 % at tt, ss_cold, ff_hot and ff_hot_low (model notes, With the drawn leaves).
-The offset row's sigma is 0.040 mV at tt, 0.029 mV at ss_cold, 0.055 mV at ff_hot and 0.106 mV at ff_hot_low, each over 30 fixed-seed samples, and is read from the stage outputs at a zero and a known input with the latch's own trip point taken in place, with no search.
-Without mismatch the comparator's systematic offset is 0.020, 0.011 and 0.031 mV at tt, ss_cold and ff_hot (sys_offset), mostly the drawn StrongARM's own trip point of about +3 mV over the chain's gain.
-Every function run adds a known step of about 5.6 mV at SWAP in a fixed sign pattern, and all 8 runs judged all 15 evaluations with no error, on array steps of 2.08 to 2.79 mV in size.
-The agreement bench gives dv_err_ratio 0.028 and 0.020 in its two samples.
-In the same CI run the four analog configurations ended SIGNOFF PASS, each with zero DRC errors and an LVS match:
+The model gives inter-chip HD 49.96, 50.00, 49.83 and 48.97 %, intra-chip HD 0.036, 0.017, 0.052 and 0.460 %, and a stable share of 77.7, 79.1, 76.3 and 76.3 % at tt, ss_cold, ff_hot and ff_hot_low.
+The offset row's sigma is 0.039 mV at tt, 0.027 mV at ss_cold, 0.056 mV at ff_hot and 0.101 mV at ff_hot_low, each over 30 fixed-seed samples, read from the stage outputs at a zero and a known input with the latch's own trip point taken in place.
+Without mismatch the comparator's systematic offset is 0.019, 0.011 and 0.027 mV at tt, ss_cold and ff_hot (sys_offset), mostly the drawn StrongARM's own trip point of 2.1 to 2.5 mV over the chain's gain.
+sysdv reads r = 3.82, 3.58 and 4.30 at tt, ss_cold and ff_hot at 1.32 V, with C_u = 2.49 fF and C_b = 1.34 fF at tt on the drawn spare unit.
+Every function run adds a known step of about 5.6 mV at SWAP in a fixed sign pattern, and all 8 runs judged all 15 evaluations with no error.
+The agreement bench gives dv_err_ratio 0.029 and 0.020 in its two samples.
+
+In the same CI run every other configuration ended SIGNOFF PASS, each with zero DRC errors and an LVS match:
 
 | Configuration | Row on the extracted cell | Figure | Limit |
 |---|---|---|---|
+| gulcap_core | sys_dv, the 32 sysdv challenges at 1.32 V in eight runs of four, tt, ss_cold, ff_hot | 0.027 to 0.132 mV | at most 0.2 mV |
+| gulcap_core | sys_offset without mismatch, tt, ss_cold, ff_hot | 0.025 to 0.035 mV | within 0.05 mV either way |
 | gulcap_array | sys_dv at 1.32 V, with both reset cells and the first stage, tt, ss_cold, ff_hot | 0.069 to 0.076 mV | at most 0.2 mV |
 | gulcap_tgrst | tgrst_mid_hold, four corners, two samples | at most 0.022 mV | at most 2 mV |
 | gulcap_pre | pre_gain at ff_hot_low | 3.81 | at least 3.42 |
 | gulcap_pre | pre_residual at ff_hot_low, sigma of 10 samples | 0.0046 mV | at most 1 mV |
 | gulcap_strongarm | latch_offset at tt, sigma of 20 samples | 6.85 mV | at most 10 mV |
+| gulcap_bias | bias_cell_start, four corners | at most 81 ns | at most 800 ns |
+| gulcap_srlatch | srlatch_hold and srlatch_lost at ff_hot, a set and a reset held 1.1 us each | 0.014 mV, 0 lost | at most 66 mV, 0 |
+| gulcap_phase | phase_order and phase_strobe_delay at ss_cold, two samples | 0 errors, 125.2 to 127.4 ns | 0, 50 to 220 ns |
 
-The array's configuration also caught its guard fault.
-Every one of the run's 223 simulations took under 5 minutes of wall time (run folders' file times); the longest were the function runs at ss_cold (4 min 56 s and 4 min 53 s) and tt (4 min 48 s and 4 min 43 s), the model at ss_cold (4 min 46 s, 336 s of CPU time in its ngspice runs) and the array's own sysdv at ss_cold and 1.32 V (4 min 21 s). The faults check took 121 s.
-The clean-clone run of commit 7985d1f, one commit before the array bench's longer steps and the shared layout helpers (whose GDS are the same shape for shape), gave the same table in 18 min 50 s (136 CPU minutes), but its array sysdv run at ss_cold took 5 min 19 s (CI time attempts).
-The clean-clone run of commit 689140c, whose function and stage benches only start each reading from a value it cannot take, gave the same table in 21 min 5 s (155 CPU minutes), but the model at ss_cold took 5 min 38 s and the function runs at tt 5 min 23 s and 5 min 22 s, over the 5 minutes a run (open list, ci_time).
-Earlier clean-clone runs, with the reset cells, preamplifiers and latch as schematics, are recorded in the CI time attempts.
+The core's layout fault (CL3's shield strip under TA left out) failed its sys_offset with 0.083 to 0.098 mV, and the array's guard fault and the bias's start-up slip failed their own configurations' rows.
+The core is 199.0 x 495.9 um (datasheet, Analog core outline).
+
+The run took 26 min 44 s of wall time, within the 30 minutes, but 20 of its 236 simulations took more than 5 minutes of wall time while every configuration ran at once (load average up to 28 on the 8 cores): both agreement runs (8.0 and 8.1 min), the eight core sysdv runs at tt (7.1 to 7.6 min, against 3.2 to 3.5 min at ss_cold and ff_hot later in the run), the model at every corner (7.2 to 7.4 min) and six of the eight function runs (up to 5.7 min), from the run folders' file times (CI time attempts, attempt 7; open list, ci_time).
+Earlier clean-clone runs are recorded in the CI time attempts.
 
 ## Budgets
 
@@ -135,24 +142,24 @@ We hold each block to the plan's budgets at the worst corner. Budgets are the pl
 
 | Budget | Plan | Measured | Run |
 |---|---|---|---|
-| Unit capacitance C_u | 2.17 fF | 2.17 fF (tt), 2.37 fF (cap wcs), 1.97 fF (cap bcs) | sysdv's spare unit (schematic) |
+| Unit capacitance C_u | 2.17 fF | 2.49 fF (tt), 2.69 fF (ss_cold, cap wcs), 2.28 fF (ff_hot, cap bcs) on the drawn unit, of which about 0.3 fF is the comb finger over its plate; the bare MIM is 2.17 fF at tt | sysdv's spare unit in CI, commit 7ff29c8 |
 | Bottom-plate node C_b | at most 1.5 fF | about 2.05 fF with the plate fences, **missed** | extraction of the array (layout notes) |
 | TA to TB coupling | at most 3 fF | 0.98 fF | extraction of the array |
-| Parasitic ratio r, read 95 ns after SWAP | at most 1.8 | 3.82 (tt), 3.59 (ss_cold), 4.30 (ff_hot) with the plate fences and the drawn reset cells and first stage, 3.12 at tt before the fences, **missed** | sysdv in CI, commit 2e03f3e |
-| Signal sigma at 1.08 V | at least 1.2 mV | about 0.64 to 0.74 mV, from r, **missed** | sysdv in CI, commit 2e03f3e |
-| First-stage gain | at least 5 | 3.59 to 5.82 over the CI corners on the drawn stage (3.59 to 3.84 at ff_hot_low), 4.6 to 6.7 at the other crossings on the schematic stage, **missed** at ff and at sf, fs | offset in CI (extracted stage); crossing notes |
-| Residual offset sigma | 0.12 mV target | 0.106 mV at ff_hot_low | offset in CI (extracted preamplifiers and latch) |
-| Latch offset sigma | at most 10 mV | 6.85 mV at tt over 20 seeds on the latch alone, 5.0 to 6.2 mV from the in-place trip points of 30 samples a corner | latch_offset and offset in CI (extracted latch) |
+| Parasitic ratio r, read 95 ns after SWAP | at most 1.8 | 3.82 (tt), 3.58 (ss_cold), 4.30 (ff_hot) with the plate fences and the drawn reset cells and first stage, 3.12 at tt before the fences, **missed**; the core's routes add about 11.7 fF more to each plate (core layout notes) | sysdv in CI, commit 7ff29c8 |
+| Signal sigma at 1.08 V | at least 1.2 mV | about 0.64 to 0.74 mV, from r, **missed** | sysdv in CI, commit 7ff29c8 |
+| First-stage gain | at least 5 | 3.57 to 5.82 over the CI corners and 30 samples on the drawn stage (3.57 to 3.82 at ff_hot_low, 3.57 to 4.42 at ff_hot, 4.51 to 5.09 at tt), 4.6 to 6.7 at the other crossings on the schematic stage, **missed** at ff and at sf, fs | offset in CI, commit 7ff29c8 (extracted stage); crossing notes |
+| Residual offset sigma | 0.12 mV target | 0.101 mV at ff_hot_low | offset in CI, commit 7ff29c8 (every leaf extracted) |
+| Latch offset sigma | at most 10 mV | 6.85 mV at tt over 20 seeds on the latch alone, 5.2 to 6.0 mV from the in-place trip points of 30 samples a corner | latch_offset and offset in CI, commit 7ff29c8 (extracted latch) |
 | Stage time constant | at most 2 ns | not measured | none |
 | Clamp release error of a stage | at most 5 mV at the latch input | 0.0046 mV input-referred, sigma of 10 samples at ff_hot_low | pre_residual in CI (extracted stage) |
 | Additive drift of TA - TB over a challenge | at most 0.1 mV sigma | 0.015 / 0.030 mV on the extracted array with the plate fences (ff_hot / ff_hot_low, 20 samples), 0.22 / 0.18 mV before them | drift bench (drift notes) |
 | Noise estimate (.noise plus the kT/C left after the release sequence) | at most 0.45 mV | 0.13 to 0.22 mV, an estimate | make noise (schematic) |
-| Bias settling after PD | within 0.8 us | 40 to 113 ns | bias |
-| Wake-up to the first good decision | about 1.3 us | 1.22 us (ss_cold) | wake |
-| Power at tt | about 90 uW | 88.1 uW | power |
-| Power-down current at ff_hot | under 2 uA | 1.48 uA | pdcur |
-| CI on 8 cores | about 30 min, no run over 5 min | 18 min 53 s of wall time and 136 CPU minutes; the longest run took 4 min 56 s (function at ss_cold) | .ci/run, commit 2e03f3e |
-| Model bench a corner | 3 CPU minutes (at most 5) | 312 to 336 s of CPU time in its ngspice runs in the CI run of 2e03f3e and 330 to 352 s in that of 7985d1f, **missed** after three attempts | model in CI; model notes |
+| Bias settling after PD | within 0.8 us | 49 to 140 ns on the drawn bias | bias in CI, commit 7ff29c8 |
+| Wake-up to the first good decision | about 1.3 us | 1.23 us (ss_cold) | wake in CI, commit 7ff29c8 |
+| Power at tt | about 90 uW | 86.4 uW | power in CI, commit 7ff29c8 |
+| Power-down current at ff_hot | under 2 uA | 1.46 uA | pdcur in CI, commit 7ff29c8 |
+| CI on 8 cores | about 30 min, no run over 5 min | 26 min 44 s of wall time and 196 CPU minutes, 20 of 236 runs over 5 minutes, **missed** | .ci/run, commit 7ff29c8 |
+| Model bench a corner | 3 CPU minutes (at most 5) | 344 to 354 s of CPU time in its ngspice runs in the CI run of 7ff29c8 (312 to 336 s in that of 2e03f3e), **missed** after three attempts | model in CI; model notes |
 
 The runs made once outside CI are recorded in doc/: the drift run, the noise estimate, the crossings and the robustness stress runs.
 
