@@ -122,34 +122,37 @@ In the flow run of the table below, D follows SWAP within 2.15 ns at the slow co
 ## Electrical characteristics
 
 Every figure names the run that made it and says whether it comes from the model, the schematic or the extracted array.
-"Extracted" means that the drawn arrays, reset cells, preamplifier stages and StrongARM are simulated from their extraction (capacitance only), while the bias, the phase generator and the SR latch stay schematic.
-The CI figures are from `signoff run signoff/gulcap.toml` in the clean-clone CI run of 2026-12-24 (commit 2e03f3e), tabulated in the README's Results.
+"Extracted" means that every leaf (the arrays and their unit, the reset cells, the preamplifier stages, the StrongARM, the SR latch, the bias and the phase generator) is simulated from its extraction (capacitance only), joined by the route loads of the drawn core, and "extracted core" that the whole drawn core is extracted as one block.
+The CI figures are from the clean-clone CI run of 2026-12-24 (commit 7ff29c8), tabulated in the README's Results.
 
 | Parameter | Conditions | Value | Limit | Source | Run |
 |---|---|---|---|---|---|
-| Inter-chip Hamming distance, unmasked 128-bit responses | every corner, 1,000 dies, 128 challenges | 48.98 to 49.99 % | 45 to 55 % | model | CI |
-| Mean intra-chip Hamming distance over enrolled-stable bits | enrolment at 1.08 V, 27 C, authentication at each corner | 0.039 (tt), 0.016 (ss_cold), 0.054 (ff_hot), 0.453 % (ff_hot_low) | at most 2 % | model | CI |
-| Stable share of challenges at enrolment, tt | 1,000 dies | 77.8 % | at least 35 % | model | CI |
-| Stable share of challenges at enrolment, ss_cold | 1,000 dies | 79.2 % | at least 35 % | model | CI |
-| Stable share of challenges at enrolment, ff_hot | 1,000 dies | 76.4 % | at least 35 % | model | CI |
-| Stable share of challenges at enrolment, ff_hot_low | 1,000 dies | 76.4 % | at least 35 % | model | CI |
-| Model step error over 32 challenges, share of max(10 % of dV, 0.2 mV) | tt, 2 samples | 0.028 and 0.020 | at most 1 | model against extracted array and cells | CI |
+| Inter-chip Hamming distance, unmasked 128-bit responses | every corner, 1,000 dies, 128 challenges | 48.97 to 50.00 % | 45 to 55 % | model | CI |
+| Mean intra-chip Hamming distance over enrolled-stable bits | enrolment at 1.08 V, 27 C, authentication at each corner | 0.036 (tt), 0.017 (ss_cold), 0.052 (ff_hot), 0.460 % (ff_hot_low) | at most 2 % | model | CI |
+| Stable share of challenges at enrolment, tt | 1,000 dies | 77.7 % | at least 35 % | model | CI |
+| Stable share of challenges at enrolment, ss_cold | 1,000 dies | 79.1 % | at least 35 % | model | CI |
+| Stable share of challenges at enrolment, ff_hot | 1,000 dies | 76.3 % | at least 35 % | model | CI |
+| Stable share of challenges at enrolment, ff_hot_low | 1,000 dies | 76.3 % | at least 35 % | model | CI |
+| Model step error over 32 challenges, share of max(10 % of dV, 0.2 mV) | tt, 2 samples | 0.029 and 0.020 | at most 1 | model against extracted array and cells | CI |
 | Sign errors of the model where its margin exceeds 3 noise sigma | tt, 2 samples | 0 | 0 | model against extracted array and cells | CI |
-| Residual comparator offset sigma after auto-zero | 30 fixed-seed samples, worst at ff_hot_low | 0.106 mV (tt 0.040, ss_cold 0.029, ff_hot 0.055) | at most 0.25 mV | extracted cells | CI |
-| Systematic comparator offset, no mismatch | tt, ss_cold, ff_hot | 0.020, 0.011, 0.031 mV | within +-0.05 mV | extracted cells | CI |
-| Systematic differential dV without mismatch | worst of 32 challenges at 1.32 V, worst at tt | 0.077 mV | at most 0.2 mV | extracted array and reset cells | CI |
-| Wake-up from PD to the first valid decision | ss_cold (ss, 1.08 V, -40 C), 1 MHz | 1.22 us | at most 2 us | extracted | CI |
-| Power | tt (1.2 V, 27 C), 1 MHz, analog only | 87.3 uW | at most 200 uW | extracted | CI |
-| Analog power-down current | ff_hot (ff, 1.32 V, 105 C) | 1.47 uA | at most 2 uA | extracted | CI |
-| Bias start after PD, within 2 % | worst at ss_cold | 113 ns | at most 800 ns | schematic | CI |
+| Residual comparator offset sigma after auto-zero | 30 fixed-seed samples, worst at ff_hot_low | 0.101 mV (tt 0.039, ss_cold 0.027, ff_hot 0.056) | at most 0.25 mV | extracted cells | CI |
+| Systematic comparator offset, no mismatch | tt, ss_cold, ff_hot | 0.019, 0.011, 0.027 mV | within +-0.05 mV | extracted cells | CI |
+| Systematic comparator offset of the drawn core, no mismatch | tt, ss_cold, ff_hot | 0.025 to 0.035 mV | within +-0.05 mV | extracted core | CI (gulcap_core) |
+| Systematic differential dV without mismatch | worst of 32 challenges at 1.32 V, worst at tt | 0.076 mV | at most 0.2 mV | extracted array and reset cells | CI |
+| Systematic differential dV of the drawn core | worst of 32 challenges at 1.32 V, tt, ss_cold, ff_hot | 0.132 mV (tt) | at most 0.2 mV | extracted core | CI (gulcap_core) |
+| Wake-up from PD to the first valid decision | ss_cold (ss, 1.08 V, -40 C), 1 MHz | 1.23 us | at most 2 us | extracted | CI |
+| Power | tt (1.2 V, 27 C), 1 MHz, analog only | 86.4 uW | at most 200 uW | extracted | CI |
+| Analog power-down current | ff_hot (ff, 1.32 V, 105 C) | 1.46 uA | at most 2 uA | extracted | CI |
+| Bias start after PD, within 2 % | worst at ss_cold | 140 ns | at most 800 ns | extracted | CI |
 | Steps of a challenge run right after another, against the parked start | ff_hot_low, 2 samples | 0.021 mV | at most 0.1 mV | extracted | CI |
 | Wrong or missing decisions and counts, whole macro | every corner, 2 samples each, known step at SWAP | 0 | 0 | extracted | CI |
 | Noise estimate, input-referred | .noise plus the last clamp's kT/C, worst at ff_hot_low | 0.13 to 0.22 mV | budget 0.45 mV | schematic | noise notes, Results |
 | Additive drift of TA - TB over a challenge | 20 samples, ff_hot and ff_hot_low | 0.015 and 0.030 mV sigma | budget 0.1 mV | extracted array | drift notes, Per-sample figures |
-| Parasitic ratio r = C_P / (C_G + C_V) | read 95 ns after SWAP at 1.32 V | 3.82 (tt), 3.59 (ss_cold), 4.30 (ff_hot) | budget 1.8, missed | extracted array and reset cells | sysdv in CI |
-| Unit capacitance C_u | tt, cap wcs, cap bcs | 2.17, 2.37, 1.97 fF | | schematic | crossing notes, Bias and array |
+| Parasitic ratio r = C_P / (C_G + C_V) | read 95 ns after SWAP at 1.32 V | 3.82 (tt), 3.58 (ss_cold), 4.30 (ff_hot) | budget 1.8, missed | extracted array and reset cells | sysdv in CI |
+| Unit capacitance C_u, drawn unit | tt, ss_cold (cap wcs), ff_hot (cap bcs) | 2.49, 2.69, 2.28 fF | | extracted unit | sysdv in CI |
 | TA to TB coupling | | 0.98 fF | budget 3 fF | extracted array | layout notes, Whole array |
 | Array size | both arrays, drivers and dummy ring | 66.3 x 229.9 um | | layout | layout notes, Array |
+| Analog core size | arrays, reset cells, comparator, bias, phase generator, ring | 199.0 x 495.9 um (0.0987 mm2) | | layout | LEF, Analog core outline |
 | Sequencer routing violations | routing DRC, antenna, slew, capacitance and fanout | 0 | 0 | OpenROAD flow | flow bench |
 | Sequencer worst setup slack | slow and fast, 5 % derate | 7.65 ns (slow), 8.96 ns (fast) | at least 0 | OpenROAD flow | flow bench |
 | Sequencer worst hold slack | slow and fast, 5 % derate | 0.36 ns (slow), 0.12 ns (fast) | at least 0 | OpenROAD flow | flow bench |
