@@ -147,8 +147,23 @@ The core's own configuration simulates the whole extracted core: 3,662 equations
 
 Running each challenge alone from the parked state and stopping it as STROBE starts to rise, so that no decision is simulated, took about 40 s a challenge at tt against 27 s in one continuous run, because each challenge needs its own operating point of the whole core. It was not taken.
 
+The clean-clone run of 7ff29c8 (every leaf drawn, the core's configuration added, the macro's wire loads taken from the drawn core) took 26 min 44 s of wall time and 196 CPU minutes (user and system time of .ci/run, 732 % of one core) in 236 simulations. The core's configuration took 1,038 s for its rows and 199 s for its fault, and the macro's 1,425 s for its rows and 135 s for its faults. Every configuration ran at once and the load average reached 28, so 20 simulations took more than 5 minutes of wall time:
+
+| Configuration | Bench | Runs | Each run | Over 5 minutes |
+|---|---|---|---|---|
+| gulcap | agree | 2 | 479 to 487 s | 2 |
+| gulcap | function | 8 | 257 to 342 s | 6 |
+| gulcap | model | 4 | 430 to 443 s | 4 |
+| gulcap | offset | 123 | 17 to 83 s | 0 |
+| gulcap | wake | 1 | 241 s | 0 |
+| gulcap_core | core_sysdv | 24 | 190 to 457 s (426 to 457 s at tt, which ran first) | 8 |
+| gulcap_core | core_offset | 3 | 160 to 188 s | 0 |
+| gulcap_array | sysdv | 3 | 183 to 188 s | 0 |
+
 ## Outcome
 
 Met: within 30 minutes, with no run over 5 minutes, in the runs of 9e272a8 and 24117ae. The margin of a single run was 45 s and 62 s of wall time on this machine.
 
 Met again in the clean-clone run of 2e03f3e (18 min 53 s, longest run 4 min 56 s), with a margin of 4 s on the longest run, and missed in that of 689140c, which changed only how two benches check their readings: it took 21 min 5 s and 155 CPU minutes, and three runs passed 5 minutes (the model at ss_cold 5 min 38 s, the function runs at tt 5 min 23 s and 5 min 22 s), with the same table. The reviewer's clean clone (45 min 18 s) did not meet it. Attempt 5 cut the offset and sysdv runs, while the function and wake runs are unchanged and remain the longest, so the item stays open.
+
+In the clean-clone run of 7ff29c8 the wall time was met (26 min 44 s) and the 5 minutes a run were missed by 20 of 236 simulations, as above.
