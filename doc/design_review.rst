@@ -336,5 +336,5 @@ These cases came from the runs of the drawn leaves and the assembled core. Each 
    * - DR42
      - medium
      - The model draws bare MIM units (2.168 fF at tt, sigma 0.890 %), while a drawn unit is 2.488 fF, of which the comb finger's piece over the plate carries no mismatch, so the model's signal against the extracted C_P is about 15 % high.
-     - Scale the model's unit mismatch by the MIM share of the drawn unit.
-     - not built (pending, key model_unit)
+     - The model reads the drawn unit's charge into its plate on the extracted gulcap_unit at each condition (2.28 fF against 1.97 fF for the MIM at ff, bcs), draws the mismatch on the MIM alone and takes C_P as r times the drawn units. On the model at ff_hot_low (`signoff sim signoff/gulcap.toml model --corner ff_hot_low`, 2026-12-24) intra_hd went from 0.460 to 0.573 % and the stable share from 76.3 to 72.8 %.
+     - tests/test_model_blocks.py, the model in the clean-clone CI run that the README names

@@ -117,6 +117,45 @@ def unit_deck(units):
     return "\n".join(lines)
 
 
+def drawn_unit_deck():
+    """The drawn unit's charge into its top plate when its bottom plate swings by VDD, as sysdv reads it.
+
+    A 2 fF bench capacitor loads the top plate. The top-plate step gives C_u when the bottom plate swings,
+    and the whole top-plate load when the capacitor steps by 0.2 V with the bottom plate held, which
+    takes out the top plate's own capacitance to ground.
+    """
+    return """.csparam vdd={vdd}
+Vvcm vcm 0 0.6
+xcal calt calen calen_n cald_n vdda 0 gulcap_unit
+Ccal calt cals 2f
+Vcals cals 0 pwl(0 0 100n 0 100.5n 0.2)
+Rcal calt vcm 100G
+Vcalen calen 0 {vdd}
+Vcalen_n calen_n 0 0
+Vcald_n cald_n_src 0 pwl(0 {vdd} 20n {vdd} 20.5n 0)
+Rcald_n cald_n_src cald_n 1k
+Vdda vdda 0 {vdd}
+.control
+save v(calt)
+tran 0.5n 140n 0 5n
+let t15 = 1e9
+let t55 = 1e9
+let t95 = 1e9
+let t135 = 1e9
+meas tran t15 find v(calt) at=15n
+meas tran t55 find v(calt) at=55n
+meas tran t95 find v(calt) at=95n
+meas tran t135 find v(calt) at=135n
+if abs(t15) < 1e8 & abs(t55) < 1e8 & abs(t95) < 1e8 & abs(t135) < 1e8
+  let cload = 2e-15 * 0.2 / (t135 - t95)
+  let drawn_unit_ff = 1e15 * cload * (t55 - t15) / vdd
+  echo "drawn_unit_ff = $&drawn_unit_ff"
+else
+  echo "drawn unit: a measurement failed"
+end
+.endc"""
+
+
 def unit_statistics(values):
     values = np.asarray(values, dtype=float)
     mean = values.mean()

@@ -15,8 +15,9 @@ SELECTED = 2 * GROUP
 class Condition:
     """Block-run figures at one supply and temperature (volts, farads, millivolts)."""
     vdd: float
-    unit: float             # mean unit capacitance
-    unit_sigma: float       # relative
+    unit: float             # mean unit capacitance, the MIM alone
+    unit_sigma: float       # relative, of the MIM
+    unit_drawn: float       # mean drawn unit, with the comb finger's piece over its plate
     ratio_a: float          # C_P / (C_G + C_V) on TA
     ratio_b: float
     noise_mv: float         # per evaluation, input-referred
@@ -49,10 +50,12 @@ def draw_pairs(pairs, count, rng):
 def steps(condition, deviations, challenges):
     """Top-plate step TA - TB in mV of every die and challenge, from the same unit draws."""
     dies = deviations.shape[0]
-    c_a = condition.unit * (1 + condition.unit_sigma * deviations[:, 0])
-    c_b = condition.unit * (1 + condition.unit_sigma * deviations[:, 1])
-    c_p_a = condition.ratio_a * SELECTED * condition.unit
-    c_p_b = condition.ratio_b * SELECTED * condition.unit
+    # Only the MIM mismatches. The finger's piece adds the same charge to every drawn unit, and r is
+    # read on the drawn arrays, so it is a ratio to drawn units.
+    c_a = condition.unit_drawn + condition.unit * condition.unit_sigma * deviations[:, 0]
+    c_b = condition.unit_drawn + condition.unit * condition.unit_sigma * deviations[:, 1]
+    c_p_a = condition.ratio_a * SELECTED * condition.unit_drawn
+    c_p_b = condition.ratio_b * SELECTED * condition.unit_drawn
     masks = [challenge_masks(g_word, v_word, TWINS) for g_word, v_word in challenges]
     out = np.empty((dies, len(challenges)))
     for die in range(dies):

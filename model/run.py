@@ -78,6 +78,8 @@ def main():
     for condition in conditions:
         add(f"units_{condition}", "Gulcap unit capacitance, one mismatch draw a unit", condition, 1,
             blocks.unit_deck(UNITS), ["unit_ff"])
+        add(f"drawn_{condition}", "Gulcap drawn unit, its charge into the top plate", condition, None,
+            blocks.drawn_unit_deck(), ["drawn_unit_ff"])
         add(f"ratio_{condition}", "Gulcap parasitic ratio of the extracted arrays", condition, None,
             blocks.ratio_deck(g, v), ["ratio_a", "ratio_b"])
         add(f"noise_{condition}", "Gulcap comparator noise, three preamplifiers in their amplify phase",
@@ -132,10 +134,12 @@ def main():
         noise_mv = 1e-3 * one(f"noise_{condition}", "noise_estimate_uv")
         model[condition] = puf.Condition(
             vdd=vdd, unit=1e-15 * mean, unit_sigma=sigma,
+            unit_drawn=1e-15 * one(f"drawn_{condition}", "drawn_unit_ff"),
             ratio_a=one(f"ratio_{condition}", "ratio_a"), ratio_b=one(f"ratio_{condition}", "ratio_b"),
             noise_mv=noise_mv)
         keep(f"{condition}_unit_ff", mean, f"units_{condition}")
         keep(f"{condition}_unit_sigma_pct", 100 * sigma, f"units_{condition}")
+        keep(f"{condition}_drawn_unit_ff", 1e15 * model[condition].unit_drawn, f"drawn_{condition}")
         keep(f"{condition}_ratio_a", model[condition].ratio_a, f"ratio_{condition}")
         keep(f"{condition}_ratio_b", model[condition].ratio_b, f"ratio_{condition}")
         keep(f"{condition}_noise_estimate_mv", noise_mv, f"noise_{condition}")

@@ -237,3 +237,29 @@ def test_latch_search_fails_outside_the_bracket(tmp_path):
     text = control_run(tmp_path, "latch", blocks.LATCH_DECK, latch_lines(60))
     assert figure(text, "latch_trip_mv") is None
     assert "does not bracket" in text
+
+
+# DRAWN UNIT AND ITS SHARE OF THE SIGNAL
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_drawn_unit_control_takes_out_the_top_plate_load(tmp_path):
+    # 2.5 fF unit, 2 fF bench capacitor and 0.45 fF of top plate to ground: a 1.2 V swing moves the
+    # plate by 1.2 * 2.5 / 4.95, and the held 0.2 V step by 0.2 * 2 / 4.95
+    load = 2.5 + 2 + 0.45
+    lines = [".param vdd=1.2", ".csparam vdd=1.2",
+             f"Vcalt calt 0 pwl(0 0.6 20n 0.6 20.5n {0.6 + 1.2 * 2.5 / load} 100n {0.6 + 1.2 * 2.5 / load}"
+             f" 100.5n {0.6 + 1.2 * 2.5 / load + 0.2 * 2 / load})"]
+    text = control_run(tmp_path, "drawn", blocks.drawn_unit_deck(), lines)
+    assert figure(text, "drawn_unit_ff") == pytest.approx(2.5, rel=1e-3)
+
+
+def test_only_the_mim_mismatches_and_r_counts_drawn_units():
+    mim = puf.Condition(vdd=1.2, unit=2e-15, unit_sigma=0.01, unit_drawn=2e-15, ratio_a=4, ratio_b=4, noise_mv=0.1)
+    drawn = puf.Condition(vdd=1.2, unit=2e-15, unit_sigma=0.01, unit_drawn=2.5e-15, ratio_a=4, ratio_b=4,
+                          noise_mv=0.1)
+    deviations = np.random.default_rng(3).standard_normal((4, 2, puf.TWINS))
+    challenges = puf.draw_challenges(5, 7)
+    # the same charge difference over a load that grows with the drawn unit (the load's own mismatch
+    # moves it by well under a percent)
+    assert puf.steps(drawn, deviations, challenges) == pytest.approx(
+        puf.steps(mim, deviations, challenges) * 2 / 2.5, rel=1e-2)
