@@ -6,10 +6,12 @@ The array is the extracted layout and the comparator, reset switches and phase g
 
 ## Equations
 
-Each die draws its 64 A units and 64 B units as C_i = C_u (1 + sigma_u z_i) with z_i standard normal.
+Each die draws its 64 A units and 64 B units as C_i = C_d + C_m sigma_m z_i with z_i standard normal, where C_m and sigma_m are the MIM's mean and relative mismatch and C_d is the drawn unit's mean charge into its top plate per volt, which adds the piece of the comb finger over its bottom plate (about 0.3 fF that every unit shares alike).
 For a challenge with groups G and V, twin i of both arrays being driven alike, the top-plate step of one array is
 
-    dV = VDD (sum_G C_i - sum_V C_i) / (sum_G+V C_i + C_P),    C_P = r 16 C_u
+    dV = VDD (sum_G C_i - sum_V C_i) / (sum_G+V C_i + C_P),    C_P = r 16 C_d
+
+since r is read on the drawn arrays.
 
 and the comparator sees dV_A - dV_B (`top_plate_step` in model/step.py).
 Evaluation j of challenge k on die d reads a one when
@@ -28,7 +30,7 @@ Each challenge is evaluated 15 times, and the count of ones is kept.
 | stable_pct | share of die and challenge pairs that are stable at enrolment |
 
 Enrolment is at 1.08 V and 27 C and authentication at the corner's supply and temperature, both at the corner's process and passive corners.
-The same unit draws serve both, while C_u, sigma_u, r and the noise are those of the run at each condition.
+The same unit draws serve both, while C_m, sigma_m, C_d, r and the noise are those of the run at each condition.
 The offset pair (o at enrolment, o at the corner) of a die is drawn from the normal law fitted to the pairs of the fixed-seed offset runs, so the per-die offset and its change between the two conditions both come from simulation.
 The drift pair of each die and challenge is drawn the same way from the drift runs.
 Challenges are drawn with a fixed seed and are valid only with exactly 8 units in G, 8 in V and none in both.
@@ -202,3 +204,15 @@ In the 126 ns that count that is about 0.11 mV a plate, and the two cells' misma
 On a patched copy at ff_hot_low the model's corner drift sigma rose from 0.015 to 0.036 mV and intra_hd from 0.37 % to 0.40 %.
 Before the plate fences, intra_hd already missed at ff_hot_low without the fault, and the patched copy gave 2.05 % against 2.50 %, within the spread of 6 drift seeds.
 The same slip is planted a second time (fault tgrst_hold_off_cell) for the row tgrst_mid_hold, which reads the middle node itself and fails by 554 to 838 mV against 2 mV.
+
+## The drawn unit
+
+Until the unit cell was written alone, the model drew its units as bare MIM capacitors, C_u = 2.168 fF at tt, and took C_P as r times those, while r is read on the drawn arrays, whose units carry about 0.3 fF more from the comb finger over each bottom plate. The signal was therefore about 15 % high.
+A block run now reads C_d on the extracted gulcap_unit at each condition, as the sysdv bench reads its spare unit (a 2 fF bench capacitor on the top plate, a swing of the bottom plate, and a held step that takes out the top plate's own load).
+At ff_hot_low (`signoff sim signoff/gulcap.toml model --corner ff_hot_low`, 2026-12-24, every leaf extracted) C_d was 2.283 and 2.289 fF at enrolment and at the corner against C_m of 1.969 and 1.970 fF (cap bcs), and the model gave:
+
+| Figure | Before (CI of 7ff29c8) | With C_d |
+|---|---|---|
+| inter_hd_pct | 48.97 | 48.63 |
+| intra_hd_pct | 0.460 | 0.573 |
+| stable_pct | 76.3 | 72.8 |
