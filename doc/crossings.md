@@ -32,7 +32,7 @@ sysdv runs at 1.32 V at every corner, as its row states, so ss_cold and ss_cold_
 
 Every bias and sys_dv figure meets its row.
 r misses its budget of 1.8 everywhere, as on the CI corners (pending, key parasitic_budget); the fences raised it by about 0.6 to 0.7 against the run before them (2.93 to 3.56 at ss_cold).
-C_u and C_b are read by the sysdv bench's spare unit, which stays schematic, so they do not move with the fences; C_b exceeds its 1.5 fF budget with wcs passives (1.66 fF at ff_hot_wcs).
+C_u and C_b were read by the sysdv bench's spare unit, which was still a schematic in these runs, so they do not move with the fences; C_b exceeds its 1.5 fF budget with wcs passives (1.66 fF at ff_hot_wcs).
 
 ## Reset cell
 
