@@ -277,7 +277,7 @@ One reader worked cases through the plan's steps beyond the drawn array. None of
      - high
      - Once a leaf is drawn, its planted schematic faults patch only the schematic while every bench simulates the extraction, so the fault is no longer simulated and cannot be caught.
      - Plant such faults again as slips in the cell's layout script that LVS cannot see and extraction carries, each shown failing its row on one patched run first. With gulcap_tgrst drawn, its two slips (M3's source on VSS, M5's gate on VDDA) are each one patch that makes the same slip in the schematic and in the layout script, so LVS matches on the patched copy and every bench simulates the slip through the extraction. The layout fault of the drawn leaves is strobe_left_edge: gulcap_strongarm's STROBE fed up the cell's left edge on Metal1 instead of up the axis, which leaves every connection alone and couples 0.58 fF from STROBE to X1 against 0.03 fF to X2. Slips that were tried on patched copies and do not fail a row (systematic offset at tt, ss_cold and ff_hot without mismatch, on the offset bench as it was before its rewrite, which gave 0.0068 mV at tt and 0.0119 mV at ff_hot for the healthy stage and stopped on it at ss_cold): gulcap_pre's pair dummy at one end left out, 0.0067, 0.0065 and 0.0119 mV, and one load dummy strip left out, 0.0067, 0.0063 and 0.0119 mV, since the capacitance-only extraction carries no stress effect of a dummy; a Metal2 spur of CL across OUTP's strap (0.126 against 0.025 fF), 0.025, 0.060 and 0.037 mV on the present bench (healthy 0.020, 0.011 and 0.031 mV), caught only at ss_cold, because the clamp that is still on absorbs most of its own clock's feedthrough; STROBE along INP's Metal2 line (0.12 against 0.05 fF), 0.0062, 0.0025 and 0.0120 mV. The load strips drawn short fail LVS, since the match compares the merged resistor's length. With gulcap_bias drawn, its start-up slip (M9's drain on NB) is made alike in the schematic and in the layout script, and on a patched copy the macro's bias bench at tt saw no start within 1.4 us. gulcap_phase and gulcap_srlatch are drawn with no planted fault of their own. The drawn core carries the layout fault core_shield_left_out (CL3's shield strip under TA left out).
-     - faults check of the clean-clone CI runs of 7985d1f and 2e03f3e: tgrst_series_on_vss fails intra_hd_hot through the drawn cell (9.08 % against 0.453 % healthy; 8.50 % against 0.415 % on patched and healthy copies before the offset bench's rewrite, model notes, Model fault), tgrst_hold_off_cell fails tgrst_mid_hold (546 to 773 mV at the four CI corners), strobe_left_edge fails sys_offset (0.053 to 0.178 mV at tt, ss_cold and ff_hot, against 0.05 mV); faults check of the clean-clone CI run of 7ff29c8: bias_startup_open fails bias_start through the drawn bias, core_shield_left_out fails the core's sys_offset (figures in the README)
+     - faults check of the clean-clone CI runs of 7985d1f and 2e03f3e: tgrst_series_on_vss fails intra_hd_hot through the drawn cell (9.08 % against 0.453 % healthy; 8.50 % against 0.415 % on patched and healthy copies before the offset bench's rewrite, model notes, Model fault), tgrst_hold_off_cell fails tgrst_mid_hold (546 to 773 mV at the four CI corners), strobe_left_edge fails sys_offset (0.053 to 0.178 mV at tt, ss_cold and ff_hot, against 0.05 mV); faults check of the clean-clone CI runs of 7ff29c8 and 9a2b5bc: bias_startup_open fails bias_start through the drawn bias (1400 ns, no start), core_shield_left_out fails the core's sys_offset (0.083 to 0.098 mV), tgrst_series_on_vss gives 10.46 % in the second with the model's drawn unit
    * - DR34
      - high
      - The macro's rows and the model never see the core's TA and TB routes. A shielded route of 60 to 100 um adds about 15 to 30 fF to C_P (an estimate), and a systematic offset shared by every die biases every bit, of which inter_hd allows only about 0.25 mV.

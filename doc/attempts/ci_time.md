@@ -167,3 +167,5 @@ Met: within 30 minutes, with no run over 5 minutes, in the runs of 9e272a8 and 2
 Met again in the clean-clone run of 2e03f3e (18 min 53 s, longest run 4 min 56 s), with a margin of 4 s on the longest run, and missed in that of 689140c, which changed only how two benches check their readings: it took 21 min 5 s and 155 CPU minutes, and three runs passed 5 minutes (the model at ss_cold 5 min 38 s, the function runs at tt 5 min 23 s and 5 min 22 s), with the same table. The reviewer's clean clone (45 min 18 s) did not meet it. Attempt 5 cut the offset and sysdv runs, while the function and wake runs are unchanged and remain the longest, so the item stays open.
 
 In the clean-clone run of 7ff29c8 the wall time was met (26 min 44 s) and the 5 minutes a run were missed by 20 of 236 simulations, as above.
+
+The clean-clone run of 9a2b5bc, which adds the drawn unit's block run to the model, took 28 min 52 s of wall time and 211 CPU minutes (user and system time, 732 % of one core). 21 of its 236 simulations took more than 5 minutes: both agreement runs (452 and 458 s), eight core sysdv runs (up to 445 s), the model at every corner (426 to 437 s) and seven of the eight function runs (299 to 416 s). The figures of every bench but the model were those of 7ff29c8.
