@@ -216,3 +216,5 @@ At ff_hot_low (`signoff sim signoff/gulcap.toml model --corner ff_hot_low`, 2026
 | inter_hd_pct | 48.97 | 48.63 |
 | intra_hd_pct | 0.460 | 0.573 |
 | stable_pct | 76.3 | 72.8 |
+
+The clean-clone CI run of 9a2b5bc gave the same figures at ff_hot_low, and at tt, ss_cold and ff_hot inter_hd 49.94, 49.99 and 49.77 %, intra_hd 0.043, 0.022 and 0.062 % and a stable share of 74.5, 76.5 and 72.7 %, with C_d of 2.488, 2.667 and 2.298 fF against C_m of 2.168, 2.366 and 1.970 fF at the corner.
