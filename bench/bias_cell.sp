@@ -23,7 +23,8 @@ Xtail3 cs vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u 
 Xoff1 vbn pd 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xoff2 vbn pd 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xoff3 vbn pd 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xwire vbn 0 cparasitic C=5f
+* VBN's route in the drawn core, the stages' own wiring on it included (core layout notes, Route loads)
+Xwire vbn 0 cparasitic C=56.6f
 
 .control
 save i(Vtail1)

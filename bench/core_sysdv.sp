@@ -70,7 +70,11 @@ while k <= challenges
   let before_strobe = strobe_at - 1n
   let before = 1e9
   let after = 1e9
-  if swap_at > 0 & strobe_at > swap_at
+  * SWAP and STROBE must both fall in period k's high phase, or a missing edge would pair the
+  * wrong ones
+  let high_from = (k - 1) * period + 100n
+  let high_to = k * period
+  if swap_at > high_from & strobe_at > swap_at & strobe_at < high_to
     meas tran before find dab at=$&before_swap
     meas tran after find dab at=$&before_strobe
   end

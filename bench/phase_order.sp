@@ -59,18 +59,18 @@ Xpre4 vdda strobe vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.
 * Sequencer's SWAP input, as the offset bench loads it
 Cswap swap 0 5f
 
-* Wires: about 10 um of route each, and on the clamp lines the stage's own line as well (1.8 fF on CL
-* and 1.1 fF on CLB in the extracted gulcap_pre)
-Cw_rst rst 0 2f
-Cw_rstb rstb 0 2f
-Cw_cl1 cl1 0 3.8f
-Cw_cl2 cl2 0 3.8f
-Cw_cl3 cl3 0 3.8f
-Cw_cl1b cl1b 0 3.1f
-Cw_cl2b cl2b 0 3.1f
-Cw_cl3b cl3b 0 3.1f
-Cw_swap swap 0 2f
-Cw_strobe strobe 0 2f
+* Wires: each line's route in the drawn core, with the other cells' own wiring on it, as the core's
+* extraction gives it less the phase generator's own (core layout notes, Route loads)
+Cw_rst rst 0 15.3f
+Cw_rstb rstb 0 18f
+Cw_cl1 cl1 0 34.1f
+Cw_cl2 cl2 0 46.6f
+Cw_cl3 cl3 0 54.7f
+Cw_cl1b cl1b 0 40.2f
+Cw_cl2b cl2b 0 49.1f
+Cw_cl3b cl3b 0 56.4f
+Cw_swap swap 0 29.7f
+Cw_strobe strobe 0 47.4f
 
 .control
 save v(clk) v(rst) v(rstb) v(cl1) v(cl1b) v(cl2) v(cl2b) v(cl3) v(cl3b) v(swap) v(strobe)
@@ -83,7 +83,7 @@ let missing = 0
 
 * RELEASES
 * Each crossing is measured only once the window is known to hold it, so that a missing edge counts as
-* an error instead of stopping the run.
+* an error instead of stopping the run. Every reading starts from a value that fails its check.
 let period = 0
 while period < 3
   let rise_at = 0.1e-6 + period * 1e-6
@@ -99,9 +99,9 @@ while period < 3
   let t_cl3b = 0
   let t_swap = 0
   let t_strobe = 0
-  let least = 0
-  let most = 0
   foreach node rst cl1 cl2 cl3
+    let least = 2 * $&vdd
+    let most = -1
     meas tran least min v($node) from=$&rise_at to=$&window_end
     meas tran most max v($node) from=$&rise_at to=$&window_end
     if least < half & most > half
@@ -111,6 +111,8 @@ while period < 3
     end
   end
   foreach node rstb cl1b cl2b cl3b swap strobe
+    let least = 2 * $&vdd
+    let most = -1
     meas tran least min v($node) from=$&rise_at to=$&window_end
     meas tran most max v($node) from=$&rise_at to=$&window_end
     if least < half & most > half
@@ -135,14 +137,15 @@ while period < 3
   end
 
   * full levels at the end of the high phase
-  let v_end = 0
   foreach node rst cl1 cl2 cl3
+    let v_end = 2 * $&vdd
     meas tran v_end find v($node) at=$&window_end
     if v_end > low
       let errors = errors + 1
     end
   end
   foreach node rstb cl1b cl2b cl3b swap strobe
+    let v_end = -1
     meas tran v_end find v($node) at=$&window_end
     if v_end < high
       let errors = errors + 1
@@ -181,6 +184,8 @@ while period < 3
   let t_rst_rise = 0
   let t_rstb_fall = 0
   let ready = 1
+  let least = 2 * $&vdd
+  let most = -1
   meas tran least min v(strobe) from=$&fall_at to=$&window_end
   meas tran most max v(strobe) from=$&fall_at to=$&window_end
   if least < half & most > half
@@ -188,6 +193,8 @@ while period < 3
   else
     let ready = 0
   end
+  let least = 2 * $&vdd
+  let most = -1
   meas tran least min v(rst) from=$&fall_at to=$&window_end
   meas tran most max v(rst) from=$&fall_at to=$&window_end
   if least < half & most > half
@@ -195,6 +202,8 @@ while period < 3
   else
     let ready = 0
   end
+  let least = 2 * $&vdd
+  let most = -1
   meas tran least min v(rstb) from=$&fall_at to=$&window_end
   meas tran most max v(rstb) from=$&fall_at to=$&window_end
   if least < half & most > half
@@ -210,14 +219,15 @@ while period < 3
     end
   end
 
-  let v_end = 0
   foreach node rst cl1 cl2 cl3
+    let v_end = -1
     meas tran v_end find v($node) at=$&window_end
     if v_end < high
       let errors = errors + 1
     end
   end
   foreach node rstb cl1b cl2b cl3b swap strobe
+    let v_end = 2 * $&vdd
     meas tran v_end find v($node) at=$&window_end
     if v_end > low
       let errors = errors + 1
@@ -231,12 +241,14 @@ end
 let hold_from = 3.1e-6
 let hold_to = 3.6e-6 - 1e-9
 foreach node rst cl1 cl2 cl3
+  let least = -1
   meas tran least min v($node) from=$&hold_from to=$&hold_to
   if least < high
     let errors = errors + 1
   end
 end
 foreach node rstb cl1b cl2b cl3b swap strobe
+  let most = 2 * $&vdd
   meas tran most max v($node) from=$&hold_from to=$&hold_to
   if most > low
     let errors = errors + 1

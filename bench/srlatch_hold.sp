@@ -25,7 +25,8 @@ Vrb rb_s 0 PWL(0 {vdd} {tclear} {vdd} {tclear+tedge} 0 {tclear+twidth} 0 {tclear
 Rrb rb_s rb 1k
 
 * LATCH AND ITS LOADS
-* Q drives the sequencer's input, taken as a kit inverter of drive 1, over a few um of wire.
+* Q drives the sequencer's input, taken as a kit inverter of drive 1. The 5 fF on each output is far
+* less than DEC's 49 fF route in the core, so a leak pulls a held output sooner here.
 Xlatch sb rb q qb vdda 0 gulcap_srlatch
 Xnext_p next q vdda vdda sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 ad=0.381p as=0.381p pd=2.92u ps=2.92u
 Xnext_n next q 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 ad=0.252p as=0.252p pd=2.16u ps=2.16u

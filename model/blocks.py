@@ -290,7 +290,11 @@ def offset_circuit():
     tt the chain offset stayed within 0.03 uV of the reset's (2026-12-24).
     """
     text = (ROOT / "bench" / "offset.sp").read_text()
-    circuit = text.split(".control")[0].splitlines()[1:]
+    # the circuit ends where the bench takes in its shared control section
+    circuit, found, _ = text.partition("\n.include offset_control.inc\n")
+    if not found:
+        raise SimulationError("offset: the bench's control include was not found")
+    circuit = circuit.splitlines()[1:]
     if circuit.count(INJECTION) != 1:
         raise SimulationError("offset: the bench's injection source was not found")
     comp = ROOT / "spice" / "gulcap_comp.spice"

@@ -437,7 +437,7 @@ def offset_run(tmp_path, chain_mv, latch_mv, stuck=None):
     and a latch that trips at latch_mv, in the chain and when driven in place."""
     trip = f"{latch_mv * 1e-3}"
     decide = f"(v(xcomp.o3p) - v(xcomp.o3n) > {trip})" if stuck is None else f"{stuck}"
-    lines = [".param amp=0 vdd=1.2 tstop=320n", ".csparam tstop={tstop}", ".csparam vdd={vdd}",
+    lines = [".param amp=0 vdd=1.2 tstop=320n", ".csparam first_stop={tstop}", ".csparam vdd={vdd}",
              "Vswap swap 0 pwl(0 0 100n 0 100.1n 1.2)", "Vstrobe strobe 0 pwl(0 0 200n 0 200.1n 1.2)",
              "Bta ta 0 V = 0.6 + 0.8 * {amp} * (time > 101n)", "Vtb tb 0 0.6",
              f"Bo1p xcomp.o1p 0 V = 0.6 + 2.5 * (v(ta) - v(tb) - {chain_mv * 1e-3})",

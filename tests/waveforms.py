@@ -8,7 +8,13 @@ EDGE = 0.1e-9
 
 
 def control_section(bench):
+    """The bench's control section, or the shared one that it includes, with the deck's probe copies."""
     text = (ROOT / "bench" / bench).read_text()
+    shared = re.search(r"(?m)^\.include (\S+\.inc)$", text)
+    if shared:
+        control = (ROOT / "bench" / shared.group(1)).read_text()
+        probes = re.findall(r"(?m)^E\S+ .*$", text)
+        return "\n".join(probes + [control[control.index(".control"):control.index(".endc") + len(".endc")]])
     return text[text.index("\n.control") + 1:text.index("\n.endc") + len("\n.endc")]
 
 

@@ -181,15 +181,16 @@ The macro's benches still join the extracted leaves through spice/gulcap_comp.sp
 
 | Net | Route | Former estimate |
 |---|---|---|
-| O1P, O1N, O2P, O2N | 2.3 fF | 1.5 fF |
+| O1P, O1N, O2P, O2N | 2.4 fF | 1.5 fF |
 | O3P, O3N, LP, LN | 1.2 fF | 2 fF and 1 fF |
-| VBN | 48 fF | 5 fF |
-| DEC | 48 fF | 3 fF |
-| CL1, CL1B | 31, 37 fF | 2 fF |
-| CL2, CL2B | 43, 46 fF | 2 fF |
-| CL3, CL3B | 51, 53 fF | 2 fF |
-| STROBE | 43 fF | 2 fF |
+| VBN | 52 fF | 5 fF |
+| DEC | 49 fF | 3 fF |
+| CL1, CL1B | 32, 39 fF | 2 fF |
+| CL2, CL2B | 45, 48 fF | 2 fF |
+| CL3, CL3B | 53, 55 fF | 2 fF |
+| STROBE | 44 fF | 2 fF |
 | RST, RSTB | 15, 17 fF | 2 fF |
 | SWAP | 30 fF | 2 fF |
 
-With these loads the macro's offset bench without mismatch gave 0.0188, 0.0112, 0.0268 and 0.0426 mV at tt, ss_cold, ff_hot and ff_hot_low (`signoff sim signoff/gulcap.toml offset --samples 0`, 2026-12-24), against 0.0201, 0.0115, 0.0309 and 0.0497 mV with the former estimates. A STROBE load of 43 fF alone slows the strobe's edge from 0.41 to 0.63 ns at tt, as in the core, and moves the StrongARM's trip point from 2.71 to 2.51 mV, so the core's larger trip point (4.1 mV) does not come from the strobe's edge. Nor does DEC's load (2.71 mV with 48 fF on DEC).
+These are from the core as drawn after its comparator wiring was mirrored (Systematic offset), whose stage taps and longer STROBE line added 1 to 4 fF to the clamp lines, STROBE and VBN. The cells' own benches load their outputs the same way: the phase generator's order bench carries each line's route with the other cells' wiring on it (15 to 56 fF), and the bias's start-up bench 56.6 fF on VBN.
+With the loads of the first drawing (1 to 4 fF less on the clamp lines, STROBE and VBN) the macro's offset bench without mismatch gave 0.0188, 0.0112, 0.0268 and 0.0426 mV at tt, ss_cold, ff_hot and ff_hot_low (`signoff sim signoff/gulcap.toml offset --samples 0`, 2026-12-24), against 0.0201, 0.0115, 0.0309 and 0.0497 mV with the former estimates. A STROBE load of 43 fF alone slows the strobe's edge from 0.41 to 0.63 ns at tt, as in the core, and moves the StrongARM's trip point from 2.71 to 2.51 mV, so the core's larger trip point (4.1 mV) does not come from the strobe's edge. Nor does DEC's load (2.71 mV with 48 fF on DEC).

@@ -80,3 +80,6 @@ Figures in this section come from Magic extractions of the drawn array (capacita
 - **sysdv read the drawn spare unit's C_u a fifth low and its C_b 2.6 times too high.** The calibration took the top-plate node as the bench capacitor and C_u alone, which held for the schematic unit. The drawn unit carries the piece of the comb finger over it, and with it 0.45 fF from its top plate to ground, so at ss_cold C_u read 2.19 fF and C_b 3.50 fF against 2.69 and 1.35 fF. A third step, on the bench capacitor with the bottom plate held, now reads the whole top-plate load and takes it out. The schematic unit still reads 2.362 fF against 2.365 fF before (layout notes, Unit).
 - **A model run at tt stopped on offset seed 15** with "Timestep too small" at 91 ns (trouble reported at vcm), the same deck every time, while the bias and SR latch were still schematics. The model put its own `.option seed=N` line in place of the corner header's, which also carries the configuration's options, so every run with a seed had lost rshunt=1e14 and pivtol=1e-20. The deck ran through with either of them back, and with the drawn bias and SR latch it also runs without them. Only the seed is replaced now.
 - **The drawn core missed its systematic offset at ff_hot** (0.0501 mV against 0.05 mV, extracted core without mismatch), because its StrongARM tripped at about 4.1 mV against 2.7 mV on the same leaves joined by the SPICE level. The STROBE line above the third stage started on the axis and crossed O3N only (0.179 against 0.121 fF), and the clamp lines, VCM, PD, VBN, the StrongARM's supply and DEC were tapped or run on one side of the axis. The STROBE line now crosses both outputs, and every other line is tapped or run on both sides in mirror. The offset is 0.025, 0.035 and 0.033 mV at tt, ss_cold and ff_hot, with the trip point at 2.1 to 2.6 mV (core layout notes, Systematic offset).
+- **The phase generator's and the bias's own benches loaded their outputs as the first estimates did.** bench/phase_order.sp put 2 to 3.8 fF of wire on each phase line and bench/bias_cell.sp 5 fF on VBN, while the drawn core carries 15 to 56 fF on the phase lines and 56.6 fF on VBN, so both rows were judged on loads up to twenty times too light. Both now carry the extracted routes (core layout notes, Route loads). The phase order bench also began some readings from 0 or from the previous line's value, so a failed measure could have passed as a clean level; every reading now starts from a value that fails its check.
+- **The core's sysdv run paired the k-th SWAP with the k-th STROBE** without checking that both fell in the same period, so a missing strobe would have read a step across two periods. Both edges must now lie in period k's high phase, or the step counts as not measured.
+

@@ -205,7 +205,7 @@ X5 and G5 are labelled on their Metal2 track as well, since the step guards of t
 
 The extraction (`signoff extract signoff/gulcap_phase.toml gulcap_phase`, capacitance only) puts 4.9 to 6.2 fF of wiring on each X node, about 5 % of its MIM capacitor, 16.2 fF on GO, whose track spans the delay row, and 5.5 fF on SWAP, which runs to the left edge. The clamp lines carry 2.55 fF (CL1 to CL3) and 1.2 fF (CL1B to CL3B) inside the cell, RST 1.1 fF, RSTB 2.2 fF and STROBE 2.6 fF.
 
-The bench bench/phase_order.sp drives the cell alone with three evaluations and one period with EVAL low, and loads every output with the gates it drives in the core (both reset switches, one preamplifier's clamps on each clamp pair, the StrongARM's tail and precharge devices, 5 fF for the sequencer's SWAP input) and 2 to 3.8 fF of wire.
+The bench bench/phase_order.sp drives the cell alone with three evaluations and one period with EVAL low, and loads every output with the gates it drives in the core (both reset switches, one preamplifier's clamps on each clamp pair, the StrongARM's tail and precharge devices, 5 fF for the sequencer's SWAP input) and each line's route in the drawn core with the other cells' wiring on it (15 to 56 fF, core layout notes, Route loads). The first version of the bench carried only 2 to 3.8 fF of wire, which the figures of this section's first runs below still reflect.
 It counts an order error for every switch pair that begins to open before the one ahead of it is open, a SWAP or STROBE out of turn, a float of 260 ns or more from the reset pair to STROBE, a STROBE that falls after RST begins to close, an output short of its level at the end of a phase, any output that moves while EVAL is low, and every missing edge.
 Two edits of the bench, each run once at ss_cold without mismatch, show that it counts: with CL2 and CL3 exchanged at the cell's ports it gave 3 order errors (one in each evaluation), and with EVAL kept high through the fourth period 10 (every output left auto-zero). Its control section is also tested on known waveforms in tests/test_bench_measures.py.
 
@@ -219,6 +219,8 @@ Without mismatch (`signoff sim signoff/gulcap_phase.toml phase_order --corner C 
 | tt | 99.9 | 174.4 | 18.5 | extracted |
 | ff_hot | 94.0 | 160.9 | 16.7 | extracted |
 | ff_hot_low | 112.9 | 194.8 | 20.4 | extracted |
+
+With the core's route loads (the same command, 2026-12-25) the extracted cell gave 127.35, 100.0, 94.1 and 113.0 ns from SWAP to STROBE, floats of 231.6, 174.4, 161.0 and 195.0 ns and clamp steps of 25.8, 18.5, 16.7 and 20.4 ns at ss_cold, tt, ff_hot and ff_hot_low, with no order error: the buffers drive the longer lines within 0.2 ns of the light loads.
 
 Ten samples at ss_cold (`--samples 10`, seeds of signoff sim) spread SWAP to STROBE from 119.5 to 131.3 ns (sigma 3.9 ns) and the float from 224.8 to 237.8 ns, with no order error.
 STROBE falls through half the supply only 0.4 ns before RSTB at ss_cold and 0.11 to 0.12 ns before it at ff_hot (ten samples, `--corner ff_hot --samples 10`, no order error). The order holds by construction, because STROBE is an input of the NOR that releases RSTB and RST. The margin is thin because the heavily loaded STROBE line falls more slowly than the NOR and the two inverters behind it switch.
@@ -270,6 +272,8 @@ The extraction of `signoff extract signoff/gulcap_bias.toml gulcap_bias` holds 7
 |---|---|---|---|---|
 | bias_cell_start, ns (limit 800) | 49.2 | 81.1 | 34.1 | 41.9 |
 | tail current, uA | 20.13 | 15.55 | 26.52 | 24.10 |
+
+Those runs loaded VBN with 5 fF of wire. With VBN's route in the drawn core, 56.6 fF (`signoff sim signoff/gulcap_bias.toml bias_cell`, 2026-12-25), the start took 54.2, 90.1, 37.1 and 44.9 ns at the same corners, with the same tail currents.
 
 In the macro configuration the bias bench (`signoff sim signoff/gulcap.toml bias --corner C`, with the drawn preamplifiers) gave these figures before and after the bias's layout key was added:
 
