@@ -638,3 +638,78 @@ def test_phase_order_counts_a_missing_strobe(tmp_path):
     text = phase_run(tmp_path, no_strobe=True)
     assert figure(text, "order_errors") == 12
     assert figure(text, "swap_strobe_ns") is None
+
+
+# BIAS ALONE
+
+def bias_cell_run(tmp_path, final=20e-6):
+    """The tail current rises at 100 ns to 25 uA and settles to final at 300 ns."""
+    lines = [".param tpd=100n tstop=1.5u", ".csparam tpd={tpd}", ".csparam tstop={tstop}",
+             "Vtail1 tail 0 0",
+             f"Bload 0 tail I = pwl(time, 0, 0, 100n, 0, 200n, 25u, 300n, {final}, 2u, {final})"]
+    return run(tmp_path, "bias_cell.sp", lines=lines)
+
+
+def test_bias_cell_start(tmp_path):
+    text = bias_cell_run(tmp_path)
+    # leaves the 2 % band 8 ns before it settles at 300 ns
+    assert figure(text, "start_ns") == pytest.approx(192, abs=1.5)
+    assert figure(text, "tail_ua") == pytest.approx(20, rel=1e-4)
+
+
+def test_bias_cell_that_never_starts(tmp_path):
+    text = bias_cell_run(tmp_path, final=1e-6)
+    assert figure(text, "start_ns") == pytest.approx(1400, abs=1e-6)
+    assert "did not start" in text
+
+
+# SR LATCH HOLD
+
+def srlatch_run(tmp_path, high_sag=0.0, low_rise=0.0, lost_set=False):
+    """Q is set at 100 ns and reset at 1.4 us, sagging or rising by the given volts in its holds."""
+    high = 0.2 if lost_set else 1.2 - high_sag
+    q = steps(0, [(100e-9, 1.2), (600e-9, high), (610e-9, 1.2), (1.4e-6, 0), (2e-6, low_rise), (2.01e-6, 0)])
+    csparams = {"vdd": 1.2, "tset": "100e-9", "treset": "1.4e-6", "tstop": "2.7e-6"}
+    return run(tmp_path, "srlatch_hold.sp", csparams, {"q": q})
+
+
+@pytest.mark.parametrize("high_sag, low_rise, drop", [(0.030, 0.010, 30), (0.010, 0.045, 45)])
+def test_srlatch_worst_drop_in_either_hold(tmp_path, high_sag, low_rise, drop):
+    text = srlatch_run(tmp_path, high_sag, low_rise)
+    assert figure(text, "drop_mv") == pytest.approx(drop, rel=1e-3)
+    assert figure(text, "lost_states") == 0
+
+
+def test_srlatch_lost_state_counts(tmp_path):
+    text = srlatch_run(tmp_path, lost_set=True)
+    assert figure(text, "lost_states") == 1
+    assert figure(text, "drop_mv") == pytest.approx(1000, rel=1e-3)
+
+
+# CORE SYSDV
+
+def core_sysdv_run(tmp_path, moves, strobes=None):
+    """Four 400 ns periods: SWAP at 175 ns and STROBE at 275 ns of each, TA stepping by moves[k] volts at
+    200 ns of period k while TB stays, both back at rest by the next period."""
+    period = 400e-9
+    strobes = strobes if strobes is not None else range(4)
+    swap, strobe = [], []
+    for k in range(4):
+        swap += [(k * period + 175e-9, 1.2), (k * period + 390e-9, 0)]
+        if k in strobes:
+            strobe += [(k * period + 275e-9, 1.2), (k * period + 390e-9, 0)]
+    csparams = {"vdd": 1.2, "challenges": 4, "period": "400e-9", "stop": "1700e-9", "part": 0}
+    voltages = {"ta": plate_steps(period, 200e-9, 380e-9, moves), "tb": steps(0.6, []),
+                "swap": steps(0, swap), "xcore.strobe": steps(0, strobe)}
+    return run(tmp_path, "core_sysdv.sp", csparams, voltages)
+
+
+@pytest.mark.parametrize("moves", [[50e-6, -120e-6, 80e-6, 20e-6], [20e-6, 80e-6, -120e-6, 50e-6]])
+def test_core_sysdv_takes_the_worst_step(tmp_path, moves):
+    assert figure(core_sysdv_run(tmp_path, moves), "dv_max_mv") == pytest.approx(0.12, rel=1e-3)
+
+
+def test_core_sysdv_missing_strobe_fails(tmp_path):
+    text = core_sysdv_run(tmp_path, [50e-6, -120e-6, 80e-6, 20e-6], strobes=[0, 1, 3])
+    assert figure(text, "dv_max_mv") is None
+    assert "not measured" in text
