@@ -42,7 +42,7 @@ build/bench/sysdv_drive.spice: bench/sysdv_drive.py tests/cases/sysdv_challenges
 	@mkdir -p $(dir $@)
 	python3 bench/sysdv_drive.py tests/cases/sysdv_challenges.txt $@
 
-# The same challenges on the drawn core, eight a run, timed by the core's own phase generator
+# The same challenges on the drawn core, four a run, timed by the core's own phase generator
 build/bench/core_drive.spice: bench/core_drive.py bench/sysdv_drive.py tests/cases/sysdv_challenges.txt
 	@mkdir -p $(dir $@)
 	python3 bench/core_drive.py tests/cases/sysdv_challenges.txt $@

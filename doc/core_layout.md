@@ -177,7 +177,7 @@ The decision itself and DEC were not read.
 
 ## Route loads in the macro's benches
 
-The macro's benches still join the extracted leaves through spice/gulcap_comp.spice and spice/gulcap_core.spice, and the wire loads there now hold the routes as this extraction gives them, less each leaf's own wiring on the same net (`signoff extract` of the core and of each leaf's own configuration, 2026-12-24).
+The macro's benches still join the extracted leaves through spice/gulcap_comp.spice and spice/gulcap_core.spice, and the wire loads there now hold the routes as this extraction gives them, less each leaf's own wiring on the same net (`signoff extract` of the core and of each leaf's own configuration, 2026-12-25).
 
 | Net | Route | Former estimate |
 |---|---|---|
