@@ -111,6 +111,23 @@ proc device {cell type w l x y side drain gate source} {
     }
 }
 
+# One row of devices from x_first, each a gap apart (diffusion ends 0.37 um past the gate), in the
+# order given as {cell type w l side drain gate source}; returns the row's right end
+proc row {y devices} {
+    global x_first gap
+    set last_l 0
+    foreach {cell type w l side drain gate source} $devices {
+        if {$last_l == 0} {
+            set x [expr {$x_first + $l / 2 + 0.37}]
+        } else {
+            set x [expr {$x + $last_l / 2 + 0.37 + $gap + $l / 2 + 0.37}]
+        }
+        device $cell $type $w $l $x $y $side $drain $gate $source
+        set last_l $l
+    }
+    return [expr {$x + $last_l / 2 + 0.37}]
+}
+
 mos_cell bias_unit sg13_lv_nmos 2.0 0.25        ;# M1, the unit at the pair's current density, and its dummy
 mos_cell bias_quad sg13_lv_nmos 8.0 0.25        ;# M2, four units in one device, and its dummy
 mos_cell bias_diode sg13_lv_nmos 2.5 0.5        ;# M6, sets 20 uA in each 8 um tail at tt
@@ -130,9 +147,7 @@ box 0um 0um 0um 0um
 # NMOS ROW
 # The core pair M1 and M2 between dummies, then the output diode with its power-down switch and the
 # start-up devices. Every dummy has gate, source and drain on its rail.
-set x $x_first
-set last_l 0
-foreach {cell type w l side drain gate source} {
+set x_nmos_end [row $y_nmos {
     bias_unit sg13_lv_nmos 2.0 0.25 1 VSS VSS VSS
     bias_unit sg13_lv_nmos 2.0 0.25 1 NB NB VSS
     bias_quad sg13_lv_nmos 8.0 0.25 -1 PB NB RS
@@ -144,19 +159,12 @@ foreach {cell type w l side drain gate source} {
     bias_switch_n sg13_lv_nmos 0.3 0.13 1 PB ST NB
     bias_small_n sg13_lv_nmos 0.15 0.13 1 ST PD VSS
     bias_small_n sg13_lv_nmos 0.15 0.13 1 PDB PD VSS
-} {
-    set x [expr {$x + $last_l / 2 + 0.37 + $gap + $l / 2 + 0.37}]
-    if {$last_l == 0} {set x [expr {$x_first + $l / 2 + 0.37}]}
-    device $cell $type $w $l $x $y_nmos $side $drain $gate $source
-    set last_l $l
-}
-set x_nmos_end [expr {$x + $last_l / 2 + 0.37}]
+}]
 
 # PMOS ROW
 # M3 and M4 in mirror image about M5, between dummies, then the power-down devices and the long
 # start-up pull-up
-set last_l 0
-foreach {cell type w l side drain gate source} {
+set x_pmos_end [row $y_pmos {
     bias_mirror sg13_lv_pmos 1.0 1.0 1 VDDA VDDA VDDA
     bias_mirror sg13_lv_pmos 1.0 1.0 1 PB PB VDDA
     bias_output sg13_lv_pmos 2.0 1.0 1 VBN PB VDDA
@@ -165,13 +173,7 @@ foreach {cell type w l side drain gate source} {
     bias_switch_p sg13_lv_pmos 0.3 0.13 1 PB PDB VDDA
     bias_switch_p sg13_lv_pmos 0.3 0.13 1 PDB PD VDDA
     bias_pullup sg13_lv_pmos 0.15 10.0 1 ST PD VDDA
-} {
-    set x [expr {$x + $last_l / 2 + 0.37 + $gap + $l / 2 + 0.37}]
-    if {$last_l == 0} {set x [expr {$x_first + $l / 2 + 0.37}]}
-    device $cell $type $w $l $x $y_pmos $side $drain $gate $source
-    set last_l $l
-}
-set x_pmos_end [expr {$x + $last_l / 2 + 0.37}]
+}]
 
 # TRACKS AND LINKS
 # ST, the start-up node, is pulled up by M7 alone, so its link lies right of the NMOS row beside the
