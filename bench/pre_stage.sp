@@ -4,7 +4,9 @@ Gulcap preamplifier stage alone: small-signal gain and the offset left after its
 * them, and the output is read 20 ns later with both inputs still at VCM. A differential step of amp
 * then gives the gain, and the output left at release, divided by that gain, is the input-referred
 * residual. The outputs carry a second stage with its clamps closed, as in the comparator while
-* the stage behind is released.
+* the stage behind is released. The stage's time constant is read as the time from the step to 63.2 %
+* of the output's settled change: with the next stage clamped its storage capacitors load the
+* outputs fully, which is the heavier of the stage's two loads.
 
 .option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
 
@@ -61,20 +63,25 @@ let dout = v(outp) - v(outn)
 let before = 1e9
 let after = 1e9
 let tail = 1e9
+let t63 = 1e9
 meas tran before find dout at=$&tread
 meas tran after find dout at=$&tstop
 meas tran tail find i(Vtail) at=$&tread
-if abs(before) > 1e8 | abs(after) > 1e8 | abs(tail) > 1e8
+let level = before + 0.632 * (after - before)
+meas tran t63 when dout=$&level cross=1 from=$&tstep
+if abs(before) > 1e8 | abs(after) > 1e8 | abs(tail) > 1e8 | t63 > 1e8
   echo "pre_stage: a measurement failed"
 else
   let gain = (after - before) / $&amp
   let out = 1e3 * before
   let residual = out / gain
   let tail_ua = 1e6 * tail
+  let tau_ns = 1e9 * (t63 - $&tstep)
   echo "gain = $&gain"
   echo "out_mv = $&out"
   echo "residual_mv = $&residual"
   echo "tail_ua = $&tail_ua"
+  echo "tau_ns = $&tau_ns"
 end
 .endc
 .end

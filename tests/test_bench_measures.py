@@ -713,3 +713,36 @@ def test_core_sysdv_missing_strobe_fails(tmp_path):
     text = core_sysdv_run(tmp_path, [50e-6, -120e-6, 80e-6, 20e-6], strobes=[0, 1, 3])
     assert figure(text, "dv_max_mv") is None
     assert "not measured" in text
+
+
+# PREAMPLIFIER STAGE
+
+def pre_stage_run(tmp_path, gain, tau, offset_mv=0.1, amp=1e-3):
+    """The output holds offset_mv until the input step of amp at 41 ns, then settles by gain * amp with tau."""
+    before = offset_mv * 1e-3
+    change = gain * amp
+    dout = f"{before} + (time > 41n ? {change} * (1 - exp(-(time - 41n) / {tau})) : 0)"
+    lines = [f"Bp outp 0 V = 0.6 + 0.5 * ({dout})", f"Bn outn 0 V = 0.6 - 0.5 * ({dout})",
+             "Vtail tail 0 0", "Iload 0 tail 24u"]
+    csparams = {"tread": "40e-9", "tstep": "41e-9", "tstop": "71e-9", "amp": amp}
+    return run(tmp_path, "pre_stage.sp", csparams, lines=lines)
+
+
+@pytest.mark.parametrize("tau", [0.8e-9, 1.6e-9])
+def test_pre_stage_gain_residual_and_time_constant(tmp_path, tau):
+    text = pre_stage_run(tmp_path, gain=5, tau=tau)
+    assert figure(text, "gain") == pytest.approx(5, rel=1e-3)
+    assert figure(text, "residual_mv") == pytest.approx(0.1 / 5, rel=1e-3)
+    assert figure(text, "tau_ns") == pytest.approx(tau * 1e9, abs=0.02)
+
+
+def test_pre_stage_time_constant_of_an_inverted_stage(tmp_path):
+    text = pre_stage_run(tmp_path, gain=-4, tau=1.2e-9)
+    assert figure(text, "gain") == pytest.approx(-4, rel=1e-3)
+    assert figure(text, "tau_ns") == pytest.approx(1.2, abs=0.02)
+
+
+def test_pre_stage_fails_an_output_that_does_not_move(tmp_path):
+    text = pre_stage_run(tmp_path, gain=0, tau=1e-9)
+    assert "pre_stage: a measurement failed" in text
+    assert figure(text, "tau_ns") is None
