@@ -162,7 +162,8 @@ run: all
 	signoff sim signoff/gulcap.toml function --corner tt --samples 0
 
 # Every configuration is signed off at the same time, each into its own log, which is printed when it
-# ends; the drawn array's run fills the cores that the macro's run leaves idle in its last phases.
+# ends; the drawn array's run fills the cores that the macro's run leaves idle in its last phases. Each
+# log is headed by the wall and CPU time of its run (user and system time of signoff and its tools).
 test: all
 	python3 -m pytest -q tests
 	@mkdir -p build/test
@@ -171,11 +172,14 @@ test: all
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config > build/test/$$name.log"; \
-	  signoff run $$config > build/test/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	  bash -c 'TIMEFORMAT="%R s of wall time, %U s of user and %S s of system CPU time"; \
+	    time signoff run "$$1" > "$$2.log" 2>&1' run $$config build/test/$$name 2> build/test/$$name.time & \
+	  runs="$$runs $$!:$$name"; \
 	done; \
 	for run in $$runs; do \
 	  wait $${run%%:*} || status=1; \
-	  echo; echo "signoff run signoff/$${run#*:}.toml:"; cat build/test/$${run#*:}.log; \
+	  echo; echo "signoff run signoff/$${run#*:}.toml ($$(tail -n 1 build/test/$${run#*:}.time)):"; \
+	  cat build/test/$${run#*:}.log; \
 	done; \
 	exit $$status
 
