@@ -252,7 +252,7 @@ One independent reader read the landed netlists, layout pictures, drift, model a
      - high
      - A clean clone in the reader's run took 45 min 18 s and 325 CPU minutes, with function runs of 7.8 to 9.1 minutes, against 17 min 54 s to 21 min 38 s in this project's clean-clone runs since commit 9e272a8, so a CI aim of 30 minutes turns red on a slower or busier machine.
      - Cut work rather than raise time-outs, and report wall and CPU time of every clean-clone run.
-     - the offset bench reads the chain's outputs at a zero and a known input and the latch's own trip point in place, with no search (one run 12.2 s of CPU time against 28.9 s, every sample within 0.0041 mV of the search on the same draws), and the sysdv deck takes longer steps between drive edges (96 s against 139 s at ss_cold); the function and wake decks were tried with a narrower guard window and longer steps, which kept their figures but not their CPU time, and were left as they were (CI time attempts); the clean-clone runs of 7985d1f and 2e03f3e here took 18 min 50 s and 18 min 53 s with 136 CPU minutes each, the second with no run over 5 minutes (longest 4 min 56 s, a function run); the reader's machine was not available, so the function runs, at about 4.3 CPU minutes each, are still expected near 8 minutes there (pending, key ci_time)
+     - the offset bench reads the chain's outputs at a zero and a known input and the latch's own trip point in place, with no search (one run 12.2 s of CPU time against 28.9 s, every sample within 0.0041 mV of the search on the same draws), and the sysdv deck takes longer steps between drive edges (96 s against 139 s at ss_cold); the function and wake decks were tried with a narrower guard window and longer steps, which kept their figures but not their CPU time, and were left as they were (CI time attempts); the clean-clone runs of 7985d1f and 2e03f3e here took 18 min 50 s and 18 min 53 s with 136 CPU minutes each, the second with no run over 5 minutes (longest 4 min 56 s, a function run); the reader's machine was not available, so the function runs, at about 4.3 CPU minutes each, are still expected near 8 minutes there (pending, key ci_time); with every leaf drawn and the core's configuration added, the clean-clone run of d192471 took 22 min 43 s and 169 CPU minutes, and 15 of its 239 runs passed 5 minutes while every configuration ran at once (each configuration's log now states its wall and CPU time)
    * - DR32
      - low
      - The open list called a documented behaviour of signoff a tool fault: a row whose bench holds a cell with no layout keeps a schematic item until that layout exists.

@@ -76,23 +76,23 @@ VCM is 0.6 V because the first preamplifier's tail must keep its saturation marg
 
 ## Results
 
-The table is signoff's specification table from `signoff run signoff/gulcap.toml` in a clean-clone run of .ci/run with an empty HOME on 2026-12-25 (commit 9a2b5bc, 28 min 52 s of wall time and 211 CPU minutes on 8 cores), which ended SIGNOFF OPEN with only the holder slip, a planted fault that the model does not catch, open.
+The table is signoff's specification table from `signoff run signoff/gulcap.toml` in a clean-clone run of .ci/run with an empty HOME on 2026-12-25 (commit d192471, 22 min 43 s of wall time and 169 CPU minutes on 8 cores), which ended SIGNOFF OPEN with only the holder slip, a planted fault that the model does not catch, open.
 Every leaf is drawn: the array and its unit, both reset cells, the three preamplifier stages, the StrongARM, the SR latch, the bias and the phase generator. Every bench simulates their extraction (capacitance only), and the SPICE levels that join them carry the route loads of the drawn core (core layout notes), so signoff's status column says "met" with no schematic left in any bench.
 The PUF rows come from the model, whose block runs are transistor simulations of the same netlists at each corner.
-Every row is met. The model fault (M3 of gulcap_tgrst with its source on VSS, made alike in the schematic and the layout script) fails intra_hd at ff_hot_low with 10.46 %. The holder slip, planted against the same row, gives 0.90 % there and stays in signoff/pending as a listed miss; planted a second time, it fails the reset cell's own row with 546 to 773 mV. The layout fault of the StrongARM (STROBE fed up its edge) fails the systematic offset with 0.051 to 0.142 mV, the bias start-up slip (made alike in the bias's schematic and layout script) fails bias_start with no start in 1.4 us at tt, and the logic fault fails its row.
+Every row is met. The model fault (M3 of gulcap_tgrst with its source on VSS, made alike in the schematic and the layout script) fails intra_hd at ff_hot_low with 10.45 %. The holder slip, planted against the same row, gives 0.90 % there and stays in signoff/pending as a listed miss; planted a second time, it fails the reset cell's own row with 546 to 773 mV. The layout fault of the StrongARM (STROBE fed up its edge) fails the systematic offset with 0.051 to 0.142 mV, the bias start-up slip (made alike in the bias's schematic and layout script) fails bias_start with no start in 1.4 us at tt, and the logic fault fails its row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Inter-chip Hamming distance of unmasked 128-bit responses (model) | at least 45, at most 55 | 48.632 | % | ff_hot_low | 48.632 | 49.991 | met |
-| Mean intra-chip Hamming distance over enrolled-stable bits (model) | at most 2 | 0.57261 | % | ff_hot_low | 0.022127 | 0.57261 | met |
-| Mean intra-chip Hamming distance, stretch (model) | at most 1 | 0.57261 | % | ff_hot_low | 0.022127 | 0.57261 | met (stretch) |
-| Challenges stable at enrolment (model) | at least 35 | 72.738 | % | ff_hot | 72.738 | 76.456 | met |
-| Model dV error over 32 challenges, as a share of max(10 % of dV, 0.2 mV) (model vs transistors) | at most 1 | 0.028999 |  | tt sample 1 | 0.019637 | 0.028999 | met |
+| Inter-chip Hamming distance of unmasked 128-bit responses (model) | at least 45, at most 55 | 48.63 | % | ff_hot_low | 48.63 | 49.99 | met |
+| Mean intra-chip Hamming distance over enrolled-stable bits (model) | at most 2 | 0.57497 | % | ff_hot_low | 0.022116 | 0.57497 | met |
+| Mean intra-chip Hamming distance, stretch (model) | at most 1 | 0.57497 | % | ff_hot_low | 0.022116 | 0.57497 | met (stretch) |
+| Challenges stable at enrolment (model) | at least 35 | 72.742 | % | ff_hot | 72.742 | 76.457 | met |
+| Model dV error over 32 challenges, as a share of max(10 % of dV, 0.2 mV) (model vs transistors) | at most 1 | 0.027137 |  | tt sample 1 | 0.021488 | 0.027137 | met |
 | Challenges whose model sign differs from the transistors' decision where the model margin exceeds 3 noise sigma | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met |
-| Residual comparator offset sigma after auto-zero (transistors, fixed-seed mismatch) | at most 0.25 | 0.10124 | mV | ff_hot_low, sigma of 30 samples | 0.027207 | 0.10124 | met |
+| Residual comparator offset sigma after auto-zero (transistors, fixed-seed mismatch) | at most 0.25 | 0.10122 | mV | ff_hot_low, sigma of 30 samples | 0.027246 | 0.10122 | met |
 | Systematic differential dV of the arrays without mismatch, worst of 32 challenges at 1.32 V (transistors, extracted arrays) | at most 0.2 | 0.0764 | mV | tt vdd=1.32 | 0.0686 | 0.0764 | met |
-| Wake-up from power-down to the first valid decision, 1 MHz clock (transistors) | at most 2 | 1.2303 | us | ss_cold | 1.2303 | 1.2303 | met |
-| Power at 1.2 V, 27 C and a 1 MHz clock (transistors) | at most 200 | 86.43 | uW | tt | 86.43 | 86.43 | met |
+| Wake-up from power-down to the first valid decision, 1 MHz clock (transistors) | at most 2 | 1.2304 | us | ss_cold | 1.2304 | 1.2304 | met |
+| Power at 1.2 V, 27 C and a 1 MHz clock (transistors) | at most 200 | 86.444 | uW | tt | 86.444 | 86.444 | met |
 | Analog power-down current (transistors) | at most 2 | 1.4641 | uA | ff_hot | 1.4641 | 1.4641 | met |
 | Whole macro at the typical corner: wrong or missing decisions and counts (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met |
 | Whole macro at every corner: wrong or missing decisions and counts (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met |
@@ -104,16 +104,16 @@ Every row is met. The model fault (M3 of gulcap_tgrst with its source on VSS, ma
 | Worst setup slack at the slow and fast corners with a 5 % derate | at least 0 | 7.65 | ns | tt | 7.65 | 7.65 | met |
 | Worst hold slack at the slow and fast corners with a 5 % derate | at least 0 | 0.12 | ns | tt | 0.12 | 0.12 | met |
 | Top-plate steps of a challenge run right after another, against the same challenge run from the parked state, worst evaluation (transistors, extracted arrays and reset cells) | at most 0.1 | 0.021 | mV | ff_hot_low sample 2 | 0.0159 | 0.021 | met |
-| Systematic residual comparator offset after auto-zero, without mismatch (transistors, extracted preamplifiers and latch) | at least -0.05, at most 0.05 | 0.02679 | mV | ff_hot | 0.011208 | 0.02679 | met |
+| Systematic residual comparator offset after auto-zero, without mismatch (transistors, extracted preamplifiers and latch) | at least -0.05, at most 0.05 | 0.026843 | mV | ff_hot | 0.011251 | 0.026843 | met |
 | Distance of gulcap_tgrst's T-switch middle node from VCM while the plate floats, worst over a 1 us window (extracted cell alone on a plate load) | at most 2 | 0.021831 | mV | ff_hot sample 2 | 9.0932e-06 | 0.021831 | met |
-| Mean intra-chip Hamming distance over enrolled-stable bits at the hot, low-supply corner (model) | at most 2 | 0.57261 | % | ff_hot_low | 0.57261 | 0.57261 | met |
+| Mean intra-chip Hamming distance over enrolled-stable bits at the hot, low-supply corner (model) | at most 2 | 0.57497 | % | ff_hot_low | 0.57497 | 0.57497 | met |
 
-The model gives inter-chip HD 49.94, 49.99, 49.77 and 48.63 %, intra-chip HD 0.043, 0.022, 0.062 and 0.573 %, and a stable share of 74.5, 76.5, 72.7 and 72.8 % at tt, ss_cold, ff_hot and ff_hot_low. Its units now carry the drawn unit's charge (2.49 fF at tt) with the MIM's mismatch alone (model notes, The drawn unit), which lowered the signal by about 13 % against the CI run of 7ff29c8 (intra-chip HD 0.460 % and stable share 76.3 % at ff_hot_low there, every other figure of the two runs the same).
+The model gives inter-chip HD 49.94, 49.99, 49.77 and 48.63 %, intra-chip HD 0.042, 0.022, 0.062 and 0.575 %, and a stable share of 74.5, 76.5, 72.7 and 72.8 % at tt, ss_cold, ff_hot and ff_hot_low. Its units now carry the drawn unit's charge (2.49 fF at tt) with the MIM's mismatch alone (model notes, The drawn unit), which lowered the signal by about 13 % against the CI run of 7ff29c8 (intra-chip HD 0.460 % and stable share 76.3 % at ff_hot_low there). The macro's route loads, now taken from the mirrored core, moved intra-chip HD at ff_hot_low from 0.573 % (CI run of 9a2b5bc) to 0.575 %.
 The offset row's sigma is 0.039 mV at tt, 0.027 mV at ss_cold, 0.056 mV at ff_hot and 0.101 mV at ff_hot_low, each over 30 fixed-seed samples, read from the stage outputs at a zero and a known input with the latch's own trip point taken in place.
 Without mismatch the comparator's systematic offset is 0.019, 0.011 and 0.027 mV at tt, ss_cold and ff_hot (sys_offset), mostly the drawn StrongARM's own trip point of 2.1 to 2.5 mV over the chain's gain.
 sysdv reads r = 3.82, 3.58 and 4.30 at tt, ss_cold and ff_hot at 1.32 V, with C_u = 2.49 fF and C_b = 1.34 fF at tt on the drawn spare unit.
 Every function run adds a known step of about 5.6 mV at SWAP in a fixed sign pattern, and all 8 runs judged all 15 evaluations with no error.
-The agreement bench gives dv_err_ratio 0.029 and 0.020 in its two samples.
+The agreement bench gives dv_err_ratio 0.027 and 0.021 in its two samples.
 
 In the same CI run every other configuration ended SIGNOFF PASS, each with zero DRC errors and an LVS match:
 
@@ -124,17 +124,18 @@ In the same CI run every other configuration ended SIGNOFF PASS, each with zero 
 | gulcap_array | sys_dv at 1.32 V, with both reset cells and the first stage, tt, ss_cold, ff_hot | 0.069 to 0.076 mV | at most 0.2 mV |
 | gulcap_tgrst | tgrst_mid_hold, four corners, two samples | at most 0.022 mV | at most 2 mV |
 | gulcap_pre | pre_gain at ff_hot_low | 3.81 | at least 3.42 |
+| gulcap_pre | pre_tau, step to 63.2 % of the settled output, four corners | 0.89 to 1.15 ns | at most 2 ns |
 | gulcap_pre | pre_residual at ff_hot_low, sigma of 10 samples | 0.0046 mV | at most 1 mV |
 | gulcap_strongarm | latch_offset at tt, sigma of 20 samples | 6.85 mV | at most 10 mV |
-| gulcap_bias | bias_cell_start, four corners | at most 81 ns | at most 800 ns |
+| gulcap_bias | bias_cell_start, four corners, VBN loaded with the core's route | 37 to 90 ns | at most 800 ns |
 | gulcap_srlatch | srlatch_hold and srlatch_lost at ff_hot, a set and a reset held 1.1 us each | 0.014 mV, 0 lost | at most 66 mV, 0 |
-| gulcap_phase | phase_order and phase_strobe_delay at ss_cold, two samples | 0 errors, 125.2 to 127.4 ns | 0, 50 to 220 ns |
+| gulcap_phase | phase_order and phase_strobe_delay at ss_cold, two samples | 0 errors, 125.3 to 127.5 ns | 0, 50 to 220 ns |
 
 The core's layout fault (CL3's shield strip under TA left out) failed its sys_offset with 0.083 to 0.098 mV, and the array's guard fault and the bias's start-up slip failed their own configurations' rows.
 The core is 199.0 x 495.9 um (datasheet, Analog core outline).
 
-The run took 28 min 52 s of wall time, within the 30 minutes, but 21 of its 236 simulations took more than 5 minutes of wall time while every configuration ran at once (load average up to 28 on the 8 cores): both agreement runs (7.5 and 7.6 min), eight core sysdv runs (up to 7.4 min), the model at every corner (7.1 to 7.3 min) and seven of the eight function runs (up to 6.9 min), from the run folders' file times (CI time attempts, attempt 7; open list, ci_time).
-The clean-clone run of 7ff29c8, one commit before the model's drawn unit, took 26 min 44 s and 196 CPU minutes with 20 runs over 5 minutes.
+The run took 22 min 43 s of wall time and 169 CPU minutes (user and system time of .ci/run, 743 % of one core), within the 30 minutes, but 15 of its 239 simulations took more than 5 minutes of wall time while every configuration ran at once: both agreement runs (450 and 455 s), the eight core sysdv runs at tt (389 to 430 s), the model at every corner (390 to 402 s) and one function run (312 s), from the run folders' file times. All but the function run started in the first minute, when the model's four corners (three ngspice runs each), the agreement runs and the sysdv runs of the core and the array ran together. Each configuration's log in build/test/ is headed by its own wall and CPU time: the macro took 1,334 s and 110 CPU minutes, the core 1,105 s and 50 CPU minutes, the array 406 s and 5.3 CPU minutes, and each other leaf under 1 minute of wall time and half a CPU minute (CI time attempts, per-configuration times; open list, ci_time).
+The clean-clone run of d1d855b, one commit before, took 27 min 4 s and 182 CPU minutes with 20 runs over 5 minutes on the same machine and the same figures; it failed the bias start-up fault, whose patch no longer applied to the reworked bias script, which d192471 rebased (CI time attempts, per-configuration times). The same work thus took 4 minutes more wall time in one run than in the other.
 Earlier clean-clone runs are recorded in the CI time attempts.
 
 ## Budgets
@@ -143,24 +144,24 @@ We hold each block to the plan's budgets at the worst corner. Budgets are the pl
 
 | Budget | Plan | Measured | Run |
 |---|---|---|---|
-| Unit capacitance C_u | 2.17 fF | 2.49 fF (tt), 2.69 fF (ss_cold, cap wcs), 2.28 fF (ff_hot, cap bcs) on the drawn unit, of which about 0.3 fF is the comb finger over its plate; the bare MIM is 2.17 fF at tt | sysdv's spare unit in CI, commit 9a2b5bc |
+| Unit capacitance C_u | 2.17 fF | 2.49 fF (tt), 2.69 fF (ss_cold, cap wcs), 2.28 fF (ff_hot, cap bcs) on the drawn unit, of which about 0.3 fF is the comb finger over its plate; the bare MIM is 2.17 fF at tt | sysdv's spare unit in CI, commit d192471 |
 | Bottom-plate node C_b | at most 1.5 fF | about 2.05 fF with the plate fences, **missed** | extraction of the array (layout notes) |
 | TA to TB coupling | at most 3 fF | 0.98 fF | extraction of the array |
-| Parasitic ratio r, read 95 ns after SWAP | at most 1.8 | 3.82 (tt), 3.58 (ss_cold), 4.30 (ff_hot) with the plate fences and the drawn reset cells and first stage, 3.12 at tt before the fences, **missed**; the core's routes add about 11.7 fF more to each plate (core layout notes) | sysdv in CI, commit 9a2b5bc |
-| Signal sigma at 1.08 V | at least 1.2 mV | about 0.64 to 0.74 mV, from r, **missed** | sysdv in CI, commit 9a2b5bc |
-| First-stage gain | at least 5 | 3.57 to 5.82 over the CI corners and 30 samples on the drawn stage (3.57 to 3.82 at ff_hot_low, 3.57 to 4.42 at ff_hot, 4.51 to 5.09 at tt), 4.6 to 6.7 at the other crossings on the schematic stage, **missed** at ff and at sf, fs | offset in CI, commit 9a2b5bc (extracted stage); crossing notes |
-| Residual offset sigma | 0.12 mV target | 0.101 mV at ff_hot_low | offset in CI, commit 9a2b5bc (every leaf extracted) |
-| Latch offset sigma | at most 10 mV | 6.85 mV at tt over 20 seeds on the latch alone, 5.2 to 6.0 mV from the in-place trip points of 30 samples a corner | latch_offset and offset in CI, commit 9a2b5bc (extracted latch) |
-| Stage time constant | at most 2 ns | not measured | none |
+| Parasitic ratio r, read 95 ns after SWAP | at most 1.8 | 3.82 (tt), 3.58 (ss_cold), 4.30 (ff_hot) with the plate fences and the drawn reset cells and first stage, 3.12 at tt before the fences, **missed**; the core's routes add about 11.7 fF more to each plate (core layout notes) | sysdv in CI, commit d192471 |
+| Signal sigma at 1.08 V | at least 1.2 mV | about 0.64 to 0.74 mV, from r, **missed** | sysdv in CI, commit d192471 |
+| First-stage gain | at least 5 | 3.57 to 5.82 over the CI corners and 30 samples on the drawn stage (3.57 to 3.82 at ff_hot_low, 4.15 to 4.41 at ff_hot, 4.51 to 5.08 at tt, 4.74 to 5.82 at ss_cold), 4.6 to 6.7 at the other crossings on the schematic stage, **missed** at ff and at sf, fs | offset in CI, commit d192471 (extracted stage); crossing notes |
+| Residual offset sigma | 0.12 mV target | 0.101 mV at ff_hot_low | offset in CI, commit d192471 (every leaf extracted) |
+| Latch offset sigma | at most 10 mV | 6.85 mV at tt over 20 seeds on the latch alone, 5.17 to 6.00 mV from the in-place trip points of 30 samples a corner | latch_offset and offset in CI, commit d192471 (extracted latch) |
+| Stage time constant | at most 2 ns | 0.89 (ff_hot) to 1.15 ns (ss_cold) without mismatch, from an input step to 63.2 % of the settled output; 0.82 to 1.21 ns over 10 samples a corner outside CI | pre_tau in CI, commit d192471 (extracted stage); leaf layout notes, Time constant |
 | Clamp release error of a stage | at most 5 mV at the latch input | 0.0046 mV input-referred, sigma of 10 samples at ff_hot_low | pre_residual in CI (extracted stage) |
 | Additive drift of TA - TB over a challenge | at most 0.1 mV sigma | 0.015 / 0.030 mV on the extracted array with the plate fences (ff_hot / ff_hot_low, 20 samples), 0.22 / 0.18 mV before them | drift bench (drift notes) |
 | Noise estimate (.noise plus the kT/C left after the release sequence) | at most 0.45 mV | 0.13 to 0.22 mV, an estimate | make noise (schematic) |
-| Bias settling after PD | within 0.8 us | 49 to 140 ns on the drawn bias | bias in CI, commit 9a2b5bc |
-| Wake-up to the first good decision | about 1.3 us | 1.23 us (ss_cold) | wake in CI, commit 9a2b5bc |
-| Power at tt | about 90 uW | 86.4 uW | power in CI, commit 9a2b5bc |
-| Power-down current at ff_hot | under 2 uA | 1.46 uA | pdcur in CI, commit 9a2b5bc |
-| CI on 8 cores | about 30 min, no run over 5 min | 28 min 52 s of wall time and 211 CPU minutes, 21 of 236 runs over 5 minutes, **missed** | .ci/run, commit 9a2b5bc |
-| Model bench a corner | 3 CPU minutes (at most 5) | 341 to 355 s of CPU time in its ngspice runs in the CI run of 9a2b5bc (312 to 336 s in that of 2e03f3e), **missed** after three attempts | model in CI; model notes |
+| Bias settling after PD | within 0.8 us | 49 to 140 ns on the drawn bias in the macro, 37 to 90 ns on the bias alone | bias and bias_cell_start in CI, commit d192471 |
+| Wake-up to the first good decision | about 1.3 us | 1.23 us (ss_cold) | wake in CI, commit d192471 |
+| Power at tt | about 90 uW | 86.4 uW | power in CI, commit d192471 |
+| Power-down current at ff_hot | under 2 uA | 1.46 uA | pdcur in CI, commit d192471 |
+| CI on 8 cores | about 30 min, no run over 5 min | 22 min 43 s of wall time and 169 CPU minutes, 15 of 239 runs over 5 minutes, **missed** | .ci/run, commit d192471 |
+| Model bench a corner | 3 CPU minutes (at most 5) | 305 to 315 s of CPU time in its ngspice runs in the CI run of d192471 (341 to 355 s in that of 9a2b5bc), **missed** after three attempts | model in CI; model notes |
 
 The runs made once outside CI are recorded in doc/: the drift run, the noise estimate, the crossings and the robustness stress runs.
 
@@ -172,7 +173,7 @@ Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN mean
 ```
 make run        # the whole macro wakes and enrols one challenge at tt, and prints COUNT, BIT and STABLE
 make flow       # the sequencer through the kit's OpenROAD flow, with its violations and worst slacks
-make test       # the project's own tests, then signoff run on every configuration in signoff/, all at once, each log in build/test/
+make test       # the project's own tests, then signoff run on every configuration in signoff/, all at once, each log in build/test/ with its wall and CPU time
 make drift      # outside CI: leakage drift of the floating plates at ff_hot and ff_hot_low, 20 samples
 make crossings  # outside CI: each block's shortest bench at the crossings of the ranges
 make noise      # outside CI: the comparator's noise estimate at the four corners

@@ -123,19 +123,20 @@ In the flow run of the table below, D follows SWAP within 2.15 ns at the slow co
 
 Every figure names the run that made it and says whether it comes from the model, the schematic or the extracted array.
 "Extracted" means that every leaf (the arrays and their unit, the reset cells, the preamplifier stages, the StrongARM, the SR latch, the bias and the phase generator) is simulated from its extraction (capacitance only), joined by the route loads of the drawn core, and "extracted core" that the whole drawn core is extracted as one block.
-The CI figures are from the clean-clone CI run of 2026-12-25 (commit 9a2b5bc), tabulated in the README's Results.
+The CI figures are from the clean-clone CI run of 2026-12-25 (commit d192471), tabulated in the README's Results.
 
 | Parameter | Conditions | Value | Limit | Source | Run |
 |---|---|---|---|---|---|
 | Inter-chip Hamming distance, unmasked 128-bit responses | every corner, 1,000 dies, 128 challenges | 48.63 to 49.99 % | 45 to 55 % | model | CI |
-| Mean intra-chip Hamming distance over enrolled-stable bits | enrolment at 1.08 V, 27 C, authentication at each corner | 0.043 (tt), 0.022 (ss_cold), 0.062 (ff_hot), 0.573 % (ff_hot_low) | at most 2 % | model | CI |
+| Mean intra-chip Hamming distance over enrolled-stable bits | enrolment at 1.08 V, 27 C, authentication at each corner | 0.042 (tt), 0.022 (ss_cold), 0.062 (ff_hot), 0.575 % (ff_hot_low) | at most 2 % | model | CI |
 | Stable share of challenges at enrolment, tt | 1,000 dies | 74.5 % | at least 35 % | model | CI |
 | Stable share of challenges at enrolment, ss_cold | 1,000 dies | 76.5 % | at least 35 % | model | CI |
 | Stable share of challenges at enrolment, ff_hot | 1,000 dies | 72.7 % | at least 35 % | model | CI |
 | Stable share of challenges at enrolment, ff_hot_low | 1,000 dies | 72.8 % | at least 35 % | model | CI |
-| Model step error over 32 challenges, share of max(10 % of dV, 0.2 mV) | tt, 2 samples | 0.029 and 0.020 | at most 1 | model against extracted array and cells | CI |
+| Model step error over 32 challenges, share of max(10 % of dV, 0.2 mV) | tt, 2 samples | 0.027 and 0.021 | at most 1 | model against extracted array and cells | CI |
 | Sign errors of the model where its margin exceeds 3 noise sigma | tt, 2 samples | 0 | 0 | model against extracted array and cells | CI |
 | Residual comparator offset sigma after auto-zero | 30 fixed-seed samples, worst at ff_hot_low | 0.101 mV (tt 0.039, ss_cold 0.027, ff_hot 0.056) | at most 0.25 mV | extracted cells | CI |
+| Preamplifier stage time constant, input step to 63.2 % of the settled output | one stage, next stage clamped, tt, ss_cold, ff_hot, ff_hot_low | 0.89 to 1.15 ns (worst at ss_cold) | budget 2 ns | extracted stage | CI (gulcap_pre) |
 | Systematic comparator offset, no mismatch | tt, ss_cold, ff_hot | 0.019, 0.011, 0.027 mV | within +-0.05 mV | extracted cells | CI |
 | Systematic comparator offset of the drawn core, no mismatch | tt, ss_cold, ff_hot | 0.025 to 0.035 mV | within +-0.05 mV | extracted core | CI (gulcap_core) |
 | Systematic differential dV without mismatch | worst of 32 challenges at 1.32 V, worst at tt | 0.076 mV | at most 0.2 mV | extracted array and reset cells | CI |

@@ -145,6 +145,19 @@ The outputs match exactly. DP carries 0.37 fF more than DN, because the outer di
 The stage's own configuration gives a gain of 3.81 at ff_hot_low (3.80 on the schematic without wire loads) and a residual sigma of 0.0046 mV over 10 samples.
 At tt the extracted stage gives 5.26 (5.20 on the schematic).
 
+### Time constant
+
+The plan gives each stage a time constant of at most 2 ns. The stage bench reads it as the time from its 1 mV input step to 63.2 % of the output's settled change 30 ns later, with the next stage's clamps closed, so that its storage capacitors load the outputs fully. A project row, pre_tau, holds it to 2 ns at the four corners. `signoff sim signoff/gulcap_pre.toml pre_stage --corner tt,ss_cold,ff_hot,ff_hot_low -j 4` (2026-12-25, extracted stage, without mismatch and with 10 fixed-seed samples a corner) gave:
+
+| Corner | Without mismatch | 10 samples |
+|---|---|---|
+| tt | 1.07 ns | 1.00 to 1.10 ns |
+| ss_cold | 1.15 ns | 1.14 to 1.21 ns |
+| ff_hot | 0.89 ns | 0.88 to 0.92 ns |
+| ff_hot_low | 0.92 ns | 0.82 to 0.94 ns |
+
+The reading is slowest at ss_cold, where the wcs loads are highest. The stage's gain over 10 samples was 5.21 to 5.33 at tt, 6.39 to 6.54 at ss_cold, 4.28 to 4.38 at ff_hot and 3.78 to 3.86 at ff_hot_low in the same runs. The three stages together settle within a few ns, far inside the 94 to 127 ns from SWAP to STROBE that the drawn phase generator gives with the core's route loads (ff_hot to ss_cold).
+
 In the macro configuration the offset bench at tt (the array and gulcap_pre extracted, every other block schematic) gave the figures below. Before the drawing the stage was the schematic with its wire loads.
 
 | Run | Before | Drawn |

@@ -218,3 +218,4 @@ At ff_hot_low (`signoff sim signoff/gulcap.toml model --corner ff_hot_low`, 2026
 | stable_pct | 76.3 | 72.8 |
 
 The clean-clone CI run of 9a2b5bc gave the same figures at ff_hot_low, and at tt, ss_cold and ff_hot inter_hd 49.94, 49.99 and 49.77 %, intra_hd 0.043, 0.022 and 0.062 % and a stable share of 74.5, 76.5 and 72.7 %, with C_d of 2.488, 2.667 and 2.298 fF against C_m of 2.168, 2.366 and 1.970 fF at the corner.
+In the clean-clone CI run of d192471, after the macro's route loads were taken from the mirrored core, intra_hd was 0.042 % at tt and 0.575 % at ff_hot_low, and every other figure above was unchanged to the digits shown; the model's ngspice runs took 305 to 315 s of CPU time a corner.

@@ -160,6 +160,48 @@ The clean-clone run of 7ff29c8 (every leaf drawn, the core's configuration added
 | gulcap_core | core_offset | 3 | 160 to 188 s | 0 |
 | gulcap_array | sysdv | 3 | 183 to 188 s | 0 |
 
+## Per-configuration times
+
+Since commit d1d855b each configuration's log in build/test/ is headed by the wall time and the user and system CPU time of its `signoff run`, which includes the tools that signoff starts. Two clean-clone runs of .ci/run with an empty HOME were made on this machine on 2026-12-25. d1d855b failed the faults check of the bias and of the macro, because the bias start-up fault's patch did not apply to the bias script after its two device rows were put into one procedure (the GDS was the same shape for shape); d192471 rebased the patch and changed nothing else. Both runs gave the same specification tables.
+
+| Run | Wall time | CPU time | Runs | Over 5 minutes |
+|---|---|---|---|---|
+| d1d855b | 27 min 4 s | 182 min (673 % of one core) | 239 | 20 |
+| d192471 | 22 min 43 s | 169 min (743 % of one core) | 239 | 15 |
+
+| Configuration | Wall time, d1d855b | CPU time, d1d855b | Wall time, d192471 | CPU time, d192471 |
+|---|---|---|---|---|
+| gulcap | 1,594 s | 119.3 min | 1,334 s | 110.5 min |
+| gulcap_core | 1,325 s | 54.0 min | 1,105 s | 49.9 min |
+| gulcap_array | 507 s | 5.3 min | 406 s | 5.3 min |
+| gulcap_bias | 62 s | 0.45 min | 58 s | 0.46 min |
+| gulcap_phase | 62 s | 0.63 min | 50 s | 0.54 min |
+| gulcap_pre | 63 s | 0.54 min | 46 s | 0.46 min |
+| gulcap_srlatch | 58 s | 0.48 min | 44 s | 0.42 min |
+| gulcap_strongarm | 60 s | 0.58 min | 45 s | 0.49 min |
+| gulcap_tgrst | 52 s | 0.43 min | 51 s | 0.39 min |
+
+`make all` and the project's tests took the first 30 s. Wall time of the simulations in the run of d192471, from the run folders' file times (start after the run began in seconds):
+
+| Configuration | Bench | Runs | Each run | Started | Over 5 minutes |
+|---|---|---|---|---|---|
+| gulcap | model | 4 | 390 to 402 s | 50 s | 4 |
+| gulcap | agree | 2 | 450 to 455 s | 49 s | 2 |
+| gulcap | offset | 123 | 13 to 84 s | 42 to 1,193 s | 0 |
+| gulcap | sysdv | 4 | 45 to 65 s | 861 to 869 s | 0 |
+| gulcap | wake | 1 | 187 s | 870 s | 0 |
+| gulcap | power | 1 | 117 s | 875 s | 0 |
+| gulcap | function | 8 | 219 to 312 s | 882 to 1,057 s | 1 |
+| gulcap | backtoback | 2 | 77 to 81 s | 1,128 to 1,175 s | 0 |
+| gulcap | flow | 1 | 120 s | 1,127 s | 0 |
+| gulcap_core | core_sysdv | 24 | 170 to 430 s (389 to 430 s at tt) | 50 to 651 s | 8 |
+| gulcap_core | core_offset | 3 | 161 to 177 s | 809 to 812 s | 0 |
+| gulcap_array | sysdv | 3 | 175 to 184 s | 49 s | 0 |
+
+Every run over 5 minutes but one function run started within the first minute, when the model's four corners (three ngspice runs each), both agreement runs, the core's eight sysdv runs at tt, the array's three sysdv runs and two offset runs of the macro were all on, about 27 ngspice runs by count on 8 cores. Later runs of the same kind took far less: the core's sysdv runs at ss_cold and ff_hot took 170 to 188 s against 389 to 430 s at tt.
+
+The two aims pull apart on this machine. The 169 to 182 CPU minutes need at least 21 to 23 minutes of wall time even with all 8 cores busy from start to end. Dividing the first minute's runs by the load of about 3.4 that they ran under, an estimate, the model's corners, the agreement runs and the core's sysdv runs at tt would take about 2 minutes each alone, so they would stay within 5 minutes up to a load of about twice the cores; the function runs, about 4.3 CPU minutes each at tt (attempt 5), only up to about 1.2 times. signoff's -j limits each configuration's own tool runs, not the machine's, and each of the model's corners runs three ngspice runs under one of them. Starting the core after the macro's first runs would be expected to take its 50 CPU minutes into the macro's function runs, which would then pass 5 minutes instead, and giving each configuration a fixed share of the cores (-j) leaves the shares idle at different times and lengthens the wall time. Neither was run. What would have to shrink is the work of the model, the agreement bench and the core's sysdv.
+
 ## Outcome
 
 Met: within 30 minutes, with no run over 5 minutes, in the runs of 9e272a8 and 24117ae. The margin of a single run was 45 s and 62 s of wall time on this machine.
@@ -169,3 +211,5 @@ Met again in the clean-clone run of 2e03f3e (18 min 53 s, longest run 4 min 56 s
 In the clean-clone run of 7ff29c8 the wall time was met (26 min 44 s) and the 5 minutes a run were missed by 20 of 236 simulations, as above.
 
 The clean-clone run of 9a2b5bc, which adds the drawn unit's block run to the model, took 28 min 52 s of wall time and 211 CPU minutes (user and system time, 732 % of one core). 21 of its 236 simulations took more than 5 minutes: both agreement runs (452 and 458 s), eight core sysdv runs (up to 445 s), the model at every corner (426 to 437 s) and seven of the eight function runs (299 to 416 s). The figures of every bench but the model were those of 7ff29c8.
+
+The clean-clone run of d192471 took 22 min 43 s of wall time and 169 CPU minutes, and 15 of its 239 simulations took more than 5 minutes, 14 of them started in the run's first minute (per-configuration times).
