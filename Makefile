@@ -161,25 +161,47 @@ drift: all
 run: all
 	signoff sim signoff/gulcap.toml function --corner tt --samples 0
 
-# Every configuration is signed off at the same time, each into its own log, which is printed when it
-# ends; the drawn array's run fills the cores that the macro's run leaves idle in its last phases. Each
-# log is headed by the wall and CPU time of its run (user and system time of signoff and its tools).
+# Every configuration is signed off in one of two streams that run side by side, and each log is
+# printed when both have ended, headed by the wall and CPU time of its run (user and system time of
+# signoff and its tools). The streams' ngspice runs add up to the machine's 8 cores, so that a long
+# simulation does not share its core: when every configuration started at once, about 27 ngspice
+# runs shared the 8 cores in the first minutes and 15 simulations took over 5 minutes of wall time
+# (CI time attempts, attempt 8).
+# - The macro with 5 jobs. Its first jobs are the model's four corners, each with 2 ngspice runs
+#   (GULCAP_MODEL_JOBS) instead of 3, and the agreement bench with its 2 runs.
+# - The other configurations one after another with 3 jobs: the leaves, then the core, then the array.
+MACRO_JOBS := 5
+MACRO_MODEL_JOBS := 2
+OTHER_JOBS := 3
+
 test: all
 	python3 -m pytest -q tests
 	@mkdir -p build/test
-	@status=0; runs=""; \
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  name=$$(basename $$config .toml); \
-	  echo "signoff run $$config > build/test/$$name.log"; \
+	@one() { \
+	  echo "signoff run -j $$2 $$1 > build/test/$$(basename $$1 .toml).log"; \
 	  bash -c 'TIMEFORMAT="%R s of wall time, %U s of user and %S s of system CPU time"; \
-	    time signoff run "$$1" > "$$2.log" 2>&1' run $$config build/test/$$name 2> build/test/$$name.time & \
-	  runs="$$runs $$!:$$name"; \
+	    time signoff run -j "$$3" "$$1" > "$$2.log" 2>&1' run $$1 build/test/$$(basename $$1 .toml) $$2 \
+	    2> build/test/$$(basename $$1 .toml).time; \
+	}; \
+	others=""; core=""; array=""; \
+	for config in signoff/*.toml; do \
+	  case $$config in \
+	    *.limits.toml|signoff/gulcap.toml) ;; \
+	    signoff/gulcap_core.toml) core=$$config ;; \
+	    signoff/gulcap_array.toml) array=$$config ;; \
+	    *) others="$$others $$config" ;; \
+	  esac; \
 	done; \
-	for run in $$runs; do \
-	  wait $${run%%:*} || status=1; \
-	  echo; echo "signoff run signoff/$${run#*:}.toml ($$(tail -n 1 build/test/$${run#*:}.time)):"; \
-	  cat build/test/$${run#*:}.log; \
+	others="$$others $$core $$array"; \
+	( export GULCAP_MODEL_JOBS=$(MACRO_MODEL_JOBS); one signoff/gulcap.toml $(MACRO_JOBS) ) & macro=$$!; \
+	( status=0; for config in $$others; do one $$config $(OTHER_JOBS) || status=1; done; exit $$status ) & rest=$$!; \
+	status=0; \
+	wait $$macro || status=1; \
+	wait $$rest || status=1; \
+	for config in signoff/gulcap.toml $$others; do \
+	  name=$$(basename $$config .toml); \
+	  echo; echo "signoff run $$config ($$(tail -n 1 build/test/$$name.time)):"; \
+	  cat build/test/$$name.log; \
 	done; \
 	exit $$status
 
