@@ -22,6 +22,17 @@ proc around {layer x y half_x {half_y ""}} {
     rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
 }
 
+# Vias from metal level `from` up to level `to` (1 to 5), with a pad on each level between. The core's
+# script has its own, whose pads at both ends are 0.15 um like the Metal1 pad here.
+proc vias {x y from to} {
+    for {set level $from} {$level <= $to} {incr level} {
+        around m$level $x $y [expr {$level == 1 ? 0.15 : 0.20}]
+        if {$level < $to} {
+            around via$level $x $y 0.10
+        }
+    }
+}
+
 # Vias from Metal1 up through the given number of levels. The pads between them are large enough for
 # the area rules, and Metal5 is left to the plate or guard above.
 proc stack {x y levels} {

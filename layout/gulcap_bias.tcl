@@ -57,16 +57,6 @@ proc track_via {x y} {
     around m2 $x $y 0.15 0.12
 }
 
-# Vias from metal level `from` up to level `to`, with a pad on each level between
-proc vias {x y from to} {
-    for {set level $from} {$level <= $to} {incr level} {
-        around m$level $x $y [expr {$level == 1 ? 0.15 : 0.20}]
-        if {$level < $to} {
-            around via$level $x $y 0.10
-        }
-    }
-}
-
 # Where a terminal's strap ends: a rail, or a track of the given channel
 proc reach {net channel} {
     global track y_vss y_vdd

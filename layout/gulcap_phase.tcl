@@ -61,16 +61,6 @@ proc via23 {x y} {
     around m3 $x $y 0.13 0.15
 }
 
-# Vias from metal level `from` up to level `to`, with a pad on each level between
-proc vias {x y from to} {
-    for {set level $from} {$level <= $to} {incr level} {
-        around m$level $x $y [expr {$level == 1 ? 0.15 : 0.20}]
-        if {$level < $to} {
-            around via$level $x $y 0.10
-        }
-    }
-}
-
 proc track {y x1 x2} {
     rect m2 [expr {$x1 - 0.15}] [expr {$y - 0.13}] [expr {$x2 + 0.15}] [expr {$y + 0.13}]
 }

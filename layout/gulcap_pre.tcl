@@ -34,16 +34,6 @@ set gds_file [expr {[info exists env(GULCAP_GDS)] ? $env(GULCAP_GDS) : "build/la
 
 source layout/draw.tcl
 
-# Vias from metal level `from` up to level `to` (1 to 5), with a pad on each level between
-proc vias {x y from to} {
-    for {set level $from} {$level <= $to} {incr level} {
-        around m$level $x $y [expr {$level == 1 ? 0.15 : 0.20}]
-        if {$level < $to} {
-            around via$level $x $y 0.10
-        }
-    }
-}
-
 # Substrate or well tap strip, with its Metal1
 proc tap {implant contact x1 x2 y} {
     rect $implant $x1 [expr {$y - 0.20}] $x2 [expr {$y + 0.20}]
