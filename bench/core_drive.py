@@ -40,9 +40,15 @@ def main():
     if len(challenges) % PER_RUN:
         fail(f"{len(challenges)} challenges do not split into runs of {PER_RUN}")
 
+    # The last run adds a period for the parasitic ratio, in which the first challenge's 8 G units swing
+    # and its 8 V units stay high: G and V both selected as G, and V as V, so that D = V before SWAP
+    # and D = G or V after it.
+    first_g, first_v = challenges[0]
+    periods = challenges + [(first_g | first_v, first_v)]
+    last = len(challenges) // PER_RUN - 1
     g_select = {i: [(0, int(i in challenges[0][0]))] for i in range(TWINS)}
     v_select = {i: [(0, int(i in challenges[0][1]))] for i in range(TWINS)}
-    for k, (g_set, v_set) in enumerate(challenges[1:], 1):
+    for k, (g_set, v_set) in enumerate(periods[1:], 1):
         start = k * PERIOD + SELECT
         for i in range(TWINS):
             g_select[i].append((start, int(i in g_set)))
@@ -51,7 +57,9 @@ def main():
     out = [f"* Written by bench/core_drive.py from {sys.argv[1]}.",
            f".csparam challenges={PER_RUN}",
            f".csparam period={PERIOD}e-9",
-           f".csparam stop={(PER_RUN + 0.25) * PERIOD}e-9",
+           f"* the last run, part {last}, has the ratio's period after its challenges",
+           f".csparam ratio_period={{part == {last}}}",
+           f".csparam stop={{({PER_RUN + 0.25:g} + (part == {last})) * {PERIOD}e-9}}",
            "",
            "* CLOCK",
            f"Vclk clk_s 0 pulse(0 {{vdd}} {HIGH}n {EDGE}n {EDGE}n {PERIOD - HIGH - EDGE}n {PERIOD}n)",

@@ -1,4 +1,4 @@
-Gulcap systematic differential step of the drawn core, 4 of the 32 sysdv challenges a run
+Gulcap systematic differential step of the drawn core, 4 of the 32 sysdv challenges a run, and the parasitic ratio in the last run
 .include ../spice/gulcap_comp.spice
 .include ../spice/gulcap_core.spice
 .include ../build/bench/core_drive.spice
@@ -89,11 +89,61 @@ while k <= challenges
   let k = k + 1
 end
 
+* PARASITIC RATIO
+* In the last run's extra period the first challenge's 8 G units swing by VDD and its 8 V units stay
+* high, so each plate steps by 8 C_u VDD / (16 C_u + C_P), and r = C_P / (16 C_u) = VDD / (2 step) - 1,
+* the unit's own capacitance dropping out.
+let ratio_failed = 0
+if ratio_period = 1
+  let k = challenges + 1
+  let swap_at = 0
+  let strobe_at = 0
+  meas tran swap_at when v(swap)=$half rise=$&k
+  meas tran strobe_at when v(xcore.strobe)=$half rise=$&k
+  let before_swap = swap_at - 1n
+  let before_strobe = strobe_at - 1n
+  let a_before = 1e9
+  let a_after = 1e9
+  let b_before = 1e9
+  let b_after = 1e9
+  let high_from = (k - 1) * period + 100n
+  let high_to = k * period
+  if swap_at > high_from & strobe_at > swap_at & strobe_at < high_to
+    meas tran a_before find v(ta) at=$&before_swap
+    meas tran a_after find v(ta) at=$&before_strobe
+    meas tran b_before find v(tb) at=$&before_swap
+    meas tran b_after find v(tb) at=$&before_strobe
+  end
+  let step_a = a_after - a_before
+  let step_b = b_after - b_before
+  if abs(a_before) > 1e8 | abs(a_after) > 1e8 | abs(b_before) > 1e8 | abs(b_after) > 1e8
+    let ratio_failed = 1
+  else
+    if step_a <= 0 | step_b <= 0
+      let ratio_failed = 1
+    end
+  end
+  if ratio_failed = 0
+    let r_ratio_a = vdd / (2 * step_a) - 1
+    let r_ratio_b = vdd / (2 * step_b) - 1
+    let r_ratio = r_ratio_a
+    if r_ratio_b > r_ratio_a
+      let r_ratio = r_ratio_b
+    end
+    echo "r_ratio_a = $&r_ratio_a"
+    echo "r_ratio_b = $&r_ratio_b"
+    echo "r_ratio = $&r_ratio"
+  else
+    echo "core sysdv: the ratio's step was not measured"
+  end
+end
+
 let dv_max_mv = worst * 1e3
-if failed = 0
-  echo "dv_max_mv = $&dv_max_mv"
-else
+if failed > 0
   echo "core sysdv: $&failed of $&challenges steps not measured"
+end
+if failed = 0 & ratio_failed = 0
+  echo "dv_max_mv = $&dv_max_mv"
 end
 .endc
 .end

@@ -688,31 +688,58 @@ def test_srlatch_lost_state_counts(tmp_path):
 
 # CORE SYSDV
 
-def core_sysdv_run(tmp_path, moves, strobes=None):
+def core_sysdv_run(tmp_path, moves, strobes=None, ratio_steps=None):
     """Four 400 ns periods: SWAP at 175 ns and STROBE at 275 ns of each, TA stepping by moves[k] volts at
-    200 ns of period k while TB stays, both back at rest by the next period."""
+    200 ns of period k while TB stays, both back at rest by the next period. With ratio_steps, a fifth
+    period steps TA and TB by those volts, as the last run's ratio period does."""
     period = 400e-9
-    strobes = strobes if strobes is not None else range(4)
+    count = 4 if ratio_steps is None else 5
+    strobes = strobes if strobes is not None else range(count)
     swap, strobe = [], []
-    for k in range(4):
+    for k in range(count):
         swap += [(k * period + 175e-9, 1.2), (k * period + 390e-9, 0)]
         if k in strobes:
             strobe += [(k * period + 275e-9, 1.2), (k * period + 390e-9, 0)]
-    csparams = {"vdd": 1.2, "challenges": 4, "period": "400e-9", "stop": "1700e-9", "part": 0}
-    voltages = {"ta": plate_steps(period, 200e-9, 380e-9, moves), "tb": steps(0.6, []),
+    csparams = {"vdd": 1.2, "challenges": 4, "period": "400e-9", "stop": f"{count + 0.25}*400e-9", "part": 0,
+                "ratio_period": int(ratio_steps is not None)}
+    moves_a, moves_b = list(moves), [0.0] * 4
+    if ratio_steps is not None:
+        moves_a.append(ratio_steps[0])
+        moves_b.append(ratio_steps[1])
+    voltages = {"ta": plate_steps(period, 200e-9, 380e-9, moves_a), "tb": plate_steps(period, 200e-9, 380e-9, moves_b),
                 "swap": steps(0, swap), "xcore.strobe": steps(0, strobe)}
     return run(tmp_path, "core_sysdv.sp", csparams, voltages)
 
 
 @pytest.mark.parametrize("moves", [[50e-6, -120e-6, 80e-6, 20e-6], [20e-6, 80e-6, -120e-6, 50e-6]])
 def test_core_sysdv_takes_the_worst_step(tmp_path, moves):
-    assert figure(core_sysdv_run(tmp_path, moves), "dv_max_mv") == pytest.approx(0.12, rel=1e-3)
+    text = core_sysdv_run(tmp_path, moves)
+    assert figure(text, "dv_max_mv") == pytest.approx(0.12, rel=1e-3)
+    # only the last run has the ratio's period
+    assert figure(text, "r_ratio") is None
 
 
 def test_core_sysdv_missing_strobe_fails(tmp_path):
     text = core_sysdv_run(tmp_path, [50e-6, -120e-6, 80e-6, 20e-6], strobes=[0, 1, 3])
     assert figure(text, "dv_max_mv") is None
     assert "not measured" in text
+
+
+def test_core_sysdv_ratio_from_the_g_units_step(tmp_path):
+    # 8 C_u VDD / (16 C_u + C_P) = VDD / (2 (1 + r)): 0.125 V at 1.2 V for r = 3.8, 0.12 V for r = 4
+    text = core_sysdv_run(tmp_path, [50e-6, -120e-6, 80e-6, 20e-6], ratio_steps=[0.125, 0.12])
+    assert figure(text, "r_ratio_a") == pytest.approx(3.8, rel=1e-4)
+    assert figure(text, "r_ratio_b") == pytest.approx(4.0, rel=1e-4)
+    assert figure(text, "r_ratio") == pytest.approx(4.0, rel=1e-4)
+    # the ratio's large step is no challenge's step
+    assert figure(text, "dv_max_mv") == pytest.approx(0.12, rel=1e-3)
+
+
+def test_core_sysdv_ratio_without_its_strobe_fails(tmp_path):
+    text = core_sysdv_run(tmp_path, [50e-6, -120e-6, 80e-6, 20e-6], strobes=[0, 1, 2, 3], ratio_steps=[0.125, 0.12])
+    assert figure(text, "r_ratio") is None
+    assert figure(text, "dv_max_mv") is None
+    assert "ratio's step was not measured" in text
 
 
 # PREAMPLIFIER STAGE

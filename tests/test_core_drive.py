@@ -68,6 +68,20 @@ def test_selection_is_flat_past_the_last_challenge(deck):
         assert points[-1][1] == points[-2][1]
 
 
+def test_last_run_adds_the_ratio_period(deck):
+    first_g, first_v = next(challenges())
+    parts = 32 // PER_RUN
+    assert f".csparam ratio_period={{part == {parts - 1}}}" in deck
+    assert f".csparam stop={{({PER_RUN + 0.25:g} + (part == {parts - 1})) * 400e-9}}" in deck
+    for twin in range(64):
+        g_shift, g_points = selection(deck, f"g{twin}")
+        v_shift, v_points = selection(deck, f"v{twin}")
+        # the fifth period of the last run: G selected for both groups, V for the V group alone
+        at = PER_RUN * PERIOD + 50e-9 + (parts - 1) * g_shift
+        assert value_at(g_points, at) == float(twin in first_g or twin in first_v), twin
+        assert value_at(v_points, at) == float(twin in first_v), twin
+
+
 def test_drive_is_parked_and_follows_swap(deck):
     assert re.search(r"(?m)^Vactive active 0 pulse\(0 1 20n ", deck)
     assert "v(active) * (v(g5) * v(swap_level) + v(v5) * (1 - v(swap_level)))" in deck
