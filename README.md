@@ -76,7 +76,7 @@ VCM is 0.6 V because the first preamplifier's tail must keep its saturation marg
 
 ## Results
 
-The table is signoff's specification table from `signoff run signoff/gulcap.toml` in a clean-clone run of .ci/run with an empty HOME on 2026-12-25 (commit d192471, 22 min 43 s of wall time and 169 CPU minutes on 8 cores), which ended SIGNOFF OPEN with only the holder slip, a planted fault that the model does not catch, open.
+The table is signoff's specification table from `signoff run signoff/gulcap.toml` in a clean-clone run of .ci/run with an empty HOME on 2026-12-25 (commit ce7c029, 23 min 54 s of wall time and 172 CPU minutes on 8 cores), which ended SIGNOFF OPEN with only the holder slip, a planted fault that the model does not catch, open. The macro's table is the same to the printed digits as in the clean-clone runs of d192471 and bbf27ba.
 Every leaf is drawn: the array and its unit, both reset cells, the three preamplifier stages, the StrongARM, the SR latch, the bias and the phase generator. Every bench simulates their extraction (capacitance only), and the SPICE levels that join them carry the route loads of the drawn core (core layout notes), so signoff's status column says "met" with no schematic left in any bench.
 The PUF rows come from the model, whose block runs are transistor simulations of the same netlists at each corner.
 Every row is met. The model fault (M3 of gulcap_tgrst with its source on VSS, made alike in the schematic and the layout script) fails intra_hd at ff_hot_low with 10.45 %. The holder slip, planted against the same row, gives 0.90 % there and stays in signoff/pending as a listed miss; planted a second time, it fails the reset cell's own row with 546 to 773 mV. The layout fault of the StrongARM (STROBE fed up its edge) fails the systematic offset with 0.051 to 0.142 mV, the bias start-up slip (made alike in the bias's schematic and layout script) fails bias_start with no start in 1.4 us at tt, and the logic fault fails its row.
@@ -120,7 +120,9 @@ In the same CI run every other configuration ended SIGNOFF PASS, each with zero 
 | Configuration | Row on the extracted cell | Figure | Limit |
 |---|---|---|---|
 | gulcap_core | sys_dv, the 32 sysdv challenges at 1.32 V in eight runs of four, tt, ss_cold, ff_hot | 0.027 to 0.132 mV | at most 0.2 mV |
-| gulcap_core | sys_offset without mismatch, tt, ss_cold, ff_hot | 0.025 to 0.035 mV | within 0.05 mV either way |
+| gulcap_core | core_r, r of the worse plate from the first challenge's G units alone at 1.32 V, tt, ss_cold, ff_hot | 4.02, 3.77, 4.52 (TB 3.97, 3.72, 4.47) | printed; the plan's budget is 1.8 |
+| gulcap_core | sys_offset without mismatch, tt, ss_cold, ff_hot, ff_hot_low | 0.025 to 0.044 mV (0.044 at ff_hot_low) | within 0.05 mV either way |
+| gulcap_core | sys_offset_enrol without mismatch at the enrolment condition, tt at 1.08 V | 0.029 mV | within 0.05 mV either way |
 | gulcap_array | sys_dv at 1.32 V, with both reset cells and the first stage, tt, ss_cold, ff_hot | 0.069 to 0.076 mV | at most 0.2 mV |
 | gulcap_tgrst | tgrst_mid_hold, four corners, two samples | at most 0.022 mV | at most 2 mV |
 | gulcap_pre | pre_gain at ff_hot_low | 3.81 | at least 3.42 |
@@ -131,11 +133,11 @@ In the same CI run every other configuration ended SIGNOFF PASS, each with zero 
 | gulcap_srlatch | srlatch_hold and srlatch_lost at ff_hot, a set and a reset held 1.1 us each | 0.014 mV, 0 lost | at most 66 mV, 0 |
 | gulcap_phase | phase_order and phase_strobe_delay at ss_cold, two samples | 0 errors, 125.3 to 127.5 ns | 0, 50 to 220 ns |
 
-The core's layout fault (CL3's shield strip under TA left out) failed its sys_offset with 0.083 to 0.098 mV, and the array's guard fault and the bias's start-up slip failed their own configurations' rows.
+The core's layout fault (CL3's shield strip under TA left out) failed its sys_offset at all four corners with 0.083 to 0.098 mV, and the array's guard fault and the bias's start-up slip failed their own configurations' rows.
 The core is 199.0 x 495.9 um (datasheet, Analog core outline).
 
-The run took 22 min 43 s of wall time and 169 CPU minutes (user and system time of .ci/run, 743 % of one core), within the 30 minutes, but 15 of its 239 simulations took more than 5 minutes of wall time while every configuration ran at once: both agreement runs (450 and 455 s), the eight core sysdv runs at tt (389 to 430 s), the model at every corner (390 to 402 s) and one function run (312 s), from the run folders' file times. All but the function run started in the first minute, when the model's four corners (three ngspice runs each), the agreement runs and the sysdv runs of the core and the array ran together. Each configuration's log in build/test/ is headed by its own wall and CPU time: the macro took 1,334 s and 110 CPU minutes, the core 1,105 s and 50 CPU minutes, the array 406 s and 5.3 CPU minutes, and each other leaf under 1 minute of wall time and half a CPU minute (CI time attempts, per-configuration times; open list, ci_time).
-The clean-clone run of d1d855b, one commit before, took 27 min 4 s and 182 CPU minutes with 20 runs over 5 minutes on the same machine and the same figures; it failed the bias start-up fault, whose patch no longer applied to the reworked bias script, which d192471 rebased (CI time attempts, per-configuration times). The same work thus took 4 minutes more wall time in one run than in the other.
+The run took 23 min 54 s of wall time and 172 CPU minutes (user and system time of .ci/run, 718 % of one core), and none of its 241 simulations took 5 minutes of wall time; the longest were the function runs (192 to 242 s) and the model (223 to 234 s a corner), from the run folders' file times. The test target runs the configurations in two streams side by side whose ngspice runs add up to the 8 cores: the macro with 5 jobs and 2 ngspice runs a model corner, and the leaves, the core and the array one after another with 3 jobs. Each configuration's log in build/test/ is headed by its own wall and CPU time: the macro took 1,317 s and 112 CPU minutes, the core 1,228 s and 53 CPU minutes, the array 73 s and 3.3 CPU minutes, and each other leaf 11 to 21 s (CI time attempts, attempt 8).
+The clean-clone run of bbf27ba, which first ran the two streams, took 23 min 0 s and 165 CPU minutes with no simulation over 5 minutes (longest 254 s). Before them, with every configuration started at once, the run of d192471 took 22 min 43 s and 169 CPU minutes, and 15 of its 239 simulations passed 5 minutes while about 27 ngspice runs shared the 8 cores in its first minutes.
 Earlier clean-clone runs are recorded in the CI time attempts.
 
 ## Budgets
@@ -147,7 +149,7 @@ We hold each block to the plan's budgets at the worst corner. Budgets are the pl
 | Unit capacitance C_u | 2.17 fF | 2.49 fF (tt), 2.69 fF (ss_cold, cap wcs), 2.28 fF (ff_hot, cap bcs) on the drawn unit, of which about 0.3 fF is the comb finger over its plate; the bare MIM is 2.17 fF at tt | sysdv's spare unit in CI, commit d192471 |
 | Bottom-plate node C_b | at most 1.5 fF | about 2.05 fF with the plate fences, **missed** | extraction of the array (layout notes) |
 | TA to TB coupling | at most 3 fF | 0.98 fF | extraction of the array |
-| Parasitic ratio r, read 95 ns after SWAP | at most 1.8 | 3.82 (tt), 3.58 (ss_cold), 4.30 (ff_hot) with the plate fences and the drawn reset cells and first stage, 3.12 at tt before the fences, **missed**; the core's routes add about 11.7 fF more to each plate (core layout notes) | sysdv in CI, commit d192471 |
+| Parasitic ratio r, read 95 ns after SWAP | at most 1.8 | 3.82 (tt), 3.58 (ss_cold), 4.30 (ff_hot) with the plate fences and the drawn reset cells and first stage, 3.12 at tt before the fences, **missed**; on the drawn core with its routes 4.02, 3.77 and 4.52 (TA, core_r) | sysdv in CI, commit d192471; core_r in CI, commit ce7c029 |
 | Signal sigma at 1.08 V | at least 1.2 mV | about 0.64 to 0.74 mV, from r, **missed** | sysdv in CI, commit d192471 |
 | First-stage gain | at least 5 | 3.57 to 5.82 over the CI corners and 30 samples on the drawn stage (3.57 to 3.82 at ff_hot_low, 4.15 to 4.41 at ff_hot, 4.51 to 5.08 at tt, 4.74 to 5.82 at ss_cold), 4.6 to 6.7 at the other crossings on the schematic stage, **missed** at ff and at sf, fs | offset in CI, commit d192471 (extracted stage); crossing notes |
 | Residual offset sigma | 0.12 mV target | 0.101 mV at ff_hot_low | offset in CI, commit d192471 (every leaf extracted) |
@@ -160,8 +162,8 @@ We hold each block to the plan's budgets at the worst corner. Budgets are the pl
 | Wake-up to the first good decision | about 1.3 us | 1.23 us (ss_cold) | wake in CI, commit d192471 |
 | Power at tt | about 90 uW | 86.4 uW | power in CI, commit d192471 |
 | Power-down current at ff_hot | under 2 uA | 1.46 uA | pdcur in CI, commit d192471 |
-| CI on 8 cores | about 30 min, no run over 5 min | 22 min 43 s of wall time and 169 CPU minutes, 15 of 239 runs over 5 minutes, **missed** | .ci/run, commit d192471 |
-| Model bench a corner | 3 CPU minutes (at most 5) | 305 to 315 s of CPU time in its ngspice runs in the CI run of d192471 (341 to 355 s in that of 9a2b5bc), **missed** after three attempts | model in CI; model notes |
+| CI on 8 cores | about 30 min, no run over 5 min | 23 min 54 s of wall time and 172 CPU minutes, no run over 5 minutes (longest 242 s); not measured on a slower machine | .ci/run, commit ce7c029 |
+| Model bench a corner | 3 CPU minutes (at most 5) | 282 to 294 s of CPU time in its ngspice runs in the CI run of ce7c029 (261 to 269 s in that of bbf27ba, 255 s alone at tt), within 5 minutes, above 3, **missed** after three attempts | model in CI; model notes |
 
 The runs made once outside CI are recorded in doc/: the drift run, the noise estimate, the crossings and the robustness stress runs.
 
@@ -173,7 +175,7 @@ Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN mean
 ```
 make run        # the whole macro wakes and enrols one challenge at tt, and prints COUNT, BIT and STABLE
 make flow       # the sequencer through the kit's OpenROAD flow, with its violations and worst slacks
-make test       # the project's own tests, then signoff run on every configuration in signoff/, all at once, each log in build/test/ with its wall and CPU time
+make test       # the project's own tests, then signoff run on every configuration in signoff/ in two streams that share the 8 cores, each log in build/test/ with its wall and CPU time
 make drift      # outside CI: leakage drift of the floating plates at ff_hot and ff_hot_low, 20 samples
 make crossings  # outside CI: each block's shortest bench at the crossings of the ranges
 make noise      # outside CI: the comparator's noise estimate at the four corners

@@ -67,15 +67,41 @@ The phase lines, VBN, the stage outputs and the StrongARM's outputs are labelled
 
 ## Sign-off
 
-signoff/gulcap_core.toml lists the core alone and judges its extraction (capacitance only) with two project rows at tt, ss_cold and ff_hot, without mismatch:
+signoff/gulcap_core.toml lists the core alone and judges its extraction (capacitance only) with project rows without mismatch:
 
-| Row | Bench | Limit |
-|---|---|---|
-| sys_dv | bench/core_sysdv.sp: the 32 sysdv challenges at 1.32 V, in eight runs of four (the run's part), each challenge one CLK period of 400 ns from the parked state, its step read from 1 ns before SWAP to 1 ns before STROBE | at most 0.2 mV |
-| sys_offset | bench/core_offset.sp: the offset bench's reading on the whole core, with the arrays driven by the first sysdv challenge | within 0.05 mV either way |
+| Row | Bench | Corners | Limit |
+|---|---|---|---|
+| sys_dv | bench/core_sysdv.sp: the 32 sysdv challenges at 1.32 V, in eight runs of four (the run's part), each challenge one CLK period of 400 ns from the parked state, its step read from 1 ns before SWAP to 1 ns before STROBE | tt, ss_cold, ff_hot | at most 0.2 mV |
+| core_r | the last sysdv run's fifth period, in which the first challenge's 8 G units swing and its 8 V units stay high | tt, ss_cold, ff_hot | printed; the plan's budget is 1.8 |
+| sys_offset | bench/core_offset.sp: the offset bench's reading on the whole core, with the arrays driven by the first sysdv challenge | tt, ss_cold, ff_hot, ff_hot_low | within 0.05 mV either way |
+| sys_offset_enrol | the same at the model's enrolment condition, tt at 1.08 V and 27 C | tt at 1.08 V | within 0.05 mV either way |
 
+Every sysdv run is at 1.32 V, where ff_hot_low is ff_hot and the enrolment condition is tt, so sys_dv and core_r are not run there.
 The core's planted fault core_shield_left_out must fail sys_offset. The whole core is simulated on KLU with 1 pS from every node to ground (CI time attempts, attempt 7), and core_area is printed as a stretch row.
-The rows at ff_hot_low and at the enrolment condition, a row for r and the model's use of the core's figures are not built (open list, core_layout).
+The model still takes r from its own ratio runs and has no share of the core's systematic offset (open list, core_layout).
+
+### Parasitic ratio on the core
+
+In the ratio's period each plate steps by 8 C_u VDD / (16 C_u + C_P), so r = C_P / (16 C_u) = VDD / (2 step) - 1 and the unit's own capacitance drops out; the macro's sysdv bench computes the same ratio from its spare unit's C_u, which cancels in the same way.
+The step is read from 1 ns before SWAP to 1 ns before STROBE, the span of the challenge steps, where the macro's sysdv reads it 95 ns after SWAP.
+`signoff sim signoff/gulcap_core.toml core_sysdv --corner tt` and `--corner ss_cold,ff_hot -j 2`, each with `--at part=7 --at vdd=1.32` (2026-12-25, outside CI):
+
+| Corner at 1.32 V | r of TA | r of TB | r of the macro's sysdv (array, reset cells and first stage, no routes) |
+|---|---|---|---|
+| tt | 4.019 | 3.969 | 3.82 |
+| ss_cold | 3.770 | 3.723 | 3.58 |
+| ff_hot | 4.522 | 4.466 | 4.30 |
+
+The routes thus raise r by about 0.15 to 0.22, 6 to 9 fF of C_P at 16 C_u of 2.49 fF, against the 11.7 fF that the extraction gives each route; the difference between the two reads was not looked into.
+TA's r is about 0.05 above TB's at every corner.
+Both are above the plan's budget of 1.8, as the macro's own are (open list, parasitic_budget).
+The run of part 7 at tt took 122 s alone, against 79 s for part 0 with no ratio period.
+The clean-clone CI run of ce7c029 gave the same r to the printed digits, with sys_dv unchanged (0.027 to 0.132 mV); there the last run took 120 s at tt beside the other runs.
+
+### Offset at ff_hot_low and at enrolment
+
+`signoff sim signoff/gulcap_core.toml core_offset --corner ff_hot_low` and `--corner tt --at vdd=1.08` (2026-12-25, outside CI) gave 0.0443 mV and 0.0289 mV, within the row's 0.05 mV; ff_hot_low, the leakiest corner with the smallest supply, is the closest to the limit.
+The clean-clone CI run of ce7c029 gave the same (0.044324 and 0.028883 mV), and the layout fault core_shield_left_out failed sys_offset at all four corners (0.083 to 0.098 mV).
 
 After the comparator's wiring was mirrored (next section), `signoff run signoff/gulcap_core.toml --only drc,lvs,pex,lef` (2026-12-24) passed DRC with no error, LVS (873 devices and 202 ports match), extraction and the lef check.
 

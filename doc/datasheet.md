@@ -123,7 +123,7 @@ In the flow run of the table below, D follows SWAP within 2.15 ns at the slow co
 
 Every figure names the run that made it and says whether it comes from the model, the schematic or the extracted array.
 "Extracted" means that every leaf (the arrays and their unit, the reset cells, the preamplifier stages, the StrongARM, the SR latch, the bias and the phase generator) is simulated from its extraction (capacitance only), joined by the route loads of the drawn core, and "extracted core" that the whole drawn core is extracted as one block.
-The CI figures are from the clean-clone CI run of 2026-12-25 (commit d192471), tabulated in the README's Results.
+The CI figures are from the clean-clone CI run of 2026-12-25 (commit d192471), tabulated in the README's Results; the runs of bbf27ba and ce7c029 gave the same macro figures, and the core's rows at ff_hot_low, at enrolment and for r are from the run of ce7c029.
 
 | Parameter | Conditions | Value | Limit | Source | Run |
 |---|---|---|---|---|---|
@@ -138,7 +138,8 @@ The CI figures are from the clean-clone CI run of 2026-12-25 (commit d192471), t
 | Residual comparator offset sigma after auto-zero | 30 fixed-seed samples, worst at ff_hot_low | 0.101 mV (tt 0.039, ss_cold 0.027, ff_hot 0.056) | at most 0.25 mV | extracted cells | CI |
 | Preamplifier stage time constant, input step to 63.2 % of the settled output | one stage, next stage clamped, tt, ss_cold, ff_hot, ff_hot_low | 0.89 to 1.15 ns (worst at ss_cold) | budget 2 ns | extracted stage | CI (gulcap_pre) |
 | Systematic comparator offset, no mismatch | tt, ss_cold, ff_hot | 0.019, 0.011, 0.027 mV | within +-0.05 mV | extracted cells | CI |
-| Systematic comparator offset of the drawn core, no mismatch | tt, ss_cold, ff_hot | 0.025 to 0.035 mV | within +-0.05 mV | extracted core | CI (gulcap_core) |
+| Systematic comparator offset of the drawn core, no mismatch | tt, ss_cold, ff_hot, ff_hot_low | 0.025 to 0.044 mV (worst at ff_hot_low) | within +-0.05 mV | extracted core | CI (gulcap_core, ce7c029) |
+| Systematic comparator offset of the drawn core at enrolment, no mismatch | tt, 1.08 V, 27 C | 0.029 mV | within +-0.05 mV | extracted core | CI (gulcap_core, ce7c029) |
 | Systematic differential dV without mismatch | worst of 32 challenges at 1.32 V, worst at tt | 0.076 mV | at most 0.2 mV | extracted array and reset cells | CI |
 | Systematic differential dV of the drawn core | worst of 32 challenges at 1.32 V, tt, ss_cold, ff_hot | 0.132 mV (tt) | at most 0.2 mV | extracted core | CI (gulcap_core) |
 | Wake-up from PD to the first valid decision | ss_cold (ss, 1.08 V, -40 C), 1 MHz | 1.23 us | at most 2 us | extracted | CI |
@@ -150,6 +151,7 @@ The CI figures are from the clean-clone CI run of 2026-12-25 (commit d192471), t
 | Noise estimate, input-referred | .noise plus the last clamp's kT/C, worst at ff_hot_low | 0.13 to 0.22 mV | budget 0.45 mV | schematic | noise notes, Results |
 | Additive drift of TA - TB over a challenge | 20 samples, ff_hot and ff_hot_low | 0.015 and 0.030 mV sigma | budget 0.1 mV | extracted array | drift notes, Per-sample figures |
 | Parasitic ratio r = C_P / (C_G + C_V) | read 95 ns after SWAP at 1.32 V | 3.82 (tt), 3.58 (ss_cold), 4.30 (ff_hot) | budget 1.8, missed | extracted array and reset cells | sysdv in CI |
+| Parasitic ratio r of the drawn core, with its routes | first challenge's G units alone, read before STROBE at 1.32 V | 4.02 (tt), 3.77 (ss_cold), 4.52 (ff_hot) on TA, 0.05 less on TB | budget 1.8, missed | extracted core | CI (gulcap_core core_r, ce7c029) |
 | Unit capacitance C_u, drawn unit | tt, ss_cold (cap wcs), ff_hot (cap bcs) | 2.49, 2.69, 2.28 fF | | extracted unit | sysdv in CI |
 | TA to TB coupling | | 0.98 fF | budget 3 fF | extracted array | layout notes, Whole array |
 | Array size | both arrays, drivers and dummy ring | 66.3 x 229.9 um | | layout | layout notes, Array |
@@ -167,7 +169,7 @@ Every row was met there. The first try lost one whole-macro run at ss, 1.32 V an
 
 The model rows come from the model's block runs at each corner in that CI run: unit sigma, r, offsets at enrolment and at the corner, drift and the noise estimate, each simulated on the same netlists, then 1,000 virtual dies on 128 challenges (model notes).
 The model agrees with the transistors in sign on every judged challenge, and its step is within 3 % of the max(10 %, 0.2 mV) bound on every challenge of both samples, about 0.002 mV rms (agreement notes).
-The first-stage gain (3.58 to 6.7 over the CI corners and the crossings, against a budget of 5) and r (3.6 to 4.3 against 1.8) miss their budgets, and each is listed in the project's open items.
+The first-stage gain (3.58 to 6.7 over the CI corners and the crossings, against a budget of 5) and r (3.6 to 4.3 against 1.8, 3.7 to 4.5 on the drawn core) miss their budgets, and each is listed in the project's open items.
 
 The flow's own power report gives 32 uW for the sequencer at the slow corner and 48 uW at the fast one, with OpenSTA's default switching activity.
 That is an estimate and not a measurement. The power row above does not include the sequencer, which runs as a cosimulated model.

@@ -83,3 +83,4 @@ Figures in this section come from Magic extractions of the drawn array (capacita
 - **The phase generator's and the bias's own benches loaded their outputs as the first estimates did.** bench/phase_order.sp put 2 to 3.8 fF of wire on each phase line and bench/bias_cell.sp 5 fF on VBN, while the drawn core carries 15 to 56 fF on the phase lines and 56.6 fF on VBN, so both rows were judged on loads up to twenty times too light. Both now carry the extracted routes (core layout notes, Route loads). The phase order bench also began some readings from 0 or from the previous line's value, so a failed measure could have passed as a clean level; every reading now starts from a value that fails its check.
 - **The core's sysdv run paired the k-th SWAP with the k-th STROBE** without checking that both fell in the same period, so a missing strobe would have read a step across two periods. Both edges must now lie in period k's high phase, or the step counts as not measured.
 
+- **Simulations passed 5 minutes of wall time in CI although none takes 5 minutes alone.** In the clean-clone runs of d1d855b and d192471 every configuration started at once, each with one job a core, and the macro's model corners ran three ngspice runs each, so about 27 ngspice runs shared the 8 cores in the first minutes: the model, the agreement bench and the core's sysdv runs at tt took 389 to 455 s, against 79 to 99 s alone. The test target now runs two streams whose ngspice runs add up to the cores (CI time attempts, attempt 8), and no simulation of the runs of bbf27ba and ce7c029 took over 254 s.

@@ -15,6 +15,8 @@ Each CI run below is .ci/run on a clean clone of the named commit with an empty 
 | 024babd (a bench comment and notes after 8630cdb) | 20 min 36 s | 146 | none; the longest took 4 min 12 s (the array's sysdv at ss_cold, 1.32 V); same table as 8630cdb |
 | 722fd39 (the model fault tgrst_series_on_vss, one more model run in the faults check) | 19 min 18 s | 141 | none; the longest took 4 min 3 s (the array's sysdv at ss_cold, 1.32 V); same table as 8630cdb, faults check 96 s |
 | d6ce6ab (the function bench's judged count, open list restated) | 21 min 38 s | 159 | none; the longest took 4 min 55 s (the array's sysdv at ss_cold, 1.32 V), the model 4 min 7 s to 4 min 14 s a corner; same table as 8630cdb, faults check 103 s |
+| bbf27ba (the configurations in two streams of 5 and 3 jobs) | 23 min 0 s | 165 | none; the longest took 4 min 14 s (a function run at ss_cold), the model 3 min 33 s to 3 min 36 s a corner (attempt 8) |
+| ce7c029 (the core's systematic offset at ff_hot_low and at enrolment, its r from a fifth period of the last sysdv run) | 23 min 54 s | 172 | none; the longest took 4 min 2 s (a function run at ff_hot_low), the model 3 min 43 s to 3 min 54 s a corner (attempt 8) |
 
 ## Attempt 1: default reltol in the whole-macro and offset benches (commit 00b1f7f)
 
@@ -202,6 +204,51 @@ Every run over 5 minutes but one function run started within the first minute, w
 
 The two aims pull apart on this machine. The 169 to 182 CPU minutes need at least 21 to 23 minutes of wall time even with all 8 cores busy from start to end. Dividing the first minute's runs by the load of about 3.4 that they ran under, an estimate, the model's corners, the agreement runs and the core's sysdv runs at tt would take about 2 minutes each alone, so they would stay within 5 minutes up to a load of about twice the cores; the function runs, about 4.3 CPU minutes each at tt (attempt 5), only up to about 1.2 times. signoff's -j limits each configuration's own tool runs, not the machine's, and each of the model's corners runs three ngspice runs under one of them. Starting the core after the macro's first runs would be expected to take its 50 CPU minutes into the macro's function runs, which would then pass 5 minutes instead, and giving each configuration a fixed share of the cores (-j) leaves the shares idle at different times and lengthens the wall time. Neither was run. What would have to shrink is the work of the model, the agreement bench and the core's sysdv.
 
+## Attempt 8: two streams that add up to the cores (commit bbf27ba)
+
+In the runs of d1d855b and d192471 every configuration started at once, each with signoff's default of one job a core, and in the first minutes about 27 ngspice runs shared the 8 cores (per-configuration times). The work itself was not the cause: alone on this machine the model took 99 s of wall time and 255 s of CPU time at tt with its three ngspice runs, each of the agreement bench's four ngspice runs 84 to 90 s, a core sysdv run of four challenges 79 s, and a function run 223 to 235 s (two side by side), all on 2026-12-25 with nothing else running. The Makefile's test target now runs the configurations in two streams side by side, whose ngspice runs add up to the 8 cores:
+
+- the macro with 5 jobs, its model corners with 2 ngspice runs each (GULCAP_MODEL_JOBS=2), so that its first jobs, the four model corners and one agreement sample, hold 10 ngspice runs;
+- the leaves, then the core, then the array, one after another, each with 3 jobs.
+
+Nothing a bench simulates or judges changed, and the specification tables of every configuration were those of d192471 to the printed digits.
+
+The clean-clone run of bbf27ba (.ci/run with an empty HOME, 2026-12-25) took 22 min 59.7 s of wall time and 165 CPU minutes (9,804 s of user and 96 s of system time, 717 % of one core), and none of its 239 simulations took 5 minutes. Each configuration's own time, from its log's header:
+
+| Configuration | Jobs | Wall time | CPU time |
+|---|---|---|---|
+| gulcap | 5 | 1,344 s | 111.8 min |
+| gulcap_core | 3 | 1,028 s | 47.0 min |
+| gulcap_array | 3 | 79 s | 3.5 min |
+| gulcap_bias, gulcap_phase, gulcap_pre, gulcap_srlatch, gulcap_strongarm, gulcap_tgrst | 3 | 9 to 16 s each | 0.2 to 0.5 min each |
+
+Wall time of the simulations, from the run folders' file times, in seconds after the first simulation started (about 30 s after .ci/run began, after `make all` and the project's tests). With the load held near 8, a run's wall time is close to its CPU time.
+
+| Configuration | Bench | Runs | Each run | Started |
+|---|---|---|---|---|
+| gulcap | model | 4 | 213 to 216 s (block_cpu_s 261 to 269 s, two ngspice runs) | 6 s |
+| gulcap | agree | 2 | 115 and 166 s (two ngspice runs each) | 5 and 171 s |
+| gulcap | offset | 123 | 13 to 26 s | 218 to 1,145 s |
+| gulcap | sysdv | 4 | 31 to 39 s | 609 to 622 s |
+| gulcap | wake | 1 | 163 s | 622 s |
+| gulcap | power | 1 | 94 s | 648 s |
+| gulcap | pdcur | 1 | 10 s | 651 s |
+| gulcap | function | 8 | 223 to 254 s | 651 to 915 s |
+| gulcap | flow | 1 | 140 s | 1,005 s |
+| gulcap | backtoback | 2 | 72 and 98 s | 1,032 and 1,130 s |
+| gulcap | faults (model at ff_hot_low, two patched copies) | 2 | 131 and 133 s | after the rows |
+| gulcap_core | core_sysdv | 24 | 72 to 157 s (143 to 157 s for the first three at tt, started beside the model) | 84 to 751 s |
+| gulcap_core | core_offset | 3 | 115 to 128 s | 825 to 844 s |
+| gulcap_core | faults (core_offset on the patched core) | 3 | up to 135 s | after the rows |
+| gulcap_array | sysdv | 3 | 37 to 39 s | 1,111 s |
+| leaves | their benches | 49 | 0 to 14 s | 0 to 75 s |
+
+The longest simulation was a function run at ss_cold, 254 s, a margin of 46 s. The two streams ended about 2.5 minutes apart (the array at about 1,190 s, the macro at about 1,375 s), so the split of the cores is near its best: one core more for the macro would leave the core's configuration with 2 jobs, and its 47 CPU minutes would then need about 24 minutes of wall time (an estimate).
+
+The clean-clone run of ce7c029, which adds two core_offset runs (ff_hot_low and the enrolment condition), one more for the core's fault, and a fifth period to the core's last sysdv run at each corner, took 23 min 53.7 s of wall time and 172 CPU minutes (10,199 s of user and 108 s of system time, 718 % of one core), and none of its 241 simulations took 5 minutes. The macro took 1,317 s and 112.0 CPU minutes, the core 1,228 s and 53.3 CPU minutes, the array 73 s and 3.3 CPU minutes, and each other leaf 11 to 21 s. The longest simulations were the function runs (192 to 242 s), the model (223 to 234 s a corner, block_cpu_s 282 to 294 s), the agreement samples (126 and 180 s) and the core's sysdv runs (72 to 153 s; 120 s for the last run at tt with the ratio's period); the core's offset runs took 107 to 139 s. The second stream now ends about 80 s after the macro's.
+
+On a machine whose cores are slower, as the design review's (DR31: 325 CPU minutes for work that took 136 here, 2.4 times), the function runs would take about 2.4 times their time here, near 9 minutes (an estimate), since they already hold a core each; that machine was not available, and its run was not repeated.
+
 ## Outcome
 
 Met: within 30 minutes, with no run over 5 minutes, in the runs of 9e272a8 and 24117ae. The margin of a single run was 45 s and 62 s of wall time on this machine.
@@ -213,3 +260,5 @@ In the clean-clone run of 7ff29c8 the wall time was met (26 min 44 s) and the 5 
 The clean-clone run of 9a2b5bc, which adds the drawn unit's block run to the model, took 28 min 52 s of wall time and 211 CPU minutes (user and system time, 732 % of one core). 21 of its 236 simulations took more than 5 minutes: both agreement runs (452 and 458 s), eight core sysdv runs (up to 445 s), the model at every corner (426 to 437 s) and seven of the eight function runs (299 to 416 s). The figures of every bench but the model were those of 7ff29c8.
 
 The clean-clone run of d192471 took 22 min 43 s of wall time and 169 CPU minutes, and 15 of its 239 simulations took more than 5 minutes, 14 of them started in the run's first minute (per-configuration times).
+
+In the clean-clone run of bbf27ba, with the configurations in two streams of 5 and 3 jobs (attempt 8), both aims were met on this machine: 23 min 0 s of wall time and no simulation over 5 minutes, the longest 4 min 14 s. So was the run of ce7c029: 23 min 54 s, the longest simulation 4 min 2 s.
