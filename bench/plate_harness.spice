@@ -44,3 +44,8 @@ xresetB tb vcm rst rstb pd vdda 0 gulcap_tgrst
 * STAGE-1 LOAD
 xpre ta tb outp outn cl1 cl1b vcm vbn pd vdda 0 gulcap_pre
 xbias vbn pd vdda 0 gulcap_bias
+
+* TOP-PLATE ROUTES
+* from the array's edge to the reset cells and stage 1, with their shields, as in spice/gulcap_core.spice
+xwireTA ta 0 cparasitic c=8.0f
+xwireTB tb 0 cparasitic c=7.96f

@@ -57,4 +57,9 @@ xphase CLK EVAL PD RST RSTB CL1 CL1B CL2 CL2B CL3 CL3B SWAP STROBE VDDA VSS gulc
 xwireRST RST VSS cparasitic c=15f
 xwireRSTB RSTB VSS cparasitic c=17f
 xwireSWAP SWAP VSS cparasitic c=30f
+* TA and TB from the array's edge to the reset cells and stage 1, with their shields: the extracted
+* core gives 11.72 and 11.65 fF more than the array alone, less the first stage's own INP and INN
+* wiring (3.24 and 3.21 fF) and each reset cell's TOP (0.48 fF) (core layout notes)
+xwireTA TA VSS cparasitic c=8.0f
+xwireTB TB VSS cparasitic c=7.96f
 .ends gulcap_core
