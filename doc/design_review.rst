@@ -252,7 +252,7 @@ One independent reader read the landed netlists, layout pictures, drift, model a
      - high
      - A clean clone in the reader's run took 45 min 18 s and 325 CPU minutes, with function runs of 7.8 to 9.1 minutes, against 17 min 54 s to 21 min 38 s in this project's clean-clone runs since commit 9e272a8, so a CI aim of 30 minutes turns red on a slower or busier machine.
      - Cut work rather than raise time-outs, and report wall and CPU time of every clean-clone run.
-     - the offset bench reads the chain's outputs at a zero and a known input and the latch's own trip point in place, with no search (one run 12.2 s of CPU time against 28.9 s, every sample within 0.0041 mV of the search on the same draws), and the sysdv deck takes longer steps between drive edges (96 s against 139 s at ss_cold); the function and wake decks were tried with a narrower guard window and longer steps, which kept their figures but not their CPU time, and were left as they were (CI time attempts); with every leaf drawn and the core's configuration added, the clean-clone run of d192471 took 22 min 43 s and 169 CPU minutes, and 15 of its 239 runs passed 5 minutes while every configuration started at once and about 27 ngspice runs shared the 8 cores; the test target now runs the configurations in two streams whose ngspice runs add up to the 8 cores (the macro with 5 jobs and 2 ngspice runs a model corner, the other configurations one after another with 3 jobs), and the clean-clone runs of bbf27ba and ce7c029 took 23 min 0 s and 23 min 54 s with 165 and 172 CPU minutes and no run over 5 minutes (longest 254 and 242 s, function runs), each configuration's log stating its wall and CPU time (CI time attempts, attempt 8); the reader's machine was not available, and there the function runs, about 4 minutes each on a core of their own here, would be expected near 9 minutes (an estimate from its 2.4 times the CPU time)
+     - the offset bench reads the chain's outputs at a zero and a known input and the latch's own trip point in place, with no search (one run 12.2 s of CPU time against 28.9 s, every sample within 0.0041 mV of the search on the same draws), and the sysdv deck takes longer steps between drive edges (96 s against 139 s at ss_cold); the function and wake decks were tried with a narrower guard window and longer steps, which kept their figures but not their CPU time, and were left as they were (CI time attempts); with every leaf drawn and the core's configuration added, the clean-clone run of d192471 took 22 min 43 s and 169 CPU minutes, and 15 of its 239 runs passed 5 minutes while every configuration started at once and about 27 ngspice runs shared the 8 cores; the test target now runs the configurations in two streams whose ngspice runs add up to the 8 cores (the macro with 5 jobs and 2 ngspice runs a model corner, the other configurations one after another with 3 jobs), and the clean-clone runs of bbf27ba, ce7c029 and b6e077f took 23 min 0 s, 23 min 54 s and 24 min 59 s with 165, 172 and 177 CPU minutes and no run over 5 minutes (longest 254, 242 and 251 s, function runs), each configuration's log stating its wall and CPU time (CI time attempts, attempt 8); the reader's machine was not available, and there the function runs, about 4 minutes each on a core of their own here, would be expected near 9 minutes (an estimate from its 2.4 times the CPU time)
    * - DR32
      - low
      - The open list called a documented behaviour of signoff a tool fault: a row whose bench holds a cell with no layout keeps a schematic item until that layout exists.
@@ -282,7 +282,7 @@ One reader worked cases through the plan's steps beyond the drawn array. None of
      - high
      - The macro's rows and the model never see the core's TA and TB routes. A shielded route of 60 to 100 um adds about 15 to 30 fF to C_P (an estimate), and a systematic offset shared by every die biases every bit, of which inter_hd allows only about 0.25 mV.
      - The core's configuration adds ff_hot_low and the enrolment condition, rows for r and the systematic offset, and core runs of at most 8 challenges. The model takes the core's r and mean offset.
-     - in part: signoff/gulcap_core.toml judges the extracted core with sys_dv (the 32 challenges at 1.32 V in eight runs of four) at tt, ss_cold and ff_hot, the systematic offset at tt, ss_cold, ff_hot and ff_hot_low (0.025 to 0.044 mV) and at the enrolment condition (sys_offset_enrol, 0.029 mV), and its layout fault at all four corners, and prints r of both plates from a fifth period of the last sysdv run (core_r: 4.02, 3.77 and 4.52 on TA at tt, ss_cold and ff_hot against 3.82, 3.58 and 4.30 on the macro's sysdv without routes), all in the clean-clone CI run of ce7c029; every sysdv run is at 1.32 V, where ff_hot_low is ff_hot and the enrolment condition is tt. The row's 0.05 mV is tighter than the 0.25 mV that inter_hd allows. The model does not take the core's r or mean offset (pending, key core_layout)
+     - in part: signoff/gulcap_core.toml judges the extracted core with sys_dv (the 32 challenges at 1.32 V in eight runs of four) at tt, ss_cold and ff_hot, the systematic offset at tt, ss_cold, ff_hot and ff_hot_low (0.025 to 0.044 mV) and at the enrolment condition (sys_offset_enrol, 0.029 mV), and its layout fault at all four corners, and prints r of both plates from a fifth period of the last sysdv run (core_r: 4.02, 3.77 and 4.52 on TA at tt, ss_cold and ff_hot against 3.82, 3.58 and 4.30 on the macro's sysdv without routes), all in the clean-clone CI runs of ce7c029 and b6e077f; every sysdv run is at 1.32 V, where ff_hot_low is ff_hot and the enrolment condition is tt. The row's 0.05 mV is tighter than the 0.25 mV that inter_hd allows. Since b6e077f the model's ratio runs and the whole-macro benches carry TA's and TB's routes as the core's extraction gives them (8.0 and 7.96 fF), which raise the model's r by 0.20 at every corner, as much as core_r exceeds the macro's sysdv r; intra_hd at ff_hot_low went from 0.575 to 0.592 % (model notes, The core's top-plate routes). The model's offsets carry no share of the core's systematic offset (pending, key core_layout)
    * - DR35
      - high
      - At 2 MHz the phase generator's fixed delays put STROBE past the falling edge at ss, 1.08 V, 105 C with wcs passives, so the SR latch holds the previous DEC and the sequencer counts stale bits.

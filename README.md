@@ -76,23 +76,23 @@ VCM is 0.6 V because the first preamplifier's tail must keep its saturation marg
 
 ## Results
 
-The table is signoff's specification table from `signoff run signoff/gulcap.toml` in a clean-clone run of .ci/run with an empty HOME on 2026-12-25 (commit ce7c029, 23 min 54 s of wall time and 172 CPU minutes on 8 cores), which ended SIGNOFF OPEN with only the holder slip, a planted fault that the model does not catch, open. The macro's table is the same to the printed digits as in the clean-clone runs of d192471 and bbf27ba.
+The table is signoff's specification table from `signoff run signoff/gulcap.toml` in a clean-clone run of .ci/run with an empty HOME on 2026-12-25 (commit b6e077f, 24 min 59 s of wall time and 177 CPU minutes on 8 cores), which ended SIGNOFF OPEN with only the holder slip, a planted fault that the model does not catch, open. Since that commit TA and TB carry the drawn core's routes in the model's and the whole-macro benches (core layout notes, Route loads in the macro's benches), which moved the model rows (intra-chip HD at ff_hot_low from 0.575 to 0.592 %) and wake, power and back-to-back in their last digits; every other row is as in the clean-clone runs of d192471, bbf27ba and ce7c029.
 Every leaf is drawn: the array and its unit, both reset cells, the three preamplifier stages, the StrongARM, the SR latch, the bias and the phase generator. Every bench simulates their extraction (capacitance only), and the SPICE levels that join them carry the route loads of the drawn core (core layout notes), so signoff's status column says "met" with no schematic left in any bench.
 The PUF rows come from the model, whose block runs are transistor simulations of the same netlists at each corner.
-Every row is met. The model fault (M3 of gulcap_tgrst with its source on VSS, made alike in the schematic and the layout script) fails intra_hd at ff_hot_low with 10.45 %. The holder slip, planted against the same row, gives 0.90 % there and stays in signoff/pending as a listed miss; planted a second time, it fails the reset cell's own row with 546 to 773 mV. The layout fault of the StrongARM (STROBE fed up its edge) fails the systematic offset with 0.051 to 0.142 mV, the bias start-up slip (made alike in the bias's schematic and layout script) fails bias_start with no start in 1.4 us at tt, and the logic fault fails its row.
+Every row is met. The model fault (M3 of gulcap_tgrst with its source on VSS, made alike in the schematic and the layout script) fails intra_hd at ff_hot_low with 10.39 %. The holder slip, planted against the same row, gives 0.95 % there and stays in signoff/pending as a listed miss; planted a second time, it fails the reset cell's own row with 546 to 773 mV. The layout fault of the StrongARM (STROBE fed up its edge) fails the systematic offset with 0.051 to 0.142 mV, the bias start-up slip (made alike in the bias's schematic and layout script) fails bias_start with no start in 1.4 us at tt, and the logic fault fails its row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Inter-chip Hamming distance of unmasked 128-bit responses (model) | at least 45, at most 55 | 48.63 | % | ff_hot_low | 48.63 | 49.99 | met |
-| Mean intra-chip Hamming distance over enrolled-stable bits (model) | at most 2 | 0.57497 | % | ff_hot_low | 0.022116 | 0.57497 | met |
-| Mean intra-chip Hamming distance, stretch (model) | at most 1 | 0.57497 | % | ff_hot_low | 0.022116 | 0.57497 | met (stretch) |
-| Challenges stable at enrolment (model) | at least 35 | 72.742 | % | ff_hot | 72.742 | 76.457 | met |
+| Inter-chip Hamming distance of unmasked 128-bit responses (model) | at least 45, at most 55 | 48.528 | % | ff_hot_low | 48.528 | 49.987 | met |
+| Mean intra-chip Hamming distance over enrolled-stable bits (model) | at most 2 | 0.59192 | % | ff_hot_low | 0.024425 | 0.59192 | met |
+| Mean intra-chip Hamming distance, stretch (model) | at most 1 | 0.59192 | % | ff_hot_low | 0.024425 | 0.59192 | met (stretch) |
+| Challenges stable at enrolment (model) | at least 35 | 71.795 | % | ff_hot_low | 71.795 | 75.466 | met |
 | Model dV error over 32 challenges, as a share of max(10 % of dV, 0.2 mV) (model vs transistors) | at most 1 | 0.027137 |  | tt sample 1 | 0.021488 | 0.027137 | met |
 | Challenges whose model sign differs from the transistors' decision where the model margin exceeds 3 noise sigma | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met |
 | Residual comparator offset sigma after auto-zero (transistors, fixed-seed mismatch) | at most 0.25 | 0.10122 | mV | ff_hot_low, sigma of 30 samples | 0.027246 | 0.10122 | met |
 | Systematic differential dV of the arrays without mismatch, worst of 32 challenges at 1.32 V (transistors, extracted arrays) | at most 0.2 | 0.0764 | mV | tt vdd=1.32 | 0.0686 | 0.0764 | met |
-| Wake-up from power-down to the first valid decision, 1 MHz clock (transistors) | at most 2 | 1.2304 | us | ss_cold | 1.2304 | 1.2304 | met |
-| Power at 1.2 V, 27 C and a 1 MHz clock (transistors) | at most 200 | 86.444 | uW | tt | 86.444 | 86.444 | met |
+| Wake-up from power-down to the first valid decision, 1 MHz clock (transistors) | at most 2 | 1.2303 | us | ss_cold | 1.2303 | 1.2303 | met |
+| Power at 1.2 V, 27 C and a 1 MHz clock (transistors) | at most 200 | 86.443 | uW | tt | 86.443 | 86.443 | met |
 | Analog power-down current (transistors) | at most 2 | 1.4641 | uA | ff_hot | 1.4641 | 1.4641 | met |
 | Whole macro at the typical corner: wrong or missing decisions and counts (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met |
 | Whole macro at every corner: wrong or missing decisions and counts (transistors) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met |
@@ -103,15 +103,15 @@ Every row is met. The model fault (M3 of gulcap_tgrst with its source on VSS, ma
 | Routing violations of the sequencer's OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack at the slow and fast corners with a 5 % derate | at least 0 | 7.65 | ns | tt | 7.65 | 7.65 | met |
 | Worst hold slack at the slow and fast corners with a 5 % derate | at least 0 | 0.12 | ns | tt | 0.12 | 0.12 | met |
-| Top-plate steps of a challenge run right after another, against the same challenge run from the parked state, worst evaluation (transistors, extracted arrays and reset cells) | at most 0.1 | 0.021 | mV | ff_hot_low sample 2 | 0.0159 | 0.021 | met |
+| Top-plate steps of a challenge run right after another, against the same challenge run from the parked state, worst evaluation (transistors, extracted arrays and reset cells) | at most 0.1 | 0.02 | mV | ff_hot_low sample 2 | 0.0151 | 0.02 | met |
 | Systematic residual comparator offset after auto-zero, without mismatch (transistors, extracted preamplifiers and latch) | at least -0.05, at most 0.05 | 0.026843 | mV | ff_hot | 0.011251 | 0.026843 | met |
 | Distance of gulcap_tgrst's T-switch middle node from VCM while the plate floats, worst over a 1 us window (extracted cell alone on a plate load) | at most 2 | 0.021831 | mV | ff_hot sample 2 | 9.0932e-06 | 0.021831 | met |
-| Mean intra-chip Hamming distance over enrolled-stable bits at the hot, low-supply corner (model) | at most 2 | 0.57497 | % | ff_hot_low | 0.57497 | 0.57497 | met |
+| Mean intra-chip Hamming distance over enrolled-stable bits at the hot, low-supply corner (model) | at most 2 | 0.59192 | % | ff_hot_low | 0.59192 | 0.59192 | met |
 
-The model gives inter-chip HD 49.94, 49.99, 49.77 and 48.63 %, intra-chip HD 0.042, 0.022, 0.062 and 0.575 %, and a stable share of 74.5, 76.5, 72.7 and 72.8 % at tt, ss_cold, ff_hot and ff_hot_low. Its units now carry the drawn unit's charge (2.49 fF at tt) with the MIM's mismatch alone (model notes, The drawn unit), which lowered the signal by about 13 % against the CI run of 7ff29c8 (intra-chip HD 0.460 % and stable share 76.3 % at ff_hot_low there). The macro's route loads, now taken from the mirrored core, moved intra-chip HD at ff_hot_low from 0.573 % (CI run of 9a2b5bc) to 0.575 %.
+The model gives inter-chip HD 49.93, 49.99, 49.75 and 48.53 %, intra-chip HD 0.048, 0.024, 0.062 and 0.592 %, and a stable share of 73.5, 75.5, 71.8 and 71.8 % at tt, ss_cold, ff_hot and ff_hot_low. Its units carry the drawn unit's charge (2.49 fF at tt) with the MIM's mismatch alone (model notes, The drawn unit), and its ratio runs now carry TA's and TB's routes as the drawn core's extraction gives them, so its r at tt is 4.02 on TA, against 4.02 from core_r on the extracted core and 3.82 without the routes; this moved intra-chip HD at ff_hot_low from 0.575 % (CI run of ce7c029) to 0.592 % and the stable share there from 72.8 % to 71.8 % (model notes, The core's top-plate routes).
 The offset row's sigma is 0.039 mV at tt, 0.027 mV at ss_cold, 0.056 mV at ff_hot and 0.101 mV at ff_hot_low, each over 30 fixed-seed samples, read from the stage outputs at a zero and a known input with the latch's own trip point taken in place.
 Without mismatch the comparator's systematic offset is 0.019, 0.011 and 0.027 mV at tt, ss_cold and ff_hot (sys_offset), mostly the drawn StrongARM's own trip point of 2.1 to 2.5 mV over the chain's gain.
-sysdv reads r = 3.82, 3.58 and 4.30 at tt, ss_cold and ff_hot at 1.32 V, with C_u = 2.49 fF and C_b = 1.34 fF at tt on the drawn spare unit.
+sysdv, on the arrays with the reset cells and the first stage but not the core's routes, reads r = 3.82, 3.58 and 4.30 at tt, ss_cold and ff_hot at 1.32 V, with C_u = 2.49 fF and C_b = 1.34 fF at tt on the drawn spare unit.
 Every function run adds a known step of about 5.6 mV at SWAP in a fixed sign pattern, and all 8 runs judged all 15 evaluations with no error.
 The agreement bench gives dv_err_ratio 0.027 and 0.021 in its two samples.
 
@@ -136,8 +136,8 @@ In the same CI run every other configuration ended SIGNOFF PASS, each with zero 
 The core's layout fault (CL3's shield strip under TA left out) failed its sys_offset at all four corners with 0.083 to 0.098 mV, and the array's guard fault and the bias's start-up slip failed their own configurations' rows.
 The core is 199.0 x 495.9 um (datasheet, Analog core outline).
 
-The run took 23 min 54 s of wall time and 172 CPU minutes (user and system time of .ci/run, 718 % of one core), and none of its 241 simulations took 5 minutes of wall time; the longest were the function runs (192 to 242 s) and the model (223 to 234 s a corner), from the run folders' file times. The test target runs the configurations in two streams side by side whose ngspice runs add up to the 8 cores: the macro with 5 jobs and 2 ngspice runs a model corner, and the leaves, the core and the array one after another with 3 jobs. Each configuration's log in build/test/ is headed by its own wall and CPU time: the macro took 1,317 s and 112 CPU minutes, the core 1,228 s and 53 CPU minutes, the array 73 s and 3.3 CPU minutes, and each other leaf 11 to 21 s (CI time attempts, attempt 8).
-The clean-clone run of bbf27ba, which first ran the two streams, took 23 min 0 s and 165 CPU minutes with no simulation over 5 minutes (longest 254 s). Before them, with every configuration started at once, the run of d192471 took 22 min 43 s and 169 CPU minutes, and 15 of its 239 simulations passed 5 minutes while about 27 ngspice runs shared the 8 cores in its first minutes.
+The run took 24 min 59 s of wall time and 177 CPU minutes (user and system time of .ci/run, 708 % of one core), and none of its 241 simulations took 5 minutes of wall time; the longest were the function runs (225 to 251 s) and the model (216 to 221 s a corner), from the run folders' file times. The test target runs the configurations in two streams side by side whose ngspice runs add up to the 8 cores: the macro with 5 jobs and 2 ngspice runs a model corner, and the leaves, the core and the array one after another with 3 jobs. Each configuration's log in build/test/ is headed by its own wall and CPU time: the macro took 1,387 s and 115 CPU minutes, the core 1,275 s and 55 CPU minutes, the array 103 s and 4.3 CPU minutes, and each other leaf 12 to 19 s (CI time attempts, attempt 8).
+The clean-clone runs of bbf27ba, which first ran the two streams, and of ce7c029, which added the core's rows at ff_hot_low, at enrolment and for r, took 23 min 0 s and 23 min 54 s with 165 and 172 CPU minutes and no simulation over 5 minutes. Before them, with every configuration started at once, the run of d192471 took 22 min 43 s and 169 CPU minutes, and 15 of its 239 simulations passed 5 minutes while about 27 ngspice runs shared the 8 cores in its first minutes.
 Earlier clean-clone runs are recorded in the CI time attempts.
 
 ## Budgets
@@ -162,8 +162,8 @@ We hold each block to the plan's budgets at the worst corner. Budgets are the pl
 | Wake-up to the first good decision | about 1.3 us | 1.23 us (ss_cold) | wake in CI, commit d192471 |
 | Power at tt | about 90 uW | 86.4 uW | power in CI, commit d192471 |
 | Power-down current at ff_hot | under 2 uA | 1.46 uA | pdcur in CI, commit d192471 |
-| CI on 8 cores | about 30 min, no run over 5 min | 23 min 54 s of wall time and 172 CPU minutes, no run over 5 minutes (longest 242 s); not measured on a slower machine | .ci/run, commit ce7c029 |
-| Model bench a corner | 3 CPU minutes (at most 5) | 282 to 294 s of CPU time in its ngspice runs in the CI run of ce7c029 (261 to 269 s in that of bbf27ba, 255 s alone at tt), within 5 minutes, above 3, **missed** after three attempts | model in CI; model notes |
+| CI on 8 cores | about 30 min, no run over 5 min | 24 min 59 s of wall time and 177 CPU minutes, no run over 5 minutes (longest 251 s); not measured on a slower machine | .ci/run, commit b6e077f |
+| Model bench a corner | 3 CPU minutes (at most 5) | 271 to 277 s of CPU time in its ngspice runs in the CI run of b6e077f (282 to 294 s in that of ce7c029, 255 s alone at tt), within 5 minutes, above 3, **missed** after three attempts | model in CI; model notes |
 
 The runs made once outside CI are recorded in doc/: the drift run, the noise estimate, the crossings and the robustness stress runs.
 

@@ -78,7 +78,7 @@ signoff/gulcap_core.toml lists the core alone and judges its extraction (capacit
 
 Every sysdv run is at 1.32 V, where ff_hot_low is ff_hot and the enrolment condition is tt, so sys_dv and core_r are not run there.
 The core's planted fault core_shield_left_out must fail sys_offset. The whole core is simulated on KLU with 1 pS from every node to ground (CI time attempts, attempt 7), and core_area is printed as a stretch row.
-The model still takes r from its own ratio runs and has no share of the core's systematic offset (open list, core_layout).
+The model takes r from its own ratio runs, which since commit b6e077f carry the routes of TA and TB as the core's extraction gives them, so that they rise by as much as core_r exceeds the macro's sysdv r (Route loads in the macro's benches); its offsets carry no share of the core's systematic offset (open list, core_layout).
 
 ### Parasitic ratio on the core
 
@@ -217,6 +217,8 @@ The macro's benches still join the extracted leaves through spice/gulcap_comp.sp
 | STROBE | 44 fF | 2 fF |
 | RST, RSTB | 15, 17 fF | 2 fF |
 | SWAP | 30 fF | 2 fF |
+| TA, TB | 8.0, 7.96 fF (since commit b6e077f) | none |
 
+TA's and TB's routes with their shields are the core's 11.72 and 11.65 fF over the array alone, less the first stage's own INP and INN wiring and each reset cell's TOP (Extracted couplings). They are in spice/gulcap_core.spice, which the macro's whole-macro benches join, and in bench/plate_harness.spice, which the model's ratio and drift runs and the back-to-back bench take. With them the model's ratio run at tt gave r = 4.024 on TA and 3.974 on TB at 1.08 V (`signoff sim signoff/gulcap.toml model --corner tt,ff_hot_low -j 2`, 2026-12-25), against 4.019 and 3.969 from core_r on the extracted core at 1.32 V, and 3.824 and 3.774 without them (CI run of ce7c029). In the clean-clone CI run of b6e077f the routes raised the model's r on TA at the corner by 0.20 at tt, ss_cold and ff_hot (to 4.02, 3.79 and 4.42), as core_r exceeds the macro's sysdv r by 0.19 to 0.22; the model's own read, 100 ns after each edge on the sum of the G and V steps, gives 0.07 to 0.1 less than either sysdv bench at ff_hot with or without the routes. The macro's own sysdv bench and the agreement bench keep the array, the reset cells and the first stage without the routes, as their rows state; the offset bench keeps its lumped plate.
 These are from the core as drawn after its comparator wiring was mirrored (Systematic offset), whose stage taps and longer STROBE line added 1 to 4 fF to the clamp lines, STROBE and VBN. The cells' own benches load their outputs the same way: the phase generator's order bench carries each line's route with the other cells' wiring on it (15 to 56 fF), and the bias's start-up bench 56.6 fF on VBN.
 With the loads of the first drawing (1 to 4 fF less on the clamp lines, STROBE and VBN) the macro's offset bench without mismatch gave 0.0188, 0.0112, 0.0268 and 0.0426 mV at tt, ss_cold, ff_hot and ff_hot_low (`signoff sim signoff/gulcap.toml offset --samples 0`, 2026-12-24), against 0.0201, 0.0115, 0.0309 and 0.0497 mV with the former estimates. A STROBE load of 43 fF alone slows the strobe's edge from 0.41 to 0.63 ns at tt, as in the core, and moves the StrongARM's trip point from 2.71 to 2.51 mV, so the core's larger trip point (4.1 mV) does not come from the strobe's edge. Nor does DEC's load (2.71 mV with 48 fF on DEC).

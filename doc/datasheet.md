@@ -123,35 +123,35 @@ In the flow run of the table below, D follows SWAP within 2.15 ns at the slow co
 
 Every figure names the run that made it and says whether it comes from the model, the schematic or the extracted array.
 "Extracted" means that every leaf (the arrays and their unit, the reset cells, the preamplifier stages, the StrongARM, the SR latch, the bias and the phase generator) is simulated from its extraction (capacitance only), joined by the route loads of the drawn core, and "extracted core" that the whole drawn core is extracted as one block.
-The CI figures are from the clean-clone CI run of 2026-12-25 (commit d192471), tabulated in the README's Results; the runs of bbf27ba and ce7c029 gave the same macro figures, and the core's rows at ff_hot_low, at enrolment and for r are from the run of ce7c029.
+The CI figures are from the clean-clone CI run of 2026-12-25 (commit b6e077f), tabulated in the README's Results, in which TA and TB carry the drawn core's routes in the model's and the whole-macro benches; the figures of the benches that those routes do not reach are the same as in the runs of d192471, bbf27ba and ce7c029.
 
 | Parameter | Conditions | Value | Limit | Source | Run |
 |---|---|---|---|---|---|
-| Inter-chip Hamming distance, unmasked 128-bit responses | every corner, 1,000 dies, 128 challenges | 48.63 to 49.99 % | 45 to 55 % | model | CI |
-| Mean intra-chip Hamming distance over enrolled-stable bits | enrolment at 1.08 V, 27 C, authentication at each corner | 0.042 (tt), 0.022 (ss_cold), 0.062 (ff_hot), 0.575 % (ff_hot_low) | at most 2 % | model | CI |
-| Stable share of challenges at enrolment, tt | 1,000 dies | 74.5 % | at least 35 % | model | CI |
-| Stable share of challenges at enrolment, ss_cold | 1,000 dies | 76.5 % | at least 35 % | model | CI |
-| Stable share of challenges at enrolment, ff_hot | 1,000 dies | 72.7 % | at least 35 % | model | CI |
-| Stable share of challenges at enrolment, ff_hot_low | 1,000 dies | 72.8 % | at least 35 % | model | CI |
+| Inter-chip Hamming distance, unmasked 128-bit responses | every corner, 1,000 dies, 128 challenges | 48.53 to 49.99 % | 45 to 55 % | model | CI |
+| Mean intra-chip Hamming distance over enrolled-stable bits | enrolment at 1.08 V, 27 C, authentication at each corner | 0.048 (tt), 0.024 (ss_cold), 0.062 (ff_hot), 0.592 % (ff_hot_low) | at most 2 % | model | CI |
+| Stable share of challenges at enrolment, tt | 1,000 dies | 73.5 % | at least 35 % | model | CI |
+| Stable share of challenges at enrolment, ss_cold | 1,000 dies | 75.5 % | at least 35 % | model | CI |
+| Stable share of challenges at enrolment, ff_hot | 1,000 dies | 71.8 % | at least 35 % | model | CI |
+| Stable share of challenges at enrolment, ff_hot_low | 1,000 dies | 71.8 % | at least 35 % | model | CI |
 | Model step error over 32 challenges, share of max(10 % of dV, 0.2 mV) | tt, 2 samples | 0.027 and 0.021 | at most 1 | model against extracted array and cells | CI |
 | Sign errors of the model where its margin exceeds 3 noise sigma | tt, 2 samples | 0 | 0 | model against extracted array and cells | CI |
 | Residual comparator offset sigma after auto-zero | 30 fixed-seed samples, worst at ff_hot_low | 0.101 mV (tt 0.039, ss_cold 0.027, ff_hot 0.056) | at most 0.25 mV | extracted cells | CI |
 | Preamplifier stage time constant, input step to 63.2 % of the settled output | one stage, next stage clamped, tt, ss_cold, ff_hot, ff_hot_low | 0.89 to 1.15 ns (worst at ss_cold) | budget 2 ns | extracted stage | CI (gulcap_pre) |
 | Systematic comparator offset, no mismatch | tt, ss_cold, ff_hot | 0.019, 0.011, 0.027 mV | within +-0.05 mV | extracted cells | CI |
-| Systematic comparator offset of the drawn core, no mismatch | tt, ss_cold, ff_hot, ff_hot_low | 0.025 to 0.044 mV (worst at ff_hot_low) | within +-0.05 mV | extracted core | CI (gulcap_core, ce7c029) |
-| Systematic comparator offset of the drawn core at enrolment, no mismatch | tt, 1.08 V, 27 C | 0.029 mV | within +-0.05 mV | extracted core | CI (gulcap_core, ce7c029) |
+| Systematic comparator offset of the drawn core, no mismatch | tt, ss_cold, ff_hot, ff_hot_low | 0.025 to 0.044 mV (worst at ff_hot_low) | within +-0.05 mV | extracted core | CI (gulcap_core) |
+| Systematic comparator offset of the drawn core at enrolment, no mismatch | tt, 1.08 V, 27 C | 0.029 mV | within +-0.05 mV | extracted core | CI (gulcap_core) |
 | Systematic differential dV without mismatch | worst of 32 challenges at 1.32 V, worst at tt | 0.076 mV | at most 0.2 mV | extracted array and reset cells | CI |
 | Systematic differential dV of the drawn core | worst of 32 challenges at 1.32 V, tt, ss_cold, ff_hot | 0.132 mV (tt) | at most 0.2 mV | extracted core | CI (gulcap_core) |
 | Wake-up from PD to the first valid decision | ss_cold (ss, 1.08 V, -40 C), 1 MHz | 1.23 us | at most 2 us | extracted | CI |
 | Power | tt (1.2 V, 27 C), 1 MHz, analog only | 86.4 uW | at most 200 uW | extracted | CI |
 | Analog power-down current | ff_hot (ff, 1.32 V, 105 C) | 1.46 uA | at most 2 uA | extracted | CI |
 | Bias start after PD, within 2 % | worst at ss_cold | 140 ns | at most 800 ns | extracted | CI |
-| Steps of a challenge run right after another, against the parked start | ff_hot_low, 2 samples | 0.021 mV | at most 0.1 mV | extracted | CI |
+| Steps of a challenge run right after another, against the parked start | ff_hot_low, 2 samples | 0.020 mV | at most 0.1 mV | extracted | CI |
 | Wrong or missing decisions and counts, whole macro | every corner, 2 samples each, known step at SWAP | 0 | 0 | extracted | CI |
 | Noise estimate, input-referred | .noise plus the last clamp's kT/C, worst at ff_hot_low | 0.13 to 0.22 mV | budget 0.45 mV | schematic | noise notes, Results |
 | Additive drift of TA - TB over a challenge | 20 samples, ff_hot and ff_hot_low | 0.015 and 0.030 mV sigma | budget 0.1 mV | extracted array | drift notes, Per-sample figures |
 | Parasitic ratio r = C_P / (C_G + C_V) | read 95 ns after SWAP at 1.32 V | 3.82 (tt), 3.58 (ss_cold), 4.30 (ff_hot) | budget 1.8, missed | extracted array and reset cells | sysdv in CI |
-| Parasitic ratio r of the drawn core, with its routes | first challenge's G units alone, read before STROBE at 1.32 V | 4.02 (tt), 3.77 (ss_cold), 4.52 (ff_hot) on TA, 0.05 less on TB | budget 1.8, missed | extracted core | CI (gulcap_core core_r, ce7c029) |
+| Parasitic ratio r of the drawn core, with its routes | first challenge's G units alone, read before STROBE at 1.32 V | 4.02 (tt), 3.77 (ss_cold), 4.52 (ff_hot) on TA, 0.05 less on TB | budget 1.8, missed | extracted core | CI (gulcap_core core_r) |
 | Unit capacitance C_u, drawn unit | tt, ss_cold (cap wcs), ff_hot (cap bcs) | 2.49, 2.69, 2.28 fF | | extracted unit | sysdv in CI |
 | TA to TB coupling | | 0.98 fF | budget 3 fF | extracted array | layout notes, Whole array |
 | Array size | both arrays, drivers and dummy ring | 66.3 x 229.9 um | | layout | layout notes, Array |

@@ -219,3 +219,19 @@ At ff_hot_low (`signoff sim signoff/gulcap.toml model --corner ff_hot_low`, 2026
 
 The clean-clone CI run of 9a2b5bc gave the same figures at ff_hot_low, and at tt, ss_cold and ff_hot inter_hd 49.94, 49.99 and 49.77 %, intra_hd 0.043, 0.022 and 0.062 % and a stable share of 74.5, 76.5 and 72.7 %, with C_d of 2.488, 2.667 and 2.298 fF against C_m of 2.168, 2.366 and 1.970 fF at the corner.
 In the clean-clone CI run of d192471, after the macro's route loads were taken from the mirrored core, intra_hd was 0.042 % at tt and 0.575 % at ff_hot_low, and every other figure above was unchanged to the digits shown; the model's ngspice runs took 305 to 315 s of CPU time a corner.
+
+## The core's top-plate routes
+
+Since commit b6e077f the plate harness of the ratio and drift runs carries TA's and TB's routes from the array's edge to the reset cells and stage 1, with their shields, as the drawn core's extraction gives them: 8.0 and 7.96 fF (core layout notes, Route loads in the macro's benches).
+They raise the model's r on TA at the corner by 0.20 at tt, ss_cold and ff_hot, as much as the extracted core's core_r exceeds the macro's own sysdv r (0.19 to 0.22).
+Model figures in the clean-clone CI runs of ce7c029 (without the routes) and b6e077f (with them):
+
+| Corner | r on TA, corner, before and after | inter_hd_pct | intra_hd_pct | stable_pct |
+|---|---|---|---|---|
+| tt | 3.822, 4.022 | 49.94, 49.93 | 0.042, 0.048 | 74.5, 73.5 |
+| ss_cold | 3.589, 3.793 | 49.99, 49.99 | 0.022, 0.024 | 76.5, 75.5 |
+| ff_hot | 4.227, 4.425 | 49.77, 49.75 | 0.062, 0.062 | 72.7, 71.8 |
+| ff_hot_low | 4.240, 4.438 | 48.63, 48.53 | 0.575, 0.592 | 72.8, 71.8 |
+
+The model fault tgrst_series_on_vss gave 10.39 % at ff_hot_low in the run of b6e077f (10.45 % before), and the holder slip 0.95 % (0.90 %).
+The model's offsets come from the offset bench's circuit, whose comparator is the macro's SPICE level of the extracted stages and latch, and carry no share of the drawn core's systematic offset, which is 0.006 to 0.024 mV larger than the macro's own at tt, ss_cold and ff_hot (core layout notes; open list, core_layout).
