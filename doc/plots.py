@@ -253,7 +253,7 @@ def bar_panel(canvas, values, row, left, right, top, bottom, high, step):
 
 def model_plot(values, path):
     canvas = Canvas(560, 600)
-    bar_panel(canvas, values, "intra_hd", 80, 530, 20, 250, 0.5, 0.1)
+    bar_panel(canvas, values, "intra_hd", 80, 530, 20, 250, 0.8, 0.2)
     canvas.text(305, 282, "INTRA HD", anchor="centre")
     bar_panel(canvas, values, "stable", 80, 530, 320, 550, 100.0, 20.0)
     canvas.text(305, 582, "STABLE", anchor="centre")

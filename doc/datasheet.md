@@ -176,12 +176,12 @@ That is an estimate and not a measurement. The power row above does not include 
 
 ## Curves
 
-Residual offset after auto-zero at tt, 30 fixed-seed samples on the schematic comparator (`signoff sim signoff/gulcap.toml offset --corner tt --samples 30`, 2026-12-23), with a sigma of 0.0497 mV as in CI.
+Residual offset after auto-zero at tt, the 30 fixed-seed samples of the offset row in the clean-clone CI run of b6e077f on the extracted stages and latch, with a sigma of 0.0393 mV.
 The red lines mark one sigma on each side of zero.
 
 ![Offset at tt](offset_tt.png)
 
-Wake-up at ss_cold on the extracted array before the plate fences (`signoff sim signoff/gulcap.toml wake --corner ss_cold`, 2026-12-23, wake_us = 1.22, the same as in CI with the fences), from 1 to 7 us.
+Wake-up at ss_cold with every leaf extracted, the wake run of the clean-clone CI run of b6e077f (wake_us = 1.23), from 1 to 7 us.
 PD falls 2 ns after the rising edge at 1.5 us. The test input on TA alternates its sign (SIGN) from one evaluation to the next, and DEC follows it from the first strobe on.
 Each lane is scaled to its own range.
 
@@ -189,11 +189,11 @@ Each lane is scaled to its own range.
 
 ![Both arrays with their drivers and dummy ring](layout_array.png)
 
-Intra-chip Hamming distance (%) and stable share (%) of the model at tt, ss_cold, ff_hot and ff_hot_low (FF 1.08), from the CI run of commit 80fd5cf; the run of commit 9e272a8 gave the same intra-chip HD to the printed digits and stable shares that round to the same tenth of a per cent.
+Intra-chip Hamming distance (%) and stable share (%) of the model at tt, ss_cold, ff_hot and ff_hot_low (FF 1.08), from the clean-clone CI run of commit b6e077f.
 
 ![Model figures at each corner](model_corners.png)
 
-The pictures of runs are drawn by doc/plots.py from the run folders, with `python3 doc/plots.py OFFSET_RUN_FOLDER WAKE_WAVEFORM [SPEC_VALUES_CSV]`, where the last is the values.csv that signoff leaves in its spec folder.
+The pictures of runs are drawn by doc/plots.py from the run folders, with `python3 doc/plots.py OFFSET_RUN_FOLDER WAKE_WAVEFORM [SPEC_VALUES_CSV]`, where the last is the values.csv that signoff leaves in its spec folder. For the pictures above the offset folder held links to the CI run's 30 tt samples alone, since the script takes every offset sample it finds.
 
 ## Later release
 
