@@ -18,6 +18,7 @@ Each CI run below is .ci/run on a clean clone of the named commit with an empty 
 | bbf27ba (the configurations in two streams of 5 and 3 jobs) | 23 min 0 s | 165 | none; the longest took 4 min 14 s (a function run at ss_cold), the model 3 min 33 s to 3 min 36 s a corner (attempt 8) |
 | ce7c029 (the core's systematic offset at ff_hot_low and at enrolment, its r from a fifth period of the last sysdv run) | 23 min 54 s | 172 | none; the longest took 4 min 2 s (a function run at ff_hot_low), the model 3 min 43 s to 3 min 54 s a corner (attempt 8) |
 | b6e077f (TA's and TB's routes in the model's and the whole-macro benches) | 24 min 59 s | 177 | none; the longest took 4 min 11 s (a function run at ss_cold), the model 3 min 36 s to 3 min 41 s a corner (attempt 8) |
+| 3e9be2b (docs, plots and the plot script only after b6e077f) | 26 min 34 s | 192 | none; the longest took 4 min 48 s (a function run at ss_cold), the model 4 min 13 s to 4 min 16 s a corner (attempt 8) |
 
 ## Attempt 1: default reltol in the whole-macro and offset benches (commit 00b1f7f)
 
@@ -250,6 +251,8 @@ The clean-clone run of ce7c029, which adds two core_offset runs (ff_hot_low and 
 
 The clean-clone run of b6e077f, which adds only two capacitors to the plate harness and the macro's SPICE level, took 24 min 58.9 s of wall time and 177 CPU minutes (10,509 s of user and 106 s of system time, 708 % of one core), and none of its 241 simulations took 5 minutes: the macro took 1,387 s and 114.6 CPU minutes, the core 1,275 s and 55.1 CPU minutes, the array 103 s and 4.3 CPU minutes, and each other leaf 12 to 19 s; the longest simulations were the function runs (225 to 251 s) and the model (216 to 221 s a corner, block_cpu_s 271 to 277 s). The second stream ended about 80 s after the macro's, as in the run of ce7c029; the run took 65 s more wall time than that one with nearly the same work, about the spread seen between runs of one commit on this machine (per-configuration times: 4 minutes between d1d855b and d192471).
 
+The clean-clone run of 3e9be2b, whose benches, configurations and netlists are those of b6e077f, took 26 min 34.0 s of wall time and 192 CPU minutes (11,384 s of user and 113 s of system time, 721 % of one core), with every specification table the same to the printed digits. None of its 241 simulations took 5 minutes, but the function runs took 245 to 288 s, the longest 12 s short of 5 minutes, and the model 253 to 256 s a corner with block_cpu_s 310 to 323 s; the macro took 1,473 s and 125.1 CPU minutes and the core 1,374 s and 59.6 CPU minutes. The same work thus took 8 % more CPU time and 6 % more wall time than one run before, so on this machine the function runs' margin under 5 minutes ranges from 12 to 58 s over the four runs with two streams.
+
 On a machine whose cores are slower, as the design review's (DR31: 325 CPU minutes for work that took 136 here, 2.4 times), the function runs would take about 2.4 times their time here, near 9 minutes (an estimate), since they already hold a core each; that machine was not available, and its run was not repeated.
 
 ## Outcome
@@ -264,4 +267,4 @@ The clean-clone run of 9a2b5bc, which adds the drawn unit's block run to the mod
 
 The clean-clone run of d192471 took 22 min 43 s of wall time and 169 CPU minutes, and 15 of its 239 simulations took more than 5 minutes, 14 of them started in the run's first minute (per-configuration times).
 
-In the clean-clone run of bbf27ba, with the configurations in two streams of 5 and 3 jobs (attempt 8), both aims were met on this machine: 23 min 0 s of wall time and no simulation over 5 minutes, the longest 4 min 14 s. So was the run of ce7c029: 23 min 54 s, the longest simulation 4 min 2 s. So was the run of b6e077f: 24 min 59 s, the longest simulation 4 min 11 s.
+In the clean-clone run of bbf27ba, with the configurations in two streams of 5 and 3 jobs (attempt 8), both aims were met on this machine: 23 min 0 s of wall time and no simulation over 5 minutes, the longest 4 min 14 s. So was the run of ce7c029: 23 min 54 s, the longest simulation 4 min 2 s. So was the run of b6e077f: 24 min 59 s, the longest simulation 4 min 11 s. The run of 3e9be2b met both as well (26 min 34 s, the longest simulation 4 min 48 s), with 12 s to spare on its longest function run.
