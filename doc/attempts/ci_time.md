@@ -253,6 +253,8 @@ The clean-clone run of b6e077f, which adds only two capacitors to the plate harn
 
 The clean-clone run of 3e9be2b, whose benches, configurations and netlists are those of b6e077f, took 26 min 34.0 s of wall time and 192 CPU minutes (11,384 s of user and 113 s of system time, 721 % of one core), with every specification table the same to the printed digits. None of its 241 simulations took 5 minutes, but the function runs took 245 to 288 s, the longest 12 s short of 5 minutes, and the model 253 to 256 s a corner with block_cpu_s 310 to 323 s; the macro took 1,473 s and 125.1 CPU minutes and the core 1,374 s and 59.6 CPU minutes. The same work thus took 8 % more CPU time and 6 % more wall time than one run before, so on this machine the function runs' margin under 5 minutes ranges from 12 to 58 s over the four runs with two streams.
 
+The function run at ss_cold, sample 1, of that run's folder, run again alone with `rusage all` added to a copy of its deck (2026-12-25), took 233.0 s: 15,287 time points (2,213 of them rejected), 49,347 iterations, 189.1 s in loading the devices and 25.0 s in factoring the matrix, with judged = 15 and errors = 0 as in CI. Four fifths of its time is thus the device evaluation, about 3.8 ms an iteration, which only fewer iterations would cut; in CI at full load the same run took 288 s.
+
 On a machine whose cores are slower, as the design review's (DR31: 325 CPU minutes for work that took 136 here, 2.4 times), the function runs would take about 2.4 times their time here, near 9 minutes (an estimate), since they already hold a core each; that machine was not available, and its run was not repeated.
 
 ## Outcome
