@@ -252,7 +252,7 @@ One independent reader read the landed netlists, layout pictures, drift, model a
      - high
      - A clean clone in the reader's run took 45 min 18 s and 325 CPU minutes, with function runs of 7.8 to 9.1 minutes, against 17 min 54 s to 21 min 38 s in this project's clean-clone runs since commit 9e272a8, so a CI aim of 30 minutes turns red on a slower or busier machine.
      - Cut work rather than raise time-outs, and report wall and CPU time of every clean-clone run.
-     - the offset bench reads the chain's outputs at a zero and a known input and the latch's own trip point in place, with no search (one run 12.2 s of CPU time against 28.9 s, every sample within 0.0041 mV of the search on the same draws), and the sysdv deck takes longer steps between drive edges (96 s against 139 s at ss_cold); the function and wake decks were tried with a narrower guard window and longer steps, which kept their figures but not their CPU time, and were left as they were (CI time attempts); with every leaf drawn and the core's configuration added, the clean-clone run of d192471 took 22 min 43 s and 169 CPU minutes, and 15 of its 239 runs passed 5 minutes while every configuration started at once and about 27 ngspice runs shared the 8 cores; the test target now runs the configurations in two streams whose ngspice runs add up to the 8 cores (the macro with 5 jobs and 2 ngspice runs a model corner, the other configurations one after another with 3 jobs), and the clean-clone runs of bbf27ba, ce7c029, b6e077f and 3e9be2b took 23 min 0 s, 23 min 54 s, 24 min 59 s and 26 min 34 s with 165, 172, 177 and 192 CPU minutes and no run over 5 minutes (longest 254, 242, 251 and 288 s, function runs; pending, key function_time), each configuration's log stating its wall and CPU time (CI time attempts, attempt 8); the reader's machine was not available, and there the function runs, about 4 minutes each on a core of their own here, would be expected near 9 minutes (an estimate from its 2.4 times the CPU time)
+     - the offset bench reads the chain's outputs at a zero and a known input and the latch's own trip point in place, with no search (one run 12.2 s of CPU time against 28.9 s, every sample within 0.0041 mV of the search on the same draws), and the sysdv deck takes longer steps between drive edges (96 s against 139 s at ss_cold); the function and wake decks were tried with a narrower guard window and longer steps, which kept their figures but not their CPU time, and were left as they were (CI time attempts); with every leaf drawn and the core's configuration added, the clean-clone run of d192471 took 22 min 43 s and 169 CPU minutes, and 15 of its 239 runs passed 5 minutes while every configuration started at once and about 27 ngspice runs shared the 8 cores; the test target now runs the configurations in two streams whose ngspice runs add up to the 8 cores (the macro with 5 jobs and 2 ngspice runs a model corner, the other configurations one after another with 3 jobs), and the clean-clone runs of bbf27ba, ce7c029, b6e077f and 3e9be2b took 23 min 0 s, 23 min 54 s, 24 min 59 s and 26 min 34 s with 165, 172, 177 and 192 CPU minutes and no run over 5 minutes (longest 254, 242, 251 and 288 s, function runs; pending, key ci_budget), each configuration's log stating its wall and CPU time (CI time attempts, attempt 8); the reader's machine was not available, and there the function runs, about 4 minutes each on a core of their own here, would be expected near 9 minutes (an estimate from its 2.4 times the CPU time)
    * - DR32
      - low
      - The open list called a documented behaviour of signoff a tool fault: a row whose bench holds a cell with no layout keeps a schematic item until that layout exists.

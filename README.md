@@ -137,7 +137,7 @@ The core's layout fault (CL3's shield strip under TA left out) failed its sys_of
 The core is 199.0 x 495.9 um (datasheet, Analog core outline).
 
 The run took 24 min 59 s of wall time and 177 CPU minutes (user and system time of .ci/run, 708 % of one core), and none of its 241 simulations took 5 minutes of wall time; the longest were the function runs (225 to 251 s) and the model (216 to 221 s a corner), from the run folders' file times. The test target runs the configurations in two streams side by side whose ngspice runs add up to the 8 cores: the macro with 5 jobs and 2 ngspice runs a model corner, and the leaves, the core and the array one after another with 3 jobs. Each configuration's log in build/test/ is headed by its own wall and CPU time: the macro took 1,387 s and 115 CPU minutes, the core 1,275 s and 55 CPU minutes, the array 103 s and 4.3 CPU minutes, and each other leaf 12 to 19 s (CI time attempts, attempt 8).
-A clean-clone run of 3e9be2b, whose benches and netlists are those of b6e077f, gave the same tables in 26 min 34 s and 192 CPU minutes, with no simulation over 5 minutes but its longest function run at 288 s, 12 s short of it, and the model's ngspice runs at 310 to 323 s of CPU time a corner (CI time attempts, attempt 8; open list, function_time and model_budget).
+A clean-clone run of 3e9be2b, whose benches and netlists are those of b6e077f, gave the same tables in 26 min 34 s and 192 CPU minutes, with no simulation over 5 minutes but its longest function run at 288 s, 12 s short of it, and the model's ngspice runs at 310 to 323 s of CPU time a corner (CI time attempts, attempt 8; open list, ci_budget and model_budget).
 The clean-clone runs of bbf27ba, which first ran the two streams, and of ce7c029, which added the core's rows at ff_hot_low, at enrolment and for r, took 23 min 0 s and 23 min 54 s with 165 and 172 CPU minutes and no simulation over 5 minutes. Before them, with every configuration started at once, the run of d192471 took 22 min 43 s and 169 CPU minutes, and 15 of its 239 simulations passed 5 minutes while about 27 ngspice runs shared the 8 cores in its first minutes.
 Earlier clean-clone runs are recorded in the CI time attempts.
 
@@ -163,7 +163,7 @@ We hold each block to the plan's budgets at the worst corner. Budgets are the pl
 | Wake-up to the first good decision | about 1.3 us | 1.23 us (ss_cold) | wake in CI, commit d192471 |
 | Power at tt | about 90 uW | 86.4 uW | power in CI, commit d192471 |
 | Power-down current at ff_hot | under 2 uA | 1.46 uA | pdcur in CI, commit d192471 |
-| CI on 8 cores | about 30 min, no run over 5 min | 24 min 59 s of wall time and 177 CPU minutes, no run over 5 minutes (longest 251 s); 26 min 34 s and longest 288 s in a run of the same work (3e9be2b); not measured on a slower machine | .ci/run, commits b6e077f and 3e9be2b |
+| CI on 8 cores | about 145 CPU minutes and 20 min, function runs of at most 3 min, offset runs of at most 15 s; the specification's 30 min and 5 min a run | 24 min 59 s of wall time and 177 CPU minutes, function runs of 225 to 251 s, offset runs of 14 to 23 s, no run over 5 minutes; 26 min 34 s, 192 CPU minutes and the longest function run at 288 s in a run of the same work (3e9be2b); the plan's budget **missed**, the specification's aims met; not measured on a slower machine | .ci/run, commits b6e077f and 3e9be2b |
 | Model bench a corner | 3 CPU minutes (at most 5) | 271 to 277 s of CPU time in its ngspice runs in the CI run of b6e077f and 310 to 323 s in that of 3e9be2b (255 s alone at tt), above 3 minutes and in one run above 5, **missed** after three attempts | model in CI; model notes |
 
 The runs made once outside CI are recorded in doc/: the drift run, the noise estimate, the crossings and the robustness stress runs.

@@ -95,7 +95,7 @@ The step is read from 1 ns before SWAP to 1 ns before STROBE, the span of the ch
 The routes thus raise r by about 0.15 to 0.22, 6 to 9 fF of C_P at 16 C_u of 2.49 fF, against the 11.7 fF that the extraction gives each route; the difference between the two reads was not looked into.
 TA's r is about 0.05 above TB's at every corner.
 Both are above the plan's budget of 1.8, as the macro's own are (open list, parasitic_budget).
-The run of part 7 at tt took 122 s alone, against 79 s for part 0 with no ratio period.
+The run of part 7 at tt took 122 s alone, against 79 s for part 0 with no ratio period (`signoff sim signoff/gulcap_core.toml core_sysdv --corner tt --at part=0`, the same day).
 The clean-clone CI run of ce7c029 gave the same r to the printed digits, with sys_dv unchanged (0.027 to 0.132 mV); there the last run took 120 s at tt beside the other runs.
 
 ### Offset at ff_hot_low and at enrolment

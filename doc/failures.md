@@ -84,3 +84,5 @@ Figures in this section come from Magic extractions of the drawn array (capacita
 - **The core's sysdv run paired the k-th SWAP with the k-th STROBE** without checking that both fell in the same period, so a missing strobe would have read a step across two periods. Both edges must now lie in period k's high phase, or the step counts as not measured.
 
 - **Simulations passed 5 minutes of wall time in CI although none takes 5 minutes alone.** In the clean-clone runs of d1d855b and d192471 every configuration started at once, each with one job a core, and the macro's model corners ran three ngspice runs each, so about 27 ngspice runs shared the 8 cores in the first minutes: the model, the agreement bench and the core's sysdv runs at tt took 389 to 455 s, against 79 to 99 s alone. The test target now runs two streams whose ngspice runs add up to the cores (CI time attempts, attempt 8), and no simulation of the runs of bbf27ba and ce7c029 took over 254 s.
+- **The bias start-up fault stopped applying after the bias script was reworked.** Its two device rows went into one procedure with the GDS unchanged, and the fault's patch still held the old lines, so the faults check of the clean-clone run of d1d855b could not apply it and failed. The patch was rebased on the procedure (d192471). After the vias procedure moved into layout/draw.tcl (1b037d1), every fault patch was checked with `git apply --check` before CI, and each applied in the next clean-clone run.
+- **The model and the whole-macro benches left out TA's and TB's routes.** The SPICE level of the core carried the drawn routes of the comparator and phase nets but none on the top plates, and the model's ratio runs took the plate harness, which had none either, so the model's r was 0.20 under the drawn core's. Both now carry 8.0 and 7.96 fF, the core's extraction less the cells' own wiring, and a test keeps the two netlists alike (b6e077f; core layout notes, Route loads in the macro's benches).

@@ -117,7 +117,7 @@ Each change was run against the earlier deck on a few seeds (comments in model/b
 | ff_hot_low | 228.5 s | 3.8 s | 82 s | 0.366 % | 75.0 % |
 
 This is within the 5 CPU minutes that the model may take and above the plan's 3 CPU minutes (pending, key model_budget). The CPU time of a run depends on the load: with two corners of the model at once (six ngspice runs), ss_cold took 346 s and ff_hot_low 323 s, and the same offset deck took 3.2 s alone and 4.3 to 4.6 s among six. In the clean-clone CI run of commit 9e272a8, where every bench runs at once, the model took 256 to 268 s of CPU time in its ngspice runs and 4.1 to 4.3 s for the dies a corner, and 3 min 44 s to 3 min 49 s of wall time.
-The number of parallel ngspice runs is set by GULCAP_MODEL_JOBS and is 3 unless given. CI's test target sets 2, so that the macro's five jobs, of which the model's four corners are the first, hold 10 ngspice runs beside the other configurations' 3 (CI time attempts, attempt 8). Alone at tt on this machine the model took 99 s of wall time and 255 s of CPU time in its ngspice runs with 3 (2026-12-25: 142 s in the 40 offset runs, 53 s in the 40 latch searches, 51 s in the 12 drift runs, sums of each run's wall time).
+The number of parallel ngspice runs is set by GULCAP_MODEL_JOBS and is 3 unless given. CI's test target sets 2, so that the macro's five jobs, of which the model's four corners are the first, hold 10 ngspice runs beside the other configurations' 3 (CI time attempts, attempt 8). Alone at tt on this machine the model took 99 s of wall time and 255 s of CPU time in its ngspice runs with 3 (`signoff sim signoff/gulcap.toml model --corner tt`, 2026-12-25: 142 s in the 40 offset runs, 53 s in the 40 latch searches, 51 s in the 12 drift runs, sums of each run's wall time).
 
 ## With the plate fences
 

@@ -208,7 +208,7 @@ The two aims pull apart on this machine. The 169 to 182 CPU minutes need at leas
 
 ## Attempt 8: two streams that add up to the cores (commit bbf27ba)
 
-In the runs of d1d855b and d192471 every configuration started at once, each with signoff's default of one job a core, and in the first minutes about 27 ngspice runs shared the 8 cores (per-configuration times). The work itself was not the cause: alone on this machine the model took 99 s of wall time and 255 s of CPU time at tt with its three ngspice runs, each of the agreement bench's four ngspice runs 84 to 90 s, a core sysdv run of four challenges 79 s, and a function run 223 to 235 s (two side by side), all on 2026-12-25 with nothing else running. The Makefile's test target now runs the configurations in two streams side by side, whose ngspice runs add up to the 8 cores:
+In the runs of d1d855b and d192471 every configuration started at once, each with signoff's default of one job a core, and in the first minutes about 27 ngspice runs shared the 8 cores (per-configuration times). The work itself was not the cause: alone on this machine the model took 99 s of wall time and 255 s of CPU time at tt with its three ngspice runs (`signoff sim signoff/gulcap.toml model --corner tt`), each of the agreement bench's four ngspice runs 84 to 90 s (`agree --corner tt`), a core sysdv run of four challenges 79 s (`signoff sim signoff/gulcap_core.toml core_sysdv --corner tt --at part=0`), and a function run 233 to 235 s (`function --corner tt --samples 2`, two side by side), all on 2026-12-25 with nothing else running beside each bench's own runs. The Makefile's test target now runs the configurations in two streams side by side, whose ngspice runs add up to the 8 cores:
 
 - the macro with 5 jobs, its model corners with 2 ngspice runs each (GULCAP_MODEL_JOBS=2), so that its first jobs, the four model corners and one agreement sample, hold 10 ngspice runs;
 - the leaves, then the core, then the array, one after another, each with 3 jobs.
