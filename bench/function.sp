@@ -18,7 +18,7 @@ Renrol enrol_src enrol 1k
 
 * KNOWN INPUT AT SWAP
 * A step on 2 fF at SWAP adds about 5.6 mV to TA at tt, several times the array's own step on any draw
-* (signal sigma about 0.7 mV at 1.08 V), so every decision must resolve the sign pattern below. Its
+* (signal sigma 0.54 to 0.63 mV at 1.08 V), so every decision must resolve the sign pattern below. Its
 * sign changes 250 ns before a clock edge, while SWAP is low: evaluations 3, 5, 8, 11 and 13 are
 * negative, so a clean run counts 10, with BIT set and STABLE clear. TB takes an equal capacitor to
 * ground.

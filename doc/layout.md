@@ -118,7 +118,7 @@ We chose a new one from the single-twin steps of the extracted array alone in th
 In the function bench on the extracted array it gives +2.85 mV and -2.94 mV (`signoff sim signoff/gulcap.toml function --corner tt`, 2026-12-23), with every decision right.
 The choice holds only for this drawing: any change of the layout reorders the extracted devices and their mismatch draws, so the challenge must be chosen again.
 
-r misses its budget by far, and the signal sigma at 1.08 V falls from about 1.2 mV to about 0.8 mV.
+r misses its budget by far. With the drawn core's routes as well, the signal sigma at 1.08 V is 0.54 to 0.63 mV over the corners against the plan's 1.2 mV (README, Budgets).
 The comb's 580 um of TopMetal1 per net is most of it. Shorter combs need a shorter array (fewer channel tracks per twin row, drive wires on Metal1 as well) or fingers that do not overhang, and each such change must keep the symmetry above.
 
 ## Run times

@@ -153,7 +153,7 @@ With the phase generator, bias, SR latch and unit drawn as well, and with the se
 Before the bias and SR latch were drawn, the same run without the options stopped on offset seed 15 (failure notes), and with them it gave inter_hd 49.96 %, intra_hd 0.036 % and stable 77.8 %. How much of the change from the phase generator's run at tt (intra_hd 0.0375 %, leaf layout notes) comes from the options was not separated.
 No model run instantiates gulcap_unit, so its layout key changes none of these figures.
 
-The model's units are bare cap_cmim of 2.168 fF at tt, while a drawn unit gives 2.488 fF with the comb finger over its plate (layout notes, Unit), and the finger's part carries no mismatch. Because r is read by charge sharing on the drawn units, the model's signal is then about 15 % too high (2.488 / 2.168), which is not corrected yet.
+The runs of this section drew the units as bare cap_cmim, which the section The drawn unit corrects.
 
 ## Model fault
 

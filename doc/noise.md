@@ -31,4 +31,4 @@ These per-device figures are as ngspice prints them and do not add up to the tot
 
 The estimate stays below the plan's budget of 0.45 mV at every corner.
 If the reset kT/C were not cancelled, the total at ff_hot_low would be sqrt(0.22^2 + 0.33^2) = 0.40 mV, still inside that budget.
-Against the signal sigma of about 1.15 mV at ff, computed from the sysdv bench's parasitic ratio, the estimate is about a fifth.
+At ff_hot_low, where the signal is smallest, the estimate of 0.22 mV is about two fifths of the signal sigma of 0.54 mV at 1.08 V, which is computed from the model's parameters (README, Budgets).
