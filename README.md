@@ -151,7 +151,7 @@ We hold each block to the plan's budgets at the worst corner. Budgets are the pl
 | Bottom-plate node C_b | at most 1.5 fF | about 2.05 fF with the plate fences, **missed** | extraction of the array (layout notes) |
 | TA to TB coupling | at most 3 fF | 0.98 fF | extraction of the array |
 | Parasitic ratio r, read 95 ns after SWAP | at most 1.8 | 3.82 (tt), 3.58 (ss_cold), 4.30 (ff_hot) with the plate fences and the drawn reset cells and first stage, 3.12 at tt before the fences, **missed**; on the drawn core with its routes 4.02, 3.77 and 4.52 (TA, core_r) | sysdv in CI, commit d192471; core_r in CI, commit ce7c029 |
-| Signal sigma at 1.08 V | at least 1.2 mV | 0.59, 0.63, 0.54 and 0.54 mV at tt, ss_cold, ff_hot and ff_hot_low, **missed**, computed as sqrt(2) VDD sigma_m C_m / (4 C_d (1 + r)) from the MIM's mismatch (sigma_m 0.890 %) and mean C_m (2.168, 2.366, 1.970 and 1.970 fF), the drawn unit's C_d (2.488, 2.667, 2.298 and 2.289 fF) and the model's r on TA at the corner with the core's routes (4.02, 3.79, 4.42 and 4.44) | the model's block runs on the extracted unit and array in CI, commits 9a2b5bc and d192471 (C_m, C_d) and b6e077f (r) |
+| Signal sigma at 1.08 V | at least 1.2 mV | 0.59, 0.63, 0.54 and 0.54 mV at tt, ss_cold, ff_hot and ff_hot_low, **missed**, computed as sqrt(2) VDD sigma_m C_m / (4 C_d (1 + r)) from the MIM's mismatch (sigma_m 0.890 %) and mean C_m (2.168, 2.366, 1.970 and 1.970 fF), the drawn unit's C_d (2.488, 2.667, 2.298 and 2.289 fF) and the model's r on TA at the corner with the core's routes (4.02, 3.79, 4.42 and 4.44) | the model's block runs on the extracted unit and array in CI, commits 9a2b5bc and d192471 (C_m, C_d) and b6e077f (r), and all of them again in 33d4dcf |
 | First-stage gain | at least 5 | 3.57 to 5.82 over the CI corners and 30 samples on the drawn stage (3.57 to 3.82 at ff_hot_low, 4.15 to 4.41 at ff_hot, 4.51 to 5.08 at tt, 4.74 to 5.82 at ss_cold), 4.6 to 6.7 at the other crossings on the schematic stage, **missed** at ff and at sf, fs | offset in CI, commit d192471 (extracted stage); crossing notes |
 | Residual offset sigma | 0.12 mV target | 0.101 mV at ff_hot_low | offset in CI, commit d192471 (every leaf extracted) |
 | Latch offset sigma | at most 10 mV | 6.85 mV at tt over 20 seeds on the latch alone, 5.17 to 6.00 mV from the in-place trip points of 30 samples a corner | latch_offset and offset in CI, commit d192471 (extracted latch) |
