@@ -32,7 +32,7 @@ Cinjectb 0 tb 2f
 
 * CHALLENGE G = 0000841510200100, V = 6600000002040880 (twins 8 21 28 32 34 36 42 47 and 7 11 18 25 57 58 61 62); the sequencer library holds it as a constant, from bench/cosim/challenge_function.vh
 * The array's own step of this challenge was about +2.75 and -2.79 mV in CI's two fixed samples at tt on the
-* extracted array, and is a draw of about 0.7 mV sigma on any other. It shows that the array moves the
+* extracted array, and is a draw of about 0.66 mV sigma on any other. It shows that the array moves the
 * plates; the known input decides the signs.
 .model sequencer d_cosim simulation="$ROOT/build/cosim/function/gulcap_seq_cosim.so" delay=100p queue_size=256
 
